@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and
+the plan alone. Each finding below has its failing case, the fix made to the plan, and the test or run that covers
+it. Where that test does not exist yet the row says open and names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - TLMAJ3 with A=1, B=C=0 (sum T - 1, Q = 0): lowering the 1s helps the decision and raising the 0s does nothing
+       below Vth, so a threshold bank one finger short would still read about 1 V of margin.
+     - high
+     - Only the inputs at 1 move, against the correct output, above VDD if need be. A pattern wrong at zero offset
+       has margin 0. No turn-over within 0 to VDD/2 reports the edge and says so.
+     - open: the truth-table bench, with its unit test of a threshold bank one finger short and the square-law
+       estimate for TLMAJ3 at typ_1p20V_25C within a factor of 1.5
+   * - R2
+     - A fixed margin floor that passes a healthy TLSUM (0.050 Vov) also passes TLMAJ3 with one finger at half width
+       (0.074 Vov).
+     - high
+     - margin_ratio, the least extracted-to-schematic margin ratio at sum = T and T - 1, with a limit of 0.8. The
+       20 mV floor stays, provisional until the mismatch study.
+     - open: the [[fault]] entries for the half-width finger (lvs of TLMAJ3 and its margin_ratio row); both stand in
+       signoff/pending. The 0.8 limit is written in the specification now.
+   * - R3
+     - Vlow as the lowest passing supply plus 50 mV puts the slow corner at 0.9 Vlow below any supply seen to pass.
+     - high
+     - Vlow is the lowest supply whose slow corner meets every margin row with one step to spare.
+     - open: the supply study's CSV and the supply-check bench at Vlow and one step below; the supply rows are
+       written and pending.
+   * - R4
+     - OpenROAD's tapcell places a checkerboard, so the VNW stripes of neighbouring rows never meet.
+     - high
+     - Our own Tcl places TAP at the same x in every row; cells are SYMMETRY X Y.
+     - open: the test on the placed block database and signoff's routed check. SYMMETRY X Y is in every LEF now,
+       and TAP's stripe runs the full row height on a Metal2 track.
+   * - R5
+     - NOR2 as ``inputs {A -1 B -1} threshold 0`` needs -1 threshold fingers, and neither bank conducts at A = B = 0.
+     - medium
+     - A negative constant 2T - 1 becomes 1 - 2T VDD-gated fingers in the input bank.
+     - Spec reading accepts the NOR2 and A OR NOT B cases in tests/cases/spec/accepted (tests/spec.test). Open:
+       their device lists and simulated truth tables, with the sizing stage.
+   * - R6
+     - Stage budgets of 57 of 60 minutes on eight cores come to about 200 minutes on two.
+     - high
+     - Simulation budgeted in core-minutes, a fault rebuilds only its cell, searches run inside one ngspice process.
+     - open: ``make bench-ci``, with the characteriser.
+   * - R7
+     - Full constraint tables with bisection need about 27,000 ngspice runs.
+     - high
+     - 2 by 2 constraint tables under one stated side state, seeded searches with a fixed step count, one ngspice
+       process per search, 5 by 5 delay tables with two edges and two outputs per transient.
+     - open: the run count in ``make bench-ci`` and signoff's arcs check, with the characteriser.
+   * - R8
+     - The supply sweep alone is about 68,000 runs, 72 minutes on eight cores.
+     - high
+     - The sweep is an offline study with a committed CSV and plot; the bias is swept only on delay and leakage.
+     - open: the supply-check bench in signoff.
+   * - R9
+     - The block had no output for TLW211 and TLMAJ5, so a wrong instance of either would pass Icarus.
+     - low
+     - Side outputs F211 and F5, computed by the behavioural model too.
+     - open: the block's Icarus test with a planted swap at a TLMAJ5 input.
+   * - R10
+     - Two xor2 cells give 1 for A=1, B=C=0, K=1, where TLSUM gives 0.
+     - low
+     - Each gate's exact truth table is mapped onto sg13g2_stdcell cells with Yosys and ABC.
+     - open: the kit comparison report.
+   * - R11
+     - The bridge was said to trade static current against margin; it cuts hold-phase leakage and costs compared
+       current, CLK to Q and T - 1 margin when wide.
+     - low
+     - The plan states those costs, starts the bridge at 0.3/0.13 um and sizes it from a sweep at the slow
+       reduced-supply corner.
+     - open: truth-table margins and the leakage states with CLK high and the inputs changed, at every corner.
+   * - R12
+     - With the bridge, the DC current margin at the bank sources rises as the compared current falls.
+     - medium
+     - The DC current margin is no figure of ours; only the offset margin and margin_ratio are reported.
+     - The specification's truth-table rows name errors, margin_T_mV, margin_Tm1_mV and margin_ratio only.
+   * - R13
+     - The half-width evidence came from halving both fingers of one unit, an exact tie, and a trial's result
+       depends on the previous cycle.
+     - medium
+     - One finger at half width is the fault, and every margin trial follows a cycle with the opposite result at the
+       shortest CLK-low time.
+     - open: the half-width [[fault]] entries and the bench's unit test of a pattern after both previous results.

@@ -1,0 +1,3 @@
+* TAP, written by tlsynth from tap.spec
+.subckt TAP VDD VSS VNW
+.ends TAP

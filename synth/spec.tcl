@@ -1,0 +1,171 @@
+# Cell spec reader: a Tcl dict in a text file, read as data and never evaluated
+
+namespace eval spec {
+    # largest sum of |weight| over the inputs of one gate, in units
+    variable max_fanin 8
+    variable drives {1 2 4}
+    variable reserved {CLK Q QN VDD VSS VNW}
+    variable keys {
+        threshold {name kind inputs threshold drive}
+        inverter  {name kind drive}
+        buffer    {name kind drive}
+        tap       {name kind}
+        tie       {name kind}
+        fill      {name kind}
+        decap     {name kind}
+    }
+}
+
+proc spec::refuse {file key reason} {
+    return -code error -errorcode {TLSYNTH SPEC} "$file: $key: $reason"
+}
+
+proc spec::is_integer {value} {
+    return [regexp {^[+-]?[0-9]+$} $value]
+}
+
+proc spec::read {file} {
+    variable keys
+    if {![file readable $file]} {
+        refuse $file file "missing or unreadable"
+    }
+    set handle [open $file r]
+    set text [::read $handle]
+    close $handle
+
+    # strip comment lines
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines "\n"]
+
+    if {[catch {llength $text} count]} {
+        refuse $file file "garbled, not a list of keys and values"
+    }
+    if {$count == 0} {
+        refuse $file file "garbled, empty"
+    }
+    if {$count % 2 != 0} {
+        refuse $file file "garbled, key [lindex $text end] has no value"
+    }
+
+    set spec [dict create]
+    set known [lsort -unique [concat {*}[dict values $keys]]]
+    foreach {key value} $text {
+        if {$key ni $known} {
+            refuse $file $key "unknown key"
+        }
+        if {[dict exists $spec $key]} {
+            refuse $file $key "given twice"
+        }
+        dict set spec $key $value
+    }
+
+    foreach key {name kind} {
+        if {![dict exists $spec $key]} {
+            refuse $file $key "missing key"
+        }
+    }
+    set kind [dict get $spec kind]
+    if {![dict exists $keys $kind]} {
+        refuse $file kind "unknown kind '$kind', expected one of [join [dict keys $keys] {, }]"
+    }
+    set allowed [dict get $keys $kind]
+    foreach key [dict keys $spec] {
+        if {$key ni $allowed} {
+            refuse $file $key "not taken by kind $kind"
+        }
+    }
+    foreach key $allowed {
+        if {![dict exists $spec $key]} {
+            refuse $file $key "missing key"
+        }
+    }
+
+    set name [dict get $spec name]
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $name]} {
+        refuse $file name "'$name' is not a cell name of capitals, digits and underscores"
+    }
+
+    if {[dict exists $spec drive]} {
+        check_drive $file [dict get $spec drive]
+    }
+    if {$kind eq "threshold"} {
+        check_threshold $file $spec
+    }
+    dict set spec file $file
+    return $spec
+}
+
+proc spec::check_drive {file drive} {
+    variable drives
+    if {$drive ni $drives} {
+        refuse $file drive "'$drive' is not one of [join $drives {, }]"
+    }
+}
+
+proc spec::check_threshold {file spec} {
+    variable reserved
+    variable max_fanin
+    set inputs [dict get $spec inputs]
+    if {[catch {llength $inputs} count] || $count == 0 || $count % 2 != 0} {
+        refuse $file inputs "garbled, expected input names each with a weight"
+    }
+
+    set seen {}
+    set positive 0
+    set negative 0
+    foreach {input weight} $inputs {
+        if {$input in $reserved} {
+            refuse $file inputs "input name $input is reserved"
+        }
+        if {![regexp {^[A-Z]$} $input]} {
+            refuse $file inputs "input name '$input' is not a single capital letter"
+        }
+        if {$input in $seen} {
+            refuse $file inputs "input $input appears twice"
+        }
+        lappend seen $input
+        if {![is_integer $weight]} {
+            refuse $file inputs "weight of $input is not an integer ($weight)"
+        }
+        set weight [expr {int($weight)}]
+        if {$weight == 0} {
+            refuse $file inputs "weight of $input is zero"
+        }
+        if {$weight > 0} {
+            incr positive $weight
+        } else {
+            incr negative $weight
+        }
+    }
+
+    set total [expr {$positive - $negative}]
+    if {$total > $max_fanin} {
+        refuse $file inputs "total weight $total is over the fan-in limit of $max_fanin"
+    }
+
+    set threshold [dict get $spec threshold]
+    if {![is_integer $threshold]} {
+        refuse $file threshold "'$threshold' is not an integer"
+    }
+    set threshold [expr {int($threshold)}]
+    if {$threshold > $positive} {
+        refuse $file threshold "$threshold is above the positive weights' sum $positive, so Q is always 0"
+    }
+    if {$threshold <= $negative} {
+        refuse $file threshold "$threshold is at or below the negative weights' sum $negative, so Q is always 1"
+    }
+}
+
+# Inputs of a threshold spec as a list of {name weight}
+proc spec::inputs {spec} {
+    set result {}
+    foreach {input weight} [dict get $spec inputs] {
+        lappend result [list $input [expr {int($weight)}]]
+    }
+    return $result
+}

@@ -1,0 +1,85 @@
+# ubatl
+
+ubatl is a cell library of clocked differential threshold gates for IHP SG13G2. A threshold gate compares the
+weighted sum of its inputs with a threshold in a current-mode sense amplifier at the rising clock edge, and an SR
+latch holds the decision for the rest of the cycle, so to synthesis, timing and routing tools every gate is an
+edge-triggered flip-flop. Every cell is drawn by one layout synthesiser, written in Tcl and run inside Magic with the
+kit's tech file. It reads a short spec and writes the cell's schematic, layout, GDS and LEF, taking every width,
+spacing and enclosure from the kit's rule file when it runs.
+
+## Commands
+
+These two commands do all the set-up on a fresh machine:
+
+    make          # rebuild every cell from specs/ into build/cells/
+    make test     # unit tests, rebuild, then signoff run signoff/ubatl.toml
+
+The last line of `make test` is the verdict of `signoff`, the sign-off command installed on the machine. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its
+reason, and no release is cut while that list holds a row. CI runs `bash .ci/run`, which installs what it uses,
+prints signoff/pending and calls `make test`.
+
+After a change to the synthesiser, `make views` copies the rebuilt LEF and SPICE over the committed ones in lef/
+and spice/, and `make doc` rewrites doc/template.md. signoff compares the committed views with the rebuilt ones.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction, LEF, abutment and the rest of its checks |
+| Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
+| netgen, ngspice, KLayout | called by signoff |
+| tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
+| IHP SG13G2 open PDK | under $PDK_ROOT/ihp-sg13g2 |
+
+## Cells
+
+A cell is a spec in specs/ and one `bin/tlsynth` call. The cells built so far:
+
+| cell | kind | ports | size |
+|---|---|---|---|
+| INV_X1 | inverter | A, Y, VDD, VSS, VNW | 1.44 x 5.04 um |
+| TIE | tie | HI, LO, VDD, VSS, VNW | 1.44 x 5.04 um |
+| TAP | tap | VDD, VSS, VNW | 0.96 x 5.04 um |
+
+VNW is the NWell bias rail. Row cells have no well ties, so their NWell carries no label and their LEF lists VNW as
+a power pin with no shape. TAP ties the NWell to its full-height VNW stripe on Metal2 and the substrate to VSS.
+
+TIE is a cross-coupled pair, with the PMOS gate on LO and the NMOS gate on HI. Its only other state (HI low, LO high)
+has both devices off, and their leakage pulls HI up and LO down until the pair latches the right way.
+`benches/tie_start.sh` starts the schematic in that state at 1.2 V. At tt, ss and ff and at -40, 25 and 125 C, HI
+reached 90% of VDD within 179 ns, the slowest being ss at -40 C.
+
+## Specs
+
+A spec is a Tcl dict in a text file, read as data and never evaluated:
+
+    name       TLSUM
+    kind       threshold
+    inputs     {A 1 B 1 C 1 K -2}
+    threshold  1
+    drive      1
+
+The kinds are threshold, inverter, buffer, tap, tie, fill and decap. Only threshold takes inputs and threshold, and
+threshold, inverter and buffer take a drive of 1, 2 or 4. Input names are single capital letters other than Q, and
+the total of |weight| over the inputs may be at most 8 units. A spec with an unknown, missing or repeated key, a
+weight that is zero or not an integer, a duplicate or reserved input name, a threshold that makes the function
+constant, a total weight over 8 or a drive outside 1, 2 and 4 is refused with a message that names the file, the
+key and the reason. A refused or failed build leaves the cell's previous views in build/cells/NAME/ untouched.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| specs/ | one spec per cell |
+| bin/, synth/ | the synthesiser, with the template (synth/template.tcl) and sizing data (synth/sizes.tcl) |
+| char/ | the characteriser |
+| benches/ | SPICE benches and their scripts |
+| block/ | block netlist, reference model, testbench, flow configuration |
+| pinaccess/ | the pin-access check |
+| signoff/ | configuration, the specification's limits and the pending list |
+| lef/, lib/, verilog/, spice/ | committed views, rebuilt and compared by signoff |
+| doc/ | template, datasheets, studies, design review |
+| tests/ | unit tests; cases/ for inputs we write, fixtures/ for files taken from elsewhere, faults/ for planted faults |
+
+build/ holds everything generated and is never committed.
