@@ -19,11 +19,11 @@ test benches-1.1 {TIE leaves the wrong state at every corner and temperature} -b
 } -result {0 10 {}}
 
 test benches-1.2 {a garbled TIE netlist fails} -body {
-    lassign [tie_start TIE_NETLIST=[file join $::cases build tie_garbled.spice]] status output
+    lassign [tie_start TIE_NETLIST=[file join $::cases synth tie_garbled.spice]] status output
     list $status [regexp {tie_start: (ngspice failed|no result)} $output]
 } -result {1 1}
 
 test benches-1.3 {a missing TIE netlist fails} -body {
-    lassign [tie_start TIE_NETLIST=[file join $::cases build absent.spice]] status output
+    lassign [tie_start TIE_NETLIST=[file join $::cases synth absent.spice]] status output
     list $status [regexp {tie_start: no netlist} $output]
 } -result {1 1}

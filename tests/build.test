@@ -69,7 +69,7 @@ test build-2.1 {a refused spec leaves the cell's views as they were} -body {
     set out [scratch kept_refused]
     tlsynth $out [list [file join $::tlsynth::root specs inv_x1.spec]]
     set before [snapshot [file join $out INV_X1]]
-    lassign [tlsynth $out [list [file join $::cases build inv_x1_drive3.spec]]] status output
+    lassign [tlsynth $out [list [file join $::cases synth inv_x1_drive3.spec]]] status output
     list $status [regexp {drive: '3' is not one of 1, 2, 4} $output] \
         [expr {[snapshot [file join $out INV_X1]] eq $before}] [glob -nocomplain -directory $out .INV_X1*]
 } -result {1 1 1 {}}
