@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and
-the plan alone. Each finding below has its failing case, the fix made to the plan, and the test or run that covers
-it. Where that test does not exist yet the row says open and names the part that will cover it.
+These are the findings of the design review of the first plan (R1 to R10) and of the later bank-bridge change
+(R11 to R13). Each has its failing case, the fix made to the plan, and the test or run that covers it. Where that
+test does not exist yet the row says open and names the part that will cover it.
 
 .. list-table::
    :header-rows: 1

@@ -13,10 +13,7 @@ proc frame::load {{file ""}} {
     variable data
     variable keys
     if {$file eq ""} {
-        set file [file join [file dirname [info script]] template.tcl]
-        if {[info exists ::tlsynth::root]} {
-            set file [file join $::tlsynth::root synth template.tcl]
-        }
+        set file [file join $::tlsynth::root synth template.tcl]
     }
     if {![file readable $file]} {
         error "template: $file: file missing or unreadable"
