@@ -36,3 +36,7 @@ test lengths-3.1 {a missing file fails} -body {
 test lengths-3.2 {a binary file fails} -body {
     lengths::find [file join $::cases lengths binary.tcl]
 } -returnCodes error -match glob -result "lengths: */binary.tcl: not a text file"
+
+test lengths-2.4 {a one-digit count passes and the first two-digit number is found} -body {
+    lengths::find [file join $::cases lengths two_digits.tcl]
+} -result {{2 10}}

@@ -1,0 +1,2 @@
+set below 9
+set at_limit 10
