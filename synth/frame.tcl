@@ -136,14 +136,14 @@ proc frame::check {table} {
         lappend failures "tap_sites $sites puts the VNW stripe between Metal2 tracks"
     }
 
-    # VNW stripe: wide enough, and the tracks beside it stay usable
+    # VNW stripe: wide enough, and clear of the stripe of a TAP one site
+    # over in the next row, which also leaves the tracks beside it usable
     set stripe [{*}$u vnw_width]
     if {$stripe < [rules::g Mn_a]} {
         lappend failures "vnw_width is under Mn.a"
     }
-    set widest [expr {2 * ([{*}$u m2_track_pitch] - [rules::g Mn_b]) - [rules::g Mn_a]}]
-    if {$stripe > $widest} {
-        lappend failures "vnw_width blocks the Metal2 tracks beside the stripe (Mn.b)"
+    if {$stripe > [{*}$u site_width] - [rules::g Mn_b]} {
+        lappend failures "vnw_width leaves the stripes of TAPs one site apart in neighbouring rows under Mn.b"
     }
 
     # finger: over Act.a and a multiple of the PCell grid, two grid steps

@@ -296,6 +296,7 @@ proc layout::draw {spec devices ports} {
         inverter { return [inverter $devices $ports] }
         tie      { return [tie $devices $ports] }
         tap      { return [tap $devices $ports] }
+        threshold { return [gate::draw $spec $devices $ports] }
         default  { error "layout: kind [dict get $spec kind] is not built yet" }
     }
 }

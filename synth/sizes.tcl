@@ -1,5 +1,6 @@
 # Device sizes: widths in fingers of finger_width, lengths in multiples of
-# the kit's least gate length (Gat.a)
+# the kit's least gate length (Gat.a). nf is the number of gate fingers
+# the width is split into.
 
 inverter {
     1 {n {w 3 l 1 nf 1} p {w 4 l 1 nf 1}}
@@ -7,4 +8,17 @@ inverter {
 tie {
     n {w 2 l 1 nf 1}
     p {w 2 l 1 nf 1}
+}
+threshold {
+    finger    {w 1 l 2 nf 1}
+    bridge    {w 1 l 1 nf 1}
+    footer    {w 16 l 1 nf 4}
+    latch_n   {w 8 l 1 nf 2}
+    latch_p   {w 2 l 1 nf 2}
+    precharge {w 2 l 1 nf 2}
+    nand_n    {w 3 l 1 nf 1}
+    nand_p    {w 4 l 1 nf 1}
+    output    {
+        1 {n {w 3 l 1 nf 1} p {w 4 l 1 nf 1}}
+    }
 }

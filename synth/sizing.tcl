@@ -29,9 +29,9 @@ proc sizing::size {args} {
     return [dict get $table {*}$args]
 }
 
-proc sizing::device {name type drain gate source body size} {
+proc sizing::device {name type drain gate source body size {role ""}} {
     return [dict create name $name type $type d $drain g $gate s $source b $body \
-        w [dict get $size w] l [dict get $size l] nf [dict get $size nf]]
+        w [dict get $size w] l [dict get $size l] nf [dict get $size nf] role $role]
 }
 
 # Ordered dict of port name to direction
@@ -41,6 +41,13 @@ proc sizing::ports {spec} {
         inverter { return [dict merge {A input Y output} $supplies] }
         tie      { return [dict merge {HI output LO output} $supplies] }
         tap      { return $supplies }
+        threshold {
+            set ports {CLK input}
+            foreach pair [spec::inputs $spec] {
+                dict set ports [lindex $pair 0] input
+            }
+            return [dict merge $ports {Q output QN output} $supplies]
+        }
         default  { error "sizing: kind [dict get $spec kind] is not built yet" }
     }
 }
@@ -62,6 +69,9 @@ proc sizing::devices {spec} {
         tap {
             return {}
         }
+        threshold {
+            return [threshold $spec]
+        }
         default {
             error "sizing: kind [dict get $spec kind] is not built yet"
         }
@@ -75,4 +85,93 @@ proc sizing::width {device} {
 
 proc sizing::length {device} {
     return [expr {[dict get $device l] * [rules::g Gat_a]}]
+}
+
+# Bank gate nets, each a finger of finger_width. Order runs from the bridge
+# outward: VDD-gated constant, inputs in spec order, then VSS-gated padding.
+proc sizing::banks {spec} {
+    set left {}
+    set right {}
+    foreach pair [spec::inputs $spec] {
+        lassign $pair input weight
+        set count [expr {2 * abs($weight)}]
+        for {set index 0} {$index < $count} {incr index} {
+            if {$weight > 0} { lappend left $input } else { lappend right $input }
+        }
+    }
+
+    # constant 2T - 1 in fingers: threshold bank when positive, else input bank
+    set constant [expr {2 * int([dict get $spec threshold]) - 1}]
+    set vdd {}
+    for {set index 0} {$index < abs($constant)} {incr index} { lappend vdd VDD }
+    if {$constant > 0} {
+        set right [concat $vdd $right]
+    } else {
+        set left [concat $vdd $left]
+    }
+
+    set count [expr {max([llength $left], [llength $right])}]
+    while {[llength $left] < $count} { lappend left VSS }
+    while {[llength $right] < $count} { lappend right VSS }
+    return [list $left $right]
+}
+
+# Split a size into nf equal fingers of one device each
+proc sizing::fingers {name type drain gate source body size role} {
+    set count [dict get $size nf]
+    set total [dict get $size w]
+    if {$total % $count != 0} {
+        error "sizing: $name: width $total does not split into $count whole fingers"
+    }
+    set result {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set finger [dict replace $size nf 1 w [expr {$total / $count}]]
+        set label [expr {$count > 1 ? "${name}_$index" : $name}]
+        lappend result [device $label $type $drain $gate $source $body $finger [concat $role $index]]
+    }
+    return $result
+}
+
+# Sense amplifier, banks, bridge, output latch and output inverters.
+# The left side (SL, input bank) wins when the weighted sum reaches T.
+proc sizing::threshold {spec} {
+    lassign [banks $spec] left right
+    set list {}
+    set index 0
+    foreach gate $left {
+        incr index
+        lappend list [device MBL$index nmos BL $gate VSS VSS [size threshold finger] [list bank L $index]]
+    }
+    set index 0
+    foreach gate $right {
+        incr index
+        lappend list [device MBR$index nmos BR $gate VSS VSS [size threshold finger] [list bank R $index]]
+    }
+    lappend list [device MX nmos BL VDD BR VSS [size threshold bridge] {bridge}]
+
+    foreach {side sense other bank drain} {L SL SR BL DL R SR SL BR DR} {
+        lappend list {*}[fingers MF$side nmos $drain CLK $bank VSS [size threshold footer] [list footer $side]]
+        lappend list {*}[fingers MN$side nmos $sense $other $drain VSS [size threshold latch_n] [list latch_n $side]]
+        lappend list {*}[fingers MP$side pmos $sense $other VDD VNW [size threshold latch_p] [list latch_p $side]]
+        lappend list {*}[fingers MC$side pmos $sense CLK VDD VNW [size threshold precharge] [list precharge $side]]
+    }
+
+    # output latch: LQ = !(SL & LQN), LQN = !(SR & LQ); Q = !LQN, QN = !LQ
+    set n [size threshold nand_n]
+    set p [size threshold nand_p]
+    lappend list [device MSN1 nmos LQ SL MS VSS $n {nand L top}]
+    lappend list [device MSN2 nmos MS LQN VSS VSS $n {nand L bottom}]
+    lappend list [device MSP1 pmos LQ SL VDD VNW $p {nand L sense}]
+    lappend list [device MSP2 pmos LQ LQN VDD VNW $p {nand L cross}]
+    lappend list [device MRN1 nmos LQN SR MR VSS $n {nand R top}]
+    lappend list [device MRN2 nmos MR LQ VSS VSS $n {nand R bottom}]
+    lappend list [device MRP1 pmos LQN SR VDD VNW $p {nand R sense}]
+    lappend list [device MRP2 pmos LQN LQ VDD VNW $p {nand R cross}]
+
+    set drive [dict get $spec drive]
+    lappend list [device MQN nmos Q LQN VSS VSS [size threshold output $drive n] {output Q}]
+    lappend list [device MQP pmos Q LQN VDD VNW [size threshold output $drive p] {output Q}]
+    lappend list [device MQBN nmos QN LQ VSS VSS [size threshold output $drive n] {output QN}]
+    lappend list [device MQBP pmos QN LQ VDD VNW [size threshold output $drive p] {output QN}]
+    return $list
 }

@@ -12,5 +12,5 @@ m2_track_offset  0
 nwell_bottom     2.52
 psd_bottom       2.52
 tap_sites        2
-vnw_width        0.30
+vnw_width        0.26
 finger_width     0.30

@@ -4,7 +4,7 @@ namespace eval tlsynth {
     variable root $::env(TLSYNTH_ROOT)
 }
 
-foreach stage {rules spec frame draw sizing schematic layout views} {
+foreach stage {rules spec frame draw sizing schematic layout gate views} {
     source [file join $::tlsynth::root synth $stage.tcl]
 }
 

@@ -59,11 +59,11 @@ proc contact_to_gate {mag} {
     return [format %.3f [expr {[lindex $gap 0] * 0.01 * $numerator / $denominator}]]
 }
 
-test build-1.1 {INV_X1, TAP and TIE build from their specs} -body {
+test build-1.1 {every cell builds from its spec} -body {
     set out [scratch build_all]
     lassign [tlsynth $out [glob [file join $::tlsynth::root specs *.spec]]] status output
     list $status [lsort [glob -tails -directory $out *]]
-} -result {0 {INV_X1 TAP TIE}}
+} -result {0 {INV_X1 TAP TIE TLMAJ3 TLSUM}}
 
 test build-2.1 {a refused spec leaves the cell's views as they were} -body {
     set out [scratch kept_refused]

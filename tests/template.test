@@ -29,7 +29,7 @@ foreach {name key good bad message} {
     tap_act       tap_sites       2     1     "tap_sites * leaves the NWell ties of abutted TAPs under Act.b"
     tap_track     tap_sites       4     3     "tap_sites * puts the VNW stripe between Metal2 tracks"
     vnw_narrow    vnw_width       0.20  0.195 "vnw_width is under Mn.a"
-    vnw_wide      vnw_width       0.34  0.345 "vnw_width blocks the Metal2 tracks beside the stripe (Mn.b)"
+    vnw_wide      vnw_width       0.27  0.275 "vnw_width leaves the stripes of TAPs one site apart in neighbouring rows under Mn.b"
     finger_act    finger_width    0.15  0.145 "finger_width is under Act.a"
     finger_grid   finger_width    0.16  0.165 "finger_width is not a multiple of two grid steps"
 } {
@@ -42,8 +42,8 @@ foreach {name key good bad message} {
 }
 
 test template-3.off_grid {a number off the grid fails} -body {
-    check_with vnw_width 0.3025
-} -result {{vnw_width 0.3025 is off the 0.005 um grid}}
+    check_with vnw_width 0.2625
+} -result {{vnw_width 0.2625 is off the 0.005 um grid}}
 
 test template-4.1 {missing template file fails} -body {
     frame::load [file join $::cases template absent.tcl]

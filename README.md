@@ -38,9 +38,14 @@ A cell is a spec in specs/ and one `bin/tlsynth` call. The cells built so far:
 
 | cell | kind | ports | size |
 |---|---|---|---|
+| TLMAJ3 | threshold, Q = A + B + C >= 2 | CLK, A, B, C, Q, QN, VDD, VSS, VNW | 22.08 x 5.04 um |
+| TLSUM | threshold, Q = A + B + C - 2K >= 1 | CLK, A, B, C, K, Q, QN, VDD, VSS, VNW | 22.08 x 5.04 um |
 | INV_X1 | inverter | A, Y, VDD, VSS, VNW | 1.44 x 5.04 um |
 | TIE | tie | HI, LO, VDD, VSS, VNW | 1.44 x 5.04 um |
 | TAP | tap | VDD, VSS, VNW | 0.96 x 5.04 um |
+
+A threshold gate captures its function at the rising edge of CLK and holds Q and QN until the next one, so it is
+used like a flip-flop. doc/gates.md describes its circuit, layout and pins.
 
 VNW is the NWell bias rail. Row cells have no well ties, so their NWell carries no label and their LEF lists VNW as
 a power pin with no shape. TAP ties the NWell to its full-height VNW stripe on Metal2 and the substrate to VSS.
