@@ -1,9 +1,11 @@
 Design review
 =============
 
-These are the findings of the design review of the first plan (R1 to R10) and of the later bank-bridge change
-(R11 to R13). Each has its failing case, the fix made to the plan, and the test or run that covers it. Where that
-test does not exist yet the row says open and names the part that will cover it.
+These are the findings of the design review of the first plan (R1 to R10), of the later bank-bridge change
+(R11 to R13) and of a second review of the plan (R14 to R16). Each has its failing case, the fix made to the plan,
+and the test or run that covers it. Where that test does not exist yet the row says open and names the part that
+will cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic
+simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V and 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +48,9 @@ test does not exist yet the row says open and names the part that will cover it.
      - NOR2 as ``inputs {A -1 B -1} threshold 0`` needs -1 threshold fingers, and neither bank conducts at A = B = 0.
      - medium
      - A negative constant 2T - 1 becomes 1 - 2T VDD-gated fingers in the input bank.
-     - Spec reading accepts the NOR2 and A OR NOT B cases in tests/cases/spec/accepted (tests/spec.test). Open:
-       their device lists and simulated truth tables, with the sizing stage.
+     - Spec reading accepts the NOR2 and A OR NOT B cases in tests/cases/spec/accepted, and tests/sizing.test checks
+       that their device lists put the constant fingers in the input bank. Open: their simulated truth tables, with
+       the truth-table bench.
    * - R6
      - Stage budgets of 57 of 60 minutes on eight cores come to about 200 minutes on two.
      - high
@@ -93,3 +96,38 @@ test does not exist yet the row says open and names the part that will cover it.
      - One finger at half width is the fault, and every margin trial follows a cycle with the opposite result at the
        shortest CLK-low time.
      - open: the half-width [[fault]] entries and the bench's unit test of a pattern after both previous results.
+   * - R14
+     - TLSUM's CLK to Q depends on the input pattern, so a table measured under A = B = C = 1, K = 0 understates
+       the slowest pattern. ``tclsh benches/review.tcl 1`` ran each of the 16 patterns after a cycle with the
+       opposite result. Q took 168.8 ps (0011) to 385.3 ps (0000), and the easy pattern 1110 took 250.7 ps. That is
+       81.5 ps under the slowest Q rise (1111, 332.2 ps) and 134.6 ps under the slowest Q of either edge, where the
+       review had estimated 184 to 375 ps and up to about 190 ps.
+     - high
+     - Each output edge gets two arcs. The arc with no ``when`` holds the slowest pattern, and a second arc whose
+       ``when`` is the full minterm of the fastest pattern holds that pattern alone.
+     - Still open. The case holds, and the fix is in the plan, but the characteriser is not built yet. It will be
+       covered by signoff's arcs check on both arcs and the pattern sweep in each datasheet.
+   * - R15
+     - Setup searched with one late input is shorter than with two late inputs together.
+       ``tclsh benches/review.tcl 2`` bisected TLMAJ3 from 000 to 011 in 10 steps over -300 to 300 ps (0.59 ps
+       resolution). B alone, with C early, had a setup of -4.69 ps, and B and C together 5.86 ps, an excess of
+       10.55 ps. A second simulation confirmed the joint value, because both inputs captured at 5.86 ps and did not
+       at 4.10 ps (30% short).
+     - high
+     - A joint setup bench at the middle grid point, whose excess over the single-input value is stated in the
+       datasheet and applied as clock uncertainty in the block's constraints.
+     - Still open. The case holds, and the joint bench belongs to the characteriser, which is not built yet. Note
+       that a 30% check of a setup this close to zero lies only 1.76 ps short, and the bench refuses one closer
+       than two resolutions.
+   * - R16
+     - The plan allowed 110 minutes on two cores against a limit of 60. ``tclsh benches/review.tcl 3`` timed five
+       runs of one two-cycle TLMAJ3 schematic transient with one thread and a 10 ps step. They took 0.57 to 1.02
+       core-seconds (median 0.94), of which ngspice's analysis was 0.35 to 0.62 s and the rest was loading. The
+       spread between runs is large, and an earlier run of the same case gave 0.54 to 0.86 (median 0.59). Every run
+       was over the 0.45 core-seconds per transient that the plan requires, and 8,000 transients at the median
+       come to 125 core-minutes against 60. The extracted netlist will be slower.
+     - high
+     - 60 minutes on two cores is the only limit, and each budget line is its transient count times the measured
+       time per transient. Fixed in the plan.
+     - Not built yet. ``make bench-ci`` on two cores with the extracted TLMAJ3 will cover it. Until the plan's cuts
+       bring a transient under 0.45 core-seconds, the cost stays open.

@@ -1,0 +1,3 @@
+* deliberate test input: TLSUM with a missing end
+.subckt TLSUM CLK A B C K Q QN VDD VSS VNW
+XMBL1 BL A VSS VSS sg13_lv_nmos w=0.300u l=0.260u ng=1
