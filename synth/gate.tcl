@@ -569,23 +569,17 @@ proc gate::output_plan {x length} {
     # QN and Q centred on Metal2 tracks
     set pitch [rules::gpitch Metal2]
     set align [list apply {{pitch half x} {expr {(($x + $half + $pitch - 1) / $pitch) * $pitch - $half}}} $pitch $half]
-    set plan [dict create]
+    set space [dict create wide $wide f $f break $break]
     set x [{*}$align $x]
-    dict set plan QN $x
-    dict set plan gA [set x [expr {$x + $cut + $wide}]]
-    dict set plan V1 [set x [expr {$x + $length + $f}]]
-    dict set plan LQ [set x [expr {$x + $cut + $break}]]
-    dict set plan g1 [set x [expr {$x + $cut + $wide}]]
-    dict set plan PLQ [set x [expr {$x + $length + $wide}]]
-    dict set plan g2 [set x [expr {$x + $cut + $wide}]]
-    dict set plan V2 [set x [expr {$x + $length + $f}]]
-    dict set plan g3 [set x [expr {$x + $cut + $f}]]
-    dict set plan PLQN [set x [expr {$x + $length + $wide}]]
-    dict set plan g4 [set x [expr {$x + $cut + $wide}]]
-    dict set plan LQN [set x [expr {$x + $length + $wide}]]
-    dict set plan V3 [set x [expr {$x + $cut + $break}]]
-    dict set plan gB [set x [expr {$x + $cut + $f}]]
-    dict set plan Q [{*}$align [expr {$x + $length + $wide}]]
+    set plan [dict create QN $x]
+    set previous QN
+    foreach {key gap} {gA wide V1 f LQ break g1 wide PLQ wide g2 wide V2 f g3 f PLQN wide g4 wide LQN wide
+                       V3 break gB f Q wide} {
+        incr x [expr {([string match g* $previous] ? $length : $cut) + [dict get $space $gap]}]
+        if {$key eq "Q"} { set x [{*}$align $x] }
+        dict set plan $key $x
+        set previous $key
+    }
     dict set plan length $length
     return $plan
 }
