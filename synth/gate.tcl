@@ -114,7 +114,6 @@ proc gate::on_track {x y1 y2} {
     set track [expr {(($x + $pitch / 2) / $pitch) * $pitch}]
     set side [via_side]
     draw::rect m1 [expr {$track - $side}] $y1 [expr {$track + $side}] $y2
-    return [list [expr {min($track - $side, $x - [half [r Cnt_a]])}] [expr {max($track + $side, $x + [half [r Cnt_a]])}]]
 }
 
 # Devices by role
@@ -181,7 +180,6 @@ proc gate::draw {spec devices ports} {
     set cut_half [half $cut]
     set enclosure [r Cnt_c]
     set actb [r Act_b]
-    set cap [r Gat_c]
 
     # sizes
     set bank [role $devices bank]
@@ -254,7 +252,6 @@ proc gate::draw {spec devices ports} {
     if {[llength $pin_rows] < 2} {
         error "layout: fewer than two pin rows above the tracks"
     }
-    set pin_bottom [expr {[lindex $pin_rows 0] - [via_end]}]
     set pin_top [expr {[lindex $pin_rows end] + [via_end]}]
     set vdd_pc [expr {$height - [half [r Gat_b]] - [r Cnt_d] - $cut_half}]
     if {$pin_top + [r M1_b] > $vdd_pc - $cut_half - [r M1_c1]} {
@@ -452,7 +449,7 @@ proc gate::sense_half {side map nets items rows s1_top p_bottom p_top latch_coun
         set y1 [expr {[dict get $track_y CLK] - [via_end]}]
         set y2 [expr {[lindex $pin_rows end] + [via_end]}]
         draw::rect m1 [expr {$clk_centre - $half}] $y1 [expr {$clk_centre + $half}] $y2
-        lassign [on_track $clk_centre [expr {[lindex $pin_rows 0] - [via_end]}] $y2] px1 px2
+        on_track $clk_centre [expr {[lindex $pin_rows 0] - [via_end]}] $y2
         draw::pin CLK m1 [expr {$clk_centre - $half}] $y1 [expr {$clk_centre + $half}] $y2 $ports
     }
 }
@@ -464,8 +461,6 @@ proc gate::bank_strip {items bottom top y_bl vdd_pc pin_rows ports} {
     set half [half $cut]
     set cap [r Gat_c]
     set pad [expr {$half + [r Cnt_d]}]
-    set height [frame::g row_height]
-    set rail [half [frame::g rail_width]]
 
     # pad contacts of VSS-gated fingers sit just above the diffusion
     set pad_y [expr {$top + [r Cnt_e] + $half}]
@@ -548,7 +543,6 @@ proc gate::vss_tie {items index pad_y} {
         set centre [expr {min($column_centre, $limit)}]
     }
     pc $centre $pad_y
-    set gate_edge [expr {$direction < 0 ? $x + $length : $x}]
     draw::rect poly [expr {min($centre - $pad, $x)}] [expr {$pad_y - $pad}] [expr {max($centre + $pad, $x + $length)}] [expr {$pad_y + $pad}]
     set m1_top [expr {$pad_y + $half + [r M1_c1]}]
     draw::rect m1 [expr {min($column_x, $centre - $half)}] 0 [expr {max($column_x + $cut, $centre + $half)}] $m1_top
