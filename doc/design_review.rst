@@ -22,16 +22,20 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - high
      - Only the inputs at 1 move, against the correct output, above VDD if need be. A pattern wrong at zero offset
        has margin 0. No turn-over within 0 to VDD/2 reports the edge and says so.
-     - open: the truth-table bench, with its unit test of a threshold bank one finger short and the square-law
-       estimate for TLMAJ3 at typ_1p20V_25C within a factor of 1.5
+     - benches/truthtable.tcl moves only the inputs at 1 (tests/truth.test, truth-1.3), gives 0 to a pattern wrong
+       at zero offset and reports the edge (truth-2.2, 2.3, 5.1). With its threshold bank one finger short, TLMAJ3's
+       T - 1 margin falls under 10 mV (truth-6.1). The square-law estimate for TLMAJ3 at typ_1p20V_25C, 107 mV
+       against 187 mV simulated, misses the factor of 1.5 and is a listed miss (truth-7.1): the banks work in
+       triode, and the triode estimate, 200 mV, is within it (truth-7.2).
    * - R2
      - A fixed margin floor that passes a healthy TLSUM (0.050 Vov) also passes TLMAJ3 with one finger at half width
        (0.074 Vov).
      - high
      - margin_ratio, the least extracted-to-schematic margin ratio at sum = T and T - 1, with a limit of 0.8. The
        20 mV floor stays, provisional until the mismatch study.
-     - open: the [[fault]] entries for the half-width finger (lvs of TLMAJ3 and its margin_ratio row); both stand in
-       signoff/pending. The 0.8 limit is written in the specification now.
+     - The [[fault]] entries half_width_finger_lvs and half_width_finger_ratio, both caught in ``make test``: the
+       ratio came to 0.7237 at typ_1p20V_25C and 0.6898 at slow_1p08V_125C against the 0.8 limit
+       (Truth-table bench, Planted faults).
    * - R3
      - Vlow as the lowest passing supply plus 50 mV puts the slow corner at 0.9 Vlow below any supply seen to pass.
      - high
@@ -49,8 +53,8 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - medium
      - A negative constant 2T - 1 becomes 1 - 2T VDD-gated fingers in the input bank.
      - Spec reading accepts the NOR2 and A OR NOT B cases in tests/cases/spec/accepted, and tests/sizing.test checks
-       that their device lists put the constant fingers in the input bank. Open: their simulated truth tables, with
-       the truth-table bench.
+       that their device lists put the constant fingers in the input bank. Open: their simulated truth tables. The
+       bench is built, but neither gate has a spec in specs/ or a layout.
    * - R6
      - Stage budgets of 57 of 60 minutes on eight cores come to about 200 minutes on two.
      - high
@@ -83,7 +87,9 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - low
      - The plan states those costs, starts the bridge at 0.3/0.13 um and sizes it from a sweep at the slow
        reduced-supply corner.
-     - open: truth-table margins and the leakage states with CLK high and the inputs changed, at every corner.
+     - Truth-table margins at typ_1p20V_25C and slow_1p08V_125C are measured (Truth-table bench, Results). Open: the
+       reduced-supply corners, which wait for the supply study, and the leakage states with CLK high and the inputs
+       changed.
    * - R12
      - With the bridge, the DC current margin at the bank sources rises as the compared current falls.
      - medium
@@ -95,7 +101,9 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - medium
      - One finger at half width is the fault, and every margin trial follows a cycle with the opposite result at the
        shortest CLK-low time.
-     - open: the half-width [[fault]] entries and the bench's unit test of a pattern after both previous results.
+     - The half-width [[fault]] patch narrows one finger of A, and the table runs every pattern after both previous
+       results (tests/truth.test, truth-1.4). Every margin trial follows a cycle with the opposite result, at a CLK low
+       1.2 to 1.29 times the shortest one that the schematic table passes (Truth-table bench, Clocks).
    * - R14
      - TLSUM's CLK to Q depends on the input pattern, so a table measured under A = B = C = 1, K = 0 understates
        the slowest pattern. ``tclsh benches/review.tcl 1`` ran each of the 16 patterns after a cycle with the

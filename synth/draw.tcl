@@ -33,6 +33,12 @@ proc draw::pin {name layer x1 y1 x2 y2 ports} {
     port class [dict get $ports $name]
 }
 
+# Name of an inner net, for probes of the extracted netlist; no port
+proc draw::net_label {name layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    label $name c $layer
+}
+
 # Full-width pSD strip. Magic keeps the hint in memory, and views.tcl
 # writes it into the .mag because Magic saves the property empty.
 proc draw::psd_strip {x1 y1 x2 y2} {

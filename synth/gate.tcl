@@ -328,9 +328,16 @@ proc gate::draw {spec devices ports} {
     output_block $out $n_bottom $out_n_top $out_p_bottom $p_top $ports $pin_rows
 
     # Metal2: tracks and straps
+    # sense nodes named for the truth-table bench's probes
     foreach {net xs} $tracks {
         set xs [lsort -integer $xs]
-        wire2 [lindex $xs 0] [lindex $xs end] [dict get $track_y $net]
+        set y [dict get $track_y $net]
+        wire2 [lindex $xs 0] [lindex $xs end] $y
+        if {$net in {SL SR}} {
+            set x [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+            set size [half [r Mn_a]]
+            draw::net_label $net m2 [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+        }
     }
     variable straps
     foreach {key xs} $straps {

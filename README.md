@@ -30,7 +30,7 @@ and spice/, and `make doc` rewrites doc/template.md. signoff compares the commit
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
-| GNU time | CPU time of one transient in benches/review.tcl |
+| GNU time | CPU time of the ngspice runs of benches/truthtable.tcl and benches/review.tcl |
 | IHP SG13G2 open PDK | under $PDK_ROOT/ihp-sg13g2 |
 
 ## Cells
@@ -55,6 +55,11 @@ TIE is a cross-coupled pair, with the PMOS gate on LO and the NMOS gate on HI. I
 has both devices off, and their leakage pulls HI up and LO down until the pair latches the right way.
 `benches/tie_start.sh` starts the schematic in that state at 1.2 V. At tt, ss and ff and at -40, 25 and 125 C, HI
 reached 90% of VDD within 179 ns, the slowest being ss at -40 C.
+
+Every threshold gate has a truth-table bench, `tclsh benches/truthtable.tcl NAME`, which signoff runs on the
+extracted gate at each corner for the specification's rows errors, margin_T_mV, margin_Tm1_mV and margin_ratio.
+The document Truth-table bench in doc/ describes it and its results. `tclsh benches/truthclock.tcl` runs the study
+behind its clock times.
 
 `tclsh benches/review.tcl` runs the schematic simulations behind rows R14 to R16 of doc/design_review.rst, the
 cases of the second review of the plan.

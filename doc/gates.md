@@ -73,6 +73,9 @@ on Metal1.
 | CLK | Metal1 from the CLK track up over the sense half's inner columns, widened onto a track | 1 |
 | Q, QN | the output column from the NMOS drain to the PMOS drain, centred on a track and widened for Via1 | 1 |
 
+SL and SR also carry a plain Metal2 label at the middle of their tracks, no port and no LEF pin, so the extracted
+netlist keeps the names xdut.sl and xdut.sr that the truth-table bench probes, also under a planted layout fault.
+
 The pin rows are the Metal1 tracks at 3.78 and 4.20 um, the ones whose Via1 keeps Mn.b from the top track. The row at
 3.36 um is too close to T3, so it is not used. OpenROAD's pin-access analysis has not been run on these cells yet.
 
