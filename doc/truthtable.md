@@ -149,7 +149,7 @@ Vth 0.40 V is the maximum-transconductance extrapolation of a 0.3/0.26 um sg13_l
 25 C. The square-law miss is listed in tests/misses: during evaluation BL and BR sit at 0.2 to 0.4 V, so the bank
 fingers are in triode and the triode estimate holds.
 
-The other figures, by hand from the run above: margin_ratio at typ for TLMAJ3 is 201.93 / 187.2 = 1.079, as
+The other figures, worked out from the run above: margin_ratio at typ for TLMAJ3 is 201.93 / 187.2 = 1.079, as
 reported. The transients are 8 schematic trials and 5 extracted trials for each searched pattern, plus the table:
 6 x 13 + 1 = 79 for TLMAJ3 and 7 x 13 + 1 = 92 for TLSUM, as reported. core_s is GNU time's user and system time
 and is not compared with a second measurement.
