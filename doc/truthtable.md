@@ -115,7 +115,8 @@ wire resistance, so patterns of one class and equal weights give the same margin
 | TLSUM | slow_1p08V_125C | 0 | 76.83 | 86.29 | 0.9552 | 92 | 56.9 |
 
 All rows meet the specification. The four runs took 182.3 core-seconds for 342 transients, 0.53 core-seconds a
-transient with model loading, while the rest of signoff ran beside them on the same cores.
+transient with model loading, from 0.46 (TLMAJ3, typ) to 0.62 (TLSUM, slow), while the rest of signoff ran beside
+them on the same cores. That is over the 0.45 core-seconds a transient that the architecture's Budgets asks for.
 
 TLSUM's 1111 is the one pattern whose extracted margin is well above the schematic one (ratio 1.29 at typ). The
 margin_ratio limit is a lower bound, so it does not catch a layout that helps one pattern; the gap is not explained
