@@ -44,14 +44,16 @@ proc truthclock::shortest {results} {
     return $shortest
 }
 
-proc truthclock::header {folder corner} {
+# Header as signoff writes it, with extra lines after it
+proc truthclock::header {folder corner {extra {}}} {
     variable corners
     set values [dict get $corners $corner]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     set path [file join $folder header.spice]
     truth::write_text $path [join [list "* $corner" \
         ".lib $models mos_[dict get $values process]" ".option seed=1" \
-        ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]" ".param fbb=0" ""] "\n"]
+        ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]" ".param fbb=0" \
+        {*}$extra ""] "\n"]
     return $path
 }
 

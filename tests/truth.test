@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 source [file join $::tlsynth::root benches truthtable.tcl]
+source [file join $::tlsynth::root benches truthclock.tcl]
 
 proc truth_case {name} {
     return [file join $::cases truth $name]
@@ -9,16 +10,7 @@ proc truth_case {name} {
 
 # Header as signoff writes it, for corner typ_1p20V_25C or slow_1p08V_125C
 proc truth_header {folder corner {extra {}}} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set values [dict get {
-        typ_1p20V_25C {tt 25 1.2}
-        slow_1p08V_125C {ss 125 1.08}
-    } $corner]
-    lassign $values process temp vdd
-    set path [file join $folder header.spice]
-    write_text $path [join [list "* $corner" ".lib $models mos_$process" ".option seed=1" \
-        ".temp $temp" ".param vdd=$vdd" ".param fbb=0" {*}$extra ""] "\n"]
-    return $path
+    return [truthclock::header $folder $corner $extra]
 }
 
 # Margin search alone: dict pattern -> {margin note}
@@ -369,8 +361,6 @@ test truth-7.3 {bisection on Q at the end of CLK high finds the margin of 011 wi
 } -result 1
 
 # Clock study
-
-source [file join $::tlsynth::root benches truthclock.tcl]
 
 test truth-8.1 {the shortest CLK low is the least one from which all longer are right} -body {
     list [truthclock::shortest {150 2 200 0 250 0}] [truthclock::shortest {250 0 200 0 150 2}]
