@@ -9,7 +9,7 @@ STAMPS := $(patsubst specs/%.spec,build/stamps/%.built,$(SPECS))
 SYNTH := bin/tlsynth $(wildcard synth/*.tcl)
 SITE := build/lef/ubatl_site.lef
 
-.PHONY: all views unit test doc clean
+.PHONY: all lib views unit test bench-ci doc clean
 
 all: $(STAMPS) $(SITE)
 	@mkdir -p build/lef build/spice
@@ -28,10 +28,17 @@ $(SITE): synth/site.tcl synth/template.tcl synth/rules.tcl synth/frame.tcl
 	@mkdir -p build/lef
 	tclsh synth/site.tcl $@
 
+# Liberty per corner and the Verilog models, from the extracted cells
+lib: all
+	tclsh char/char.tcl
+	tclsh char/verilog.tcl
+
 # copy rebuilt views over the committed ones
-views: all
+views: lib
 	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 doc:
 	tclsh doc/template.tcl > doc/template.md
@@ -40,9 +47,13 @@ unit:
 	tclsh tests/all.tcl
 
 test:
+	$(MAKE) lib
 	$(MAKE) unit
-	$(MAKE) all
-	signoff run signoff/ubatl.toml
+	signoff run -j $(CORES) signoff/ubatl.toml
+
+# the whole of make test on two cores, timed stage by stage, into doc/bench-ci.md
+bench-ci:
+	tclsh benches/benchci.tcl
 
 clean:
 	rm -rf build

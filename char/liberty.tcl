@@ -1,0 +1,273 @@
+# Liberty: tables, the writer and a reader of our own files
+
+namespace eval liberty {
+    # Units of the written files: time ns, capacitance pF, energy pJ, leakage pW
+    variable digits 6
+}
+
+proc liberty::fail {message} {
+    return -code error -errorcode {CHAR LIBERTY} $message
+}
+
+proc liberty::number {value} {
+    variable digits
+    set text [format %.${digits}g $value]
+    if {[string first e $text] >= 0} {
+        set text [format %.${digits}f $value]
+    }
+    return $text
+}
+
+# Table from a dict of {ROW COLUMN} to value; every cell of the rows by
+# columns must be present, and rows come out in index order
+proc liberty::table {values rows columns what} {
+    set table {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            if {![dict exists $values [list $row $column]]} {
+                fail "$what: no value at row $row, column $column"
+            }
+            lappend line [dict get $values [list $row $column]]
+        }
+        lappend table $line
+    }
+    if {[dict size $values] != $rows * $columns} {
+        fail "$what: [dict size $values] values for a $rows by $columns table"
+    }
+    return $table
+}
+
+proc liberty::greater {first second} {
+    return [expr {$first >= $second ? $first : $second}]
+}
+
+proc liberty::quoted_list {numbers} {
+    set items {}
+    foreach value $numbers {
+        lappend items [number $value]
+    }
+    return "\"[join $items {, }]\""
+}
+
+# Indented group text
+proc liberty::group {indent head body} {
+    set pad [string repeat "  " $indent]
+    set lines [list "$pad$head \{"]
+    foreach line $body {
+        lappend lines "$pad  $line"
+    }
+    lappend lines "$pad\}"
+    return $lines
+}
+
+proc liberty::table_group {kind template rows} {
+    set lines [list "$kind ($template) \{" "  values ( \\"]
+    set count [llength $rows]
+    set index 0
+    foreach row $rows {
+        incr index
+        set end [expr {$index < $count ? ", \\" : " \\"}]
+        lappend lines "    [quoted_list $row]$end"
+    }
+    lappend lines "  );" "\}"
+    return $lines
+}
+
+# thresholds: shares of the swing, {delay D low L high H}
+proc liberty::header {name corner slews loads thresholds} {
+    foreach key {delay low high} {
+        set $key [dict get $thresholds $key]
+        set ${key}_pct [number [expr {100.0 * [set $key]}]]
+    }
+    set vdd [dict get $corner vdd]
+    set vnw [expr {$vdd - [dict get $corner fbb]}]
+    set lines [list \
+        "comment : \"ubatl, written by char/char.tcl from ngspice runs on the extracted cells\";" \
+        "delay_model : table_lookup;" \
+        "time_unit : \"1ns\";" \
+        "voltage_unit : \"1V\";" \
+        "current_unit : \"1uA\";" \
+        "pulling_resistance_unit : \"1kohm\";" \
+        "leakage_power_unit : \"1pW\";" \
+        "capacitive_load_unit (1, pf);" \
+        "nom_process : 1;" \
+        "nom_temperature : [dict get $corner temp];" \
+        "nom_voltage : $vdd;" \
+        "input_threshold_pct_rise : $delay_pct;" \
+        "input_threshold_pct_fall : $delay_pct;" \
+        "output_threshold_pct_rise : $delay_pct;" \
+        "output_threshold_pct_fall : $delay_pct;" \
+        "slew_lower_threshold_pct_rise : $low_pct;" \
+        "slew_lower_threshold_pct_fall : $low_pct;" \
+        "slew_upper_threshold_pct_rise : $high_pct;" \
+        "slew_upper_threshold_pct_fall : $high_pct;" \
+        "slew_derate_from_library : 1;" \
+        "default_max_transition : [number [lindex $slews end]];" \
+        "voltage_map (VDD, $vdd);" \
+        "voltage_map (VSS, 0);" \
+        "voltage_map (VNW, $vnw);"]
+    lappend lines {*}[group 0 "operating_conditions ($name)" [list \
+        "process : 1;" "temperature : [dict get $corner temp];" "voltage : $vdd;"]]
+    lappend lines "default_operating_conditions : $name;"
+
+    # straight ramp from rail to rail
+    set shares [list 0 $low $delay $high 1]
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach share $shares {
+            lappend row [expr {$share * $slew / ($high - $low)}]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[group 0 "lu_table_template (driver_waveform)" [list \
+        "variable_1 : input_net_transition;" "variable_2 : normalized_voltage;" \
+        "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $shares]);"]]
+    lappend lines {*}[group 0 "normalized_driver_waveform (driver_waveform)" [concat \
+        [list "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $shares]);"] \
+        [list "values ([join [lmap row $rows {quoted_list $row}] {, }]);"]]]
+    lappend lines {*}[group 0 "lu_table_template (delay_template)" [list \
+        "variable_1 : input_net_transition;" "variable_2 : total_output_net_capacitance;" \
+        "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $loads]);"]]
+    lappend lines {*}[group 0 "power_lut_template (energy_template)" [list \
+        "variable_1 : input_transition_time;" "variable_2 : total_output_net_capacitance;" \
+        "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $loads]);"]]
+    return $lines
+}
+
+proc liberty::pg_pins {} {
+    return [concat \
+        [group 0 "pg_pin (VDD)" {"voltage_name : VDD;" "pg_type : primary_power;"}] \
+        [group 0 "pg_pin (VSS)" {"voltage_name : VSS;" "pg_type : primary_ground;"}] \
+        [group 0 "pg_pin (VNW)" {"voltage_name : VNW;" "pg_type : nwell;" "physical_connection : device_layer;"}]]
+}
+
+proc liberty::library {name header cells} {
+    set body $header
+    foreach cell $cells {
+        lappend body "" {*}$cell
+    }
+    return "[join [group 0 "library ($name)" $body] "\n"]\n"
+}
+
+# Reader: the groups of a Liberty file as a tree of {head attributes groups},
+# where attributes is a list of {name value} in file order
+
+proc liberty::read {path} {
+    if {![file readable $path]} {
+        fail "no Liberty file $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    regsub -all {/\*.*?\*/} $text "" text
+    regsub -all {\\\n} $text " " text
+    set brace [string first "\{" $text]
+    if {$brace < 0 || ![string match "library *" [string trim [string range $text 0 [expr {$brace - 1}]]]]} {
+        fail "$path: no library group"
+    }
+    set position 0
+    set tree [parse_group $text position $path]
+    if {[string trim [string range $text $position end]] ne ""} {
+        fail "$path: text after the library group"
+    }
+    return $tree
+}
+
+# One group from position, which is left after its closing brace
+proc liberty::parse_group {text positionName path} {
+    upvar $positionName position
+    set brace [string first "\{" $text $position]
+    set name [string trim [string range $text $position [expr {$brace - 1}]]]
+    set position [expr {$brace + 1}]
+    set attributes {}
+    set groups {}
+    while 1 {
+        set next {}
+        foreach mark [list "\{" ";" "\}"] {
+            set at [string first $mark $text $position]
+            if {$at >= 0} {
+                lappend next [list $at $mark]
+            }
+        }
+        if {[llength $next] == 0} {
+            fail "$path: group '$name' is not closed"
+        }
+        lassign [lindex [lsort -integer -index 0 $next] 0] at mark
+        set statement [string trim [string range $text $position [expr {$at - 1}]]]
+        switch -- $mark {
+            "\}" {
+                if {$statement ne ""} {
+                    fail "$path: garbled statement '$statement' in group '$name'"
+                }
+                set position [expr {$at + 1}]
+                return [list $name $attributes $groups]
+            }
+            "\{" {
+                if {$statement eq ""} {
+                    fail "$path: a group with no name in group '$name'"
+                }
+                lappend groups [parse_group $text position $path]
+            }
+            ";" {
+                set position [expr {$at + 1}]
+                if {[regexp {^(\w+)\s*:\s*(.*)$} $statement -> key value]} {
+                    lappend attributes [list $key [string trim $value "\" "]]
+                } elseif {[regexp {^(\w+)\s*\((.*)\)$} $statement -> key value]} {
+                    lappend attributes [list $key $value]
+                } else {
+                    fail "$path: garbled statement '$statement' in group '$name'"
+                }
+            }
+        }
+    }
+}
+
+proc liberty::children {group pattern} {
+    set found {}
+    foreach child [lindex $group 2] {
+        if {[string match $pattern [lindex $child 0]]} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc liberty::attribute {group key} {
+    foreach pair [lindex $group 1] {
+        if {[lindex $pair 0] eq $key} {
+            return [lindex $pair 1]
+        }
+    }
+    fail "group '[lindex $group 0]' has no $key"
+}
+
+proc liberty::cell {tree name} {
+    set found [children $tree "cell ($name)"]
+    if {[llength $found] != 1} {
+        fail "[llength $found] cells named $name in the library"
+    }
+    return [lindex $found 0]
+}
+
+# values of a table group as a list of rows of numbers
+proc liberty::values {group} {
+    set text [attribute $group values]
+    set rows {}
+    foreach row [regexp -all -inline {"[^"]*"} $text] {
+        set numbers {}
+        foreach item [split [string trim $row {"}] ,] {
+            set item [string trim $item]
+            if {![string is double -strict $item]} {
+                fail "table [lindex $group 0]: '$item' is not a number"
+            }
+            lappend numbers $item
+        }
+        lappend rows $numbers
+    }
+    if {[llength $rows] == 0} {
+        fail "table [lindex $group 0] has no values"
+    }
+    return $rows
+}

@@ -1,0 +1,12 @@
+// TAP, written by char/verilog.tcl
+`timescale 1ns / 1ps
+`celldefine
+module TAP (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+    inout VNW
+`endif
+);
+endmodule
+`endcelldefine

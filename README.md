@@ -12,15 +12,20 @@ spacing and enclosure from the kit's rule file when it runs.
 These two commands do all the set-up on a fresh machine:
 
     make          # rebuild every cell from specs/ into build/cells/
-    make test     # unit tests, rebuild, then signoff run signoff/ubatl.toml
+    make test     # rebuild and characterise, unit tests, then signoff run signoff/ubatl.toml
 
 The last line of `make test` is the verdict of `signoff`, the sign-off command installed on the machine. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its
 reason, and no release is cut while that list holds a row. CI runs `bash .ci/run`, which installs what it uses,
 prints signoff/pending and calls `make test`.
 
-After a change to the synthesiser, `make views` copies the rebuilt LEF and SPICE over the committed ones in lef/
-and spice/, and `make doc` rewrites doc/template.md. signoff compares the committed views with the rebuilt ones.
+`make lib` characterises the cells on their extracted netlists and writes the Liberty files to build/lib/ and the
+Verilog models to build/verilog/ (doc/characterisation.md). After a change to the synthesiser or the characteriser,
+`make views` copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in lef/, spice/, lib/ and
+verilog/, and `make doc` rewrites doc/template.md. signoff compares the committed views with the rebuilt ones.
+
+`make bench-ci` runs every stage of `make test` on two cores and writes the times to doc/bench-ci.md. It is a
+benchmark, not part of CI.
 
 ## Tools
 
@@ -30,7 +35,8 @@ and spice/, and `make doc` rewrites doc/template.md. signoff compares the commit
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
-| GNU time | CPU time of the ngspice runs of benches/truthtable.tcl and benches/review.tcl |
+| GNU time | CPU time of the ngspice runs of the characteriser and the benches |
+| taskset | `make bench-ci`, which holds every stage to two cores |
 | IHP SG13G2 open PDK | under $PDK_ROOT/ihp-sg13g2 |
 
 ## Cells
@@ -50,6 +56,9 @@ used like a flip-flop. doc/gates.md describes its circuit, layout and pins.
 
 VNW is the NWell bias rail. Row cells have no well ties, so their NWell carries no label and their LEF lists VNW as
 a power pin with no shape. TAP ties the NWell to its full-height VNW stripe on Metal2 and the substrate to VSS.
+TAP has no logic, so its stated bench stands in for the models checks: `tclsh benches/taptie.tcl` extracts the row
+TAP, INV_X1, TAP flat and reports tied = 1 when every PMOS body is on VNW and every NMOS body on VSS
+(doc/taptie.md). signoff runs it as the bench tap_tie.
 
 TIE is a cross-coupled pair, with the PMOS gate on LO and the NMOS gate on HI. Its only other state (HI low, LO high)
 has both devices off, and their leakage pulls HI up and LO down until the pair latches the right way.
