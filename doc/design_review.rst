@@ -2,7 +2,8 @@ Design review
 =============
 
 These are the findings of the design review of the first plan (R1 to R10), of the later bank-bridge change
-(R11 to R13) and of a second review of the plan (R14 to R16). Each has its failing case, the fix made to the plan,
+(R11 to R13), of a second review of the plan (R14 to R16) and of the review of the characterisation and budget
+change that followed it (R17 to R21). Each has its failing case, the fix made to the plan,
 and the test or run that covers it. Where that test does not exist yet the row says open and names the part that
 will cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic
 simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V and 25 C.
@@ -59,13 +60,17 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - Stage budgets of 57 of 60 minutes on eight cores come to about 200 minutes on two.
      - high
      - Simulation budgeted in core-minutes, a fault rebuilds only its cell, searches run inside one ngspice process.
-     - open: ``make bench-ci``, with the characteriser.
+     - ``make bench-ci`` runs every stage of ``make test`` on two cores (doc/bench-ci.md). With the cells built so far
+       it took 7.4 minutes. Open until every cell and corner is in: the run grows with them, and R16 and R18 hold
+       the figure that decides the fit.
    * - R7
      - Full constraint tables with bisection need about 27,000 ngspice runs.
      - high
      - 2 by 2 constraint tables under one stated side state, seeded searches with a fixed step count, one ngspice
        process per search, 5 by 5 delay tables with two edges and two outputs per transient.
-     - open: the run count in ``make bench-ci`` and signoff's arcs check, with the characteriser.
+     - The characteriser measures both edges of the output per transient, one input-slew row per deck, and counts
+       its transients (50 for INV_X1 at two corners, doc/bench-ci.md). signoff's arcs check passes INV_X1's 5 by 5
+       tables. Open: the threshold gates' tables and constraint searches, with their sequential Liberty.
    * - R8
      - The supply sweep alone is about 68,000 runs, 72 minutes on eight cores.
      - high
@@ -137,5 +142,44 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - high
      - 60 minutes on two cores is the only limit, and each budget line is its transient count times the measured
        time per transient. Fixed in the plan.
-     - Not built yet. ``make bench-ci`` on two cores with the extracted TLMAJ3 will cover it. Until the plan's cuts
-       bring a transient under 0.45 core-seconds, the cost stays open.
+     - ``make bench-ci`` times one two-cycle transient of the extracted TLMAJ3 on one core, with the truth-table
+       bench's 10 ps step: 0.60 core-seconds for the transient and 1.11 with the models loaded (doc/bench-ci.md).
+       That is over the 0.45 that the plan requires, so the cost stays open (review:r16_transient_time in
+       signoff/pending). The plan's cuts, a coarser step and secant margin searches, are not made yet.
+   * - R17
+     - TLSUM's 184 and 375 ps patterns under one ``when`` class. signoff compares an arc with the slowest state its
+       ``when`` allows, so a table holding the fastest is 51% out, and one holding the class's slowest leaves hold
+       analysis up to 190 ps optimistic.
+     - high
+     - Two arcs per output edge. The arc with no ``when`` holds the slowest pattern, and an arc whose ``when`` is the
+       full minterm of the fastest pattern holds that pattern alone.
+     - open: the threshold gates' sequential Liberty, judged by signoff's arcs check, and the pattern sweep in each
+       datasheet.
+   * - R18
+     - About 15,200 transients against 40 core-minutes allow 0.16 core-seconds each, where one flip-flop transient
+       took 0.5 to 1.6.
+     - high
+     - Budgets counts transients line by line (about 8,000), and each line's budget is its count times the time
+       ``make bench-ci`` measures on the extracted TLMAJ3.
+     - ``make bench-ci`` measures it: 0.60 core-seconds a transient, so the 8,024 transients of the plan come to
+       80 core-minutes against 60. Open with R16.
+   * - R19
+     - Margins hold down to 0.70 V, so Vlow is 0.85 V and the slow corner 0.765 V. A check at Vlow and Vlow - 50 mV
+       never reaches either.
+     - medium
+     - The supply check runs at 0.9 Vlow and one 50 mV step below, ss at both temperatures.
+     - open: the supply-check bench's rows, which are written and pending.
+   * - R20
+     - A joint bench that moved B and C one after the other would report no excess, and the block had no period and
+       no timing run to carry it.
+     - medium
+     - A limit row per gate and corner for the excess, a second simulation at one point, and the block's own timing
+       run with the excess as clock uncertainty.
+     - open: the joint bench, with the sequential Liberty, and the block's timing rows.
+   * - R21
+     - A stage that keeps one core busy for 10 CPU-minutes was projected at 5 minutes on two cores, and OpenROAD's
+       minutes were measured with a thread on every core.
+     - medium
+     - ``make bench-ci`` runs the whole CI on two cores and records the wall time.
+     - ``make bench-ci`` runs each stage of ``make test`` under ``taskset`` on two CPUs and records its wall and CPU
+       time (doc/bench-ci.md). The apt-get step is not timed, and the block's flow is not built yet.
