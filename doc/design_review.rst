@@ -143,9 +143,11 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - 60 minutes on two cores is the only limit, and each budget line is its transient count times the measured
        time per transient. Fixed in the plan.
      - ``make bench-ci`` times one two-cycle transient of the extracted TLMAJ3 on one core, with the truth-table
-       bench's 10 ps step: 0.60 core-seconds for the transient and 1.11 with the models loaded (doc/bench-ci.md).
-       That is over the 0.45 that the plan requires, so the cost stays open (review:r16_transient_time in
-       signoff/pending). The plan's cuts, a coarser step and secant margin searches, are not made yet.
+       bench's 10 ps step: 0.36 core-seconds for the transient and 0.86 with the models loaded (doc/bench-ci.md).
+       An earlier run, with other jobs on the machine, gave 0.60 and 1.11. In the same two-core run the truth-table
+       bench spent 0.47 to 0.64 core-seconds a transient, loading included, so the 0.45 of the plan is not shown to
+       hold and the cost stays open (review:r16_transient_time in signoff/pending). The plan's cuts are not made
+       yet.
    * - R17
      - TLSUM's 184 and 375 ps patterns under one ``when`` class. signoff compares an arc with the slowest state its
        ``when`` allows, so a table holding the fastest is 51% out, and one holding the class's slowest leaves hold
@@ -161,8 +163,9 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - high
      - Budgets counts transients line by line (about 8,000), and each line's budget is its count times the time
        ``make bench-ci`` measures on the extracted TLMAJ3.
-     - ``make bench-ci`` measures it: 0.60 core-seconds a transient, so the 8,024 transients of the plan come to
-       80 core-minutes against 60. Open with R16.
+     - ``make bench-ci`` measures it. At 0.36 core-seconds the 8,024 transients of the plan come to 48
+       core-minutes, and at the truth-table bench's 0.47 to 0.64 to 63 to 86 core-minutes, against 60. Open with
+       R16.
    * - R19
      - Margins hold down to 0.70 V, so Vlow is 0.85 V and the slow corner 0.765 V. A check at Vlow and Vlow - 50 mV
        never reaches either.

@@ -88,7 +88,7 @@ From `make lib` in this checkout on 2026-12-20, middle grid point (0.15 ns, 12 f
 | leakage, A high | 57.1 pW | 503.6 pW |
 | TIE leakage | 26.9 pW | 5.6 pW |
 
-The run wrote 14 decks with 50 transients and took 31 core-seconds. `signoff run signoff/ubatl.toml --only
+The run wrote 14 decks with 50 transients and took 31 to 32 core-seconds over two runs on eight cores. `signoff run signoff/ubatl.toml --only
 logic,liberty,arcs -v` then passed every item of INV_X1 and TIE at both corners. The arcs check put each delay and
 slew it chose within 0.8% of its own ngspice run (for example cell_fall at typ_1p20V_25C, 0.15 ns and 100 fF: 254.1
 ps in the table and 254.3 ps in ngspice), the pin capacitance within 0.1% and the energy within 0.3%.

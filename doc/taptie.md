@@ -11,7 +11,7 @@ transistor:
     tclsh benches/taptie.tcl
 
 It reads the built layouts build/cells/NAME/NAME.mag, so `make` must have run, and it works in SIGNOFF_DIR, or in
-build/benches/taptie/ when run by hand.
+build/benches/taptie/ when run outside signoff.
 
 ## Row
 
