@@ -10,7 +10,7 @@ namespace eval char {
     variable kinds {inverter tie}
 }
 
-foreach part {measure pool decks liberty} {
+foreach part {ngspice decks liberty} {
     source [file join $char::root char $part.tcl]
 }
 if {![namespace exists ::spec]} {
@@ -40,7 +40,7 @@ proc char::area {name} {
     if {![file readable $path]} {
         fail "no LEF $path: build the cells first"
     }
-    set text [pool::read_text $path]
+    set text [ngspice::read_text $path]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         fail "$path has no SIZE"
     }
@@ -237,7 +237,7 @@ proc char::run {names} {
 
     set jobs {}
     set expected [dict create]
-    foreach corner [dict keys $decks::corners] {
+    foreach corner [decks::names] {
         foreach cell $cells {
             foreach job [[dict get $specs $cell kind]_jobs $cell $corner] {
                 lassign $job name deck records
@@ -246,21 +246,21 @@ proc char::run {names} {
             }
         }
     }
-    set runs [pool::run $jobs [file join $root build char]]
+    set runs [ngspice::pool $jobs [file join $root build char]]
 
     set results [dict create]
     set core_seconds 0.0
     set transients 0
     dict for {name run} $runs {
         lassign $run log seconds
-        dict set results $name [measure::records $log $name [dict get $expected $name]]
+        dict set results $name [ngspice::records $log $name [dict get $expected $name]]
         set core_seconds [expr {$core_seconds + $seconds}]
         incr transients [regexp -all -line {^\s*tran\s} [lindex [lsearch -inline -index 0 $jobs $name] 1]]
     }
 
     set folder [file join $root build lib]
     file mkdir $folder
-    foreach corner [dict keys $decks::corners] {
+    foreach corner [decks::names] {
         set groups {}
         foreach cell $cells {
             lappend groups [[dict get $specs $cell kind]_cell $cell $corner $results]
@@ -269,7 +269,7 @@ proc char::run {names} {
         set header [liberty::header $corner [decks::corner $corner] $decks::slews $decks::loads \
             [decks::thresholds]]
         set path [file join $folder $name.lib]
-        pool::write_text $path [liberty::library $name $header $groups]
+        ngspice::write_text $path [liberty::library $name $header $groups]
         puts "char: wrote build/lib/$name.lib"
     }
     puts [format "char: %d decks, %d transients, %.1f core-s" [llength $jobs] $transients $core_seconds]

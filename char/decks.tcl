@@ -1,20 +1,6 @@
 # ngspice decks around the extracted netlists
 
 namespace eval decks {
-    # Corners as signoff/ubatl.limits.toml gives them; VNW is vdd - fbb
-    variable corners {
-        typ_1p20V_25C   {process tt vdd 1.20 temp 25 fbb 0}
-        slow_1p08V_125C {process ss vdd 1.08 temp 125 fbb 0}
-    }
-
-    # Model sections as signoff loads them, by process
-    variable sections {
-        tt {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
-            cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt}
-        ss {cornerMOSlv.lib mos_ss cornerMOShv.lib mos_ss cornerRES.lib res_typ
-            cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_ss}
-    }
-
     # Thresholds, shares of the swing. An input ramp is straight, so its
     # 20 to 80% time is the table's slew and it runs 0 to 100% in slew / 0.6.
     variable delay_share 0.5
@@ -37,28 +23,19 @@ proc decks::fail {message} {
     return -code error -errorcode {CHAR DECK} $message
 }
 
+# Corners of the specification, VNW at vdd - fbb
+proc decks::names {} {
+    return [dict keys [ngspice::corners]]
+}
+
 proc decks::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        fail "no corner $name"
-    }
-    return [dict get $corners $name]
+    set corner [ngspice::corner $name]
+    dict set corner fbb [ngspice::parameter $corner fbb]
+    return $corner
 }
 
 proc decks::header {name} {
-    variable sections
-    set corner [corner $name]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set lines {}
-    foreach {file section} [dict get $sections [dict get $corner process]] {
-        lappend lines ".lib [file join $models $file] $section"
-    }
-    lappend lines ".include [file join $models sg13g2_bondpad.lib]"
-    lappend lines ".option seed=1"
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=[dict get $corner vdd]"
-    lappend lines ".param fbb=[dict get $corner fbb]"
-    return [join $lines "\n"]
+    return [string trimright [ngspice::header $name] "\n"]
 }
 
 proc decks::supplies {} {

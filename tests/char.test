@@ -9,7 +9,7 @@ proc char_case {name} {
 }
 
 proc char_records {name expected} {
-    return [measure::records [read_text [char_case $name]] $name $expected]
+    return [ngspice::records [read_text [char_case $name]] $name $expected]
 }
 
 set char_expected {{cell_fall 0} {cell_rise 0} {cell_fall 1} {cell_rise 1}}
@@ -17,7 +17,7 @@ set char_expected {{cell_fall 0} {cell_rise 0} {cell_fall 1} {cell_rise 1}}
 # Numbers
 
 proc char_numbers {texts} {
-    lmap text $texts {format %.4g [measure::number $text x]}
+    lmap text $texts {format %.4g [ngspice::number $text x]}
 }
 
 test char-1.1 {plain and exponent numbers} -body {
@@ -31,7 +31,7 @@ test char-1.2 {unit prefixes} -body {
 test char-1.3 {garbled numbers fail} -body {
     set failed {}
     foreach text {"" nan inf 1.2.3 12.5x p3 --1} {
-        lappend failed [catch {measure::number $text x}]
+        lappend failed [catch {ngspice::number $text x}]
     }
     set failed
 } -result {1 1 1 1 1 1 1}
@@ -112,10 +112,10 @@ test char-3.6 {a straight ramp runs rail to rail in the slew over 0.6} -body {
 test char-4.1 {good decks run, each in a worker's folder} -body {
     set folder [scratch char_pool]
     set deck [read_text [char_case divider.sp]]
-    set runs [pool::run [list [list first $deck] [list second $deck] [list third $deck]] $folder 2]
+    set runs [ngspice::pool [list [list first $deck] [list second $deck] [list third $deck]] $folder 2]
     set values {}
     foreach name {first second third} {
-        lappend values [dict get [measure::records [lindex [dict get $runs $name] 0] $name {{middle 0}}] {middle 0}]
+        lappend values [dict get [ngspice::records [lindex [dict get $runs $name] 0] $name {{middle 0}}] {middle 0}]
     }
     list $values [lsort [glob -tails -directory $folder worker*]]
 } -result {{0.75 0.75 0.75} {worker1 worker2}}
@@ -124,20 +124,33 @@ test char-4.2 {a failing deck fails the run with its name} -body {
     set folder [scratch char_pool]
     set good [read_text [char_case divider.sp]]
     set bad [read_text [char_case broken.sp]]
-    pool::run [list [list first $good] [list broken $bad] [list third $good]] $folder 2
+    ngspice::pool [list [list first $good] [list broken $bad] [list third $good]] $folder 2
 } -returnCodes error -match glob -result {ngspice failed on broken (*}
 
 test char-4.3 {a repeated deck name fails} -body {
     set deck [read_text [char_case divider.sp]]
-    pool::run [list [list same $deck] [list same $deck]] [scratch char_pool] 1
+    ngspice::pool [list [list same $deck] [list same $deck]] [scratch char_pool] 1
 } -returnCodes error -match glob -result {*repeated*}
 
 test char-4.4 {a garbled worker count fails} -body {
     set ::env(CHAR_WORKERS) two
-    catch {pool::cores} message
+    catch {ngspice::cores} message
     unset ::env(CHAR_WORKERS)
     set message
 } -result {worker count 'two' is not a positive integer}
+
+test char-4.5 {every log fault fails the characteriser's pool} -body {
+    set deck [read_text [char_case divider.sp]]
+    set results {}
+    foreach fault [concat $::log_faults {{drop {^measure middle}} {repeat {^measure middle}}}] {
+        lassign [with_spoiled_ngspice $fault {
+            set runs [ngspice::pool [list [list divider $deck]] [scratch char_spoiled] 1]
+            ngspice::records [lindex [dict get $runs divider] 0] divider {{middle 0}}
+        }] status message
+        lappend results [list $status [regexp {ngspice says|no record middle|given twice} $message]]
+    }
+    set results
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
 
 # Liberty reader and Verilog delays
 
@@ -196,8 +209,8 @@ test char-7.1 {TIE leakage within 5% of a transient average} -body {
         "let power = -(1.2 * i(vdd) + 1.2 * i(vnw))" \
         "meas tran supply avg power from=10n to=20n" \
         "echo \"measure supply 0 \$&supply\"" ".endc" ".end" ""] "\n"]
-    set runs [pool::run [list [list tie_transient $deck]] [scratch char_tie] 1]
-    set transient [dict get [measure::records [lindex [dict get $runs tie_transient] 0] tie {{supply 0}}] {supply 0}]
+    set runs [ngspice::pool [list [list tie_transient $deck]] [scratch char_tie] 1]
+    set transient [dict get [ngspice::records [lindex [dict get $runs tie_transient] 0] tie {{supply 0}}] {supply 0}]
     set transient_pW [expr {$transient * 1e12}]
     set ratio [expr {$liberty_pW / $transient_pW}]
     list [expr {$ratio > 0.95 && $ratio < 1.05}] [format %.1f $liberty_pW] [format %.1f $transient_pW]

@@ -36,3 +36,31 @@ proc scratch {name} {
     file mkdir $folder
     return $folder
 }
+
+# Runs script with ngspice on PATH replaced by tests/cases/ngspice/bin/ngspice,
+# which spoils the real one's output: fault is add LINE, drop REGEX or
+# repeat REGEX. Returns {status message}.
+proc with_spoiled_ngspice {fault script} {
+    set real [auto_execok ngspice]
+    if {$real eq ""} {
+        error "ngspice is not installed"
+    }
+    lassign $fault kind value
+    set path $::env(PATH)
+    set ::env(FAKE_NGSPICE_REAL) [lindex $real 0]
+    set ::env(FAKE_NGSPICE_[string toupper $kind]) $value
+    set ::env(PATH) "[file join $::cases ngspice bin]:$path"
+    auto_reset
+    set status [catch {uplevel 1 $script} message]
+    set ::env(PATH) $path
+    unset ::env(FAKE_NGSPICE_REAL) ::env(FAKE_NGSPICE_[string toupper $kind])
+    auto_reset
+    return [list $status $message]
+}
+
+# The log faults that every ngspice caller must fail on
+set ::log_faults {
+    {add "Error: no such device xyz"}
+    {add "Warning: singular matrix:  check node a"}
+    {add "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-22: cause unrecorded."}
+}
