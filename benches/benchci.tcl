@@ -8,6 +8,11 @@ namespace eval benchci {
     variable cores 2
     variable limit_minutes 60
     variable repeats 3
+
+    # the architecture's Budgets: two-cycle trials of all benches at every
+    # corner, and the core-minutes they may take
+    variable plan_trials 7700
+    variable plan_core_minutes 60
 }
 
 source [file join $benchci::root benches truthtable.tcl]
@@ -56,23 +61,41 @@ proc benchci::timed {folder cpus name command} {
     return [list $wall [expr {$user + $system}] [truth::read_text $log]]
 }
 
-# Transients printed by the truth-table bench in signoff's spec and fault runs
-proc benchci::bench_transients {folder} {
+# Transients, clock cycles and core-seconds of the truth-table bench in
+# signoff's spec and fault runs
+proc benchci::bench_totals {folder} {
     if {![file isdirectory $folder]} {
         fail "no signoff output folder $folder"
     }
-    set total 0
+    set totals [dict create transients 0 cycles 0 core_s 0.0]
     set found 0
     foreach log [exec find $folder -name command.log] {
-        foreach {line count} [regexp -all -inline -line {^transients = (\d+)$} [truth::read_text $log]] {
-            incr total $count
-            incr found
+        set text [truth::read_text $log]
+        if {![regexp -line {^transients = } $text]} continue
+        foreach key {transients cycles core_s} {
+            if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+                fail "$log has no figure $key"
+            }
+            dict set totals $key [expr {[dict get $totals $key] + $value}]
         }
+        incr found
     }
     if {$found == 0} {
         fail "no truth-table bench run under $folder"
     }
-    return $total
+    return $totals
+}
+
+# Core-seconds a two-cycle trial at the bench's rate, and the plan's
+# trials at that rate in core-minutes
+proc benchci::projection {totals} {
+    variable plan_trials
+    set cycles [dict get $totals cycles]
+    if {$cycles <= 0} {
+        fail "the truth-table bench simulated no cycles"
+    }
+    set trial [expr {2.0 * [dict get $totals core_s] / $cycles}]
+    return [list $trial [expr {$plan_trials * $trial / 60.0}]]
 }
 
 proc benchci::check_seconds {report} {
@@ -94,26 +117,25 @@ proc benchci::check_seconds {report} {
 }
 
 # One transient on one CPU: a deck with the transient and the same deck
-# without it, so that model loading can be told apart
+# without it, so that model loading can be told apart. Each deck prints
+# one record, so a missing or repeated one fails like any other run.
 proc benchci::transient_time {folder cpu name deck_with deck_without} {
     variable repeats
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    file copy -force $init [file join $folder .spiceinit]
     set times {}
     foreach kind {with without} {
-        truth::write_text [file join $folder $name.$kind.sp] [set deck_$kind]
         set samples {}
         for {set run 0} {$run < $repeats} {incr run} {
-            lassign [timed $folder $cpu $name.$kind \
-                "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $name.$kind.sp"] wall seconds text
-            if {[regexp -line {^\s*Error} $text]} {
-                fail "$name.$kind: ngspice error, see [file join $folder $name.$kind.log]"
-            }
+            lassign [ngspice::run $folder $name.$kind [set deck_$kind] "taskset -c $cpu"] text seconds
+            ngspice::records $text $name.$kind {{done 0}}
             lappend samples $seconds
         }
         lappend times [lindex [lsort -real $samples] [expr {$repeats / 2}]]
     }
     return $times
+}
+
+proc benchci::finish_lines {vector} {
+    return [list "echo \"measure done 0 \$&$vector\"" .endc .end ""]
 }
 
 proc benchci::inverter_decks {repo} {
@@ -128,34 +150,35 @@ proc benchci::inverter_decks {repo} {
         [decks::header typ_1p20V_25C] ".include $netlist" [decks::supplies] \
         "Va a 0 pwl(0 0 ${decks::start_ns}n 0 [expr {$decks::start_ns + $ramp}]n {vdd}\
             [expr {$decks::start_ns + $window}]n {vdd} [expr {$decks::start_ns + $window + $ramp}]n 0)" \
-        "Cload y 0 ${load}p" "Xdut a y vdd vss vnw INV_X1"]
-    set with [join [concat $circuit [list .control "tran ${decks::step_ps}p ${stop}n" .endc .end ""]] "\n"]
-    set without [join [concat $circuit [list .control op .endc .end ""]] "\n"]
+        "Cload y 0 ${load}p" "Xdut a y vdd vss vnw INV_X1" .control]
+    set with [join [concat $circuit [list "tran ${decks::step_ps}p ${stop}n" "meas tran last find v(y) at=${stop}n"] \
+        [finish_lines last]] "\n"]
+    set without [join [concat $circuit [list op] [finish_lines v(y)]] "\n"]
     return [list $with $without]
 }
 
-# TLMAJ3 from 000 to 011 (sum T) over two cycles, as the truth-table bench
-# runs it at typ_1p20V_25C
+# TLMAJ3 decides 011 after 000 and after itself, one trial of the
+# truth-table bench at typ_1p20V_25C
 proc benchci::gate_decks {repo} {
     if {[catch {exec -ignorestderr sh -c "cd '$repo' && signoff extract signoff/ubatl.toml TLMAJ3 2>&1"} message]} {
         fail "signoff extract failed on TLMAJ3: $message"
     }
     set netlist [file join $repo build extracted TLMAJ3.spice]
     set gate [truth::gate TLMAJ3]
-    set clock [truth::clock typ_1p20V_25C]
-    set period [expr {[dict get $clock high] + [dict get $clock low]}]
-    set edges [list $truth::first_edge_ps [expr {$truth::first_edge_ps + $period}]]
-    set stop [expr {[lindex $edges end] + $period}]
-    set change [expr {$truth::first_edge_ps + [dict get $clock high] / 2}]
-    set inputs [list "VCLK clk 0 [truth::clock_pwl $edges [dict get $clock high] $stop]"]
+    set corner [ngspice::corner typ_1p20V_25C]
+    set timing [truth::timing typ_1p20V_25C [ngspice::parameter $corner clk_low_ps]]
+    set edges [lrange [truth::trial_times $timing] 0 2]
+    set stop [lindex [truth::trial_times $timing] 3]
+    set change [expr {[lindex $edges 0] + [dict get $timing high] / 2}]
+    set inputs [list "VCLK clk 0 [truth::clock_pwl $edges [dict get $timing high] $stop]"]
     foreach input {A B C} level {0 1 1} {
         lappend inputs "V$input [string tolower $input] 0 [truth::level_pwl [list 0 [expr {$level ? "\{vdd\}" : 0}]] $change $stop]"
     }
-    source [file join $repo char decks.tcl]
-    set circuit [list "* TLMAJ3, one two-cycle transient" [decks::header typ_1p20V_25C] \
-        ".include $netlist" [truth::circuit $gate TLMAJ3 [string tolower [truth::ports $gate]] $inputs]]
-    set with [join [concat $circuit [list .control "tran [truth::ps $truth::step_ps] [truth::ps $stop]" .endc .end ""]] "\n"]
-    set without [join [concat $circuit [list .control op .endc .end ""]] "\n"]
+    set circuit [list "* TLMAJ3, one three-cycle trial" [string trimright [ngspice::header typ_1p20V_25C] "\n"] \
+        ".include $netlist" [truth::circuit $gate TLMAJ3 [string tolower [truth::ports $gate]] $inputs] .control]
+    set with [join [concat $circuit [list "tran [truth::ps $truth::step_ps] [truth::ps $stop]" \
+        "meas tran last find v(q) at=[truth::ps $stop]"] [finish_lines last]] "\n"]
+    set without [join [concat $circuit [list op] [finish_lines v(q)]] "\n"]
     return [list $with $without]
 }
 
@@ -190,7 +213,8 @@ proc benchci::run {report} {
                 fail "the characteriser printed no transient count"
             }
         } elseif {$name eq "signoff"} {
-            set transients "[bench_transients [file join $repo build signoff]] in our benches"
+            set bench [bench_totals [file join $repo build signoff]]
+            set transients "[dict get $bench transients] in our benches"
         }
         lappend stages [list $name $wall $cpu $transients]
     }
@@ -222,7 +246,13 @@ pool of $cores for the characteriser and \`signoff run -j $cores\`. The apt-get 
     lappend lines [format "| total | %.1f | %.1f | |" $total_wall $total_cpu]
     lappend lines "" [format "The run took %.1f minutes against the limit of %d, so %.1f minutes are left." \
         [expr {$total_wall / 60.0}] $limit_minutes [expr {$limit_minutes - $total_wall / 60.0}]]
-    lappend lines "signoff ended with: $verdict" "" "Time of each signoff check within its stage. signoff runs its checks side by side, so these add up to more\
+    lassign [projection $bench] trial projected
+    lappend lines "signoff ended with: $verdict" "" \
+        [format "In the signoff stage the truth-table bench ran %d transients of %d clock cycles in all, in %.1f\
+core-seconds with model loading, or %.2f core-seconds a two-cycle trial. At that rate the %d two-cycle trials\
+of the architecture's Budgets come to %.0f core-minutes against the %d it allows." \
+            [dict get $bench transients] [dict get $bench cycles] [dict get $bench core_s] $trial \
+            $benchci::plan_trials $projected $benchci::plan_core_minutes] "" "Time of each signoff check within its stage. signoff runs its checks side by side, so these add up to more\
 than the stage's wall time." "" \
         "| check | s |" "|---|---|"
     foreach {name seconds} $checks {
@@ -233,7 +263,7 @@ same models and finds the operating point." "" \
         "| deck | with the transient, core-s | without, core-s | the transient, core-s |" "|---|---|---|---|" \
         [format "| INV_X1 extracted, middle grid point, both edges | %.2f | %.2f | %.2f |" \
             $inverter_with $inverter_without [expr {$inverter_with - $inverter_without}]] \
-        [format "| TLMAJ3 extracted, two cycles, 000 then 011 | %.2f | %.2f | %.2f |" \
+        [format "| TLMAJ3 extracted, three cycles, 000 then 011 twice | %.2f | %.2f | %.2f |" \
             $gate_with $gate_without [expr {$gate_with - $gate_without}]] ""
     truth::write_text $report [join $lines "\n"]
     puts "benchci: wrote $report"

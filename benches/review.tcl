@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Schematic runs for the second review's cases R14 to R16
 #
-# We run two-cycle transients of TLSUM and TLMAJ3 at tt 1.2 V 25 C. The first
-# cycle sets the output opposite to the second, so the second edge always
+# We run two-cycle transients of TLSUM and TLMAJ3 at corner typ_1p20V_25C. The
+# first cycle sets the output opposite to the second, so the second edge always
 # switches it. Case 1 measures CLK to Q for every TLSUM pattern, case 2 searches
 # the TLMAJ3 setup time with one and with two late inputs, and case 3 times one
 # transient against a budget of 0.45 core-seconds.
@@ -14,14 +14,14 @@ namespace eval review {
     variable work [expr {[info exists ::env(REVIEW_WORK)] ? $::env(REVIEW_WORK)
                          : [file join $root build benches review]}]
     variable workers [expr {[info exists ::env(REVIEW_WORKERS)] ? $::env(REVIEW_WORKERS) : 2}]
+    variable corner typ_1p20V_25C
 
     variable gates {
         TLSUM  {ports {CLK A B C K Q QN VDD VSS VNW} weights {A 1 B 1 C 1 K -2} threshold 1}
         TLMAJ3 {ports {CLK A B C Q QN VDD VSS VNW} weights {A 1 B 1 C 1} threshold 2}
     }
 
-    # levels and waveform, times in ps
-    variable vdd 1.2
+    # load and waveform, times in ps
     variable load_ff 5
     variable ramp 50
     variable edges {500 2500}
@@ -48,9 +48,10 @@ namespace eval review {
     variable tolerance_share 0.05
     variable tolerance_ps 2.0
 
-    variable pool
     variable runs
 }
+
+source [file join $review::root char ngspice.tcl]
 
 # Files
 
@@ -89,15 +90,34 @@ proc review::netlist {gate} {
     return $path
 }
 
-proc review::spiceinit {} {
+# Corner
+
+proc review::corner_values {} {
+    variable corner
+    if {[catch {ngspice::corner $corner} values]} {
+        error "review: $values"
+    }
+    return $values
+}
+
+proc review::vdd {} {
+    return [dict get [corner_values] vdd]
+}
+
+proc review::conditions {} {
+    set values [corner_values]
+    return "[dict get $values process] [dict get $values vdd] V [dict get $values temp] C"
+}
+
+proc review::header {} {
+    variable corner
     if {![info exists ::env(PDK_ROOT)]} {
         error "review: PDK_ROOT is not set"
     }
-    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $path]} {
-        error "review: no ngspice set-up file $path"
+    if {[catch {ngspice::header $corner} text]} {
+        error "review: $text"
     }
-    return $path
+    return [string trimright $text \n]
 }
 
 # Logic
@@ -140,8 +160,7 @@ proc review::previous {gate bits} {
 }
 
 proc review::logic {volts} {
-    variable vdd
-    return [expr {$volts > $vdd / 2.0}]
+    return [expr {$volts > [vdd] / 2.0}]
 }
 
 # Q and QN at the end of each cycle must be complementary and as expected
@@ -176,7 +195,7 @@ proc review::clock_points {} {
     variable edges
     variable high
     variable ramp
-    variable vdd
+    set vdd [vdd]
     set points {0 0}
     foreach edge $edges {
         set fall [expr {$edge + $high}]
@@ -188,7 +207,7 @@ proc review::clock_points {} {
 # An input that steps once, with its 50% point at time
 proc review::step_points {before after time} {
     variable ramp
-    variable vdd
+    set vdd [vdd]
     set start [expr {$time - $ramp / 2.0}]
     return [list 0 [expr {$before * $vdd}] $start [expr {$before * $vdd}] \
                 [expr {$start + $ramp}] [expr {$after * $vdd}]]
@@ -212,7 +231,6 @@ proc review::state_measures {} {
 }
 
 proc review::deck {gate netlist waves measures} {
-    variable vdd
     variable load_ff
     variable step
     variable stop
@@ -224,10 +242,9 @@ proc review::deck {gate netlist waves measures} {
     }
 
     set lines [list "$gate review bench" \
-        ".lib cornerMOSlv.lib mos_tt" \
+        [header] \
         ".include $netlist" \
-        ".temp 25" \
-        "vdd vdd 0 $vdd" \
+        "vdd vdd 0 [vdd]" \
         "vss vss 0 0" \
         "vclk clk 0 [pwl [clock_points]]"]
     foreach input [inputs $gate] {
@@ -250,13 +267,14 @@ proc review::deck {gate netlist waves measures} {
 # Output parsing
 
 proc review::parse_measures {text names source} {
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp {failed!\s*$} $line]} {
-            error "review: ngspice reported an error in $source: [string trim $line]"
-        }
+    if {[catch {ngspice::check_log $text $source} message]} {
+        error "review: $message"
     }
     set values {}
     foreach name $names {
+        if {[regexp -all -line "^$name\[ \t\]+=" $text] > 1} {
+            error "review: $name measurement printed twice in $source"
+        }
         if {![regexp -line "^$name\[ \t\]+=\[ \t\]*(\\S+)" $text -> value]} {
             error "review: no $name measurement in $source"
         }
@@ -302,86 +320,37 @@ proc review::parse_time {text source} {
     return [list wall $wall cpu [expr {$user + $system}]]
 }
 
-# Worker pool
+proc review::read_time {path} {
+    if {![file isfile $path]} {
+        error "review: no time line in $path"
+    }
+    return [parse_time [read_text $path] $path]
+}
 
-# Runs each deck in a worker folder, at most $workers at a time, and returns
-# the outputs by job name. A failure stops new launches and is raised once the
-# running jobs have ended.
+# Pool
+
+# Each log is copied beside the worker folders, because a worker clears its
+# folder before its next deck.
 proc review::run_decks {folder jobs} {
     variable workers
-    variable pool
     if {![string is integer -strict $workers] || $workers < 1} {
         error "review: REVIEW_WORKERS must be a positive integer, not '$workers'"
     }
-    set spiceinit [spiceinit]
-
-    array unset pool
-    set pool(queue) $jobs
-    set pool(idle) {}
-    set pool(running) 0
-    set pool(failures) {}
-    set pool(outputs) {}
-    for {set index 0} {$index < $workers} {incr index} {
-        set dir [file join $folder worker$index]
-        file mkdir $dir
-        file copy -force $spiceinit $dir
-        lappend pool(idle) $dir
+    set decks {}
+    dict for {name deck} $jobs {
+        lappend decks [list $name $deck]
+    }
+    if {[catch {ngspice::pool $decks $folder $workers} runs]} {
+        error "review: $runs"
     }
 
-    launch
-    while {$pool(running) > 0} {
-        vwait [namespace current]::pool(running)
+    set outputs {}
+    dict for {name run} $runs {
+        set log [file join $folder $name.log]
+        write_text $log [lindex $run 0]
+        dict set outputs $name [list [lindex $run 0] $log]
     }
-    if {[llength $pool(failures)] > 0} {
-        error [lindex $pool(failures) 0]
-    }
-    return $pool(outputs)
-}
-
-proc review::launch {} {
-    variable pool
-    while {[llength $pool(queue)] > 0 && [llength $pool(idle)] > 0
-           && [llength $pool(failures)] == 0} {
-        set pool(queue) [lassign $pool(queue) name deck]
-        set pool(idle) [lassign $pool(idle) dir]
-        write_text [file join $dir $name.sp] $deck
-
-        # ngspice reads .spiceinit from its working folder
-        set here [pwd]
-        cd $dir
-        set status [catch {open |[list env PDK=ihp-sg13g2 ngspice -b $name.sp 2>@1] r} channel]
-        cd $here
-        if {$status} {
-            lappend pool(failures) "review: cannot start ngspice: $channel"
-            return
-        }
-
-        fconfigure $channel -blocking 0
-        set pool(text,$channel) ""
-        fileevent $channel readable [list [namespace current]::collect $channel $dir $name]
-        incr pool(running)
-    }
-}
-
-proc review::collect {channel dir name} {
-    variable pool
-    append pool(text,$channel) [read $channel]
-    if {![eof $channel]} return
-
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel}]
-    set output [file join $dir $name.out]
-    write_text $output $pool(text,$channel)
-    if {$status} {
-        lappend pool(failures) "review: ngspice failed on $name, see $output"
-    } else {
-        dict set pool(outputs) $name [list $pool(text,$channel) $output]
-    }
-    unset pool(text,$channel)
-
-    lappend pool(idle) $dir
-    launch
-    incr pool(running) -1
+    return $outputs
 }
 
 # Picking
@@ -507,7 +476,6 @@ proc review::over {seconds} {
 
 proc review::pattern_deck {netlist bits} {
     variable change
-    variable vdd
     variable edges
     set gate TLSUM
     set other [previous $gate $bits]
@@ -518,10 +486,11 @@ proc review::pattern_deck {netlist bits} {
 
     set q_edge [expr {[result $gate $bits] ? "rise" : "fall"}]
     set qn_edge [expr {$q_edge eq "rise" ? "fall" : "rise"}]
+    set half [expr {[vdd] / 2}]
     set measures [state_measures]
     foreach output {q qn} edge [list $q_edge $qn_edge] {
-        lappend measures "meas tran clk_$output trig v(clk) val=[expr {$vdd / 2}] rise=2\
-            targ v($output) val=[expr {$vdd / 2}] td=[ps [lindex $edges 1]] $edge=1"
+        lappend measures "meas tran clk_$output trig v(clk) val=$half rise=2\
+            targ v($output) val=$half td=[ps [lindex $edges 1]] $edge=1"
     }
     return [deck $gate $netlist $waves $measures]
 }
@@ -621,36 +590,29 @@ proc review::time_transient {} {
     variable timing_runs
     variable change
     set netlist [netlist TLMAJ3]
-    set timer /usr/bin/time
-    if {![file executable $timer]} {
-        error "review: $timer is missing, so the transient cannot be timed"
-    }
     set waves [dict create A [step_points 0 0 $change] B [step_points 0 1 $change] \
                    C [step_points 0 1 $change]]
     set measures [list {*}[state_measures] "rusage time"]
-    set dir [file join $work timing worker0]
-    file delete -force $dir
-    file mkdir $dir
-    file copy -force [spiceinit] $dir
-    write_text [file join $dir timing.sp] [deck TLMAJ3 $netlist $waves $measures]
+    set deck [deck TLMAJ3 $netlist $waves $measures]
+    set folder [file join $work timing]
+    file delete -force $folder
 
+    # The runner's timer gives CPU time only, so a second timer inside it
+    # takes the wall time of ngspice alone.
     set rows {}
-    set here [pwd]
     for {set run 1} {$run <= $timing_runs} {incr run} {
-        set output [file join $dir timing_$run.out]
-        set times [file join $dir timing_$run.time]
-        cd $dir
-        set status [catch {exec $timer -f "%e %U %S" -o $times env PDK=ihp-sg13g2 \
-                               ngspice -b timing.sp > $output 2>@1} message]
-        cd $here
-        if {$status} {
-            error "review: ngspice failed on the timed run, see $output"
+        set name timing_$run
+        set prefix "/usr/bin/time -f '%e %U %S' -o '$name.wall'"
+        if {[catch {ngspice::run $folder $name $deck $prefix} result]} {
+            error "review: $result"
         }
-        set text [read_text $output]
-        set values [parse_measures $text {q_first qn_first q_second qn_second} $output]
+        lassign $result text cpu
+        set log [file join $folder $name.log]
+        set values [parse_measures $text {q_first qn_first q_second qn_second} $log]
         check_states "TLMAJ3 timed run" $values 0 1
-        set row [parse_time [read_text $times] $times]
-        dict set row analysis [parse_analysis $text $output]
+        set row [read_time [file join $folder $name.wall]]
+        dict set row cpu $cpu
+        dict set row analysis [parse_analysis $text $log]
         lappend rows $row
     }
     return $rows
@@ -694,7 +656,7 @@ proc review::report_patterns {} {
             dict lappend groups "QN $qn_edge" $bits $clk_qn
         }
     }
-    puts "case 1: TLSUM CLK to Q by pattern (ABCK), tt 1.2 V 25 C, 5 fF, 50 ps ramps"
+    puts "case 1: TLSUM CLK to Q by pattern (ABCK), [conditions], 5 fF, 50 ps ramps"
     puts [table {pattern previous Q clk_q_ps clk_qn_ps} $rows]
     puts ""
 
@@ -731,7 +693,7 @@ proc review::report_setup {} {
     set resolution [dict get $found joint resolution]
     set excess [expr {$joint - $single}]
 
-    puts "case 2: TLMAJ3 setup from 000 to 011, tt 1.2 V 25 C, $steps steps over [lindex $bracket 0] to [lindex $bracket 1] ps"
+    puts "case 2: TLMAJ3 setup from 000 to 011, [conditions], $steps steps over [lindex $bracket 0] to [lindex $bracket 1] ps"
     puts [table {search moving setup_ps resolution_ps} [list \
         [list single "B (C early)" [format %.2f $single] [format %.2f [dict get $found single resolution]]] \
         [list joint "B and C" [format %.2f $joint] [format %.2f $resolution]] \

@@ -1,21 +1,14 @@
 #!/usr/bin/env tclsh
-# Clock study of the truth-table bench, on the schematic TLMAJ3
-#
-#   tclsh benches/truthclock.tcl
-#
-# For each corner: the truth table at zero offset for a range of CLK low
-# times, and the margin of every searched pattern for a range of sense
-# sample times. Prints two tables. Run folder: build/benches/truthclock.
+# Clock study of the truth-table bench on the schematic TLMAJ3: tclsh benches/truthclock.tcl
 
 package require Tcl 8.6
 source [file join [file dirname [info script]] truthtable.tcl]
 
 namespace eval truthclock {
-    variable corners {
-        typ_1p20V_25C   {process tt temp 25 vdd 1.2
-                         lows {100 150 200 250 300} senses {150 200 250 300 350}}
-        slow_1p08V_125C {process ss temp 125 vdd 1.08
-                         lows {200 250 300 350 400 450} senses {250 400 550 700}}
+    # CLK low and sense-sample times tried, ps
+    variable grids {
+        typ_1p20V_25C   {lows {100 150 200 250 300} senses {150 200 250 300 350}}
+        slow_1p08V_125C {lows {200 250 300 350 400 450} senses {250 400 550 700}}
     }
     variable gate_name TLMAJ3
     variable pattern 011
@@ -44,30 +37,15 @@ proc truthclock::shortest {results} {
     return $shortest
 }
 
-# Header as signoff writes it, with extra lines after it
+# Header of a corner, with extra lines after it
 proc truthclock::header {folder corner {extra {}}} {
-    variable corners
-    set values [dict get $corners $corner]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     set path [file join $folder header.spice]
-    truth::write_text $path [join [list "* $corner" \
-        ".lib $models mos_[dict get $values process]" ".option seed=1" \
-        ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]" ".param fbb=0" \
-        {*}$extra ""] "\n"]
+    truth::write_text $path [join [list [ngspice::header $corner] {*}$extra ""] "\n"]
     return $path
 }
 
-# Run with the corner's clock changed to high, low and sense
-proc truthclock::with_clock {corner key value script} {
-    set saved $::truth::clocks
-    dict set ::truth::clocks $corner $key $value
-    set status [catch {uplevel 1 $script} result options]
-    set ::truth::clocks $saved
-    return -options $options $result
-}
-
 proc truthclock::run {} {
-    variable corners
+    variable grids
     variable gate_name
     variable pattern
     set gate [truth::gate $gate_name]
@@ -75,32 +53,28 @@ proc truthclock::run {} {
     set netlist [file join $truth::root spice $gate_name.spice]
     set lows {}
     set senses {}
-    dict for {corner values} $corners {
+    dict for {corner grid} $grids {
         set folder [file join $truth::root build benches truthclock $corner]
         file mkdir $folder
         set header [header $folder $corner]
+        set values [ngspice::corner $corner]
         set vdd [dict get $values vdd]
+        set clk_low [ngspice::parameter $values clk_low_ps]
         set results [dict create]
-        foreach low [dict get $values lows] {
-            set deck [file join $folder table_$low.sp]
-            with_clock $corner low $low {
-                truth::write_text $deck [truth::table_deck $gate $header $netlist \
-                    $gate_name $connections $corner]
-            }
-            lassign [truth::ngspice $folder $deck] text seconds
+        foreach low [dict get $grid lows] {
+            set timing [truth::timing $corner $low]
+            lassign [ngspice::run $folder table_$low [truth::table_deck $gate $header $netlist \
+                $gate_name $connections $timing]] text seconds
             set errors [truth::errors $gate [truth::parse_table $text [truth::sequence $gate]] $vdd]
             dict set results $low $errors
             lappend lows [list $corner $low $errors]
         }
         dict set shortest $corner [shortest $results]
-        foreach sense [dict get $values senses] {
-            set deck [file join $folder margin_$sense.sp]
-            with_clock $corner sense $sense {
-                truth::write_text $deck [truth::margin_deck $gate $header $netlist \
-                    $gate_name $connections $corner $vdd]
-            }
-            lassign [truth::ngspice $folder $deck] text seconds
-            set trials [truth::parse_trials $text [truth::searched $gate] "sense $sense"]
+        foreach sense [dict get $grid senses] {
+            set timing [dict replace [truth::timing $corner $clk_low] sense $sense]
+            lassign [ngspice::run $folder margin_$sense [truth::margin_deck $gate $header $netlist \
+                $gate_name $connections $timing $vdd [list $pattern]]] text seconds
+            set trials [truth::parse_trials $text [list $pattern] "sense $sense"]
             lassign [truth::margin [dict get $trials $pattern]] margin note
             lappend senses [list $corner $sense [format %.1f [expr {1000 * $margin}]] $note]
         }

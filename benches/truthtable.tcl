@@ -1,46 +1,27 @@
 #!/usr/bin/env tclsh
-# Truth-table bench: errors and differential margins of a threshold gate
+# Truth-table bench of a threshold gate: tclsh benches/truthtable.tcl NAME
 #
-#   tclsh benches/truthtable.tcl NAME
-#
-# Run by signoff as the [[bench]] truth_NAME, once for each corner, with
+# signoff runs it as the [[bench]] truth_NAME at each corner, with
 # SIGNOFF_HEADER, SIGNOFF_NETLIST (the extracted gate), SIGNOFF_DIR,
-# SIGNOFF_CORNER and SIGNOFF_VDD set. It writes its decks from specs/name.spec
-# and spice/NAME.spice, runs them in SIGNOFF_DIR and prints the figures errors,
-# margin_T_mV, margin_Tm1_mV and margin_ratio, then transients and core_s.
-#
-# Three ngspice processes, one after the other:
-#   schematic  spice/NAME.spice as NAME_schematic, margin search from 0 to VDD/2
-#   table      the extracted gate's truth table at zero offset
-#   extracted  the extracted gate's margin search, seeded by the schematic
-#              result, half to one and a half times it
-#
-# Margin of a pattern: the offset on the inputs at 1 that turns the decision
-# over, every such input moved against the correct output. A trial is a
-# cycle with the opposite result, the corner's CLK low, then the
-# pattern with its offset; its figure is the sense-node difference a fixed
-# time after the second edge, signed so that it is positive when right. The
-# search steps by regula falsi (Illinois) and the margin is the zero of the
-# line through the closest right and wrong trials.
+# SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_CLK_LOW_PS set.
 
 package require Tcl 8.6
 
 namespace eval truth {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Clock per corner, ps: CLK high and low time, and the sense-node sample
-    # after the trial edge. low: one step or two over the shortest that the
-    # schematic table passes (benches/truthclock.tcl)
+    # CLK high and the sense-node sample after each deciding edge, ps, by
+    # corner. CLK low is the corner's clk_low_ps.
     variable clocks {
-        typ_1p20V_25C   {high 500 low 300 sense 250}
-        slow_1p08V_125C {high 800 low 450 sense 400}
+        typ_1p20V_25C   {high 500 sense 250}
+        slow_1p08V_125C {high 800 sense 400}
     }
     variable ramp_ps 50
     variable first_edge_ps 100
     variable step_ps 10
     variable load_fF 5
 
-    # trials per pattern, counted with the ones at the bracket's ends
+    # trials per search, counting the first ones
     variable schematic_steps 8
     variable extracted_steps 5
 
@@ -48,19 +29,16 @@ namespace eval truth {
     variable level_share 0.2
 }
 
-# Files
+if {![namespace exists ::ngspice]} {
+    source [file join $truth::root char ngspice.tcl]
+}
 
 proc truth::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [ngspice::read_text $path]
 }
 
 proc truth::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    ngspice::write_text $path $text
 }
 
 proc truth::fail {message} {
@@ -96,7 +74,7 @@ proc truth::ports {gate} {
     return [concat CLK [dict get $gate inputs] Q QN VDD VSS VNW]
 }
 
-# Patterns are strings of bits in input order.
+# Patterns are strings of bits in input order
 proc truth::patterns {gate} {
     set count [llength [dict get $gate inputs]]
     set result {}
@@ -131,42 +109,50 @@ proc truth::class {gate pattern} {
     }
 }
 
-# Offset sign of each input: 0 for an input at 0, -1 lowered, +1 raised.
-# Against the correct output: for Q = 1 positive weights are lowered and
-# negative ones raised, for Q = 0 the other way.
+# Offset sign of each input, against the correct output, inputs at 0 too:
+# for Q = 1 positive weights go down and negative ones up, for Q = 0 the
+# other way
 proc truth::directions {gate pattern} {
     set against [expr {[expected $gate $pattern] ? -1 : 1}]
     set result {}
-    foreach weight [dict get $gate weights] bit [split $pattern ""] {
-        if {$bit == 0} {
-            lappend result 0
-        } elseif {$weight > 0} {
-            lappend result $against
-        } else {
-            lappend result [expr {-$against}]
-        }
+    foreach weight [dict get $gate weights] {
+        lappend result [expr {$weight > 0 ? $against : -$against}]
     }
     return $result
 }
 
-# Patterns whose margin is searched: sum = T or T - 1 with an input at 1
+# Patterns whose margin is searched: sum = T and T - 1
 proc truth::searched {gate} {
     set result {}
     foreach pattern [patterns $gate] {
-        if {[class $gate $pattern] ne "other" && [string first 1 $pattern] >= 0} {
+        if {[class $gate $pattern] ne "other"} {
             lappend result $pattern
         }
     }
     return $result
 }
 
-# sum = T or T - 1 with no input at 1
-proc truth::without_margin {gate} {
-    set result {}
-    foreach pattern [patterns $gate] {
-        if {[class $gate $pattern] ne "other" && [string first 1 $pattern] < 0} {
-            lappend result $pattern
+# Equal weights are interchangeable in the schematic, so patterns with the
+# same weights at 1 and at 0 share one schematic margin
+proc truth::weight_class {gate pattern} {
+    set pairs {}
+    foreach weight [dict get $gate weights] bit [split $pattern ""] {
+        lappend pairs $weight/$bit
+    }
+    return [join [lsort $pairs] ,]
+}
+
+# Searched patterns by weight class: dict of the class's first pattern to
+# its patterns
+proc truth::representatives {gate} {
+    set first [dict create]
+    set result [dict create]
+    foreach pattern [searched $gate] {
+        set key [weight_class $gate $pattern]
+        if {![dict exists $first $key]} {
+            dict set first $key $pattern
         }
+        dict lappend result [dict get $first $key] $pattern
     }
     return $result
 }
@@ -184,8 +170,8 @@ proc truth::extreme {gate value} {
     return $best
 }
 
-# Truth-table cycles: each pattern after the strongest opposite result,
-# then after the strongest equal one
+# Table cycles: each pattern after the strongest opposite result, then
+# after the strongest equal one
 proc truth::sequence {gate} {
     set one [extreme $gate 1]
     set zero [extreme $gate 0]
@@ -222,15 +208,21 @@ proc truth::subcircuit {path name ports {rename ""}} {
     return $text
 }
 
-# Decks
+# Clock
 
-proc truth::clock {corner} {
+# {high low sense} in ps for a corner and its CLK low
+proc truth::timing {corner low} {
     variable clocks
     if {![dict exists $clocks $corner]} {
         fail "no clock for corner '$corner', expected one of [join [dict keys $clocks] {, }]"
     }
-    return [dict get $clocks $corner]
+    if {![string is double -strict $low] || $low <= 0} {
+        fail "CLK low '$low' is not a positive number of ps"
+    }
+    return [dict merge [dict get $clocks $corner] [dict create low $low]]
 }
+
+# Decks
 
 proc truth::ps {value} {
     return [format %gp $value]
@@ -278,12 +270,12 @@ proc truth::title {gate what} {
     return "* truth table of [dict get $gate name], $what; written by benches/truthtable.tcl from specs/[file tail [dict get $gate file]]"
 }
 
-# Truth-table deck: every pattern of the sequence on successive cycles
-proc truth::table_deck {gate header netlist subcircuit connections corner} {
+# Every pattern of the sequence on successive cycles, at zero offset
+proc truth::table_deck {gate header netlist subcircuit connections timing} {
     variable first_edge_ps
     variable step_ps
-    set clock [clock $corner]
-    set period [expr {[dict get $clock high] + [dict get $clock low]}]
+    set high [dict get $timing high]
+    set period [expr {$high + [dict get $timing low]}]
     set cycles [sequence $gate]
     set edges {}
     set changes {}
@@ -293,12 +285,12 @@ proc truth::table_deck {gate header netlist subcircuit connections corner} {
         lappend edges $edge
         lappend samples [expr {$edge + $period - $step_ps}]
         if {$index > 0} {
-            lappend changes [expr {$edge - $period + [dict get $clock high] / 2}]
+            lappend changes [expr {$edge - $period + $high / 2}]
         }
     }
     set stop [expr {[lindex $edges end] + $period}]
 
-    set inputs [list "VCLK clk 0 [clock_pwl $edges [dict get $clock high] $stop]"]
+    set inputs [list "VCLK clk 0 [clock_pwl $edges $high $stop]"]
     foreach input [dict get $gate inputs] position [lsearch -all [dict get $gate inputs] *] {
         set levels {}
         foreach pattern $cycles {
@@ -311,34 +303,57 @@ proc truth::table_deck {gate header netlist subcircuit connections corner} {
     lappend lines [circuit $gate $subcircuit $connections $inputs]
     lappend lines .control "set num_threads=1" "tran [ps $step_ps] [ps $stop]"
     foreach sample $samples index [lsearch -all $cycles *] {
-        lappend lines "meas tran q$index find v(q) at=[ps $sample]"
-        lappend lines "meas tran qn$index find v(qn) at=[ps $sample]"
+        lappend lines "meas tran q$index find v(q) at=[ps $sample]" \
+            "meas tran qn$index find v(qn) at=[ps $sample]" \
+            "echo \"measure q $index \$&q$index\"" "echo \"measure qn $index \$&qn$index\""
     }
-    foreach pattern $cycles index [lsearch -all $cycles *] {
-        lappend lines "echo \"cycle $index $pattern \$&q$index \$&qn$index\""
-    }
-    lappend lines "echo \"table done\"" .endc .end ""
+    lappend lines .endc .end ""
     return [join $lines "\n"]
 }
 
-# One trial at offset x (a vector): opposite cycle, then the pattern
-proc truth::trial_lines {pattern sign stop sense} {
+# One three-cycle trial at offset x: its two figures, f the lesser
+proc truth::trial_lines {pattern sign timing} {
+    variable step_ps
+    lassign [trial_times $timing] - second third stop
+    set sense [dict get $timing sense]
     return [list \
         "alterparam off = \$&x" \
         reset \
-        "tran [ps $::truth::step_ps] [ps $stop]" \
-        "meas tran vsl find v(xdut.sl) at=[ps $sense]" \
-        "meas tran vsr find v(xdut.sr) at=[ps $sense]" \
-        "let f = $sign * (vsr - vsl)" \
-        "echo \"trial $pattern \$&x \$&f\"" \
+        "tran [ps $step_ps] [ps $stop]" \
+        "meas tran sl2 find v(xdut.sl) at=[ps [expr {$second + $sense}]]" \
+        "meas tran sr2 find v(xdut.sr) at=[ps [expr {$second + $sense}]]" \
+        "meas tran sl3 find v(xdut.sl) at=[ps [expr {$third + $sense}]]" \
+        "meas tran sr3 find v(xdut.sr) at=[ps [expr {$third + $sense}]]" \
+        "let f2 = $sign * (sr2 - sl2)" \
+        "let f3 = $sign * (sr3 - sl3)" \
+        "let f = f2" \
+        "if f3 lt f2" "let f = f3" end \
+        "echo \"measure x $pattern:\$&n \$&x\"" \
+        "echo \"measure f2 $pattern:\$&n \$&f2\"" \
+        "echo \"measure f3 $pattern:\$&n \$&f3\"" \
+        "let n = n + 1" \
         "destroy all"]
 }
 
+# Edges of a trial: the opposite cycle, the pattern, the pattern again
+proc truth::trial_times {timing} {
+    variable first_edge_ps
+    variable step_ps
+    set period [expr {[dict get $timing high] + [dict get $timing low]}]
+    set first $first_edge_ps
+    set second [expr {$first + $period}]
+    set third [expr {$second + $period}]
+    return [list $first $second $third [expr {$third + [dict get $timing sense] + $step_ps}]]
+}
+
 # Illinois steps on the bracket a (right, fa > 0) to b (wrong, fb <= 0)
-proc truth::illinois_lines {pattern sign stop sense count} {
+proc truth::illinois_lines {trial count} {
+    if {$count <= 0} {
+        return {}
+    }
     set lines [list "let k = 0" "let side = 0" "while k lt $count"]
     lappend lines "let x = b - fb * (b - a) / (fb - fa)"
-    lappend lines {*}[trial_lines $pattern $sign $stop $sense]
+    lappend lines {*}$trial
     lappend lines "if f gt 0" "let a = x" "let fa = f" \
         "if side eq 1" "let fb = fb / 2" end "let side = 1" \
         else "let b = x" "let fb = f" \
@@ -347,22 +362,69 @@ proc truth::illinois_lines {pattern sign stop sense count} {
     return $lines
 }
 
-# Margin deck. seeds: empty for the schematic search from 0 to VDD/2, else a
-# dict of pattern to the schematic margin in V
-proc truth::margin_deck {gate header netlist subcircuit connections corner vdd {seeds {}}} {
-    variable first_edge_ps
-    variable step_ps
+# Trials at rising offsets after a right one, until one is wrong
+proc truth::climb_lines {trial offsets count} {
+    if {[llength $offsets] == 0 || $count <= 0} {
+        return {}
+    }
+    set lines [list "let x = [lindex $offsets 0]" {*}$trial "if f le 0" "let b = x" "let fb = f"]
+    lappend lines {*}[illinois_lines $trial [expr {$count - 1}]]
+    lappend lines else "let a = x" "let fa = f"
+    lappend lines {*}[climb_lines $trial [lrange $offsets 1 end] [expr {$count - 1}]] end
+    return $lines
+}
+
+# Trials at falling offsets after a wrong one, until one is right
+proc truth::descend_lines {trial offsets count} {
+    if {[llength $offsets] == 0 || $count <= 0} {
+        return {}
+    }
+    set lines [list "let x = [lindex $offsets 0]" {*}$trial "if f gt 0" "let a = x" "let fa = f"]
+    lappend lines {*}[illinois_lines $trial [expr {$count - 1}]]
+    lappend lines else "let b = x" "let fb = f"
+    lappend lines {*}[descend_lines $trial [lrange $offsets 1 end] [expr {$count - 1}]] end
+    return $lines
+}
+
+# A search of count trials starting at start, climbing through up or
+# descending through down, then Illinois on the bracket
+proc truth::search_lines {trial start up down count} {
+    set lines [list "let x = $start" {*}$trial "if f gt 0" "let a = x" "let fa = f"]
+    lappend lines {*}[climb_lines $trial $up [expr {$count - 1}]]
+    lappend lines else "let b = x" "let fb = f"
+    lappend lines {*}[descend_lines $trial $down [expr {$count - 1}]] end
+    return $lines
+}
+
+# Offsets of the searches, V. Schematic: 0, then VDD/2, then VDD. Extracted:
+# half the schematic margin, then 1.5 times it and VDD above, 0 below.
+proc truth::schematic_ladder {vdd} {
+    return [list 0 [list [expr {$vdd / 2.0}] $vdd] {}]
+}
+
+proc truth::extracted_ladder {vdd seed} {
+    lassign $seed margin note
+    if {$note eq "wrong" || $margin <= 0} {
+        return [list 0 {} {}]
+    }
+    set high [expr {min(1.5 * $margin, $vdd)}]
+    set up [list $high]
+    if {$high < $vdd} {
+        lappend up $vdd
+    }
+    return [list [expr {0.5 * $margin}] $up 0]
+}
+
+# Margin search of patterns. seeds: empty for the schematic search, else a
+# dict of pattern to its schematic {margin note}
+proc truth::margin_deck {gate header netlist subcircuit connections timing vdd patterns {seeds {}}} {
     variable schematic_steps
     variable extracted_steps
-    set clock [clock $corner]
-    set high [dict get $clock high]
-    set second [expr {$first_edge_ps + $high + [dict get $clock low]}]
-    set sense [expr {$second + [dict get $clock sense]}]
-    set stop [expr {$sense + $step_ps}]
-    set change [expr {$first_edge_ps + $high / 2}]
+    lassign [trial_times $timing] first - - stop
+    set change [expr {$first + [dict get $timing high] / 2}]
 
     set params [list ".param off = 0"]
-    set inputs [list "VCLK clk 0 [clock_pwl [list $first_edge_ps $second] $high $stop]"]
+    set inputs [list "VCLK clk 0 [clock_pwl [lrange [trial_times $timing] 0 2] [dict get $timing high] $stop]"]
     foreach input [dict get $gate inputs] {
         set net [string tolower $input]
         lappend params ".param ${net}_before = 0 ${net}_bit = 0 ${net}_sign = 0"
@@ -373,101 +435,46 @@ proc truth::margin_deck {gate header netlist subcircuit connections corner vdd {
     if {$seeds eq ""} {
         set what "margin search on the schematic"
     } else {
-        set what "margin search on the extracted netlist"
+        set what "margin search seeded by the schematic"
     }
     set lines [list [title $gate $what] ".include $header" ".include $netlist"]
     lappend lines {*}$params [circuit $gate $subcircuit $connections $inputs]
     # vectors made before the first transient outlive its plot
     lappend lines .control "set num_threads=1"
-    foreach vector {x f a fa b fb k side} {
+    foreach vector {x f f2 f3 a fa b fb k side n} {
         lappend lines "let $vector = 0"
     }
 
-    foreach pattern [searched $gate] {
+    foreach pattern $patterns {
         set value [expected $gate $pattern]
         set sign [expr {$value ? 1 : -1}]
         set before [extreme $gate [expr {!$value}]]
-        lappend lines "* pattern $pattern, after $before"
+        lappend lines "* pattern $pattern after $before, then after itself" "let n = 0"
         foreach input [dict get $gate inputs] bit [split $pattern ""] \
                 old [split $before ""] direction [directions $gate $pattern] {
             set net [string tolower $input]
             lappend lines "alterparam ${net}_before = $old" \
                 "alterparam ${net}_bit = $bit" "alterparam ${net}_sign = $direction"
         }
-        set trial [trial_lines $pattern $sign $stop $sense]
+        set trial [trial_lines $pattern $sign $timing]
         if {$seeds eq ""} {
-            # f(0), f(VDD/2), then the steps
-            lappend lines "let x = 0" {*}$trial "let a = x" "let fa = f" "if fa gt 0"
-            lappend lines "let x = [expr {$vdd / 2.0}]" {*}$trial "let b = x" "let fb = f" "if fb le 0"
-            lappend lines {*}[illinois_lines $pattern $sign $stop $sense [expr {$schematic_steps - 2}]]
-            lappend lines end end
+            lassign [schematic_ladder $vdd] start up down
+            set count $schematic_steps
         } else {
             if {![dict exists $seeds $pattern]} {
                 fail "no schematic margin for pattern $pattern"
             }
-            set seed [dict get $seeds $pattern]
-            if {$seed <= 0} {
-                # wrong on the schematic: one trial at zero offset
-                lappend lines "let x = 0" {*}$trial
-                continue
-            }
-            set low [expr {0.5 * $seed}]
-            set high_seed [expr {1.5 * $seed}]
-            lappend lines "let x = $low" {*}$trial "if f gt 0"
-            lappend lines "let a = x" "let fa = f" "let x = $high_seed" {*}$trial
-            lappend lines "if f le 0" "let b = x" "let fb = f"
-            lappend lines {*}[illinois_lines $pattern $sign $stop $sense [expr {$extracted_steps - 2}]]
-            lappend lines end
-            lappend lines else "let b = x" "let fb = f" "let x = 0" {*}$trial
-            lappend lines "if f gt 0" "let a = x" "let fa = f"
-            lappend lines {*}[illinois_lines $pattern $sign $stop $sense [expr {$extracted_steps - 3}]]
-            lappend lines end end
+            lassign [extracted_ladder $vdd [dict get $seeds $pattern]] start up down
+            set count $extracted_steps
         }
+        lappend lines {*}[search_lines $trial $start $up $down $count]
+        lappend lines "echo \"measure trials $pattern \$&n\""
     }
-    lappend lines "echo \"margins done\"" .endc .end ""
+    lappend lines .endc .end ""
     return [join $lines "\n"]
 }
 
-# Running
-
-# ngspice in folder on deck; returns {log core_seconds}
-proc truth::ngspice {folder deck} {
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        fail "no ngspice set-up file $spiceinit"
-    }
-    file copy -force $spiceinit [file join $folder .spiceinit]
-    set time /usr/bin/time
-    if {![file executable $time]} {
-        fail "GNU time is not installed"
-    }
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    set times [file join $folder [file rootname [file tail $deck]].time]
-    set status [catch {
-        exec -ignorestderr sh -c "cd '$folder' && '$time' -f '%U %S' -o '$times' env PDK=ihp-sg13g2 ngspice -b '[file tail $deck]' > '$log' 2>&1"
-    } message]
-    if {$status} {
-        fail "ngspice failed on $deck: [string range $message 0 200], see $log"
-    }
-    set text [read_text $log]
-    lassign [split [string trim [read_text $times]] " "] user system
-    if {![string is double -strict $user] || ![string is double -strict $system]} {
-        fail "no CPU time for $deck"
-    }
-    return [list $text [expr {$user + $system}]]
-}
-
 # Parsing
-
-# Lines of ngspice's output that void a run
-proc truth::check_log {text what} {
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|.*fatal)} $line]
-                || [regexp -nocase {measure.*failed|failed.*measure|no such vector|doAnalyses: .*abort|timestep too small} $line]} {
-            fail "$what: ngspice says: [string trim $line]"
-        }
-    }
-}
 
 proc truth::number {value what} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value]
@@ -477,25 +484,16 @@ proc truth::number {value what} {
     return $value
 }
 
-# {pattern q qn} for each cycle, all cycles present and in order
+# {pattern q qn} for each cycle
 proc truth::parse_table {text cycles} {
-    check_log $text "truth table"
-    set result {}
-    set index 0
-    foreach line [split $text "\n"] {
-        if {![string match "cycle *" $line]} continue
-        if {[llength $line] != 5} {
-            fail "truth table: garbled line '$line'"
-        }
-        lassign $line - number pattern q qn
-        if {$number != $index || $pattern ne [lindex $cycles $index]} {
-            fail "truth table: line '$line' out of order, expected cycle $index [lindex $cycles $index]"
-        }
-        lappend result [list $pattern [number $q "cycle $index q"] [number $qn "cycle $index qn"]]
-        incr index
+    set expected {}
+    for {set index 0} {$index < [llength $cycles]} {incr index} {
+        lappend expected [list q $index] [list qn $index]
     }
-    if {$index != [llength $cycles] || ![regexp -line {^table done$} $text]} {
-        fail "truth table: $index of [llength $cycles] cycles in the output"
+    set values [ngspice::records $text "truth table" $expected]
+    set result {}
+    foreach pattern $cycles index [lsearch -all $cycles *] {
+        lappend result [list $pattern [dict get $values [list q $index]] [dict get $values [list qn $index]]]
     }
     return $result
 }
@@ -520,31 +518,46 @@ proc truth::errors {gate results vdd} {
     return $count
 }
 
-# Trials of each searched pattern: dict pattern -> list of {offset f}
+# Trials of each pattern: dict of pattern to a list of {offset f2 f3}
 proc truth::parse_trials {text patterns what} {
-    check_log $text $what
-    set trials [dict create]
-    foreach line [split $text "\n"] {
-        if {![string match "trial *" $line]} continue
-        if {[llength $line] != 4} {
-            fail "$what: garbled line '$line'"
-        }
-        lassign $line - pattern offset f
-        if {$pattern ni $patterns} {
-            fail "$what: trial of unknown pattern $pattern"
-        }
-        dict lappend trials $pattern [list [number $offset "$what $pattern offset"] \
-                                          [number $f "$what $pattern figure"]]
-    }
-    if {![regexp -line {^margins done$} $text]} {
-        fail "$what: the search did not finish"
-    }
+    set counts {}
     foreach pattern $patterns {
-        if {![dict exists $trials $pattern]} {
-            fail "$what: no trial of pattern $pattern"
+        lappend counts [list trials $pattern]
+    }
+    set counts [ngspice::records $text $what $counts trials]
+    set expected {}
+    foreach pattern $patterns {
+        set count [dict get $counts [list trials $pattern]]
+        if {$count != round($count) || $count < 1} {
+            fail "$what: pattern $pattern has '$count' trials"
+        }
+        set count [expr {int(round($count))}]
+        dict set counts [list trials $pattern] $count
+        for {set index 0} {$index < $count} {incr index} {
+            foreach name {x f2 f3} {
+                lappend expected [list $name $pattern:$index]
+            }
+        }
+    }
+    set values [ngspice::records $text $what $expected {x f2 f3}]
+    set trials [dict create]
+    foreach pattern $patterns {
+        dict set trials $pattern {}
+        for {set index 0} {$index < [dict get $counts [list trials $pattern]]} {incr index} {
+            set trial {}
+            foreach name {x f2 f3} {
+                lappend trial [dict get $values [list $name $pattern:$index]]
+            }
+            dict lappend trials $pattern $trial
         }
     }
     return $trials
+}
+
+# A trial is right only when both of its deciding cycles are
+proc truth::figure {trial} {
+    lassign $trial offset second third
+    return [expr {min($second, $third)}]
 }
 
 # Margin from one pattern's trials: {margin note}, margin in V. note is
@@ -554,22 +567,25 @@ proc truth::margin {trials} {
     set right {}
     set wrong {}
     foreach trial $trials {
-        lassign $trial offset f
+        set offset [lindex $trial 0]
+        set f [figure $trial]
         if {$f > 0} {
-            lappend right $trial
+            lappend right [list $offset $f]
         } else {
-            lappend wrong $trial
+            lappend wrong [list $offset $f]
             if {$offset == 0} {
                 return {0 wrong}
             }
         }
     }
+    if {[llength $right] == 0} {
+        fail "no right trial and none at zero offset"
+    }
     if {[llength $wrong] == 0} {
         set best [lindex [lsort -real -index 0 $right] end]
         return [list [lindex $best 0] edge]
     }
-    set first [lindex [lsort -real -index 0 $wrong] 0]
-    lassign $first xw fw
+    lassign [lindex [lsort -real -index 0 $wrong] 0] xw fw
     set below {}
     foreach trial $right {
         if {[lindex $trial 0] < $xw} {
@@ -594,25 +610,50 @@ proc truth::least {values} {
     return $best
 }
 
-# Figures from the two searches: dict of margin_T, margin_Tm1 (V), ratio,
-# with the pattern that gave each, and rows for the table
+# Ratio of an extracted margin to its schematic one. A schematic margin at
+# the edge is only a bound, so the ratio is 0 unless the extracted search
+# ended at the edge too.
+proc truth::ratio {schematic extracted} {
+    lassign $schematic sch sch_note
+    lassign $extracted ext ext_note
+    if {$sch_note eq "edge" && $ext_note ne "edge"} {
+        return {0.0 bound}
+    }
+    if {$sch <= 0} {
+        return {0.0 wrong}
+    }
+    return [list [expr {double($ext) / $sch}] ""]
+}
+
+# Margins of each class as dict of pattern to {margin note}, from the
+# schematic trials of each representative
+proc truth::seeds {gate schematic} {
+    set result [dict create]
+    dict for {first members} [representatives $gate] {
+        set margin [margin [dict get $schematic $first]]
+        foreach pattern $members {
+            dict set result $pattern $margin
+        }
+    }
+    return $result
+}
+
+# Figures: dict of margin_T, margin_Tm1 (V) and ratio, each {pattern value},
+# and rows for the report
 proc truth::figures {gate schematic extracted} {
+    set seeds [seeds $gate $schematic]
     set figures [dict create]
     set rows {}
     set by_class [dict create T {} Tm1 {}]
     set ratios {}
     foreach pattern [searched $gate] {
-        lassign [margin [dict get $schematic $pattern]] sch sch_note
-        lassign [margin [dict get $extracted $pattern]] ext ext_note
+        set sch [dict get $seeds $pattern]
+        set ext [margin [dict get $extracted $pattern]]
         set class [class $gate $pattern]
-        dict set by_class $class $pattern $ext
-        if {$sch > 0} {
-            set ratio [expr {double($ext) / $sch}]
-        } else {
-            set ratio 0.0
-        }
+        dict set by_class $class $pattern [lindex $ext 0]
+        lassign [ratio $sch $ext] ratio ratio_note
         dict set ratios $pattern $ratio
-        lappend rows [list $pattern $class $sch $sch_note $ext $ext_note $ratio]
+        lappend rows [list $pattern $class {*}$sch {*}$ext $ratio $ratio_note]
     }
     foreach class {T Tm1} {
         if {[dict size [dict get $by_class $class]] > 0} {
@@ -643,9 +684,8 @@ proc truth::run {name {connections ""}} {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set folder [environment SIGNOFF_DIR]
-    set corner [environment SIGNOFF_CORNER]
     set vdd [number [environment SIGNOFF_VDD] SIGNOFF_VDD]
-    clock $corner
+    set timing [timing [environment SIGNOFF_CORNER] [environment SIGNOFF_CLK_LOW_PS]]
     environment PDK_ROOT
     foreach path [list $header $netlist] {
         if {![file isfile $path]} {
@@ -657,58 +697,56 @@ proc truth::run {name {connections ""}} {
     write_text [file join $folder $schematic_name.spice] \
         [subcircuit [file join $root spice $name.spice] $name $ports $schematic_name]
 
-    set patterns [searched $gate]
     set core 0.0
     set transients 0
 
-    # schematic search
-    set deck [file join $folder schematic.sp]
-    write_text $deck [margin_deck $gate $header [file join $folder $schematic_name.spice] \
-                          $schematic_name $connections $corner $vdd]
-    lassign [ngspice $folder $deck] text seconds
+    # schematic search, one pattern a weight class
+    lassign [ngspice::run $folder schematic [margin_deck $gate $header \
+        [file join $folder $schematic_name.spice] $schematic_name $connections $timing $vdd \
+        [dict keys [representatives $gate]]]] text seconds
     set core [expr {$core + $seconds}]
-    set schematic [parse_trials $text $patterns "schematic search"]
-    set seeds [dict create]
+    set schematic [parse_trials $text [dict keys [representatives $gate]] "schematic search"]
     dict for {pattern trials} $schematic {
         incr transients [llength $trials]
-        dict set seeds $pattern [lindex [margin $trials] 0]
     }
 
     # extracted truth table
     set cycles [sequence $gate]
-    set deck [file join $folder table.sp]
-    write_text $deck [table_deck $gate $header $netlist $name $connections $corner]
-    lassign [ngspice $folder $deck] text seconds
+    lassign [ngspice::run $folder table [table_deck $gate $header $netlist $name $connections $timing]] \
+        text seconds
     set core [expr {$core + $seconds}]
     incr transients
     set errors [errors $gate [parse_table $text $cycles] $vdd]
 
-    # extracted search
-    set deck [file join $folder extracted.sp]
-    write_text $deck [margin_deck $gate $header $netlist $name $connections $corner $vdd $seeds]
-    lassign [ngspice $folder $deck] text seconds
+    # extracted search, every pattern
+    lassign [ngspice::run $folder extracted [margin_deck $gate $header $netlist $name $connections \
+        $timing $vdd [searched $gate] [seeds $gate $schematic]]] text seconds
     set core [expr {$core + $seconds}]
-    set extracted [parse_trials $text $patterns "extracted search"]
+    set extracted [parse_trials $text [searched $gate] "extracted search"]
     dict for {pattern trials} $extracted {
         incr transients [llength $trials]
     }
 
     set figures [figures $gate $schematic $extracted]
-    return [dict merge $figures [dict create errors $errors cycles [llength $cycles] \
-                transients $transients core_s $core]]
+    set simulated [expr {3 * ($transients - 1) + [llength $cycles]}]
+    return [dict merge $figures [dict create errors $errors cycles $simulated \
+                transients $transients core_s $core clk_low_ps [dict get $timing low]]]
 }
 
-proc truth::report {gate figures} {
-    set lines {}
-    lappend lines "# pattern class schematic_mV extracted_mV ratio"
+proc truth::millivolts {value note} {
+    return [format "%.1f%s" [expr {1000 * $value}] [expr {$note eq "" ? "" : " ($note)"}]]
+}
+
+proc truth::report {figures} {
+    set lines [list "# CLK low [dict get $figures clk_low_ps] ps" \
+        "# pattern class schematic_mV extracted_mV ratio"]
     foreach row [dict get $figures rows] {
-        lassign $row pattern class sch sch_note ext ext_note ratio
-        lappend lines [format "# %s %s %.1f%s %.1f%s %.3f" $pattern $class \
-            [expr {1000 * $sch}] [expr {$sch_note eq "" ? "" : " ($sch_note)"}] \
-            [expr {1000 * $ext}] [expr {$ext_note eq "" ? "" : " ($ext_note)"}] $ratio]
-    }
-    foreach pattern [without_margin $gate] {
-        lappend lines "# $pattern [class $gate $pattern] no input at 1, no margin"
+        lassign $row pattern class sch sch_note ext ext_note ratio ratio_note
+        lappend lines [format "# %s %s %s %s %.3f%s" $pattern $class [millivolts $sch $sch_note] \
+            [millivolts $ext $ext_note] $ratio [expr {$ratio_note eq "" ? "" : " ($ratio_note)"}]]
+        if {$ratio_note eq "bound"} {
+            lappend lines "# margin_ratio fails at $pattern: its schematic margin is a bound at the edge"
+        }
     }
     lappend lines "errors = [dict get $figures errors]"
     foreach class {T Tm1} {
@@ -719,6 +757,7 @@ proc truth::report {gate figures} {
     }
     lappend lines [format "margin_ratio = %.4f" [lindex [dict get $figures ratio] 1]]
     lappend lines "transients = [dict get $figures transients]"
+    lappend lines "cycles = [dict get $figures cycles]"
     lappend lines [format "core_s = %.1f" [dict get $figures core_s]]
     return [join $lines "\n"]
 }
@@ -729,8 +768,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     if {[catch {
-        set figures [truth::run [lindex $argv 0]]
-        puts [truth::report [truth::gate [lindex $argv 0]] $figures]
+        puts [truth::report [truth::run [lindex $argv 0]]]
     } message]} {
         puts stderr $message
         exit 1

@@ -2,11 +2,12 @@ Design review
 =============
 
 These are the findings of the design review of the first plan (R1 to R10), of the later bank-bridge change
-(R11 to R13), of a second review of the plan (R14 to R16) and of the review of the characterisation and budget
-change that followed it (R17 to R21). Each has its failing case, the fix made to the plan,
-and the test or run that covers it. Where that test does not exist yet the row says open and names the part that
-will cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic
-simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V and 25 C.
+(R11 to R13), of a second review of the plan (R14 to R16), of the review of the characterisation and budget change
+that followed it (R17 to R21), of the review after the truth-table bench and characteriser landed (R22 to R27) and
+of the review of the change that answered it (R28 to R32). Each has its failing case, the fix made to the plan, and
+the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
+cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
+shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +24,19 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - high
      - Only the inputs at 1 move, against the correct output, above VDD if need be. A pattern wrong at zero offset
        has margin 0. No turn-over within 0 to VDD/2 reports the edge and says so.
-     - benches/truthtable.tcl moves only the inputs at 1 (tests/truth.test, truth-1.3), gives 0 to a pattern wrong
-       at zero offset and reports the edge (truth-2.2, 2.3, 5.1). With its threshold bank one finger short, TLMAJ3's
-       T - 1 margin falls under 10 mV (truth-6.1). The square-law estimate for TLMAJ3 at typ_1p20V_25C, 107 mV
-       against 187 mV simulated, misses the factor of 1.5 and is a listed miss (truth-7.1): the banks work in
-       triode, and the triode estimate, 200 mV, is within it (truth-7.2).
+     - benches/truthtable.tcl moves the inputs against the correct output, now every input after R24 (tests/truth.test,
+       truth-1.3), gives 0 to a pattern wrong at zero offset (truth-2.3) and reports the edge (truth-2.2, 5.1). With
+       its threshold bank one finger short, TLMAJ3's T - 1 margin falls under 10 mV (truth-6.1). The square-law
+       estimate for TLMAJ3 at typ_1p20V_25C, 107 mV against 167.5 mV simulated, misses the factor of 1.5 and is a
+       listed miss (truth-7.1). The banks work in triode, and the triode estimate, 200 mV, is within it (truth-7.2).
    * - R2
      - A fixed margin floor that passes a healthy TLSUM (0.050 Vov) also passes TLMAJ3 with one finger at half width
        (0.074 Vov).
      - high
      - margin_ratio, the least extracted-to-schematic margin ratio at sum = T and T - 1, with a limit of 0.8. The
        20 mV floor stays, provisional until the mismatch study.
-     - The [[fault]] entries half_width_finger_lvs and half_width_finger_ratio, both caught in ``make test``: the
-       ratio came to 0.7237 at typ_1p20V_25C and 0.6898 at slow_1p08V_125C against the 0.8 limit
+     - The [[fault]] entries half_width_finger_lvs and half_width_finger_ratio, both caught by ``signoff run``: the
+       ratio came to 0.5623 at typ_1p20V_25C and 0.5689 at slow_1p08V_125C against the 0.8 limit
        (Truth-table bench, Planted faults).
    * - R3
      - Vlow as the lowest passing supply plus 50 mV puts the slow corner at 0.9 Vlow below any supply seen to pass.
@@ -107,8 +108,8 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - One finger at half width is the fault, and every margin trial follows a cycle with the opposite result at the
        shortest CLK-low time.
      - The half-width [[fault]] patch narrows one finger of A, and the table runs every pattern after both previous
-       results (tests/truth.test, truth-1.4). Every margin trial follows a cycle with the opposite result, at a CLK low
-       1.2 to 1.29 times the shortest one that the schematic table passes (Truth-table bench, Clocks).
+       results (tests/truth.test, truth-1.4). Every margin trial now runs three cycles, so the pattern decides after
+       both previous results (R23), at the corner's clk_low_ps.
    * - R14
      - TLSUM's CLK to Q depends on the input pattern, so a table measured under A = B = C = 1, K = 0 understates
        the slowest pattern. ``tclsh benches/review.tcl 1`` ran each of the 16 patterns after a cycle with the
@@ -118,8 +119,9 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - high
      - Each output edge gets two arcs. The arc with no ``when`` holds the slowest pattern, and a second arc whose
        ``when`` is the full minterm of the fastest pattern holds that pattern alone.
-     - Still open. The case holds, and the fix is in the plan, but the characteriser is not built yet. It will be
-       covered by signoff's arcs check on both arcs and the pattern sweep in each datasheet.
+     - Still open. The case holds, and the fix is in the plan, but the threshold gates' sequential characterisation
+       is not built yet. It will be covered by signoff's arcs check on both arcs and the pattern sweep in each
+       datasheet.
    * - R15
      - Setup searched with one late input is shorter than with two late inputs together.
        ``tclsh benches/review.tcl 2`` bisected TLMAJ3 from 000 to 011 in 10 steps over -300 to 300 ps (0.59 ps
@@ -129,7 +131,8 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - high
      - A joint setup bench at the middle grid point, whose excess over the single-input value is stated in the
        datasheet and applied as clock uncertainty in the block's constraints.
-     - Still open. The case holds, and the joint bench belongs to the characteriser, which is not built yet. Note
+     - Still open. The case holds, and the joint bench belongs to the threshold gates' sequential characterisation,
+       which is not built yet. Note
        that a 30% check of a setup this close to zero lies only 1.76 ps short, and the bench refuses one closer
        than two resolutions.
    * - R16
@@ -186,3 +189,91 @@ simulation that shows each case, with ``tclsh benches/review.tcl`` at tt, 1.2 V 
      - ``make bench-ci`` runs the whole CI on two cores and records the wall time.
      - ``make bench-ci`` runs each stage of ``make test`` under ``taskset`` on two CPUs and records its wall and CPU
        time (doc/bench-ci.md). The apt-get step is not timed, and the block's flow is not built yet.
+   * - R22
+     - A gate with weights 2, 2, 1, 1, 1 and T = 4 passed drc and lvs and had schematic margins of 108 and 169 mV at
+       typ. Extracted, with 300 ps of CLK low, the node that fell in the previous cycle reached only 1.04 V, and 7
+       of 14 patterns decided wrongly at typ and 14 at slow. About 9 fF of wiring on each of SL and SR, half of it to
+       CLK, against two 0.3 um precharge PMOS.
+     - high
+     - Precharge sized for the sense-node load that the bank width implies, an equaliser between SL and SR on CLK,
+       and CLK kept away from SL and SR across the bank, as measurement on the generality set settles. The minimum
+       CLK low is a number of the specification.
+     - Open: the generality set through signoff/generality.toml and the precharge sizing. The three-cycle trial of
+       R23 shows the residue in the library already. TLSUM's 0111 class keeps 72.5 mV extracted against 94.6 mV in
+       the schematic at typ_1p20V_25C, a margin_ratio of 0.7663, which stands in signoff/pending (Truth-table bench,
+       Results).
+   * - R23
+     - After a cycle with the same result, TLMAJ3's margins at typ were 159 and 390 mV against the reported 202 and
+       560, and TLSUM's 71 and 74 against 112 and 115. The gate of R22 failed the other way.
+     - high
+     - A three-cycle trial: the opposite result, the pattern, the pattern again. Right only when both decide right.
+     - benches/truthtable.tcl runs every trial so and takes the lesser of the two figures (tests/truth.test,
+       truth-1.6, 2.3, 2.6, 3.7). A patched TLMAJ3 wrong only after the same result is caught in the third cycle
+       (truth-6.5), and one wrong only after the opposite result in the second (truth-6.6). The new margins at T are
+       157.15 mV for TLMAJ3 and 69.56 mV for TLSUM at typ_1p20V_25C.
+   * - R24
+     - TLMAJ3 001 at typ: raising only C gave 560 mV, raising A and B with it about 450 mV, because they conduct
+       past the threshold voltage.
+     - medium
+     - Every input moves against the correct output.
+     - The direction table for both weight signs and both outputs, inputs at 0 included (truth-1.3), and the
+       stand-in gate whose turn-over follows the sum of all three inputs (truth-5.1, 5.2). TLMAJ3's schematic margin
+       at T - 1 is 395.2 mV at typ_1p20V_25C, and every pattern now has a margin, so TLDFF has a T - 1 row.
+   * - R25
+     - A schematic turn-over at 0.9 V reported at the 0.6 V edge, with an extracted 0.65 V, gave a ratio of 1.08
+       against a true 0.72.
+     - medium
+     - A schematic margin at the edge makes the ratio fail with the pattern named, unless the extracted search also
+       ended there.
+     - truth::ratio gives 0 for that pattern and the report names it (truth-2.9, 2.10).
+   * - R26
+     - TAP's substrate contacts straddle the VSS rail, so a TAP in the flipped row shifted by one site puts its
+       contacts 0.14 um from them (CntB.a1, CntB.b, CntB.b2).
+     - medium
+     - Shapes that straddle a rail repeat at the site pitch.
+     - Open: abutment in signoff/generality.toml, whose larger cell list places the pair.
+   * - R27
+     - The installed ORFS platform makes Metal1 tracks at 0.48 um and Metal2 at 0.42 um, and on it Q of every
+       threshold gate had no on-grid access point.
+     - low
+     - The block's platform folder makes the tech LEF's tracks, and the pin-access check reports the stock grid
+       beside them.
+     - Open: the pin-access check and the block's platform folder.
+   * - R28
+     - A three-cycle trial lasts 1.7 times a two-cycle one, and the supply check was still counted with two-cycle
+       trials: about 11,900 transients, 71 minutes on two cores.
+     - high
+     - One schematic search per weight class, the supply check's margins at its lower point only while the supply
+       study shows them monotonic, the generality set at the slow corner only in CI, and a recount of about 7,700
+       two-cycle trials. Extracted patterns are never cut.
+     - The bench runs one schematic search per weight class (truth-1.5), and 011 and 110 give the same schematic
+       margin to 0.1 mV (truth-6.4). ``make bench-ci`` measures the whole run on two cores and the rate per cycle
+       (doc/bench-ci.md). Open: the supply check and the generality set, which are not built.
+   * - R29
+     - A 450 ps period with a 50% duty cycle gives 225 ps of CLK low at the pin, less after the clock buffers, and
+       the schematic TLMAJ3 was wrong in 6 of 32 cycles at 200 ps.
+     - high
+     - The block's timing run reports minimum pulse width slack on the propagated clock at both corners, and its
+       document states the duty cycle.
+     - Open: the block's timing rows.
+   * - R30
+     - signoff's arcs check expects a cell to fail 30% short of its stated pulse width, and a gate with short sense
+       lines is still right at 210 ps against a library-wide 300 ps.
+     - medium
+     - Each gate states its own minimum CLK low, one 50 ps step over the shortest that passes, at or below
+       clk_low_ps, and runs its margin trials there.
+     - clk_low_ps is a corner parameter of the specification (300 and 450 ps), and the truth-table bench reads it
+       (truth-4.5, 4.8). Open: each gate's own minimum, with the sequential Liberty.
+   * - R31
+     - The routed check wants a block with every row cell, and logic, liberty and arcs want each cell's Verilog
+       and Liberty, so a generality configuration run whole fails four checks on every landing.
+     - medium
+     - The configuration runs with --only drc, lvs, lef, pex, original, abutment and spec, and its document says
+       why.
+     - Open: the generality configuration.
+   * - R32
+     - A NOR2's 00 turns over near 0.6 V by a triode estimate, the edge of a 0 to VDD/2 search at typ.
+     - low
+     - A schematic search that has not turned over by VDD/2 goes on to VDD.
+     - A stand-in turning over 2 mV past VDD/2 is found, and one 2 mV past VDD reports the edge (truth-5.1). NOR2
+       itself is not built (R5).

@@ -19,6 +19,21 @@ proc limit_probe {limits trials} {
     lmap {name time} $trials {expr {$time >= [dict get $limits $name]}}
 }
 
+# Whether a run under a spoiled ngspice failed for the fault's own reason
+proc spoiled_reason {fault measure message} {
+    lassign $fault kind value
+    switch -- $kind {
+        add { set reason "ngspice says: $value" }
+        drop { set reason "no $measure measurement in" }
+        repeat { set reason "$measure measurement printed twice in" }
+    }
+    expr {[string match "review: *" $message] && [string first $reason $message] >= 0}
+}
+
+proc spoiled_faults {measure} {
+    concat $::log_faults [list [list drop "^$measure "] [list repeat "^$measure "]]
+}
+
 # Picking
 
 test review-1.1 {slowest picks the larger delay in either order} -body {
@@ -145,7 +160,7 @@ test review-4.2 {a garbled measurement fails} -body {
 
 test review-4.3 {a failed measurement fails} -body {
     review::parse_measures [read_text [review_case failed.out]] {clk_qn} failed.out
-} -returnCodes error -match glob -result "review: ngspice reported an error in failed.out: Error: measure*"
+} -returnCodes error -match glob -result "review: failed.out: ngspice says: Error: measure*"
 
 test review-4.4 {a cut-off output fails} -body {
     review::parse_measures [read_text [review_case truncated.out]] {q_second clk_q} truncated.out
@@ -162,6 +177,33 @@ test review-4.6 {a timer line gives wall and CPU time} -body {
 test review-4.7 {a garbled timer output fails} -body {
     review::parse_time [read_text [review_case time_garbled.txt]] time_garbled.txt
 } -returnCodes error -match glob -result "review: unparsed time line * in time_garbled.txt"
+
+test review-4.8 {a measurement printed twice fails with its values in either order} -body {
+    set messages {}
+    foreach text {"clk_q = 2.5e-10\nclk_q = 2.6e-10\n" "clk_q = 2.6e-10\nclk_q = 2.5e-10\n"} {
+        catch {review::parse_measures $text {clk_q} text} message
+        lappend messages $message
+    }
+    set messages
+} -result {{review: clk_q measurement printed twice in text} {review: clk_q measurement printed twice in text}}
+
+test review-4.9 {a measurement printed twice with one value fails} -body {
+    review::parse_measures "q_first = 1.2\nq_first = 1.2\n" {q_first} text
+} -returnCodes error -result "review: q_first measurement printed twice in text"
+
+test review-4.10 {each log fault fails an output that has every measurement} -body {
+    set good [read_text [review_case good.out]]
+    set results {}
+    foreach fault $::log_faults {
+        set status [catch {review::parse_measures "$good[lindex $fault 1]\n" {clk_q} good.out} message]
+        lappend results [list $status [spoiled_reason $fault clk_q $message]]
+    }
+    set results
+} -result {{1 1} {1 1} {1 1}}
+
+test review-4.11 {a missing timer output fails} -body {
+    review::read_time [review_case absent.wall]
+} -returnCodes error -match glob -result "review: no time line in */absent.wall"
 
 # Netlists and ngspice
 
@@ -205,3 +247,71 @@ test review-5.8 {two TLSUM patterns simulate with the right edges} -body {
     }
     set rows
 } -result {1110 0001 rise 1 0000 1111 fall 1}
+
+# Corner and header
+
+test review-6.1 {a deck takes the corner's header and supply and no model line of its own} -body {
+    set deck [review::pattern_deck [file join $::tlsynth::root spice TLSUM.spice] 0000]
+    list [expr {[string first [ngspice::header typ_1p20V_25C] $deck] > 0}] \
+        [regexp -line {^vdd vdd 0 1\.2$} $deck] [regexp -all -line {^\.temp } $deck] \
+        [regexp -all -line {^\.lib } $deck] [regexp -line {^\.lib cornerMOSlv\.lib} $deck]
+} -result {1 1 1 6 0}
+
+test review-6.2 {an unknown corner fails} -setup {
+    set kept $review::corner
+} -body {
+    set review::corner absent
+    review::vdd
+} -cleanup {
+    set review::corner $kept
+} -returnCodes error -match glob -result "review: no corner 'absent', expected one of *typ_1p20V_25C*"
+
+test review-6.3 {a deck without PDK_ROOT fails} -setup {
+    set kept $::env(PDK_ROOT)
+} -body {
+    unset ::env(PDK_ROOT)
+    review::pattern_deck [file join $::tlsynth::root spice TLSUM.spice] 0000
+} -cleanup {
+    set ::env(PDK_ROOT) $kept
+} -returnCodes error -result "review: PDK_ROOT is not set"
+
+# Spoiled ngspice
+
+test review-7.1 {the spoiling wrapper alone leaves a pattern run passing} -setup {
+    set kept $review::work
+} -body {
+    set review::work [scratch review_spoiled]
+    lassign [with_spoiled_ngspice {add {}} {review::pattern_delays {0000}}] status results
+    list $status [dict get $results 0000 edge]
+} -cleanup {
+    set review::work $kept
+} -result {0 fall}
+
+test review-7.2 {each log fault and a dropped or repeated measurement fail a pattern run} -setup {
+    set kept $review::work
+} -body {
+    set review::work [scratch review_spoiled]
+    set results {}
+    foreach fault [spoiled_faults clk_q] {
+        lassign [with_spoiled_ngspice $fault {review::pattern_delays {0000}}] status message
+        lappend results [list $status [spoiled_reason $fault clk_q $message]]
+    }
+    set results
+} -cleanup {
+    set review::work $kept
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test review-7.3 {each log fault and a dropped or repeated measurement fail the timed run} -setup {
+    set kept [list $review::work $review::timing_runs]
+} -body {
+    set review::work [scratch review_spoiled]
+    set review::timing_runs 1
+    set results {}
+    foreach fault [spoiled_faults q_second] {
+        lassign [with_spoiled_ngspice $fault {review::time_transient}] status message
+        lappend results [list $status [spoiled_reason $fault q_second $message]]
+    }
+    set results
+} -cleanup {
+    lassign $kept review::work review::timing_runs
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}

@@ -8,25 +8,40 @@ proc truth_case {name} {
     return [file join $::cases truth $name]
 }
 
-# Header as signoff writes it, for corner typ_1p20V_25C or slow_1p08V_125C
 proc truth_header {folder corner {extra {}}} {
     return [truthclock::header $folder $corner $extra]
 }
 
+proc truth_timing {corner} {
+    return [truth::timing $corner [ngspice::parameter [ngspice::corner $corner] clk_low_ps]]
+}
+
+proc truth_vdd {corner} {
+    return [dict get [ngspice::corner $corner] vdd]
+}
+
 # Margin search alone: dict pattern -> {margin note}
-proc truth_search {name netlist corner {extra {}} {seeds {}}} {
+proc truth_search {name netlist corner patterns {extra {}} {seeds {}}} {
     set folder [scratch truth_search]
     set gate [truth::gate $name]
-    set vdd [dict get {typ_1p20V_25C 1.2 slow_1p08V_125C 1.08} $corner]
-    set deck [file join $folder search.sp]
-    write_text $deck [truth::margin_deck $gate [truth_header $folder $corner $extra] $netlist \
-                          $name [string tolower [truth::ports $gate]] $corner $vdd $seeds]
-    lassign [truth::ngspice $folder $deck] text seconds
+    set deck [truth::margin_deck $gate [truth_header $folder $corner $extra] $netlist $name \
+        [string tolower [truth::ports $gate]] [truth_timing $corner] [truth_vdd $corner] $patterns $seeds]
+    lassign [ngspice::run $folder search $deck] text seconds
     set result [dict create]
-    dict for {pattern trials} [truth::parse_trials $text [truth::searched $gate] search] {
+    dict for {pattern trials} [truth::parse_trials $text $patterns search] {
         dict set result $pattern [truth::margin $trials]
     }
     return $result
+}
+
+# Trials alone: dict pattern -> {{offset f2 f3} ...}
+proc truth_trials {name netlist corner patterns} {
+    set folder [scratch truth_trials]
+    set gate [truth::gate $name]
+    set deck [truth::margin_deck $gate [truth_header $folder $corner] $netlist $name \
+        [string tolower [truth::ports $gate]] [truth_timing $corner] [truth_vdd $corner] $patterns]
+    lassign [ngspice::run $folder search $deck] text seconds
+    return [truth::parse_trials $text $patterns search]
 }
 
 # Truth table alone: errors
@@ -36,11 +51,18 @@ proc truth_table {name netlist corner {connections {}}} {
     if {$connections eq ""} {
         set connections [string tolower [truth::ports $gate]]
     }
-    set deck [file join $folder table.sp]
-    write_text $deck [truth::table_deck $gate [truth_header $folder $corner] $netlist $name $connections $corner]
-    lassign [truth::ngspice $folder $deck] text seconds
-    set vdd [dict get {typ_1p20V_25C 1.2 slow_1p08V_125C 1.08} $corner]
-    return [truth::errors $gate [truth::parse_table $text [truth::sequence $gate]] $vdd]
+    set deck [truth::table_deck $gate [truth_header $folder $corner] $netlist $name $connections \
+        [truth_timing $corner]]
+    lassign [ngspice::run $folder table $deck] text seconds
+    return [truth::errors $gate [truth::parse_table $text [truth::sequence $gate]] [truth_vdd $corner]]
+}
+
+# A copy of the TLMAJ3 schematic with a planted patch from tests/cases/truth
+proc truth_patched {patch} {
+    set folder [scratch truth_patched]
+    file copy $::truth_tlmaj3 [file join $folder TLMAJ3.spice]
+    exec patch -s -d $folder -p0 < [truth_case $patch]
+    return [file join $folder TLMAJ3.spice]
 }
 
 proc truth_fails {script pattern} {
@@ -58,18 +80,19 @@ test truth-1.1 {TLMAJ3 searches sum = T and T - 1} -body {
     list [truth::searched $gate] [lmap p [truth::searched $gate] {truth::class $gate $p}]
 } -result {{001 010 011 100 101 110} {Tm1 Tm1 T Tm1 T T}}
 
-test truth-1.2 {TLSUM lists 0000 as having no margin} -body {
-    set gate [truth::gate TLSUM]
-    list [truth::searched $gate] [truth::without_margin $gate]
-} -result {{0010 0100 0111 1000 1011 1101 1111} 0000}
+test truth-1.2 {TLSUM searches 0000 too, now that every input moves} -body {
+    truth::searched [truth::gate TLSUM]
+} -result {0000 0010 0100 0111 1000 1011 1101 1111}
 
-test truth-1.3 {only inputs at 1 move, against the correct output} -body {
-    set gate [truth::gate TLSUM]
-    list [truth::directions $gate 1111] [truth::directions $gate 1101] \
-        [truth::directions $gate 0010] [truth::directions [truth::gate TLMAJ3] 001]
-} -result {{-1 -1 -1 1} {1 1 0 -1} {0 0 -1 0} {0 0 1}}
+test truth-1.3 {every input moves against the correct output, both signs, inputs at 0 too (R24)} -body {
+    set tlsum [truth::gate TLSUM]
+    set tlmaj3 [truth::gate TLMAJ3]
+    list [truth::directions $tlsum 1111] [truth::directions $tlsum 0010] \
+        [truth::directions $tlsum 0000] [truth::directions $tlsum 0111] \
+        [truth::directions $tlmaj3 001] [truth::directions $tlmaj3 011]
+} -result {{-1 -1 -1 1} {-1 -1 -1 1} {1 1 1 -1} {1 1 1 -1} {1 1 1} {-1 -1 -1}}
 
-test truth-1.4 {every pattern runs after both previous results (R13)} -body {
+test truth-1.4 {every pattern runs after both previous results in the table (R13)} -body {
     set missing {}
     foreach name {TLMAJ3 TLSUM} {
         set gate [truth::gate $name]
@@ -90,113 +113,180 @@ test truth-1.4 {every pattern runs after both previous results (R13)} -body {
     set missing
 } -result {}
 
-# Margin from trials
+test truth-1.5 {one schematic search per weight class, K apart from the data inputs} -body {
+    list [truth::representatives [truth::gate TLMAJ3]] [truth::representatives [truth::gate TLSUM]]
+} -result {{001 {001 010 100} 011 {011 101 110}} {0000 0000 0010 {0010 0100 1000} 0111 {0111 1011 1101} 1111 1111}}
+
+test truth-1.6 {a trial runs the opposite result, the pattern, then the pattern again} -body {
+    set timing [truth::timing typ_1p20V_25C 300]
+    set deck [truth::margin_deck [truth::gate TLMAJ3] header.spice TLMAJ3.spice TLMAJ3 \
+        {clk a b c q qn vdd vss vnw} $timing 1.2 {011}]
+    list [truth::trial_times $timing] [regexp {meas tran sl2 find v\(xdut.sl\) at=1150p} $deck] \
+        [regexp {meas tran sl3 find v\(xdut.sl\) at=1950p} $deck] \
+        [regexp {VCLK clk 0 PWL\(0 0 100p 0 150p \{vdd\} 600p \{vdd\} 650p 0 900p 0 950p \{vdd\} 1400p \{vdd\} 1450p 0 1700p 0 1750p} $deck]
+} -result {{100 900 1700 1960} 1 1 1}
+
+# Margin from trials, each {offset f2 f3}
 
 test truth-2.1 {a turn-over just inside the bracket is found} -body {
-    truth::margin {{0 0.4} {0.6 -0.001} {0.59 0.001}}
+    truth::margin {{0 0.4 0.4} {0.6 -0.001 0.5} {0.59 0.001 0.002}}
 } -result {0.595 {}}
 
 test truth-2.2 {right at the bracket's edge reports the edge and says so} -body {
-    truth::margin {{0 0.4} {0.6 0.001}}
+    truth::margin {{0 0.4 0.4} {0.6 0.001 0.002}}
 } -result {0.6 edge}
 
-test truth-2.3 {wrong at zero offset has margin zero} -body {
-    truth::margin {{0 -0.01}}
-} -result {0 wrong}
+test truth-2.3 {wrong at zero offset in either deciding cycle has margin zero} -body {
+    list [truth::margin {{0 -0.01 0.3}}] [truth::margin {{0 0.3 -0.01}}]
+} -result {{0 wrong} {0 wrong}}
 
 test truth-2.4 {the closest right and wrong trials set the margin} -body {
-    truth::margin {{0.3 0.3} {0.9 -0.3} {0.5 0.1} {0.7 -0.1}}
+    truth::margin {{0.3 0.3 0.3} {0.9 -0.3 -0.3} {0.5 0.1 0.1} {0.7 -0.1 -0.1}}
 } -result {0.6 {}}
 
 test truth-2.5 {least picks the smaller margin in either order} -body {
     list [truth::least {011 0.2 101 0.1}] [truth::least {011 0.1 101 0.2}]
 } -result {{101 0.1} {011 0.1}}
 
-test truth-2.6 {worst margins and the least ratio, unequal in both orders} -body {
+test truth-2.6 {the lesser of the two histories decides, unequal in both orders} -body {
+    set first {{0 0.4 0.2} {0.4 0.2 -0.2} {0.2 0.3 0.1}}
+    set second [lmap trial $first {lassign $trial x f2 f3; list $x $f3 $f2}]
+    list [format %.4f [lindex [truth::margin $first] 0]] [format %.4f [lindex [truth::margin $second] 0]] \
+        [truth::figure {0 0.3 0.1}] [truth::figure {0 0.1 0.3}]
+} -result {0.2667 0.2667 0.1 0.1}
+
+proc truth_trials_at {margin} {
+    return [list [list 0 1 1] [list $margin 0 0]]
+}
+
+test truth-2.7 {worst margins and the least ratio, unequal in both orders} -body {
     set gate [truth::gate TLMAJ3]
-    set schematic {}
+    set schematic [dict create 001 [truth_trials_at 0.5] 011 [truth_trials_at 0.2]]
     set extracted {}
-    foreach pattern [truth::searched $gate] margin {0.5 0.5 0.2 0.5 0.2 0.2} ext {0.5 0.4 0.2 0.5 0.1 0.2} {
-        dict set schematic $pattern [list [list 0 1] [list $margin 0]]
-        dict set extracted $pattern [list [list 0 1] [list $ext 0]]
+    foreach pattern [truth::searched $gate] ext {0.5 0.4 0.2 0.5 0.1 0.2} {
+        dict set extracted $pattern [truth_trials_at $ext]
     }
     set one [truth::figures $gate $schematic $extracted]
     # the other order: the low values on the first patterns
-    dict set extracted 001 {{0 1} {0.3 0}}
-    dict set extracted 010 {{0 1} {0.5 0}}
-    dict set extracted 011 {{0 1} {0.1 0}}
-    dict set extracted 101 {{0 1} {0.2 0}}
+    dict set extracted 001 [truth_trials_at 0.3]
+    dict set extracted 010 [truth_trials_at 0.5]
+    dict set extracted 011 [truth_trials_at 0.1]
+    dict set extracted 101 [truth_trials_at 0.2]
     set two [truth::figures $gate $schematic $extracted]
     lmap figures [list $one $two] {
         list [dict get $figures margin_T] [dict get $figures margin_Tm1] [dict get $figures ratio]
     }
 } -result {{{101 0.1} {010 0.4} {101 0.5}} {{011 0.1} {001 0.3} {011 0.5}}}
 
-test truth-2.7 {a schematic margin of zero gives a ratio of zero} -body {
+test truth-2.8 {a schematic margin of zero gives a ratio of zero} -body {
     set gate [truth::gate TLMAJ3]
-    set schematic {}
+    set schematic [dict create 001 [truth_trials_at 0.2] 011 {{0 -1 -1}}]
+    set extracted {}
     foreach pattern [truth::searched $gate] {
-        dict set schematic $pattern {{0 1} {0.2 0}}
+        dict set extracted $pattern [truth_trials_at 0.2]
     }
-    set extracted $schematic
-    dict set schematic 110 {{0 -1}}
     dict get [truth::figures $gate $schematic $extracted] ratio
-} -result {110 0.0}
+} -result {011 0.0}
+
+test truth-2.9 {a schematic margin at the edge fails margin_ratio unless the extracted one is there too (R25)} -body {
+    list [truth::ratio {0.6 edge} {0.65 {}}] [truth::ratio {1.2 edge} {1.2 edge}] \
+        [truth::ratio {0.9 {}} {0.65 {}}]
+} -result {{0.0 bound} {1.0 {}} {0.7222222222222222 {}}}
+
+test truth-2.10 {an edge-bound pattern names itself in the report} -body {
+    set gate [truth::gate TLMAJ3]
+    set schematic [dict create 001 {{0 1 1} {1.2 0.1 0.1}} 011 [truth_trials_at 0.2]]
+    set extracted {}
+    foreach pattern [truth::searched $gate] {
+        dict set extracted $pattern [truth_trials_at 0.2]
+    }
+    set figures [dict merge [truth::figures $gate $schematic $extracted] \
+        {errors 0 transients 1 cycles 3 core_s 1 clk_low_ps 300}]
+    list [dict get $figures ratio] [regexp -line {^# margin_ratio fails at 001: } [truth::report $figures]] \
+        [regexp -line {^margin_ratio = 0.0000$} [truth::report $figures]]
+} -result {{001 0.0} 1 1}
 
 # Parsing
 
+set ::truth_good_patterns {001 010 011 100 101 110}
+
+proc truth_parsed {name} {
+    return [truth::parse_trials [read_text [truth_case $name]] $::truth_good_patterns $name]
+}
+
 test truth-3.1 {trials are read per pattern} -body {
-    set trials [truth::parse_trials [read_text [truth_case trials_good.out]] \
-                    [truth::searched [truth::gate TLMAJ3]] good]
+    set trials [truth_parsed trials_good.out]
     list [dict get $trials 011] [truth::margin [dict get $trials 100]] [truth::margin [dict get $trials 010]]
-} -result {{{0 0.46} {0.6 -0.58} {0.2 -0.01} {0.1 0.4}} {0 wrong} {0.6 edge}}
+} -result {{{0.0 0.46 0.44} {0.6 -0.58 -0.6} {0.2 -0.01 0.05} {0.1 0.4 0.38}} {0 wrong} {0.6 edge}}
 
 test truth-3.2 {a pattern missing from the output fails} -body {
-    truth_fails {truth::parse_trials [read_text [truth_case trials_missing.out]] \
-                     [truth::searched [truth::gate TLMAJ3]] missing} {no trial of pattern 010}
+    truth_fails {truth_parsed trials_missing.out} {no record trials at 010}
 } -result {1 1}
 
 test truth-3.3 {a garbled trial line fails} -body {
-    truth_fails {truth::parse_trials [read_text [truth_case trials_garbled.out]] \
-                     [truth::searched [truth::gate TLMAJ3]] garbled} {garbled line}
+    truth_fails {truth_parsed trials_garbled.out} {garbled record}
 } -result {1 1}
 
 test truth-3.4 {a figure that is no number fails} -body {
-    truth_fails {truth::parse_trials [read_text [truth_case trials_nan.out]] \
-                     [truth::searched [truth::gate TLMAJ3]] nan} {is not a number}
+    truth_fails {truth_parsed trials_nan.out} {is not a number}
 } -result {1 1}
 
-test truth-3.5 {a search that did not finish fails} -body {
-    truth_fails {truth::parse_trials [read_text [truth_case trials_unfinished.out]] \
-                     [truth::searched [truth::gate TLMAJ3]] unfinished} {did not finish}
+test truth-3.5 {a search with no trial count fails} -body {
+    truth_fails {truth_parsed trials_uncounted.out} {no record trials at 110}
 } -result {1 1}
 
 test truth-3.6 {an ngspice error fails the run} -body {
-    truth_fails {truth::parse_trials [read_text [truth_case trials_error.out]] \
-                     [truth::searched [truth::gate TLMAJ3]] error} {ngspice says: Error}
+    truth_fails {truth_parsed trials_error.out} {ngspice says: Error}
 } -result {1 1}
 
-test truth-3.7 {a truth table is read in order} -body {
+test truth-3.7 {a trial whose third cycle is missing or garbled fails} -body {
+    list [truth_fails {truth_parsed trials_third_missing.out} {no record f3 at 011:2}] \
+        [truth_fails {truth_parsed trials_third_garbled.out} {garbled record}]
+} -result {{1 1} {1 1}}
+
+test truth-3.8 {a trial given twice fails} -body {
+    truth_fails {truth_parsed trials_twice.out} {given twice}
+} -result {1 1}
+
+test truth-3.9 {a truth table is read in order} -body {
     truth::parse_table [read_text [truth_case table_good.out]] {111 000 000 000}
 } -result {{111 1.2 0.0} {000 0.0 1.2} {000 0.0 1.2} {000 0.0 1.2}}
 
-test truth-3.8 {a missing or misplaced cycle fails} -body {
-    list [truth_fails {truth::parse_table [read_text [truth_case table_missing.out]] {111 000 000 000}} {out of order}] \
-        [truth_fails {truth::parse_table [read_text [truth_case table_order.out]] {111 000 000 000}} {out of order}] \
-        [truth_fails {truth::parse_table "cycle 0 111 1.2 0.0\ntable done\n" {111 000}} {1 of 2 cycles}]
-} -result {{1 1} {1 1} {1 1}}
+test truth-3.10 {a missing or repeated cycle fails} -body {
+    list [truth_fails {truth::parse_table [read_text [truth_case table_missing.out]] {111 000 000 000}} {no record q at 2}] \
+        [truth_fails {truth::parse_table [read_text [truth_case table_twice.out]] {111 000 000 000}} {given twice}]
+} -result {{1 1} {1 1}}
 
-test truth-3.9 {a level just past a fifth of VDD from its rail is an error} -body {
+test truth-3.11 {a level just past a fifth of VDD from its rail is an error} -body {
     set gate [truth::gate TLMAJ3]
     list [truth::errors $gate {{111 0.961 0.239}} 1.2] [truth::errors $gate {{111 0.959 0.0}} 1.2] \
         [truth::errors $gate {{111 1.2 0.241}} 1.2] [truth::errors $gate {{000 1.2 0.0} {111 0.0 1.2}} 1.2]
 } -result {0 1 1 2}
 
+test truth-3.12 {every log fault fails the bench's runs} -body {
+    set gate [truth::gate TLMAJ3]
+    set folder [scratch truth_spoiled]
+    set header [truth_header $folder typ_1p20V_25C {".param s0=1.5"}]
+    set deck [truth::margin_deck $gate $header [truth_case standin.spice] TLMAJ3 \
+        [string tolower [truth::ports $gate]] [truth_timing typ_1p20V_25C] 1.2 {011}]
+    set results {}
+    foreach fault [concat $::log_faults {{drop {^measure f3 011:1 }} {repeat {^measure x 011:0 }}}] {
+        lassign [with_spoiled_ngspice $fault {
+            lassign [ngspice::run $folder search $deck] text seconds
+            truth::parse_trials $text {011} search
+        }] status message
+        lappend results [list $status [regexp {ngspice says|no record f3 at 011:1|given twice} $message]]
+    }
+    set results
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
 # Inputs
 
-test truth-4.1 {an unknown corner fails} -body {
-    truth_fails {truth::clock nokit_corner} {no clock for corner 'nokit_corner'}
-} -result {1 1}
+test truth-4.1 {an unknown corner or a CLK low that is no time fails} -body {
+    list [truth_fails {truth::timing nokit_corner 300} {no clock for corner 'nokit_corner'}] \
+        [truth_fails {truth::timing typ_1p20V_25C 0} {not a positive number}] \
+        [truth_fails {truth::timing typ_1p20V_25C 300ps} {not a positive number}]
+} -result {{1 1} {1 1} {1 1}}
 
 test truth-4.2 {a netlist with its ports in another order fails} -body {
     truth_fails {truth::subcircuit [truth_case wrong_ports.spice] TLMAJ3 [truth::ports [truth::gate TLMAJ3]]} \
@@ -213,13 +303,21 @@ test truth-4.4 {the schematic is renamed, its ends too} -body {
         [regexp {TLMAJ3 } $text]
 } -result {1 1 0}
 
-test truth-4.5 {a run without signoff's settings fails} -body {
+test truth-4.5 {a run without signoff's settings, or without the CLK low, fails} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
-    set result [truth_fails {truth::run TLMAJ3} {SIGNOFF_HEADER is not set}]
+    set result [list [truth_fails {truth::run TLMAJ3} {SIGNOFF_HEADER is not set}]]
+    set folder [scratch truth_env]
+    foreach {name value} [list SIGNOFF_HEADER [truth_header $folder typ_1p20V_25C] \
+            SIGNOFF_NETLIST $::truth_tlmaj3 SIGNOFF_DIR $folder SIGNOFF_CORNER typ_1p20V_25C \
+            SIGNOFF_VDD 1.2] {
+        set ::env($name) $value
+    }
+    lappend result [truth_fails {truth::run TLMAJ3} {SIGNOFF_CLK_LOW_PS is not set}]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
     array set ::env $saved
     set result
-} -result {1 1}
+} -result {{1 1} {1 1}}
 
 test truth-4.6 {a gate with no spec fails} -body {
     truth_fails {truth::gate NOKIT} {nokit.spec: file: missing}
@@ -228,34 +326,54 @@ test truth-4.6 {a gate with no spec fails} -body {
 test truth-4.7 {an ngspice run that fails is no result} -body {
     set folder [scratch truth_failed]
     set gate [truth::gate TLMAJ3]
-    set deck [file join $folder search.sp]
-    write_text $deck [truth::margin_deck $gate [truth_header $folder typ_1p20V_25C] \
-        [truth_case garbled.spice] TLMAJ3 [string tolower [truth::ports $gate]] typ_1p20V_25C 1.2]
+    set deck [truth::margin_deck $gate [truth_header $folder typ_1p20V_25C] [truth_case garbled.spice] \
+        TLMAJ3 [string tolower [truth::ports $gate]] [truth_timing typ_1p20V_25C] 1.2 {011}]
     truth_fails {
-        lassign [truth::ngspice $folder $deck] text seconds
-        truth::parse_trials $text [truth::searched $gate] garbled
-    } {truthtable: }
+        lassign [ngspice::run $folder search $deck] text seconds
+        truth::parse_trials $text {011} garbled
+    } {ngspice}
 } -result {1 1}
 
-# The search on a stand-in whose turn-over is set
+test truth-4.8 {the corner's CLK low is the limits file's own} -body {
+    lmap corner {typ_1p20V_25C slow_1p08V_125C} {dict get [truth_timing $corner] low}
+} -result {300 450}
 
-test truth-5.1 {a turn-over just past VDD/2 reports the edge, just inside it is found} -body {
+# The search on a stand-in whose turn-over is set: 001 turns over at
+# 0.4 (s0 - 1) V with every input raised, 011 at 0.4 (2 - s0) V
+
+test truth-5.1 {a turn-over past VDD/2 is found on the way to VDD, one past VDD reports the edge (R32)} -body {
     set standin [truth_case standin.spice]
-    set past [truth_search TLMAJ3 $standin typ_1p20V_25C [list ".param s0=[expr {1.5 + 0.002 / 1.2}]"]]
-    set inside [truth_search TLMAJ3 $standin typ_1p20V_25C [list ".param s0=[expr {1.5 - 0.002 / 1.2}]"]]
+    set past_half [truth_search TLMAJ3 $standin typ_1p20V_25C {001} [list ".param s0=[expr {1 + 0.602 / 0.4}]"]]
+    set inside [truth_search TLMAJ3 $standin typ_1p20V_25C {001} [list ".param s0=[expr {1 + 1.198 / 0.4}]"]]
+    set past [truth_search TLMAJ3 $standin typ_1p20V_25C {001} [list ".param s0=[expr {1 + 1.202 / 0.4}]"]]
+    lassign [dict get $past_half 001] half half_note
     lassign [dict get $inside 001] margin note
-    list [dict get $past 001] [expr {abs($margin - 0.598) < 0.001}] $note
-} -result {{0.6 edge} 1 {}}
+    list [expr {abs($half - 0.602) < 0.001}] $half_note [expr {abs($margin - 1.198) < 0.001}] $note \
+        [dict get $past 001]
+} -result {1 {} 1 {} {1.2 edge}}
 
 test truth-5.2 {a seeded search finds a turn-over below half the seed} -body {
     set seeds {}
-    foreach pattern [truth::searched [truth::gate TLMAJ3]] {
-        dict set seeds $pattern 0.9
+    foreach pattern {001 011} {
+        dict set seeds $pattern {0.9 {}}
     }
-    set result [truth_search TLMAJ3 [truth_case standin.spice] typ_1p20V_25C {".param s0=1.5"} $seeds]
-    lassign [dict get $result 011] margin note
-    list [expr {abs($margin - 0.3) < 0.002}] $note
+    set result [truth_search TLMAJ3 [truth_case standin.spice] typ_1p20V_25C {001 011} {".param s0=1.5"} $seeds]
+    lmap pattern {001 011} {
+        lassign [dict get $result $pattern] margin note
+        list [expr {abs($margin - 0.2) < 0.002}] $note
+    }
+} -result {{1 {}} {1 {}}}
+
+test truth-5.3 {a seeded search right at 1.5 times the seed goes on to VDD} -body {
+    set result [truth_search TLMAJ3 [truth_case standin.spice] typ_1p20V_25C {001} {".param s0=1.5"} \
+        {001 {0.1 {}}}]
+    lassign [dict get $result 001] margin note
+    list [expr {$margin > 0.15 && $margin < 1.2}] $note
 } -result {1 {}}
+
+test truth-5.4 {a seeded search from an edge-bound schematic margin can end at the edge} -body {
+    truth_search TLMAJ3 [truth_case standin.spice] typ_1p20V_25C {001} {".param s0=10"} {001 {1.2 edge}}
+} -result {001 {1.2 edge}}
 
 # The gates' transistors
 
@@ -267,12 +385,8 @@ test truth-6.1 {a threshold bank one finger short has a T - 1 margin near zero (
         error "no finger XMBR3"
     }
     write_text $netlist $text
-    set result [truth_search TLMAJ3 $netlist typ_1p20V_25C]
-    set worst 1
-    foreach pattern {001 010 100} {
-        set worst [expr {min($worst, [lindex [dict get $result $pattern] 0])}]
-    }
-    expr {$worst < 0.01}
+    lassign [dict get [truth_search TLMAJ3 $netlist typ_1p20V_25C {001}] 001] margin note
+    expr {$margin < 0.01}
 } -result 1
 
 test truth-6.2 {TLSUM with K and A swapped reports errors} -body {
@@ -288,6 +402,35 @@ test truth-6.3 {TLMAJ3 is right on every cycle of its truth table} -body {
     truth_table TLMAJ3 $::truth_tlmaj3 slow_1p08V_125C
 } -result 0
 
+test truth-6.4 {equal weights give the same schematic margin} -body {
+    set result [truth_search TLMAJ3 $::truth_tlmaj3 typ_1p20V_25C {011 110}]
+    set first [lindex [dict get $result 011] 0]
+    set second [lindex [dict get $result 110] 0]
+    list [expr {abs($first - $second) < 0.0001}] [expr {$first > 0.05}]
+} -result {1 1}
+
+test truth-6.5 {a gate wrong only after the same result fails its trial in the third cycle} -body {
+    set netlist [truth_patched same_history.patch]
+    set trials [truth_trials TLMAJ3 $netlist typ_1p20V_25C {011 001}]
+    set result {}
+    foreach pattern {011 001} {
+        lassign [lindex [dict get $trials $pattern] 0] offset second third
+        lappend result [truth::margin [dict get $trials $pattern]] [expr {$second > 0}] [expr {$third < 0}]
+    }
+    lappend result [expr {[truth_table TLMAJ3 $netlist typ_1p20V_25C] > 0}]
+} -result {{0 wrong} 1 1 {0 wrong} 1 1 1}
+
+test truth-6.6 {a gate wrong only after the opposite result fails its trial in the second cycle} -body {
+    set netlist [truth_patched opposite_history.patch]
+    set trials [truth_trials TLMAJ3 $netlist typ_1p20V_25C {011 001}]
+    set result {}
+    foreach pattern {011 001} {
+        lassign [lindex [dict get $trials $pattern] 0] offset second third
+        lappend result [truth::margin [dict get $trials $pattern]] [expr {$second < 0}]
+    }
+    lappend result [expr {[truth_table TLMAJ3 $netlist typ_1p20V_25C] > 0}]
+} -result {{0 wrong} 1 {0 wrong} 1 1}
+
 # Second calculations at typ_1p20V_25C: TLMAJ3's margin at sum = T, 4
 # fingers of the inputs against the threshold bank's 3
 
@@ -295,23 +438,18 @@ test truth-6.3 {TLMAJ3 is right on every cycle of its truth table} -body {
 # greatest gm, VDS 50 mV
 proc truth_vth {} {
     set folder [scratch truth_vth]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set deck [file join $folder vth.sp]
-    write_text $deck [join [list "* bank finger threshold" ".lib $models mos_tt" .temp\ 25 \
+    set deck [join [list "* bank finger threshold" [ngspice::header typ_1p20V_25C] \
         "Vg g 0 0" "Vd d 0 0.05" "XM1 d g 0 0 sg13_lv_nmos w=0.3u l=0.26u ng=1" \
         .control "set num_threads=1" "dc Vg 0 1.2 0.005" "let id = -i(Vd)" "let gm = deriv(id)" \
         "meas dc gmax max gm" "meas dc vgm when gm=gmax" "meas dc idm find id at=vgm" \
-        "let vth = vgm - idm / gmax - 0.025" "echo \"vth \$&vth\"" .endc .end ""] "\n"]
-    lassign [truth::ngspice $folder $deck] text seconds
-    if {![regexp -line {^vth (\S+)$} $text -> vth]} {
-        error "no threshold voltage"
-    }
-    return [truth::number $vth vth]
+        "let vth = vgm - idm / gmax - 0.025" "echo \"measure vth 0 \$&vth\"" .endc .end ""] "\n"]
+    lassign [ngspice::run $folder vth $deck] text seconds
+    return [dict get [ngspice::records $text vth {{vth 0}}] {vth 0}]
 }
 
 proc truth_margin_T {} {
     if {![info exists ::truth_margin_T]} {
-        set result [truth_search TLMAJ3 $::truth_tlmaj3 typ_1p20V_25C]
+        set result [truth_search TLMAJ3 $::truth_tlmaj3 typ_1p20V_25C {011}]
         set ::truth_margin_T [lindex [dict get $result 011] 0]
     }
     return $::truth_margin_T
@@ -332,30 +470,31 @@ test truth-7.2 {triode law, 4 (Vov - m) = 3 Vov, within 1.5 of the simulated mar
     truth_within [expr {$vov * 0.25}] [truth_margin_T] 1.5
 } -result 1
 
-# A second simulation: plain bisection on Q at the end of the evaluation,
-# against the search on the sense nodes
-test truth-7.3 {bisection on Q at the end of CLK high finds the margin of 011 within 5%} -body {
+# A second simulation: plain bisection on Q at the end of CLK high of both
+# deciding cycles, against the search on the sense nodes
+test truth-7.3 {bisection on Q after both histories finds the margin of 011 within 5%} -body {
     set folder [scratch truth_bisect]
     set gate [truth::gate TLMAJ3]
-    set clock [truth::clock typ_1p20V_25C]
+    set timing [truth_timing typ_1p20V_25C]
     set deck [truth::margin_deck $gate [truth_header $folder typ_1p20V_25C] $::truth_tlmaj3 \
-                  TLMAJ3 [string tolower [truth::ports $gate]] typ_1p20V_25C 1.2]
-    set end [expr {$truth::first_edge_ps + 2 * [dict get $clock high] + [dict get $clock low] - 20}]
+        TLMAJ3 [string tolower [truth::ports $gate]] $timing 1.2 {011}]
+    lassign [truth::trial_times $timing] first second third stop
+    set ends [lmap edge [list $second $third] {expr {$edge + [dict get $timing high] - 20}}]
     set lines [list [string range $deck 0 [string first .control $deck]-1] .control "set num_threads=1"]
-    foreach {input before bit sign} {a 0 0 0 b 0 1 -1 c 0 1 -1} {
+    foreach {input before bit sign} {a 0 0 -1 b 0 1 -1 c 0 1 -1} {
         lappend lines "alterparam ${input}_before = $before" "alterparam ${input}_bit = $bit" \
             "alterparam ${input}_sign = $sign"
     }
     lappend lines "let lo = 0" "let hi = 0.6" "let x = 0" "let k = 0" "while k lt 12" \
-        "let x = (lo + hi) / 2" "alterparam off = \$&x" reset "tran 10p ${end}p" \
-        "meas tran q find v(q) at=${end}p" "if q gt 0.6" "let lo = x" else "let hi = x" end \
-        "destroy all" "let k = k + 1" end "echo \"bisect \$&lo \$&hi\"" .endc .end ""
-    write_text [file join $folder bisect.sp] [join $lines "\n"]
-    lassign [truth::ngspice $folder [file join $folder bisect.sp]] text seconds
-    if {![regexp -line {^bisect (\S+) (\S+)$} $text -> lo hi]} {
-        error "no bisection result"
-    }
-    set bisection [expr {($lo + $hi) / 2}]
+        "let x = (lo + hi) / 2" "alterparam off = \$&x" reset "tran 10p [lindex $ends 1]p" \
+        "meas tran q2 find v(q) at=[lindex $ends 0]p" "meas tran q3 find v(q) at=[lindex $ends 1]p" \
+        "let right = (q2 gt 0.6) & (q3 gt 0.6)" \
+        "if right" "let lo = x" else "let hi = x" end \
+        "destroy all" "let k = k + 1" end "echo \"measure bisect lo \$&lo\"" \
+        "echo \"measure bisect hi \$&hi\"" .endc .end ""
+    lassign [ngspice::run $folder bisect [join $lines "\n"]] text seconds
+    set values [ngspice::records $text bisect {{bisect lo} {bisect hi}}]
+    set bisection [expr {([dict get $values {bisect lo}] + [dict get $values {bisect hi}]) / 2}]
     set search [truth_margin_T]
     expr {abs($bisection - $search) < 0.05 * $search ? 1 : "bisection $bisection, search $search"}
 } -result 1

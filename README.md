@@ -35,6 +35,7 @@ benchmark, not part of CI.
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
+| Python 3.11 or later | tomllib reads the corner table of signoff/ubatl.limits.toml for the characteriser and the benches |
 | GNU time | CPU time of the ngspice runs of the characteriser and the benches |
 | taskset | `make bench-ci`, which holds every stage to two cores |
 | IHP SG13G2 open PDK | under $PDK_ROOT/ihp-sg13g2 |
@@ -98,8 +99,6 @@ key and the reason. A refused or failed build leaves the cell's previous views i
 | bin/, synth/ | the synthesiser, with the template (synth/template.tcl) and sizing data (synth/sizes.tcl) |
 | char/ | the characteriser |
 | benches/ | SPICE benches and their scripts |
-| block/ | block netlist, reference model, testbench, flow configuration |
-| pinaccess/ | the pin-access check |
 | signoff/ | configuration, the specification's limits and the pending list |
 | lef/, lib/, verilog/, spice/ | committed views, rebuilt and compared by signoff |
 | doc/ | template, datasheets, studies, design review |

@@ -54,9 +54,10 @@ tracks in the band between the rows, each terminal reaching its track on a verti
 | T3 | 2.94 um | SR |
 
 The lowest track is the first Metal1 track height whose via clears the sense NMOS by M1.b. CLK rides the middle
-track, so SL and SR couple to it alike. With CLK on T3 beside SR, the extracted TLMAJ3 had 2.28 fF from CLK to SR
-against 0.24 fF to SL, and the CLK edge pushed SR up enough that it decided 100 and 010 wrongly. With CLK in the
-middle the two couplings are 2.33 and 2.25 fF, and those patterns come out right. A latch or footer gate
+track, so SL and SR couple to it alike. In the netlist that `signoff extract signoff/ubatl.toml TLMAJ3` writes, CLK
+couples 2.33 fF to SL and 2.25 fF to SR, and TLSUM's figures are the same. A first layout had CLK on T3 beside SR.
+Its extraction gave 2.28 fF from CLK to SR against 0.24 fF to SL, and in a scratch ngspice run at tt, 1.2 V the CLK
+edge pushed SR up enough that the gate decided 100 and 010 wrongly. That layout is not kept. A latch or footer gate
 group shares one poly strap and one poly contact, placed over a column that has no stub in the band. In the output
 latch each gate has its own contact on its track, so a gate beside a stub is spaced wider than Cnt.f to keep M1.b
 between the two via pads.
