@@ -11,11 +11,10 @@ proc liberty::fail {message} {
 
 proc liberty::number {value} {
     variable digits
-    set text [format %.${digits}g $value]
-    if {[string first e $text] >= 0} {
-        set text [format %.${digits}f $value]
+    if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        fail "'$value' is not a finite number"
     }
-    return $text
+    return [format %.${digits}g $value]
 }
 
 # Table from a dict of {ROW COLUMN} to value; every cell of the rows by

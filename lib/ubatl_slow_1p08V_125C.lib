@@ -146,8 +146,8 @@ library (ubatl_slow_1p08V_125C) {
         }
         fall_power (energy_template) {
           values ( \
-            "-0.000257639, -0.000154192, -0.000089, -0.000058, -0.000046", \
-            "-0.000494807, -0.000357209, -0.000210239, -0.000113165, -0.000070", \
+            "-0.000257639, -0.000154192, -8.91093e-05, -5.82392e-05, -4.62162e-05", \
+            "-0.000494807, -0.000357209, -0.000210239, -0.000113165, -6.95889e-05", \
             "-0.000566209, -0.000519892, -0.000402985, -0.000240918, -0.000128545", \
             "-0.000118813, -0.00021141, -0.00029686, -0.000298607, -0.00020397", \
             "0.00172558, 0.00141662, 0.000972523, 0.000472731, 0.000115576" \

@@ -9,7 +9,7 @@ library (ubatl_typ_1p20V_25C) {
   capacitive_load_unit (1, pf);
   nom_process : 1;
   nom_temperature : 25;
-  nom_voltage : 1.20;
+  nom_voltage : 1.2;
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -20,13 +20,13 @@ library (ubatl_typ_1p20V_25C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 1.5;
-  voltage_map (VDD, 1.20);
+  voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
   voltage_map (VNW, 1.2);
   operating_conditions (typ_1p20V_25C) {
     process : 1;
     temperature : 25;
-    voltage : 1.20;
+    voltage : 1.2;
   }
   default_operating_conditions : typ_1p20V_25C;
   lu_table_template (driver_waveform) {
@@ -149,7 +149,7 @@ library (ubatl_typ_1p20V_25C) {
             "-0.000561838, -0.000392718, -0.000270604, -0.000208811, -0.000184135", \
             "-0.00083429, -0.000684913, -0.000478002, -0.000310966, -0.000227737", \
             "-0.000694161, -0.000711076, -0.000655856, -0.000489186, -0.000324573", \
-            "0.000646458, 0.000375926, 0.000044, -0.000227474, -0.000296958", \
+            "0.000646458, 0.000375926, 4.4175e-05, -0.000227474, -0.000296958", \
             "0.00541981, 0.00475807, 0.00370012, 0.00235538, 0.00114153" \
           );
         }

@@ -34,6 +34,7 @@ benchmark, not part of CI.
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, abutment and the rest of its checks |
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
+| OpenSTA (`sta`), Yosys | the Liberty tests read our number format with both |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
 | Python 3.11 or later | tomllib reads the corner table of signoff/ubatl.limits.toml for the characteriser and the benches |
 | GNU time | CPU time of the ngspice runs of the characteriser and the benches |
@@ -63,13 +64,16 @@ TAP, INV_X1, TAP flat and reports tied = 1 when every PMOS body is on VNW and ev
 
 TIE is a cross-coupled pair, with the PMOS gate on LO and the NMOS gate on HI. Its only other state (HI low, LO high)
 has both devices off, and their leakage pulls HI up and LO down until the pair latches the right way.
-`benches/tie_start.sh` starts the schematic in that state at 1.2 V. At tt, ss and ff and at -40, 25 and 125 C, HI
-reached 90% of VDD within 179 ns, the slowest being ss at -40 C.
+`tclsh benches/tiestart.tcl` starts the schematic in that state at 1.2 V, and at tt, ss and ff and at -40, 25 and
+125 C HI reached 90% of VDD within 1.07 ms, the slowest being ss at -40 C. The charge estimate of
+`tclsh benches/tiestart.tcl estimate`, which integrates the leakage currents into the node capacitances in voltage
+steps, gives 1.06 ms there and 3.45 us at tt and 25 C, where the simulation gives 3.51 us.
 
 Every threshold gate has a truth-table bench, `tclsh benches/truthtable.tcl NAME`, which signoff runs on the
 extracted gate at each corner for the specification's rows errors, margin_T_mV, margin_Tm1_mV and margin_ratio.
-The document Truth-table bench in doc/ describes it and its results. `tclsh benches/truthclock.tcl` runs the study
-behind its clock times.
+Each margin trial decides the pattern after both previous results, with CLK low at the corner's clk_low_ps, the
+library's shortest CLK low (300 ps at typ_1p20V_25C, 450 ps at slow_1p08V_125C). The document Truth-table bench
+in doc/ describes it and its results. `tclsh benches/truthclock.tcl` runs the study behind its clock times.
 
 `tclsh benches/review.tcl` runs the schematic simulations behind rows R14 to R16 of doc/design_review.rst, the
 cases of the second review of the plan.

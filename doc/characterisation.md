@@ -8,8 +8,10 @@ copies both into lib/ and verilog/, where signoff's rebuilt check compares them 
 ## How a cell is simulated
 
 The characteriser writes each deck around the extracted subcircuit with the same header that signoff gives its
-own benches: the kit's model sections for the corner's process, `.option seed=1`, the temperature, `vdd` and
-`fbb`. VNW is driven at `vdd - fbb`, so the bias follows the corner as it does in signoff's `bias` key.
+own benches: the kit's model sections for the corner's process, `.option seed=1`, the temperature, `vdd` and the
+corner's parameters (`fbb`, `clk_low_ps`). VNW is driven at `vdd - fbb`, so the bias follows the corner as it does
+in signoff's `bias` key. The corners are read from signoff/ubatl.limits.toml, never retyped, and char/ngspice.tcl
+writes the header. The benches take both from the same file.
 
 | corner | models | VDD | temperature | VNW |
 |---|---|---|---|---|
@@ -42,8 +44,9 @@ TIE has no input. Its only figure is the leakage in its held state (HI high, LO 
 `.nodeset`. HI and LO are constant outputs with no arcs.
 
 Every deck prints its results as lines `measure NAME KEY VALUE`. The run fails, naming the deck, when ngspice
-exits with an error, prints an error line or a failed measure, or when a record is missing, garbled, repeated or
-not a number. Nothing falls back to a default.
+exits with an error, prints an error line, a failed measure, "singular matrix" or "timestep too small", or when a
+record is missing, garbled, repeated or not a number. Nothing falls back to a default. char/ngspice.tcl holds this
+check and the runner, and the benches use the same file.
 
 The decks run in a pool with one worker per core (`nproc`, or `CHAR_WORKERS`). Each worker has its own run folder
 under build/char/ with the kit's `.spiceinit` and `set num_threads=1`, and each ngspice process runs one thread.
