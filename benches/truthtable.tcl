@@ -362,37 +362,34 @@ proc truth::illinois_lines {trial count} {
     return $lines
 }
 
-# Trials at rising offsets after a right one, until one is wrong
-proc truth::climb_lines {trial offsets count} {
+# Trials at rising offsets after a right one, until one is wrong (up), or
+# at falling offsets after a wrong one, until one is right (down)
+proc truth::ladder_lines {trial offsets count direction} {
     if {[llength $offsets] == 0 || $count <= 0} {
         return {}
     }
-    set lines [list "let x = [lindex $offsets 0]" {*}$trial "if f le 0" "let b = x" "let fb = f"]
-    lappend lines {*}[illinois_lines $trial [expr {$count - 1}]]
-    lappend lines else "let a = x" "let fa = f"
-    lappend lines {*}[climb_lines $trial [lrange $offsets 1 end] [expr {$count - 1}]] end
-    return $lines
-}
-
-# Trials at falling offsets after a wrong one, until one is right
-proc truth::descend_lines {trial offsets count} {
-    if {[llength $offsets] == 0 || $count <= 0} {
-        return {}
+    set right [list "let a = x" "let fa = f"]
+    set wrong [list "let b = x" "let fb = f"]
+    if {$direction eq "up"} {
+        set test "if f le 0"
+        lassign [list $wrong $right] found going
+    } else {
+        set test "if f gt 0"
+        lassign [list $right $wrong] found going
     }
-    set lines [list "let x = [lindex $offsets 0]" {*}$trial "if f gt 0" "let a = x" "let fa = f"]
-    lappend lines {*}[illinois_lines $trial [expr {$count - 1}]]
-    lappend lines else "let b = x" "let fb = f"
-    lappend lines {*}[descend_lines $trial [lrange $offsets 1 end] [expr {$count - 1}]] end
+    set lines [list "let x = [lindex $offsets 0]" {*}$trial $test {*}$found]
+    lappend lines {*}[illinois_lines $trial [expr {$count - 1}]] else {*}$going
+    lappend lines {*}[ladder_lines $trial [lrange $offsets 1 end] [expr {$count - 1}] $direction] end
     return $lines
 }
 
-# A search of count trials starting at start, climbing through up or
-# descending through down, then Illinois on the bracket
+# A search of count trials from start, up through up or down through down
+# to a bracket, then Illinois on it
 proc truth::search_lines {trial start up down count} {
     set lines [list "let x = $start" {*}$trial "if f gt 0" "let a = x" "let fa = f"]
-    lappend lines {*}[climb_lines $trial $up [expr {$count - 1}]]
+    lappend lines {*}[ladder_lines $trial $up [expr {$count - 1}] up]
     lappend lines else "let b = x" "let fb = f"
-    lappend lines {*}[descend_lines $trial $down [expr {$count - 1}]] end
+    lappend lines {*}[ladder_lines $trial $down [expr {$count - 1}] down] end
     return $lines
 }
 
