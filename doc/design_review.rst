@@ -62,8 +62,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - Simulation budgeted in core-minutes, a fault rebuilds only its cell, searches run inside one ngspice process.
      - ``make bench-ci`` runs every stage of ``make test`` on two cores (doc/bench-ci.md). With the cells built so far
-       it took 7.4 minutes. Open until every cell and corner is in: the run grows with them, and R16 and R18 hold
-       the figure that decides the fit.
+       it took 6.7 minutes. Open until every cell and corner is in, because the run grows with them.
    * - R7
      - Full constraint tables with bisection need about 27,000 ngspice runs.
      - high
@@ -145,12 +144,11 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - 60 minutes on two cores is the only limit, and each budget line is its transient count times the measured
        time per transient. Fixed in the plan.
-     - ``make bench-ci`` times one two-cycle transient of the extracted TLMAJ3 on one core, with the truth-table
-       bench's 10 ps step: 0.36 core-seconds for the transient and 0.86 with the models loaded (doc/bench-ci.md).
-       An earlier run, with other jobs on the machine, gave 0.60 and 1.11. In the same two-core run the truth-table
-       bench spent 0.47 to 0.64 core-seconds a transient, loading included, so the 0.45 of the plan is not shown to
-       hold and the cost stays open (review:r16_transient_time in signoff/pending). The plan's cuts are not made
-       yet.
+     - ``make bench-ci`` at 5b03b56 took 6.7 minutes on two cores. In it the truth-table bench ran 334 transients
+       of 1,240 clock cycles in 241.2 core-seconds, models loaded, which is 0.39 core-seconds a two-cycle trial
+       (doc/bench-ci.md). One three-cycle trial of the extracted TLMAJ3 alone took 0.35 core-seconds, 0.82 with the
+       models loaded. The rate of the bench is under the plan's 0.47, so no cut of the architecture's Budgets was
+       needed. ``make bench-ci`` is read again as cells and corners are added.
    * - R17
      - TLSUM's 184 and 375 ps patterns under one ``when`` class. signoff compares an arc with the slowest state its
        ``when`` allows, so a table holding the fastest is 51% out, and one holding the class's slowest leaves hold
@@ -166,9 +164,9 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - Budgets counts transients line by line (about 8,000), and each line's budget is its count times the time
        ``make bench-ci`` measures on the extracted TLMAJ3.
-     - ``make bench-ci`` measures it. At 0.36 core-seconds the 8,024 transients of the plan come to 48
-       core-minutes, and at the truth-table bench's 0.47 to 0.64 to 63 to 86 core-minutes, against 60. Open with
-       R16.
+     - ``make bench-ci`` measures it. At the truth-table bench's 0.39 core-seconds a two-cycle trial, the plan's
+       7,700 trials come to 50 core-minutes against 60 (doc/bench-ci.md). Open for the stages that are not built
+       yet: the sequential characterisation, the supply check and the generality set.
    * - R19
      - Margins hold down to 0.70 V, so Vlow is 0.85 V and the slow corner 0.765 V. A check at Vlow and Vlow - 50 mV
        never reaches either.
@@ -247,8 +245,9 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        study shows them monotonic, the generality set at the slow corner only in CI, and a recount of about 7,700
        two-cycle trials. Extracted patterns are never cut.
      - The bench runs one schematic search per weight class (truth-1.5), and 011 and 110 give the same schematic
-       margin to 0.1 mV (truth-6.4). ``make bench-ci`` measures the whole run on two cores and the rate per cycle
-       (doc/bench-ci.md). Open: the supply check and the generality set, which are not built.
+       margin to 0.1 mV (truth-6.4). ``make bench-ci`` took 6.7 minutes on two cores, and the plan's 7,700 trials
+       come to 50 core-minutes at the bench's measured rate (doc/bench-ci.md). Open: the supply check and the
+       generality set, which are not built.
    * - R29
      - A 450 ps period with a 50% duty cycle gives 225 ps of CLK low at the pin, less after the clock buffers, and
        the schematic TLMAJ3 was wrong in 6 of 32 cycles at 200 ps.

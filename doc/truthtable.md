@@ -97,7 +97,7 @@ has settled.
 
 ## Results
 
-From `signoff run -j 4 signoff/ubatl.toml --only spec,faults` in this checkout on 2026-12-20. Margins in mV,
+From `make test` at commit 8a0835c on 2026-12-20, with `signoff run -j 6` on six cores. Margins in mV,
 schematic then extracted.
 
 | gate | corner | patterns | class | schematic | extracted | ratio |
@@ -115,12 +115,12 @@ schematic then extracted.
 | TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 63.1 | 59.2 | 0.938 |
 | TLSUM | slow_1p08V_125C | 1111 | T | 50.3 | 49.8 | 0.991 |
 
-| gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | transients | core_s |
-|---|---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 0 | 157.15 | 362.76 | 0.9179 | 47 | 21.2 |
-| TLMAJ3 | slow_1p08V_125C | 0 | 121.65 | 265.81 | 0.9844 | 47 | 29.1 |
-| TLSUM | typ_1p20V_25C | 0 | 69.56 | 72.46 | 0.7663 | 73 | 34.7 |
-| TLSUM | slow_1p08V_125C | 0 | 49.81 | 59.21 | 0.9382 | 73 | 48.7 |
+| gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | transients | cycles | core_s |
+|---|---|---|---|---|---|---|---|---|
+| TLMAJ3 | typ_1p20V_25C | 0 | 157.15 | 362.76 | 0.9179 | 47 | 170 | 30.0 |
+| TLMAJ3 | slow_1p08V_125C | 0 | 121.65 | 265.81 | 0.9844 | 47 | 170 | 37.7 |
+| TLSUM | typ_1p20V_25C | 0 | 69.56 | 72.46 | 0.7663 | 73 | 280 | 47.1 |
+| TLSUM | slow_1p08V_125C | 0 | 49.81 | 59.21 | 0.9382 | 73 | 280 | 60.6 |
 
 TLSUM's margin_ratio at typ_1p20V_25C misses the specification's 0.8 and stands in signoff/pending. In every trial
 of 0111 the third cycle, after the same result, decides with less sense difference than the second, and the
@@ -130,8 +130,10 @@ the opposite result only, had given TLSUM's 1111 an extracted margin 1.29 times 
 both histories that ratio is 0.893.
 
 The transients are 8 schematic trials per weight class, 5 extracted trials per pattern and one table, 2 x 8 + 6 x 5
-+ 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM. The four runs took 133.7 core-seconds while the rest of
-signoff ran beside them. `make bench-ci` gives the same figures for the two-core run and the rate per cycle.
++ 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM. The cycles are three a trial and 32 or 64 for the
+table, 3 x 46 + 32 = 170 and 3 x 72 + 64 = 280. The four runs took 175.4 core-seconds while the rest of signoff ran
+beside them. In `make bench-ci` on two cores the bench took 241.2 core-seconds for its spec and fault runs, 0.39
+core-seconds a two-cycle trial (doc/bench-ci.md).
 
 ## Planted faults
 
