@@ -6,10 +6,12 @@ MAKEFLAGS += -j$(CORES) --no-print-directory
 
 SPECS := $(wildcard specs/*.spec)
 STAMPS := $(patsubst specs/%.spec,build/stamps/%.built,$(SPECS))
+GATES := $(wildcard tests/cases/gates/*.spec)
+GATE_STAMPS := $(patsubst tests/cases/gates/%.spec,build/stamps/generality/%.built,$(GATES))
 SYNTH := bin/tlsynth $(wildcard synth/*.tcl)
 SITE := build/lef/ubatl_site.lef
 
-.PHONY: all lib views unit test bench-ci doc clean
+.PHONY: all lib views unit test generality signoff-generality study-gates bench-ci doc clean
 
 all: $(STAMPS) $(SITE)
 	@mkdir -p build/lef build/spice
@@ -22,6 +24,14 @@ all: $(STAMPS) $(SITE)
 build/stamps/%.built: specs/%.spec $(SYNTH)
 	@mkdir -p build/stamps
 	bin/tlsynth $<
+	@touch $@
+
+# the generality set: gates the library does not ship
+generality: $(GATE_STAMPS) $(SITE)
+
+build/stamps/generality/%.built: tests/cases/gates/%.spec $(SYNTH)
+	@mkdir -p build/stamps/generality
+	TLSYNTH_OUT=build/generality/cells bin/tlsynth $<
 	@touch $@
 
 $(SITE): synth/site.tcl synth/template.tcl synth/rules.tcl synth/frame.tcl
@@ -48,8 +58,19 @@ unit:
 
 test:
 	$(MAKE) lib
+	$(MAKE) generality
 	$(MAKE) unit
 	signoff run -j $(CORES) signoff/ubatl.toml
+	$(MAKE) signoff-generality
+
+# the checks that apply to gates with no Liberty, Verilog or block
+signoff-generality:
+	signoff run -j $(CORES) signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec
+
+# offline: the gate sweep at both 1.2 V corners, its CSV, table and the
+# synthesiser's limits
+study-gates: all
+	tclsh benches/studygates.tcl run
 
 # the whole of make test on two cores, timed stage by stage, into doc/bench-ci.md
 bench-ci:

@@ -200,11 +200,14 @@ proc benchci::run {report} {
     # stages of make test, each on the two CPUs
     set environment "cd '$repo' && HOME='$home' CHAR_WORKERS=$cores"
     set stages {}
+    set verdicts [dict create]
     foreach {name command} [list \
             synthesis "make CORES=$cores all" \
             characterisation "make CORES=$cores lib" \
+            "generality set" "make CORES=$cores generality" \
             "unit tests" "make CORES=$cores unit" \
-            signoff "signoff run -j $cores signoff/ubatl.toml"] {
+            signoff "signoff run -j $cores signoff/ubatl.toml" \
+            "generality signoff" "make CORES=$cores signoff-generality"] {
         puts "benchci: $name"
         lassign [timed $folder $cpus [string map {" " _} $name] "$environment $command"] wall cpu text
         set transients "not counted"
@@ -213,13 +216,17 @@ proc benchci::run {report} {
                 fail "the characteriser printed no transient count"
             }
         } elseif {$name eq "signoff"} {
-            set bench [bench_totals [file join $repo build signoff]]
+            set bench [bench_totals [file join $repo build signoff ubatl]]
             set transients "[dict get $bench transients] in our benches"
+            dict set verdicts $name [lindex [split [string trim $text] "\n"] end]
+        } elseif {$name eq "generality signoff"} {
+            set set_bench [bench_totals [file join $repo build signoff generality]]
+            set transients "[dict get $set_bench transients] in our benches"
+            dict set verdicts $name [lindex [split [string trim $text] "\n"] end]
         }
         lappend stages [list $name $wall $cpu $transients]
     }
     set checks [check_seconds [file join $repo build signoff ubatl report.json]]
-    set verdict [lindex [split [string trim $text] "\n"] end]
 
     # one transient each, on one CPU
     set single [lindex [split $cpus ,] 0]
@@ -247,7 +254,10 @@ pool of $cores for the characteriser and \`signoff run -j $cores\`. The apt-get 
     lappend lines "" [format "The run took %.1f minutes against the limit of %d, so %.1f minutes are left." \
         [expr {$total_wall / 60.0}] $limit_minutes [expr {$limit_minutes - $total_wall / 60.0}]]
     lassign [projection $bench] trial projected
-    lappend lines "signoff ended with: $verdict" "" \
+    lappend lines "The library's signoff run ended with: [dict get $verdicts signoff]" "" \
+        "The generality set's run ended with: [dict get $verdicts {generality signoff}]" "" \
+        [format "In the generality signoff stage the truth-table bench ran %d transients of %d clock cycles in\
+%.1f core-seconds." [dict get $set_bench transients] [dict get $set_bench cycles] [dict get $set_bench core_s]] "" \
         [format "In the signoff stage the truth-table bench ran %d transients of %d clock cycles in all, in %.1f\
 core-seconds with model loading, or %.2f core-seconds a two-cycle trial. At that rate the %d two-cycle trials\
 of the architecture's Budgets come to %.0f core-minutes against the %d it allows." \

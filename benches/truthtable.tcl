@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Truth-table bench of a threshold gate: tclsh benches/truthtable.tcl NAME
+# Truth-table bench of a threshold gate:
+#     tclsh benches/truthtable.tcl NAME ?SPEC SCHEMATIC?
 #
 # signoff runs it as the [[bench]] truth_NAME at each corner, with
 # SIGNOFF_HEADER, SIGNOFF_NETLIST (the extracted gate), SIGNOFF_DIR,
@@ -47,12 +48,14 @@ proc truth::fail {message} {
 
 # Gate
 
-proc truth::gate {name} {
+proc truth::gate {name {file ""}} {
     variable root
     if {![namespace exists ::spec]} {
-        source [file join $root synth spec.tcl]
+        namespace eval :: [list source [file join $root synth spec.tcl]]
     }
-    set file [file join $root specs [string tolower $name].spec]
+    if {$file eq ""} {
+        set file [file join $root specs [string tolower $name].spec]
+    }
     set spec [spec::read $file]
     if {[dict get $spec kind] ne "threshold"} {
         fail "$name is not a threshold gate"
@@ -267,7 +270,7 @@ proc truth::circuit {gate subcircuit connections inputs} {
 }
 
 proc truth::title {gate what} {
-    return "* truth table of [dict get $gate name], $what; written by benches/truthtable.tcl from specs/[file tail [dict get $gate file]]"
+    return "* truth table of [dict get $gate name], $what; written by benches/truthtable.tcl from [file tail [dict get $gate file]]"
 }
 
 # Every pattern of the sequence on successive cycles, at zero offset
@@ -671,9 +674,13 @@ proc truth::environment {name} {
     return $::env($name)
 }
 
-proc truth::run {name {connections ""}} {
+# A library gate by its name; a gate outside specs/ by its spec and schematic
+proc truth::run {name {connections ""} {file ""} {schematic_file ""}} {
     variable root
-    set gate [gate $name]
+    set gate [gate $name $file]
+    if {$schematic_file eq ""} {
+        set schematic_file [file join $root spice $name.spice]
+    }
     set ports [ports $gate]
     if {$connections eq ""} {
         set connections [string tolower $ports]
@@ -684,7 +691,7 @@ proc truth::run {name {connections ""}} {
     set vdd [number [environment SIGNOFF_VDD] SIGNOFF_VDD]
     set timing [timing [environment SIGNOFF_CORNER] [environment SIGNOFF_CLK_LOW_PS]]
     environment PDK_ROOT
-    foreach path [list $header $netlist] {
+    foreach path [list $header $netlist $schematic_file] {
         if {![file isfile $path]} {
             fail "no file $path"
         }
@@ -692,7 +699,7 @@ proc truth::run {name {connections ""}} {
     subcircuit $netlist $name $ports
     set schematic_name ${name}_schematic
     write_text [file join $folder $schematic_name.spice] \
-        [subcircuit [file join $root spice $name.spice] $name $ports $schematic_name]
+        [subcircuit $schematic_file $name $ports $schematic_name]
 
     set core 0.0
     set transients 0
@@ -760,12 +767,13 @@ proc truth::report {figures} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/truthtable.tcl NAME"
+    if {[llength $argv] ni {1 3}} {
+        puts stderr "usage: tclsh benches/truthtable.tcl NAME ?SPEC SCHEMATIC?"
         exit 2
     }
+    lassign $argv name file schematic
     if {[catch {
-        puts [truth::report [truth::run [lindex $argv 0]]]
+        puts [truth::report [truth::run $name "" $file $schematic]]
     } message]} {
         puts stderr $message
         exit 1

@@ -3,7 +3,7 @@
 
 namespace eval ngspice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable limits [file join $root signoff ubatl.limits.toml]
+    variable limits [file join $root signoff corners.toml]
 
     # Model sections by process, as signoff loads them; res, cap and hbt
     # come from the corner and default to typ

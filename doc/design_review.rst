@@ -4,7 +4,8 @@ Design review
 These are the findings of the design review of the first plan (R1 to R10), of the later bank-bridge change
 (R11 to R13), of a second review of the plan (R14 to R16), of the review of the characterisation and budget change
 that followed it (R17 to R21), of the review after the truth-table bench and characteriser landed (R22 to R27) and
-of the review of the change that answered it (R28 to R32). Each has its failing case, the fix made to the plan, and
+of the review of the change that answered it (R28 to R32), and of what the generality set and the gate study found
+once they ran (R33, R34). Each has its failing case, the fix made to the plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
 shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
@@ -27,17 +28,18 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - benches/truthtable.tcl moves the inputs against the correct output, now every input after R24 (tests/truth.test,
        truth-1.3), gives 0 to a pattern wrong at zero offset (truth-2.3) and reports the edge (truth-2.2, 5.1). With
        its threshold bank one finger short, TLMAJ3's T - 1 margin falls under 10 mV (truth-6.1). The square-law
-       estimate for TLMAJ3 at typ_1p20V_25C, 107 mV against 167.5 mV simulated, misses the factor of 1.5 and is a
-       listed miss (truth-7.1). The banks work in triode, and the triode estimate, 200 mV, is within it (truth-7.2).
+       estimate for TLMAJ3 at typ_1p20V_25C, 107 mV, is within the factor of 1.5 of the 152.0 mV simulated since
+       the sense PMOS sizing (truth-7.1, a listed miss at 167.5 mV before it). The banks work in triode, and the
+       triode estimate, 200 mV, is within it too (truth-7.2).
    * - R2
      - A fixed margin floor that passes a healthy TLSUM (0.050 Vov) also passes TLMAJ3 with one finger at half width
        (0.074 Vov).
      - high
      - margin_ratio, the least extracted-to-schematic margin ratio at sum = T and T - 1, with a limit of 0.8. The
        20 mV floor stays, provisional until the mismatch study.
-     - The [[fault]] entries half_width_finger_lvs and half_width_finger_ratio, both caught by ``signoff run``: the
-       ratio came to 0.5623 at typ_1p20V_25C and 0.5689 at slow_1p08V_125C against the 0.8 limit
-       (Truth-table bench, Planted faults).
+     - The [[fault]] entries half_width_finger_lvs and half_width_finger_ratio, both caught by ``signoff run``. The
+       ratio came to 0.8533 at typ_1p20V_25C and 0.7676 at slow_1p08V_125C against the 0.8 limit, so only the slow
+       corner catches it since the sense PMOS sizing (R34; Truth-table bench, Planted faults).
    * - R3
      - Vlow as the lowest passing supply plus 50 mV puts the slow corner at 0.9 Vlow below any supply seen to pass.
      - high
@@ -196,10 +198,12 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - Precharge sized for the sense-node load that the bank width implies, an equaliser between SL and SR on CLK,
        and CLK kept away from SL and SR across the bank, as measurement on the generality set settles. The minimum
        CLK low is a number of the specification.
-     - Open: the generality set through signoff/generality.toml and the precharge sizing. The three-cycle trial of
-       R23 shows the residue in the library already. TLSUM's 0111 class keeps 72.5 mV extracted against 94.6 mV in
-       the schematic at typ_1p20V_25C, a margin_ratio of 0.7663, which stands in signoff/pending (Truth-table bench,
-       Results).
+     - Covered. The sizing stage gives the latch PMOS and precharge two 0.6 um fingers a side for every bank up to
+       16 fingers, chosen with ``tclsh benches/precharge.tcl`` on the first sizing's cells, where the equaliser
+       alone also worked and taking out CLK's coupling did not (doc/gates.md, Sense PMOS). The generality set meets
+       every row at slow_1p08V_125C in ``make signoff-generality``, with 37.7 mV or more (GEN_NEG2 at T - 1), and
+       every library gate at both corners in ``signoff run signoff/ubatl.toml``. ``make study-gates`` ran 60 gates
+       at both 1.2 V corners and set the limits that the spec reader enforces (R33). CLK low was not lengthened.
    * - R23
      - After a cycle with the same result, TLMAJ3's margins at typ were 159 and 390 mV against the reported 202 and
        560, and TLSUM's 71 and 74 against 112 and 115. The gate of R22 failed the other way.
@@ -229,7 +233,9 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        contacts 0.14 um from them (CntB.a1, CntB.b, CntB.b2).
      - medium
      - Shapes that straddle a rail repeat at the site pitch.
-     - Open: abutment in signoff/generality.toml, whose larger cell list places the pair.
+     - Covered. TAP draws one substrate contact centred in each site (generality-3.1), and abutment in
+       ``make signoff-generality`` passes with the pair placed. The first run of that configuration, before the
+       change, failed CntB.a1, CntB.b and CntB.b2 at TAP beside TAP.
    * - R27
      - The installed ORFS platform makes Metal1 tracks at 0.48 um and Metal2 at 0.42 um, and on it Q of every
        threshold gate had no on-grid access point.
@@ -246,8 +252,8 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        two-cycle trials. Extracted patterns are never cut.
      - The bench runs one schematic search per weight class (truth-1.5), and 011 and 110 give the same schematic
        margin to 0.1 mV (truth-6.4). ``make bench-ci`` took 6.7 minutes on two cores, and the plan's 7,700 trials
-       come to 50 core-minutes at the bench's measured rate (doc/bench-ci.md). Open: the supply check and the
-       generality set, which are not built.
+       come to 50 core-minutes at the bench's measured rate (doc/bench-ci.md). The generality set runs at the slow
+       corner only and is timed in ``make bench-ci`` (doc/bench-ci.md). Open: the supply check, which is not built.
    * - R29
      - A 450 ps period with a 50% duty cycle gives 225 ps of CLK low at the pin, less after the clock buffers, and
        the schematic TLMAJ3 was wrong in 6 of 32 cycles at 200 ps.
@@ -269,10 +275,30 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - medium
      - The configuration runs with --only drc, lvs, lef, pex, original, abutment and spec, and its document says
        why.
-     - Open: the generality configuration.
+     - Covered. ``make test`` runs ``signoff run signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec``
+       after the library, and it ends in SIGNOFF PARTIAL with every check it runs passed (doc/generality.md).
    * - R32
      - A NOR2's 00 turns over near 0.6 V by a triode estimate, the edge of a 0 to VDD/2 search at typ.
      - low
      - A schematic search that has not turned over by VDD/2 goes on to VDD.
      - A stand-in turning over 2 mV past VDD/2 is found, and one 2 mV past VDD reports the edge (truth-5.1). NOR2
        itself is not built (R5).
+   * - R33
+     - The gate study found gates that fail with any precharge tried. A 3, B 2, C 1 with T = 6 leaves 111 with 12
+       input fingers against 11 threshold fingers, and its schematic decides 111 wrongly at typ_1p20V_25C. All
+       seven such gates of the sweep failed, and every gate at 11 fingers or fewer passed.
+     - medium
+     - A decision limit: at a pattern whose sum is T or T - 1 neither bank may conduct more than 11 fingers. The
+       study chooses it first, then the fan-in and weight limits within it, and the spec reader refuses a spec
+       past any of them.
+     - ``make study-gates`` (doc/study-gates.md) and the spec tests just past each limit (over_decision,
+       over_weight, over_fanin).
+   * - R34
+     - The half-width finger of TLMAJ3 now gives margin_ratio 0.8533 at typ_1p20V_25C and passes the 0.8 row. The
+       fault still takes a third off the extracted margin at T (129.7 against 187.3 mV), but the stronger sense
+       PMOS lowered the schematic reference to 152.0 mV, under the healthy extracted margin.
+     - medium
+     - None yet. The fault is caught at slow_1p08V_125C (0.7676), so signoff's fault run passes, with 0.03 to
+       spare. A schematic reference with a stated sense-node load, or a ratio taken against the healthy extracted
+       gate of the same bank, would restore the gap.
+     - Open: signoff/pending holds review:r34_fault_ratio.

@@ -286,8 +286,16 @@ proc layout::tap {devices ports} {
     # that ties of neighbouring TAPs and flipped rows merge
     set tie_half [half $tie]
     draw::rect psd 0 [expr {-$tie_half}] $width $tie_half
+
+    # One contact centred in each site. The contacts straddle the rail, so a
+    # TAP in the flipped row shifted by whole sites must land on them or
+    # clear of them; any other pitch leaves two cuts closer than Cnt.b.
     set contact_half [half [rules::g Cnt_a]]
-    draw::rect psc [rules::g Cnt_c] [expr {-$contact_half}] [expr {$width - [rules::g Cnt_c]}] $contact_half
+    set site [frame::g site_width]
+    for {set index 0} {$index < [frame::value tap_sites]} {incr index} {
+        set x [expr {$index * $site + [half $site]}]
+        draw::rect psc [expr {$x - $contact_half}] [expr {-$contact_half}] [expr {$x + $contact_half}] $contact_half
+    }
     return $width
 }
 

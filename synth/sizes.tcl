@@ -14,8 +14,11 @@ threshold {
     bridge    {w 1 l 1 nf 1}
     footer    {w 16 l 1 nf 4}
     latch_n   {w 8 l 1 nf 2}
-    latch_p   {w 2 l 1 nf 2}
-    precharge {w 2 l 1 nf 2}
+    # Sense PMOS by the larger bank's finger count. The sense lines cross the
+    # bank, so their load grows with it; a bank past the last row has no size.
+    sense_p {
+        16 {latch_p {w 4 l 1 nf 2} precharge {w 4 l 1 nf 2}}
+    }
     nand_n    {w 3 l 1 nf 1}
     nand_p    {w 4 l 1 nf 1}
     output    {

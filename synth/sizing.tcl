@@ -132,6 +132,18 @@ proc sizing::fingers {name type drain gate source body size role} {
     return $result
 }
 
+# Latch PMOS and precharge of the sense amplifier, from the first row of
+# the sense_p table that holds a bank of this many fingers
+proc sizing::sense_pmos {fingers} {
+    set rows [size threshold sense_p]
+    foreach bound [lsort -integer [dict keys $rows]] {
+        if {$fingers <= $bound} {
+            return [dict get $rows $bound]
+        }
+    }
+    error "sizing: no sense PMOS size for a bank of $fingers fingers, the table ends at [lindex [lsort -integer [dict keys $rows]] end]"
+}
+
 # Sense amplifier, banks, bridge, output latch and output inverters.
 # The left side (SL, input bank) wins when the weighted sum reaches T.
 proc sizing::threshold {spec} {
@@ -148,12 +160,13 @@ proc sizing::threshold {spec} {
         lappend list [device MBR$index nmos BR $gate VSS VSS [size threshold finger] [list bank R $index]]
     }
     lappend list [device MX nmos BL VDD BR VSS [size threshold bridge] {bridge}]
+    set sense_p [sense_pmos [llength $left]]
 
     foreach {side sense other bank drain} {L SL SR BL DL R SR SL BR DR} {
         lappend list {*}[fingers MF$side nmos $drain CLK $bank VSS [size threshold footer] [list footer $side]]
         lappend list {*}[fingers MN$side nmos $sense $other $drain VSS [size threshold latch_n] [list latch_n $side]]
-        lappend list {*}[fingers MP$side pmos $sense $other VDD VNW [size threshold latch_p] [list latch_p $side]]
-        lappend list {*}[fingers MC$side pmos $sense CLK VDD VNW [size threshold precharge] [list precharge $side]]
+        lappend list {*}[fingers MP$side pmos $sense $other VDD VNW [dict get $sense_p latch_p] [list latch_p $side]]
+        lappend list {*}[fingers MC$side pmos $sense CLK VDD VNW [dict get $sense_p precharge] [list precharge $side]]
     }
 
     # output latch: LQ = !(SL & LQN), LQN = !(SR & LQ); Q = !LQN, QN = !LQ

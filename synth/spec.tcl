@@ -1,8 +1,11 @@
 # Cell spec reader: a Tcl dict in a text file, read as data and never evaluated
 
 namespace eval spec {
-    # largest sum of |weight| over the inputs of one gate, in units
-    variable max_fanin 8
+    # TLSYNTH_LIMITS lets the gate study build gates past the limits it measures
+    variable limits_file [file join [file dirname [file normalize [info script]]] limits.tcl]
+    if {[info exists ::env(TLSYNTH_LIMITS)] && $::env(TLSYNTH_LIMITS) ne ""} {
+        set limits_file $::env(TLSYNTH_LIMITS)
+    }
     variable drives {1 2 4}
     variable reserved {CLK Q QN VDD VSS VNW}
     variable keys {
@@ -14,6 +17,41 @@ namespace eval spec {
         fill      {name kind}
         decap     {name kind}
     }
+}
+
+# Fan-in, weight and decision limits from the gate study (synth/limits.tcl)
+proc spec::limits {} {
+    variable limits
+    variable limits_file
+    if {[info exists limits]} {
+        return $limits
+    }
+    set path $limits_file
+    if {![file readable $path]} {
+        error "spec: no limits file $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string index [string trimleft $line] 0] ne "#"} { lappend lines $line }
+    }
+    set table [join $lines "\n"]
+    if {[catch {dict size $table}]} {
+        error "spec: $path: garbled"
+    }
+    foreach key {max_fanin max_weight max_decision} {
+        if {![dict exists $table $key] || ![string is integer -strict [dict get $table $key]]
+                || [dict get $table $key] < 1} {
+            error "spec: $path: $key missing or not a positive integer"
+        }
+    }
+    set limits [dict create path $path]
+    foreach key {max_fanin max_weight max_decision} {
+        dict set limits $key [dict get $table $key]
+    }
+    return $limits
 }
 
 proc spec::refuse {file key reason} {
@@ -109,7 +147,7 @@ proc spec::check_drive {file drive} {
 
 proc spec::check_threshold {file spec} {
     variable reserved
-    variable max_fanin
+    set limits [limits]
     set inputs [dict get $spec inputs]
     if {[catch {llength $inputs} count] || $count == 0 || $count % 2 != 0} {
         refuse $file inputs "garbled, expected input names each with a weight"
@@ -136,6 +174,9 @@ proc spec::check_threshold {file spec} {
         if {$weight == 0} {
             refuse $file inputs "weight of $input is zero"
         }
+        if {abs($weight) > [dict get $limits max_weight]} {
+            refuse $file inputs "weight $weight of $input is past the weight limit of [dict get $limits max_weight] ([file tail [dict get $limits path]], max_weight)"
+        }
         if {$weight > 0} {
             incr positive $weight
         } else {
@@ -144,8 +185,8 @@ proc spec::check_threshold {file spec} {
     }
 
     set total [expr {$positive - $negative}]
-    if {$total > $max_fanin} {
-        refuse $file inputs "total weight $total is over the fan-in limit of $max_fanin"
+    if {$total > [dict get $limits max_fanin]} {
+        refuse $file inputs "total weight $total is past the fan-in limit of [dict get $limits max_fanin] ([file tail [dict get $limits path]], max_fanin)"
     }
 
     set threshold [dict get $spec threshold]
@@ -159,6 +200,37 @@ proc spec::check_threshold {file spec} {
     if {$threshold <= $negative} {
         refuse $file threshold "$threshold is at or below the negative weights' sum $negative, so Q is always 1"
     }
+    lassign [decision [inputs [dict create inputs $inputs]] $threshold] fingers other
+    if {$fingers > [dict get $limits max_decision]} {
+        refuse $file threshold "T = $threshold makes the banks compare $fingers fingers with $other, past the decision limit of [dict get $limits max_decision] ([file tail [dict get $limits path]], max_decision)"
+    }
+}
+
+# The most fingers either bank conducts at a pattern whose sum is T or
+# T - 1, with the other bank's count there: {fingers other}. The constant
+# 2T - 1 conducts in the threshold bank, or 1 - 2T in the input bank.
+proc spec::decision {inputs threshold} {
+    set count [llength $inputs]
+    set constant [expr {2 * $threshold - 1}]
+    set best {0 0}
+    for {set pattern 0} {$pattern < (1 << $count)} {incr pattern} {
+        set positive 0
+        set negative 0
+        for {set index 0} {$index < $count} {incr index} {
+            if {($pattern >> $index) & 1} {
+                set weight [lindex $inputs $index 1]
+                if {$weight > 0} { incr positive $weight } else { incr negative [expr {-$weight}] }
+            }
+        }
+        set sum [expr {$positive - $negative}]
+        if {$sum != $threshold && $sum != $threshold - 1} continue
+        set left [expr {2 * $positive + ($constant < 0 ? -$constant : 0)}]
+        set right [expr {2 * $negative + ($constant > 0 ? $constant : 0)}]
+        if {max($left, $right) > [lindex $best 0]} {
+            set best [list [expr {max($left, $right)}] [expr {min($left, $right)}]]
+        }
+    }
+    return $best
 }
 
 # Inputs of a threshold spec as a list of {name weight}

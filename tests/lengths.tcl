@@ -3,11 +3,12 @@
 namespace eval lengths {}
 
 # Generator files: the synthesiser's stages and its wrapper. The template
-# and sizing data files hold numbers by design and are checked elsewhere.
+# and sizing data files and the study's limits hold numbers by design and are
+# checked elsewhere.
 proc lengths::generator_files {root} {
     set files [list [file join $root bin tlsynth]]
     foreach file [lsort [glob -directory [file join $root synth] *.tcl]] {
-        if {[file tail $file] ni {template.tcl sizes.tcl}} {
+        if {[file tail $file] ni {template.tcl sizes.tcl limits.tcl}} {
             lappend files $file
         }
     }

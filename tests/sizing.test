@@ -68,7 +68,7 @@ test sizing-2.fanin {at the fan-in limit the input bank holds 16 weight fingers}
 
 test sizing-2.over_fanin {one unit past the fan-in limit is refused before sizing} -body {
     devices_of tests/cases/spec/refused/over_fanin.spec
-} -returnCodes error -result "tests/cases/spec/refused/over_fanin.spec: inputs: total weight 9 is over the fan-in limit of 8"
+} -returnCodes error -result "tests/cases/spec/refused/over_fanin.spec: inputs: total weight 9 is past the fan-in limit of 8 (limits.tcl, max_fanin)"
 
 test sizing-3.1 {the bridge is one VDD-gated finger at least length between the bank tops} -body {
     foreach device [devices_of specs/tlmaj3.spec] {

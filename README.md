@@ -12,7 +12,7 @@ spacing and enclosure from the kit's rule file when it runs.
 These two commands do all the set-up on a fresh machine:
 
     make          # rebuild every cell from specs/ into build/cells/
-    make test     # rebuild and characterise, unit tests, then signoff run signoff/ubatl.toml
+    make test     # rebuild and characterise, unit tests, signoff on the library, then on the generality set
 
 The last line of `make test` is the verdict of `signoff`, the sign-off command installed on the machine. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its
@@ -23,6 +23,12 @@ prints signoff/pending and calls `make test`.
 Verilog models to build/verilog/ (doc/characterisation.md). After a change to the synthesiser or the characteriser,
 `make views` copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in lef/, spice/, lib/ and
 verilog/, and `make doc` rewrites doc/template.md. signoff compares the committed views with the rebuilt ones.
+
+The generality set is five gates that the library does not ship, with specs in tests/cases/gates/. `make test`
+builds them into build/generality/cells/ and runs `signoff run signoff/generality.toml` on them with TAP, limited
+with `--only` to the checks that apply to a gate with no Liberty or block, so its verdict is SIGNOFF PARTIAL
+(doc/generality.md). `make study-gates` runs the offline sweep of 60 gates at both 1.2 V corners behind the
+synthesiser's decision, fan-in and weight limits, and writes doc/study-gates.csv, doc/study-gates.md and synth/limits.tcl.
 
 `make bench-ci` runs every stage of `make test` on two cores and writes the times to doc/bench-ci.md. It is a
 benchmark, not part of CI.
@@ -36,7 +42,7 @@ benchmark, not part of CI.
 | netgen, ngspice, KLayout | called by signoff |
 | OpenSTA (`sta`), Yosys | the Liberty tests read our number format with both |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
-| Python 3.11 or later | tomllib reads the corner table of signoff/ubatl.limits.toml for the characteriser and the benches |
+| Python 3.11 or later | tomllib reads the corner table of signoff/corners.toml for the characteriser and the benches |
 | GNU time | CPU time of the ngspice runs of the characteriser and the benches |
 | taskset | `make bench-ci`, which holds every stage to two cores |
 | IHP SG13G2 open PDK | under $PDK_ROOT/ihp-sg13g2 |
@@ -75,6 +81,9 @@ Each margin trial decides the pattern after both previous results, with CLK low 
 library's shortest CLK low (300 ps at typ_1p20V_25C, 450 ps at slow_1p08V_125C). The document Truth-table bench
 in doc/ describes it and its results. `tclsh benches/truthclock.tcl` runs the study behind its clock times.
 
+`tclsh benches/precharge.tcl` runs the bench on a gate with devices added to its sense nodes, the runs that sized
+the sense PMOS (doc/gates.md, Sense PMOS).
+
 `tclsh benches/review.tcl` runs the schematic simulations behind rows R14 to R16 of doc/design_review.rst, the
 cases of the second review of the plan.
 
@@ -89,11 +98,13 @@ A spec is a Tcl dict in a text file, read as data and never evaluated:
     drive      1
 
 The kinds are threshold, inverter, buffer, tap, tie, fill and decap. Only threshold takes inputs and threshold, and
-threshold, inverter and buffer take a drive of 1, 2 or 4. Input names are single capital letters other than Q, and
-the total of |weight| over the inputs may be at most 8 units. A spec with an unknown, missing or repeated key, a
-weight that is zero or not an integer, a duplicate or reserved input name, a threshold that makes the function
-constant, a total weight over 8 or a drive outside 1, 2 and 4 is refused with a message that names the file, the
-key and the reason. A refused or failed build leaves the cell's previous views in build/cells/NAME/ untouched.
+threshold, inverter and buffer take a drive of 1, 2 or 4. Input names are single capital letters other than Q. The
+total of |weight| over the inputs may be at most 8 units, each |weight| at most 3, and at a pattern whose sum is T or
+T - 1 neither bank may conduct more than 11 fingers. These are the limits that the gate study measured
+(synth/limits.tcl, doc/generality.md). A spec with an unknown, missing or repeated key, a weight that is zero or not
+an integer, a duplicate or reserved input name, a threshold that makes the function constant or passes the decision
+limit, a weight or total past its limit or a drive outside 1, 2 and 4 is refused with a message that names the
+file, the key and the reason. A refused or failed build leaves the cell's previous views in build/cells/NAME/ untouched.
 
 ## Repository
 

@@ -10,7 +10,7 @@ copies both into lib/ and verilog/, where signoff's rebuilt check compares them 
 The characteriser writes each deck around the extracted subcircuit with the same header that signoff gives its
 own benches: the kit's model sections for the corner's process, `.option seed=1`, the temperature, `vdd` and the
 corner's parameters (`fbb`, `clk_low_ps`). VNW is driven at `vdd - fbb`, so the bias follows the corner as it does
-in signoff's `bias` key. The corners are read from signoff/ubatl.limits.toml, never retyped, and char/ngspice.tcl
+in signoff's `bias` key. The corners are read from signoff/corners.toml, never retyped, and char/ngspice.tcl
 writes the header. The benches take both from the same file.
 
 | corner | models | VDD | temperature | VNW |

@@ -21,8 +21,8 @@ then the padding.
 | MX, bridge | BL VDD BR | 0.3/0.13 um | 1 |
 | MFL, MFR, footers | DL CLK BL, DR CLK BR | 4.8/0.13 um | 4 |
 | MNL, MNR, latch NMOS | SL SR DL, SR SL DR | 2.4/0.13 um | 2 |
-| MPL, MPR, latch PMOS | SL SR VDD, SR SL VDD | 0.6/0.13 um | 2 |
-| MCL, MCR, precharge | SL CLK VDD, SR CLK VDD | 0.6/0.13 um | 2 |
+| MPL, MPR, latch PMOS | SL SR VDD, SR SL VDD | 1.2/0.13 um | 2 |
+| MCL, MCR, precharge | SL CLK VDD, SR CLK VDD | 1.2/0.13 um | 2 |
 | MSN1, MSN2, MSP1, MSP2 | LQ = NAND(SL, LQN) | NMOS 0.9, PMOS 1.2 um | 1 |
 | MRN1, MRN2, MRP1, MRP2 | LQN = NAND(SR, LQ) | NMOS 0.9, PMOS 1.2 um | 1 |
 | MQN, MQP | Q = !LQN | NMOS 0.9, PMOS 1.2 um | 1 |
@@ -32,6 +32,42 @@ Every PMOS body is on VNW and every NMOS body on VSS. The sizes live in synth/si
 Gat.a. Only drive 1 has output sizes so far, so a threshold spec of drive 2 or 4 stops in the sizing stage with a
 message.
 
+## Sense PMOS
+
+SL and SR cross the whole bank strip, so their wiring grows with the bank. In the extracted GEN_WIDE (14 fingers a
+bank, doc/generality.md) each carries about 9 fF, 4.5 fF of it to CLK, against 2.3 fF from CLK in TLMAJ3. With the
+first sizing, two precharge fingers of 0.3 um a side, the node that fell in the previous cycle did not reach VDD
+within CLK low and the gate repeated its last decision (design review R22). The sizing stage therefore takes the
+latch PMOS and precharge from the sense_p table in synth/sizes.tcl by the larger bank's finger count. The table has
+one row so far. Every bank up to 16 fingers, which the fan-in limit of 8 allows at most, gets two fingers of 0.6 um
+a side for each, and a bank past the table has no size and stops the build. The latch PMOS and precharge share one
+diffusion strip, so they have the same finger width. The cell width does not change.
+
+The row was chosen with benches/precharge.tcl, which adds devices in parallel to both the extracted and the
+schematic netlist of a gate and runs the truth-table bench on them. The runs below were made on the cells of the
+first sizing (commit 277ae73, rebuilt in a separate work tree), with CLK low at the corner's clk_low_ps. Each cell
+gives the margins at T and T - 1 in mV and margin_ratio, or the error count where the table was wrong.
+
+| change | GEN_W3 slow | GEN_WIDE slow | GEN_FANIN slow | TLSUM typ | TLSUM slow | TLMAJ3 typ |
+|---|---|---|---|---|---|---|
+| nothing (first sizing) | 1 error | 14 errors | 7 errors | 69.6, 72.5, 0.77 | 49.8, 59.2, 0.94 | 157.2, 362.8, 0.92 |
+| CLK coupling to SL and SR removed | 86.7, 2.5, 0.03 | 83.0, 8.0, 0.09 | 2 errors | 108.4, 34.6, 0.37 | 71.4, 25.9, 0.41 | 192.0, 280.1, 0.71 |
+| one more precharge of 0.3 um a side (0.9 um) | 54.8, 60.1, 0.95 | 50.1, 63.1, 1.01 | 32.5, 36.0, 1.13 | 95.6, 76.4, 1.00 | 58.6, 55.8, 0.96 | 176.1, 369.4, 1.04 |
+| one more precharge of 0.6 um a side (1.2 um) | 82.4, 81.5, 1.44 | 76.3, 82.5, 1.48 | 65.7, 53.1, 2.06 | 126.2, 80.7, 1.01 | 70.3, 65.3, 1.01 | 183.4, 377.2, 1.10 |
+| as above, and latch PMOS 1.2 um a side (the built sizing) | 71.7, 76.0, 1.13 | 66.6, 77.3, 1.16 | 49.9, 48.1, 1.28 | 112.3, 83.8, 1.00 | 66.2, 62.0, 1.01 | 185.2, 385.8, 1.07 |
+| an equaliser of 0.6 um, SL to SR, gate CLK | 95.1, 91.3, 1.74 | 83.1, 91.8, 1.79 | 76.1, 72.6, 3.46 | 109.0, 73.2, 1.00 | 67.5, 60.2, 1.01 | 180.2, 366.0, 1.08 |
+
+Each cell is one run of `tclsh benches/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT` with the variants
+base, nocouple, pre0.3, pre0.6, pre0.6+lat0.6 and eq0.6, slow being slow_1p08V_125C and typ typ_1p20V_25C.
+
+Taking CLK's coupling out does not help. The gates then fail at T - 1 instead, so the track plan is kept as it is.
+A third precharge finger's worth (0.9 um a side) met every row but left GEN_FANIN 32.5 mV at sum = T. Doubling the
+precharge to 1.2 um a side, or adding an equaliser of 0.6 um between SL and SR, met every row with 48 mV or more.
+We took the doubled precharge, with the latch PMOS at the same finger width, because it needs no new column in the
+sense half. An equaliser needs a PMOS contact on SR at the inner column, where CLK lands and rises to its pin, so it
+is not built. Note that a stronger precharge lowers the schematic margins of the larger gates, so their
+margin_ratio stands above 1.
+
 ## Layout
 
 The cell is built from left to right as a sense half on the SL side, the bank strip, the mirrored sense half on the
@@ -40,7 +76,7 @@ see the same wiring and the bridge needs no wire at all.
 
 | part | NMOS | PMOS |
 |---|---|---|
-| sense half | DL SR SL SR DL CLK BL CLK DL CLK BL CLK DL, 1.2 um high | VDD SR SL SR VDD CLK SL CLK VDD over the first five columns, 0.3 um high |
+| sense half | DL SR SL SR DL CLK BL CLK DL CLK BL CLK DL, 1.2 um high | VDD SR SL SR VDD CLK SL CLK VDD over the first five columns, 0.6 um high |
 | bank strip | left fingers, BL, bridge, BR, right fingers, 0.3 um high | none |
 | output latch | QN LQ VSS, LQ SL LQN VSS LQ SR LQN, VSS LQN Q | QN LQ VDD SL LQ LQN VDD LQ LQN SR VDD LQN Q |
 

@@ -74,7 +74,7 @@ too (design review R25).
 | typ_1p20V_25C | 500 ps | 300 ps | 250 ps | 50 ps | 10 ps | 5 fF |
 | slow_1p08V_125C | 800 ps | 450 ps | 400 ps | 50 ps | 10 ps | 5 fF |
 
-CLK low is the corner parameter clk_low_ps of signoff/ubatl.limits.toml, which signoff hands to the bench as
+CLK low is the corner parameter clk_low_ps of signoff/corners.toml, which signoff hands to the bench as
 SIGNOFF_CLK_LOW_PS. It is the library's promise that every threshold gate works with CLK low at least that long.
 Each gate's own minimum comes with its sequential Liberty, and until then every trial and the table run at
 clk_low_ps. `tclsh benches/truthclock.tcl` (81 s on one core) ran the schematic TLMAJ3's table at zero offset with
@@ -97,53 +97,55 @@ has settled.
 
 ## Results
 
-From `make test` at commit 8a0835c on 2026-12-20, with `signoff run -j 6` on six cores. Margins in mV,
-schematic then extracted.
+From `signoff run -j 8 signoff/ubatl.toml` on 2026-12-20, on the change that sized the sense PMOS by the bank
+(doc/gates.md, Sense PMOS). Margins in mV, schematic then extracted.
 
 | gate | corner | patterns | class | schematic | extracted | ratio |
 |---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 395.2 | 362.8 | 0.918 |
-| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 167.5 | 157.1 | 0.938 |
-| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 263.1 | 265.8 | 1.010 |
-| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 123.6 | 121.7 | 0.984 |
-| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 627.9 | 630.1 | 1.004 |
-| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 302.0 | 294.2 | 0.974 |
-| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 94.6 | 72.5 | 0.766 |
-| TLSUM | typ_1p20V_25C | 1111 | T | 77.9 | 69.6 | 0.893 |
-| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 584.4 | 589.7 | 1.009 |
-| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 245.9 | 241.4 | 0.982 |
-| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 63.1 | 59.2 | 0.938 |
-| TLSUM | slow_1p08V_125C | 1111 | T | 50.3 | 49.8 | 0.991 |
+| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 362.9 | 386.2 | 1.064 |
+| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 152.0 | 187.3 | 1.232 |
+| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 263.8 | 272.5 | 1.033 |
+| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 123.5 | 143.1 | 1.159 |
+| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 629.3 | 630.2 | 1.001 |
+| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 302.8 | 314.3 | 1.038 |
+| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 73.4 | 83.7 | 1.141 |
+| TLSUM | typ_1p20V_25C | 1111 | T | 55.2 | 132.4 | 2.400 |
+| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 587.8 | 590.4 | 1.004 |
+| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 252.2 | 259.2 | 1.028 |
+| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 59.6 | 62.2 | 1.044 |
+| TLSUM | slow_1p08V_125C | 1111 | T | 45.2 | 68.1 | 1.507 |
 
-| gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | transients | cycles | core_s |
-|---|---|---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 0 | 157.15 | 362.76 | 0.9179 | 47 | 170 | 30.0 |
-| TLMAJ3 | slow_1p08V_125C | 0 | 121.65 | 265.81 | 0.9844 | 47 | 170 | 37.7 |
-| TLSUM | typ_1p20V_25C | 0 | 69.56 | 72.46 | 0.7663 | 73 | 280 | 47.1 |
-| TLSUM | slow_1p08V_125C | 0 | 49.81 | 59.21 | 0.9382 | 73 | 280 | 60.6 |
+| gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | core_s |
+|---|---|---|---|---|---|---|
+| TLMAJ3 | typ_1p20V_25C | 0 | 187.26 | 386.17 | 1.0641 | 28.9 |
+| TLMAJ3 | slow_1p08V_125C | 0 | 143.10 | 272.51 | 1.0330 | 39.0 |
+| TLSUM | typ_1p20V_25C | 0 | 132.41 | 83.75 | 1.0014 | 46.8 |
+| TLSUM | slow_1p08V_125C | 0 | 68.12 | 62.20 | 1.0043 | 60.2 |
 
-TLSUM's margin_ratio at typ_1p20V_25C misses the specification's 0.8 and stands in signoff/pending. In every trial
-of 0111 the third cycle, after the same result, decides with less sense difference than the second, and the
-extracted gate loses more there than the schematic does, which is the sense-node residue of design review R22. The
-fix is the precharge sizing that R22 asks for, and CLK low stays at clk_low_ps. The earlier two-cycle trial, after
-the opposite result only, had given TLSUM's 1111 an extracted margin 1.29 times its schematic one at typ. After
-both histories that ratio is 0.893.
+Every row is met at both corners. With the first sizing, TLSUM's 0111 class kept 72.5 mV extracted against 94.6 mV
+in the schematic at typ_1p20V_25C, a ratio of 0.766, because the extracted gate lost more than the schematic after a
+cycle with the same result (design review R22). With 1.2 um of precharge and latch PMOS a side the extracted margins
+rose and the schematic margins fell, so every extracted margin now stands at or above its schematic one. The
+schematic has no wiring on SL and SR, and its margins are the smaller ones wherever the stronger PMOS costs the
+compared current most, as at TLSUM's 1111. That weakens the ratio row as a detector of a layout fault (Planted
+faults). CLK low stays at clk_low_ps.
 
 The transients are 8 schematic trials per weight class, 5 extracted trials per pattern and one table, 2 x 8 + 6 x 5
-+ 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM. The cycles are three a trial and 32 or 64 for the
-table, 3 x 46 + 32 = 170 and 3 x 72 + 64 = 280. The four runs took 175.4 core-seconds while the rest of signoff ran
-beside them. In `make bench-ci` on two cores the bench took 241.2 core-seconds for its spec and fault runs, 0.39
-core-seconds a two-cycle trial (doc/bench-ci.md).
++ 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM, as before.
 
 ## Planted faults
 
 | [[fault]] | patch | must fail | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
-| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.5623 (101, 110 at 94.2 mV) | ratio 0.5689 (101, 110 at 70.3 mV) |
+| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.8533 (101, 110 at 129.7 mV) | ratio 0.7676 (101, 110 at 94.8 mV) |
 | half_width_finger_lvs | the same patch | lvs:TLMAJ3 | caught | caught |
 
-Both were caught in the same run. With every input moving, the ratio fault lies 0.24 under the limit at typ, where
-the bench that moved only the inputs at 1 had 0.72.
+Both were caught in the same run, the ratio fault at slow_1p08V_125C only. At typ_1p20V_25C the faulty 101 and 110
+keep 129.7 mV against 187.3 mV healthy, 0.69 of it, but the schematic reference is 152.0 mV, so the ratio is 0.853
+and passes the 0.8 row. With the first sizing the ratio was 0.5623 at typ and 0.5689 at slow. The fault still lowers
+the extracted margin by about a third at both corners. What moved is the reference, because the schematic margin now
+sits under the healthy extracted one. This stands in signoff/pending as review:r34_fault_ratio, and design review
+R34 holds the case.
 
 tests/truth.test plants two gates whose decision depends on the previous one, each as a patch in tests/cases/truth
 to a copy of the TLMAJ3 schematic. In same_history.patch one unit of each bank is gated against the last decision,
@@ -155,7 +157,7 @@ shows the trial wrong in the second cycle. Both gates give errors in the table.
 
 | test | figure | second value | result |
 |---|---|---|---|
-| truth-7.1 | TLMAJ3 schematic margin at T, typ | square law, both banks saturated: Vov (1 - sqrt(3/4)) with Vth 0.40 V, 107 mV | miss: 167.5 mV simulated, ratio 1.57 against the 1.5 allowed |
+| truth-7.1 | TLMAJ3 schematic margin at T, typ | square law, both banks saturated: Vov (1 - sqrt(3/4)) with Vth 0.40 V, 107 mV | within 1.5: 152.0 mV simulated, ratio 1.42 |
 | truth-7.2 | TLMAJ3 schematic margin at T, typ | triode law: the bank current goes as Vov, so the offset is Vov / 4, 200 mV | within 1.5 |
 | truth-7.3 | TLMAJ3 schematic margin at T, typ | bisection on Q at the end of CLK high of both deciding cycles, one transient a step | within 5% |
 | truth-5.1 to 5.4 | the search itself | a stand-in gate of behavioural sources, tanh of the input sum, with a known turn-over | found within 1 mV past VDD/2 and just inside VDD; 2 mV past VDD reports the edge; a turn-over below half the seed and above 1.5 times it is found |
@@ -163,11 +165,12 @@ shows the trial wrong in the second cycle. Both gates give errors in the table.
 | truth-6.2 | errors | schematic TLSUM with K and A swapped at the instance | errors above 0, and 0 unswapped |
 
 Vth 0.40 V is the maximum-transconductance extrapolation of a 0.3/0.26 um sg13_lv_nmos at 50 mV drain voltage, tt,
-25 C. The square-law miss is listed in tests/misses. During evaluation BL and BR sit at 0.2 to 0.4 V, so the bank
-fingers are in triode and the triode estimate holds.
+25 C. With the first sizing the schematic margin was 167.5 mV, 1.57 times the square-law estimate, and truth-7.1
+was a listed miss. The stronger sense PMOS lowered it to 152.0 mV, inside the factor. During evaluation BL and BR
+sit at 0.2 to 0.4 V, so the bank fingers are in triode, and the triode estimate of truth-7.2 is the closer one.
 
-The other figures, worked out from the run above: margin_ratio at typ for TLMAJ3 is 157.15 / 167.5 = 0.938 at T
-and 362.76 / 395.2 = 0.918 at T - 1, so 0.918 as reported. The transient counts are worked out above. core_s is GNU
+The other figures, worked out from the run above: margin_ratio at typ for TLMAJ3 is 187.26 / 152.0 = 1.232 at T
+and 386.17 / 362.9 = 1.064 at T - 1, so 1.064 as reported. The transient counts are worked out above. core_s is GNU
 time's user and system time and is not compared with a second measurement.
 
 ## Not done

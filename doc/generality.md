@@ -1,0 +1,83 @@
+# Generality set
+
+The synthesiser is judged on gates that the library does not ship, because a user's first act is to change a weight.
+The generality set is five gates of our own, each a spec in tests/cases/gates/, chosen at the extremes of what the
+synthesiser accepts. They are built by the same `bin/tlsynth` as the library, into build/generality/cells/, and
+checked through a second sign-off configuration, signoff/generality.toml, together with the library's TAP.
+
+| gate | inputs | T | fan-in | fingers a bank | why |
+|---|---|---|---|---|---|
+| GEN_FANIN | A 3, B 2, C 2, D 1 | 5 | 8 | 16 | at the fan-in limit |
+| GEN_W3 | A 3, B 2, C 1 | 4 | 6 | 12 | a weight-3 input, the gate that kept 1.7 mV at slow (design review R22) |
+| GEN_TNEG | A -1, B -1, C -1 | -1 | 3 | 6 | T below zero, so the constant fingers sit in the input bank |
+| GEN_NEG2 | A 2, B 1, C -1, D -2 | 1 | 6 | 7 | two negative weights |
+| GEN_WIDE | A 2, B 2, C 1, D 1, E 1 | 4 | 7 | 14 | the 14-finger gate of design review R22 |
+
+`make test` builds the set (`make generality`) and, after the library's own run, calls
+
+    signoff run -j N signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec
+
+and fails when that fails. The set's gates are tests of the synthesiser, not library cells. They have no Liberty, no
+Verilog model and no place in the block, so signoff's logic, liberty, arcs and routed checks do not apply to them
+and are left out with `--only`. The run therefore ends in SIGNOFF PARTIAL when every check it runs passes. The
+rebuilt check is left out too, because no view of the set is committed.
+
+The spec rows are the truth-table bench's four rows for each gate (errors 0, margins at T and T - 1 of at least 20
+mV, margin_ratio of at least 0.8), at slow_1p08V_125C only, because that is where a residue in the sense nodes costs
+most and the CI budget holds one corner of the set. Both 1.2 V corners are covered offline by the gate study below.
+The abutment run places the set and TAP together, which puts TAP above a TAP shifted by one site in the flipped row
+(design review R26).
+
+## Results
+
+From `make signoff-generality` on 2026-12-20, with the sense PMOS of doc/gates.md, at slow_1p08V_125C. drc, lvs,
+lef, pex, original and abutment passed for every gate and TAP.
+
+| gate | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | transients | core_s |
+|---|---|---|---|---|---|---|
+| GEN_FANIN | 0 | 52.20 | 48.41 | 1.2666 | 58 | 80.2 |
+| GEN_NEG2 | 0 | 65.85 | 37.73 | 1.0067 | 92 | 82.4 |
+| GEN_TNEG | 0 | 311.15 | 125.49 | 1.0163 | 47 | 40.5 |
+| GEN_W3 | 0 | 74.19 | 76.55 | 1.1378 | 40 | 42.9 |
+| GEN_WIDE | 0 | 68.86 | 77.80 | 1.1631 | 103 | 128.6 |
+
+The first run of this configuration, with the first sizing (two 0.3 um precharge fingers a side), failed. GEN_FANIN
+decided 7 patterns wrongly, GEN_WIDE 14, and GEN_W3 kept 1.73 mV at sum = T. GEN_TNEG and GEN_NEG2 met their rows.
+Its abutment failed CntB.a1, CntB.b and CntB.b2 at TAP beside TAP, which the TAP of design review R26 no longer
+does.
+
+## Gate study
+
+`make study-gates` builds 60 gates, ten weight shapes with T over each shape's whole range (SG01 to SG55) and the
+five gates of the set, extracts them with `signoff extract` and runs the truth-table bench on each at typ_1p20V_25C
+and slow_1p08V_125C. The shapes cover weights 1 to 3 of both signs and fan-in up to 8. The study builds its gates
+with a limits file of its own (TLSYNTH_LIMITS), so that it reaches past the limits it measures.
+benches/studygates.tcl writes doc/study-gates.csv and doc/study-gates.md, and from them synth/limits.tcl, which the
+spec reader loads.
+
+In the run of 2026-12-20 (13 minutes on seven workers, 69 core-minutes, with the sense PMOS of doc/gates.md), 53 of
+the 60 gates met every row at both corners, the set's five among them. The seven that did not are the gates whose
+banks must tell 12 or more conducting fingers from one fewer, such as A 3, B 2, C 1 with T = 6, where 111 leaves 12
+input fingers against 11 threshold fingers. The schematic of that gate decides 111 wrongly at typ_1p20V_25C. Bank
+currents do not add linearly, because the footer and latch stack limits them, so one finger in twelve is too small a
+difference for the sense amplifier. Every gate at 11 fingers or fewer met its rows. The least margin among them was
+23.3 mV, at T - 1 of SG52 (A 3, B 1, C -1, D -3 with T = 1) at slow_1p08V_125C, close to the 20 mV floor. The
+failures therefore follow the decision size, the most fingers either bank conducts at a pattern whose sum is T or T
+- 1, and not the fan-in.
+
+| limit | value | meaning |
+|---|---|---|
+| max_decision | 11 | most fingers either bank conducts at sum = T or T - 1 |
+| max_fanin | 8 | sum of abs(weight) over the inputs |
+| max_weight | 3 | abs(weight) of any input |
+
+The decision limit is chosen first, as the largest measured decision at and below which every swept gate met its
+rows at both corners. The fan-in and weight limits are then the largest measured within it, so none goes past what
+the sweep measured. A spec past a limit is refused with the spec file, the key, the limit and the limits file named:
+
+    tests/cases/spec/refused/over_decision.spec: threshold: T = 6 makes the banks compare 12 fingers with 11, past the decision limit of 11 (limits.tcl, max_decision)
+    tests/cases/spec/refused/over_weight.spec: inputs: weight 4 of A is past the weight limit of 3 (limits.tcl, max_weight)
+
+The study takes about 70 core-minutes, so it is not part of CI. `tclsh benches/studygates.tcl collect` rebuilds the
+CSV from the reports of the last run, and `publish` rewrites the table and the limits from the committed CSV alone.
+A unit test checks that synth/limits.tcl is what the CSV gives.
