@@ -254,10 +254,11 @@ pool of $cores for the characteriser and \`signoff run -j $cores\`. The apt-get 
     lappend lines "" [format "The run took %.1f minutes against the limit of %d, so %.1f minutes are left." \
         [expr {$total_wall / 60.0}] $limit_minutes [expr {$limit_minutes - $total_wall / 60.0}]]
     lassign [projection $bench] trial projected
-    lappend lines "The library's signoff run ended with: [dict get $verdicts signoff]" "" \
+    lappend lines "" "The library's signoff run ended with: [dict get $verdicts signoff]" "" \
         "The generality set's run ended with: [dict get $verdicts {generality signoff}]" "" \
         [format "In the generality signoff stage the truth-table bench ran %d transients of %d clock cycles in\
-%.1f core-seconds." [dict get $set_bench transients] [dict get $set_bench cycles] [dict get $set_bench core_s]] "" \
+%.1f core-seconds, or %.2f core-seconds a two-cycle trial." [dict get $set_bench transients] \
+            [dict get $set_bench cycles] [dict get $set_bench core_s] [lindex [projection $set_bench] 0]] "" \
         [format "In the signoff stage the truth-table bench ran %d transients of %d clock cycles in all, in %.1f\
 core-seconds with model loading, or %.2f core-seconds a two-cycle trial. At that rate the %d two-cycle trials\
 of the architecture's Budgets come to %.0f core-minutes against the %d it allows." \

@@ -64,7 +64,8 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - Simulation budgeted in core-minutes, a fault rebuilds only its cell, searches run inside one ngspice process.
      - ``make bench-ci`` runs every stage of ``make test`` on two cores (doc/bench-ci.md). With the cells built so far
-       it took 6.7 minutes. Open until every cell and corner is in, because the run grows with them.
+       and the generality set it took 11.5 minutes at 38bfee3. Open until every cell and corner is in, because the
+       run grows with them.
    * - R7
      - Full constraint tables with bisection need about 27,000 ngspice runs.
      - high
@@ -146,9 +147,9 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - 60 minutes on two cores is the only limit, and each budget line is its transient count times the measured
        time per transient. Fixed in the plan.
-     - ``make bench-ci`` at 5b03b56 took 6.7 minutes on two cores. In it the truth-table bench ran 334 transients
-       of 1,240 clock cycles in 241.2 core-seconds, models loaded, which is 0.39 core-seconds a two-cycle trial
-       (doc/bench-ci.md). One three-cycle trial of the extracted TLMAJ3 alone took 0.35 core-seconds, 0.82 with the
+     - ``make bench-ci`` at 38bfee3 took 11.5 minutes on two cores. In it the truth-table bench ran 334 transients
+       of 1,240 clock cycles of the library in 248.4 core-seconds, models loaded, which is 0.40 core-seconds a
+       two-cycle trial (doc/bench-ci.md). One three-cycle trial of the extracted TLMAJ3 alone took 0.35 core-seconds, 0.82 with the
        models loaded. The rate of the bench is under the plan's 0.47, so no cut of the architecture's Budgets was
        needed. ``make bench-ci`` is read again as cells and corners are added.
    * - R17
@@ -166,9 +167,9 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - Budgets counts transients line by line (about 8,000), and each line's budget is its count times the time
        ``make bench-ci`` measures on the extracted TLMAJ3.
-     - ``make bench-ci`` measures it. At the truth-table bench's 0.39 core-seconds a two-cycle trial, the plan's
-       7,700 trials come to 50 core-minutes against 60 (doc/bench-ci.md). Open for the stages that are not built
-       yet: the sequential characterisation, the supply check and the generality set.
+     - ``make bench-ci`` measures it. At the truth-table bench's 0.40 core-seconds a two-cycle trial, the plan's
+       7,700 trials come to 51 core-minutes against 60 (doc/bench-ci.md). Open for the stages that are not built
+       yet: the sequential characterisation and the supply check.
    * - R19
      - Margins hold down to 0.70 V, so Vlow is 0.85 V and the slow corner 0.765 V. A check at Vlow and Vlow - 50 mV
        never reaches either.
@@ -251,9 +252,10 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        study shows them monotonic, the generality set at the slow corner only in CI, and a recount of about 7,700
        two-cycle trials. Extracted patterns are never cut.
      - The bench runs one schematic search per weight class (truth-1.5), and 011 and 110 give the same schematic
-       margin to 0.1 mV (truth-6.4). ``make bench-ci`` took 6.7 minutes on two cores, and the plan's 7,700 trials
-       come to 50 core-minutes at the bench's measured rate (doc/bench-ci.md). The generality set runs at the slow
-       corner only and is timed in ``make bench-ci`` (doc/bench-ci.md). Open: the supply check, which is not built.
+       margin to 0.1 mV (truth-6.4). The generality set runs at the slow corner only. ``make bench-ci`` at 38bfee3
+       took 11.5 minutes on two cores with the set, whose run took 4.3 minutes and 340 transients against the 500
+       budgeted, and the plan's 7,700 trials come to 51 core-minutes at the bench's measured rate
+       (doc/bench-ci.md). Open: the supply check, which is not built.
    * - R29
      - A 450 ps period with a 50% duty cycle gives 225 ps of CLK low at the pin, less after the clock buffers, and
        the schematic TLMAJ3 was wrong in 6 of 32 cycles at 200 ps.

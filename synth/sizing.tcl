@@ -6,18 +6,7 @@ namespace eval sizing {
 
 proc sizing::load {} {
     variable table
-    set file [file join $::tlsynth::root synth sizes.tcl]
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string index [string trimleft $line] 0] ne "#"} { lappend lines $line }
-    }
-    set table [join $lines "\n"]
-    if {[catch {dict size $table}]} {
-        error "sizing: $file: garbled"
-    }
+    set table [spec::data [file join $::tlsynth::root synth sizes.tcl] sizing]
 }
 
 proc sizing::size {args} {

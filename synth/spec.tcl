@@ -30,17 +30,7 @@ proc spec::limits {} {
     if {![file readable $path]} {
         error "spec: no limits file $path"
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string index [string trimleft $line] 0] ne "#"} { lappend lines $line }
-    }
-    set table [join $lines "\n"]
-    if {[catch {dict size $table}]} {
-        error "spec: $path: garbled"
-    }
+    set table [data $path spec]
     foreach key {max_fanin max_weight max_decision} {
         if {![dict exists $table $key] || ![string is integer -strict [dict get $table $key]]
                 || [dict get $table $key] < 1} {
@@ -52,6 +42,22 @@ proc spec::limits {} {
         dict set limits $key [dict get $table $key]
     }
     return $limits
+}
+
+# A data file of synth/: a Tcl dict with comment lines, read and never evaluated
+proc spec::data {path stage} {
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string index [string trimleft $line] 0] ne "#"} { lappend lines $line }
+    }
+    set table [join $lines "\n"]
+    if {[catch {dict size $table}]} {
+        error "$stage: $path: garbled"
+    }
+    return $table
 }
 
 proc spec::refuse {file key reason} {

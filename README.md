@@ -14,9 +14,11 @@ These two commands do all the set-up on a fresh machine:
     make          # rebuild every cell from specs/ into build/cells/
     make test     # rebuild and characterise, unit tests, signoff on the library, then on the generality set
 
-The last line of `make test` is the verdict of `signoff`, the sign-off command installed on the machine. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in signoff/pending with its
-reason, and no release is cut while that list holds a row. CI runs `bash .ci/run`, which installs what it uses,
+`make test` prints two verdicts of `signoff`, the sign-off command installed on the machine: the library's, then the
+generality set's. Only SIGNOFF PASS of the library's run is signed off. SIGNOFF OPEN means that everything still
+failing stands in signoff/pending with its reason, and no release is cut while that list holds a row. The generality
+set's run is limited with `--only`, so its last line, which is the last line of `make test`, is SIGNOFF PARTIAL when
+every check it runs passes, and SIGNOFF FAIL otherwise. CI runs `bash .ci/run`, which installs what it uses,
 prints signoff/pending and calls `make test`.
 
 `make lib` characterises the cells on their extracted netlists and writes the Liberty files to build/lib/ and the
