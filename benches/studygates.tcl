@@ -156,48 +156,22 @@ proc study::parse_report {text what {inputs {}} {threshold 0}} {
     return $found
 }
 
-# Commands in parallel, one worker each; dict of tag to output
+# Commands side by side, every one run even when another fails: dict of
+# tag to output, and the failures
 proc study::parallel {jobs workers} {
-    variable state
-    array unset state
-    set state(queue) $jobs
-    set state(running) 0
-    set state(output) [dict create]
-    set state(failures) {}
-    set state(workers) $workers
-    launch
-    while {$state(running) > 0} {
-        vwait ::study::state(running)
-    }
-    if {[llength $state(failures)] > 0} {
-        fail "failed: [join $state(failures) {; }]"
-    }
-    return $state(output)
+    variable commands
+    variable output
+    set commands [dict create {*}[concat {*}$jobs]]
+    set output [dict create]
+    set failures [ngspice::side_by_side [dict keys $commands] $workers \
+        {apply {{tag worker} {dict get $::study::commands $tag}}} ::study::finished 1]
+    return [list $output $failures]
 }
 
-proc study::launch {} {
-    variable state
-    while {$state(running) < $state(workers) && [llength $state(queue)] > 0} {
-        set state(queue) [lassign $state(queue) job]
-        lassign $job tag command
-        set channel [open |[concat $command [list 2>@1]] r]
-        fconfigure $channel -blocking 0
-        dict set state(output) $tag ""
-        fileevent $channel readable [list ::study::gather $channel $tag]
-        incr state(running)
-    }
-}
-
-proc study::gather {channel tag} {
-    variable state
-    dict append state(output) $tag [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend state(failures) "$tag: [string range [dict get $state(output) $tag] end-300 end]"
-    }
-    launch
-    incr state(running) -1
+proc study::finished {tag worker status text} {
+    variable output
+    dict set output $tag $text
+    return [expr {$status ? "$tag: [string range $text end-300 end]" : ""}]
 }
 
 # Study
@@ -234,9 +208,12 @@ proc study::run {} {
     # extraction
     set config [file join $folder study.toml]
     ngspice::write_text $config [config_text $names]
-    set jobs [lmap name $names {list $name [list signoff extract build/study/study.toml $name]}]
+    set jobs [lmap name $names {list $name [list signoff extract $config $name]}]
     cd $root
-    parallel $jobs $workers
+    lassign [parallel $jobs $workers] output failures
+    if {[llength $failures] > 0} {
+        fail "signoff extract failed: [join $failures {; }]"
+    }
     foreach name $names {
         file rename -force [file join $root build extracted $name.spice] [file join $folder $name.extracted.spice]
         file delete -force [file join $root build extracted $name.gds]
@@ -262,13 +239,12 @@ proc study::run {} {
         }
     }
     # keep every report, also when a run fails
-    variable state
-    set status [catch {parallel $jobs $workers} message]
-    dict for {tag text} $state(output) {
+    lassign [parallel $jobs $workers] output failures
+    dict for {tag text} $output {
         ngspice::write_text [file join $folder runs $tag report.txt] $text
     }
-    if {$status} {
-        fail $message
+    if {[llength $failures] > 0} {
+        fail "failed: [join $failures {; }]"
     }
     return [collect]
 }

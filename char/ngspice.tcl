@@ -294,65 +294,107 @@ proc ngspice::pool {jobs root {workers 0}} {
 
     set init [spiceinit]
     array unset state
-    set state(queue) $jobs
-    set state(free) {}
-    set state(running) 0
+    set state(decks) [dict create {*}[concat {*}$jobs]]
     set state(results) [dict create]
-    set state(failures) {}
     set state(root) $root
     for {set worker 1} {$worker <= $workers} {incr worker} {
         set folder [file join $root worker$worker]
         file delete -force $folder
         file mkdir $folder
         write_text [file join $folder .spiceinit] $init
-        lappend state(free) $worker
     }
-
-    launch
-    while {$state(running) > 0} {
-        vwait ::ngspice::state(running)
-    }
-    if {[llength $state(failures)] > 0} {
-        fail "ngspice failed on [join $state(failures) {, }]"
+    set failures [side_by_side $names $workers ::ngspice::deck_command ::ngspice::deck_finished]
+    if {[llength $failures] > 0} {
+        fail "ngspice failed on [join $failures {, }]"
     }
     return $state(results)
 }
 
-proc ngspice::launch {} {
+# The worker's folder emptied, the deck written, and its command line
+proc ngspice::deck_command {name worker} {
     variable state
-    while {[llength $state(free)] > 0 && [llength $state(queue)] > 0
-            && [llength $state(failures)] == 0} {
-        set state(queue) [lassign $state(queue) job]
-        set state(free) [lassign $state(free) worker]
-        lassign $job name deck
-        set folder [file join $state(root) worker$worker]
-        foreach old [glob -nocomplain -directory $folder *] {
-            file delete -force $old
+    set folder [file join $state(root) worker$worker]
+    foreach old [glob -nocomplain -directory $folder *] {
+        file delete -force $old
+    }
+    write_text [file join $folder $name.sp] [dict get $state(decks) $name]
+    return [list sh -c [command $folder $name]]
+}
+
+proc ngspice::deck_finished {name worker status output} {
+    variable state
+    set folder [file join $state(root) worker$worker]
+    set log [file join $folder $name.log]
+    if {$status} {
+        return "$name (exit: [string range $output 0 120]; see $log)"
+    }
+    if {[catch {finish $folder $name} result]} {
+        return "$name ($result)"
+    }
+    dict set state(results) $name $result
+    return ""
+}
+
+# Jobs side by side on at most workers at once. prepare NAME WORKER gives a
+# job's command line, and finish NAME WORKER STATUS OUTPUT records the job
+# and returns "" or what went wrong. After a failure no job starts, unless
+# keep_going is set. Returns the failures once every started job has ended.
+proc ngspice::side_by_side {names workers prepare finish {keep_going 0}} {
+    variable runner
+    array unset runner
+    set runner(queue) $names
+    set runner(free) {}
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        lappend runner(free) $worker
+    }
+    set runner(running) 0
+    set runner(failures) {}
+    set runner(prepare) $prepare
+    set runner(finish) $finish
+    set runner(keep_going) $keep_going
+    launch
+    while {$runner(running) > 0} {
+        vwait ::ngspice::runner(running)
+    }
+    return $runner(failures)
+}
+
+proc ngspice::launch {} {
+    variable runner
+    while {[llength $runner(free)] > 0 && [llength $runner(queue)] > 0
+            && ($runner(keep_going) || [llength $runner(failures)] == 0)} {
+        set runner(queue) [lassign $runner(queue) name]
+        set runner(free) [lassign $runner(free) worker]
+        set status [catch {{*}$runner(prepare) $name $worker} command]
+        if {$status} {
+            lappend runner(failures) "$name ($command)"
+            lappend runner(free) $worker
+            continue
         }
-        write_text [file join $folder $name.sp] $deck
-        set channel [open |[list sh -c [command $folder $name]] r]
+        set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
+        set runner(output,$name) ""
         fileevent $channel readable [list ::ngspice::finished $channel $worker $name]
-        incr state(running)
+        incr runner(running)
     }
 }
 
 proc ngspice::finished {channel worker name} {
-    variable state
-    read $channel
+    variable runner
+    append runner(output,$name) [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
-    set folder [file join $state(root) worker$worker]
-    set log [file join $folder $name.log]
+    set output $runner(output,$name)
     if {$status} {
-        lappend state(failures) "$name (exit: [string range $message 0 120]; see $log)"
-    } elseif {[catch {finish $folder $name} result]} {
-        lappend state(failures) "$name ($result)"
-    } else {
-        dict set state(results) $name $result
+        append output $message
     }
-    lappend state(free) $worker
+    set problem [{*}$runner(finish) $name $worker $status $output]
+    unset runner(output,$name)
+    if {$problem ne ""} {
+        lappend runner(failures) $problem
+    }
+    lappend runner(free) $worker
     launch
-    incr state(running) -1
+    incr runner(running) -1
 }

@@ -115,7 +115,7 @@ test generality-3.1 {TAP's substrate contacts sit one to a site, centred, so a T
 
 # Gate study: report, CSV, limits
 
-test generality-4.1 {the study's measures of GEN_WIDE by hand: fan-in 7, weight 2, 14 fingers, 8 at 1100 0} -body {
+test generality-4.1 {GEN_WIDE's measures: fan-in 2 + 2 + 1 + 1 + 1 = 7, weight 2, 2 x 7 = 14 fingers, 8 against 7 at 11000} -body {
     study::measures {A 2 B 2 C 1 D 1 E 1} 4
 } -result {7 2 14 8}
 
@@ -123,7 +123,7 @@ test generality-4.2 {a T at or below zero puts 1 - 2T fingers in the input bank}
     list [study::measures {A -1 B -1 C -1} -1] [study::measures {A -1 B -1} 0]
 } -result {{3 1 6 4} {2 1 4 2}}
 
-test generality-4.2.1 {the decision by hand: T = 6 of 3, 2, 1 compares 12 fingers with 11, T = -4 of 1, -2, -3 11 with 10} -body {
+test generality-4.2.1 {the decision: T = 6 of 3, 2, 1 compares 2 x 6 = 12 fingers with 2 x 6 - 1, T = -4 of 1, -2, -3 at 111 gives 1 - 2T = 9 and 2 for A, 11, against 10} -body {
     list [spec::decision {{A 3} {B 2} {C 1}} 6] [spec::decision {{A 1} {B -2} {C -3}} -4] \
         [spec::decision {{A 1} {B 1} {C 1} {K -2}} 1]
 } -result {{12 11} {11 10} {6 5}}
@@ -252,3 +252,24 @@ test generality-4.13 {the study's own limits file, given in TLSYNTH_LIMITS, lets
     list [exec env TLSYNTH_LIMITS=[file join $folder limits.tcl] tclsh << $script] \
         [catch {exec env -u TLSYNTH_LIMITS tclsh << $script}]
 } -result {6 1}
+
+test generality-5.1 {the study's runs all run and keep their output when one fails} -body {
+    lassign [study::parallel [list [list first {sh -c {echo one}}] [list second {sh -c {echo two; exit 3}}] \
+        [list third {sh -c {echo three}}]] 2] output failures
+    list [lsort -stride 2 [dict map {tag text} $output {string trim [lindex [split $text "\n"] 0]}]] [llength $failures] \
+        [string match "second: two*" [lindex $failures 0]]
+} -result {{first one second two third three} 1 1}
+
+test generality-5.2 {without keep_going no job starts after a failure} -body {
+    set started {}
+    set failures [ngspice::side_by_side {a b c} 1 \
+        {apply {{name worker} {lappend ::started $name; list sh -c [expr {$name eq "a" ? "exit 1" : "true"}]}}} \
+        {apply {{name worker status output} {expr {$status ? $name : ""}}}}]
+    list $::started $failures
+} -result {a a}
+
+test generality-5.3 {a job whose command can't be made fails with its name, and the others run} -body {
+    ngspice::side_by_side {a b} 1 \
+        {apply {{name worker} {if {$name eq "a"} { error "no deck" }; list true}}} \
+        {apply {{name worker status output} {expr {$status ? $name : ""}}}} 1
+} -result {{a (no deck)}}
