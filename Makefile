@@ -49,6 +49,7 @@ views: lib
 	cp build/spice/*.spice spice/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/char/gates.md doc/timing.md
 
 doc:
 	tclsh doc/template.tcl > doc/template.md

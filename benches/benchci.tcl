@@ -62,17 +62,20 @@ proc benchci::timed {folder cpus name command} {
 }
 
 # Transients, clock cycles and core-seconds of the truth-table bench in
-# signoff's spec and fault runs
-proc benchci::bench_totals {folder} {
+# signoff's spec and fault runs; with joint, of the joint bench
+# (transients and core-seconds)
+proc benchci::bench_totals {folder {bench truth}} {
     if {![file isdirectory $folder]} {
         fail "no signoff output folder $folder"
     }
     set totals [dict create transients 0 cycles 0 core_s 0.0]
+    set keys [expr {$bench eq "truth" ? {transients cycles core_s} : {transients core_s}}]
+    set mark [expr {$bench eq "truth" ? {^errors = } : {^excess_ps = }}]
     set found 0
     foreach log [exec find $folder -name command.log] {
         set text [truth::read_text $log]
-        if {![regexp -line {^transients = } $text]} continue
-        foreach key {transients cycles core_s} {
+        if {![regexp -line {^transients = } $text] || ![regexp -line $mark $text]} continue
+        foreach key $keys {
             if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
                 fail "$log has no figure $key"
             }
@@ -81,7 +84,7 @@ proc benchci::bench_totals {folder} {
         incr found
     }
     if {$found == 0} {
-        fail "no truth-table bench run under $folder"
+        fail "no [expr {$bench eq "truth" ? "truth-table" : $bench}] bench run under $folder"
     }
     return $totals
 }
@@ -217,7 +220,8 @@ proc benchci::run {report} {
             }
         } elseif {$name eq "signoff"} {
             set bench [bench_totals [file join $repo build signoff ubatl]]
-            set transients "[dict get $bench transients] in our benches"
+            set joint [bench_totals [file join $repo build signoff ubatl] joint]
+            set transients "[expr {[dict get $bench transients] + [dict get $joint transients]}] in our benches"
             dict set verdicts $name [lindex [split [string trim $text] "\n"] end]
         } elseif {$name eq "generality signoff"} {
             set set_bench [bench_totals [file join $repo build signoff generality]]
@@ -245,12 +249,12 @@ proc benchci::run {report} {
         "Written by benches/benchci.tcl (\`make bench-ci\`) on $date from commit $commit, cloned into build/bench-ci,\
 with every stage of \`make test\` run under \`taskset -c $cpus\` on a machine with $machine cores, a worker\
 pool of $cores for the characteriser and \`signoff run -j $cores\`. The apt-get step of .ci/run is not timed." "" \
-        "| stage | wall s | CPU s | transients |" "|---|---|---|---|"]
+        "| stage | wall, min | CPU, core-min | transients |" "|---|---|---|---|"]
     foreach stage $stages {
         lassign $stage name wall cpu transients
-        lappend lines [format "| %s | %.1f | %.1f | %s |" $name $wall $cpu $transients]
+        lappend lines [format "| %s | %.1f | %.1f | %s |" $name [expr {$wall / 60.0}] [expr {$cpu / 60.0}] $transients]
     }
-    lappend lines [format "| total | %.1f | %.1f | |" $total_wall $total_cpu]
+    lappend lines [format "| total | %.1f | %.1f | |" [expr {$total_wall / 60.0}] [expr {$total_cpu / 60.0}]]
     lappend lines "" [format "The run took %.1f minutes against the limit of %d, so %.1f minutes are left." \
         [expr {$total_wall / 60.0}] $limit_minutes [expr {$limit_minutes - $total_wall / 60.0}]]
     lassign [projection $bench] trial projected
@@ -263,7 +267,9 @@ pool of $cores for the characteriser and \`signoff run -j $cores\`. The apt-get 
 core-seconds with model loading, or %.2f core-seconds a two-cycle trial. At that rate the %d two-cycle trials\
 of the architecture's Budgets come to %.0f core-minutes against the %d it allows." \
             [dict get $bench transients] [dict get $bench cycles] [dict get $bench core_s] $trial \
-            $benchci::plan_trials $projected $benchci::plan_core_minutes] "" "Time of each signoff check within its stage. signoff runs its checks side by side, so these add up to more\
+            $benchci::plan_trials $projected $benchci::plan_core_minutes] "" \
+        [format "The joint setup and hold bench ran %d transients in %.1f core-seconds in the signoff stage." \
+            [dict get $joint transients] [dict get $joint core_s]] "" "Time of each signoff check within its stage. signoff runs its checks side by side, so these add up to more\
 than the stage's wall time." "" \
         "| check | s |" "|---|---|"
     foreach {name seconds} $checks {

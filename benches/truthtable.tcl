@@ -4,7 +4,9 @@
 #
 # signoff runs it as the [[bench]] truth_NAME at each corner, with
 # SIGNOFF_HEADER, SIGNOFF_NETLIST (the extracted gate), SIGNOFF_DIR,
-# SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_CLK_LOW_PS set.
+# SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_CLK_LOW_PS set. A library gate's
+# trials run at its own stated CLK low, from the corner's Liberty file in
+# build/lib; a gate given by its spec runs at SIGNOFF_CLK_LOW_PS.
 
 package require Tcl 8.6
 
@@ -12,7 +14,7 @@ namespace eval truth {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # CLK high and the sense-node sample after each deciding edge, ps, by
-    # corner. CLK low is the corner's clk_low_ps.
+    # corner
     variable clocks {
         typ_1p20V_25C   {high 500 sense 250}
         slow_1p08V_125C {high 800 sense 400}
@@ -689,7 +691,14 @@ proc truth::run {name {connections ""} {file ""} {schematic_file ""}} {
     set netlist [environment SIGNOFF_NETLIST]
     set folder [environment SIGNOFF_DIR]
     set vdd [number [environment SIGNOFF_VDD] SIGNOFF_VDD]
-    set timing [timing [environment SIGNOFF_CORNER] [environment SIGNOFF_CLK_LOW_PS]]
+    set corner [environment SIGNOFF_CORNER]
+    set promised [number [environment SIGNOFF_CLK_LOW_PS] SIGNOFF_CLK_LOW_PS]
+    if {$file eq ""} {
+        set low [stated_low $name [file join $root build lib ubatl_$corner.lib]]
+    } else {
+        set low $promised
+    }
+    set timing [timing $corner $low]
     environment PDK_ROOT
     foreach path [list $header $netlist $schematic_file] {
         if {![file isfile $path]} {
@@ -734,7 +743,33 @@ proc truth::run {name {connections ""} {file ""} {schematic_file ""}} {
     set figures [figures $gate $schematic $extracted]
     set simulated [expr {3 * ($transients - 1) + [llength $cycles]}]
     return [dict merge $figures [dict create errors $errors cycles $simulated \
-                transients $transients core_s $core clk_low_ps [dict get $timing low]]]
+                transients $transients core_s $core clk_low_ps [dict get $timing low] \
+                clk_low_spare_ps [expr {$promised - [dict get $timing low]}]]]
+}
+
+# A library gate's stated CLK low, ps: its minimum pulse width low in the
+# corner's Liberty file
+proc truth::stated_low {name path} {
+    if {![namespace exists ::liberty]} {
+        variable root
+        source [file join $root char liberty.tcl]
+    }
+    set widths {}
+    foreach pin [liberty::children [liberty::cell [liberty::read $path] $name] "pin (CLK)"] {
+        foreach timing [liberty::children $pin "timing*"] {
+            if {![catch {liberty::attribute $timing timing_type} type] && $type eq "min_pulse_width"} {
+                lappend widths {*}[liberty::children $timing "fall_constraint *"]
+            }
+        }
+    }
+    if {[llength $widths] != 1} {
+        fail "$path: $name has [llength $widths] minimum CLK low widths"
+    }
+    set values [liberty::values [lindex $widths 0]]
+    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+        fail "$path: $name's minimum CLK low is not one value"
+    }
+    return [expr {round(1000.0 * [lindex $values 0 0])}]
 }
 
 proc truth::millivolts {value note} {
@@ -742,8 +777,7 @@ proc truth::millivolts {value note} {
 }
 
 proc truth::report {figures} {
-    set lines [list "# CLK low [dict get $figures clk_low_ps] ps" \
-        "# pattern class schematic_mV extracted_mV ratio"]
+    set lines [list "# pattern class schematic_mV extracted_mV ratio"]
     foreach row [dict get $figures rows] {
         lassign $row pattern class sch sch_note ext ext_note ratio ratio_note
         lappend lines [format "# %s %s %s %s %.3f%s" $pattern $class [millivolts $sch $sch_note] \
@@ -760,6 +794,10 @@ proc truth::report {figures} {
         }
     }
     lappend lines [format "margin_ratio = %.4f" [lindex [dict get $figures ratio] 1]]
+    lappend lines "clk_low_ps = [dict get $figures clk_low_ps]"
+    if {[dict exists $figures clk_low_spare_ps]} {
+        lappend lines "clk_low_spare_ps = [dict get $figures clk_low_spare_ps]"
+    }
     lappend lines "transients = [dict get $figures transients]"
     lappend lines "cycles = [dict get $figures cycles]"
     lappend lines [format "core_s = %.1f" [dict get $figures core_s]]

@@ -7,10 +7,11 @@ namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config signoff/ubatl.toml
     variable library ubatl
-    variable kinds {inverter tie}
+    variable kinds {inverter tie threshold}
+    variable figures
 }
 
-foreach part {ngspice decks liberty} {
+foreach part {ngspice decks liberty gates sides} {
     source [file join $char::root char $part.tcl]
 }
 if {![namespace exists ::spec]} {
@@ -204,12 +205,233 @@ proc char::tie_cell {cell corner results} {
     return [liberty::group 0 "cell ($cell)" $body]
 }
 
+# Threshold gates. Jobs are {name deck records transients}.
+
+proc char::threshold_first {cell corner} {
+    variable side_states
+    set gate [gates::gate $cell]
+    set netlist [netlist $cell]
+    set prefix $cell.$corner
+    set jobs [list \
+        [list $prefix.sweep [gates::sweep_deck $gate $corner $netlist] [gates::sweep_records $gate] \
+            [llength [truth::patterns $gate]]] \
+        [list $prefix.leakage [gates::leakage_deck $gate $corner $netlist] [gates::leakage_records $gate] 0] \
+        [list $prefix.capacitance [gates::capacitance_deck $gate $corner $netlist] \
+            [gates::capacitance_records $gate] 1] \
+        [list $prefix.low [gates::low_deck $gate $corner $netlist low] [gates::low_records low] \
+            [expr {1 + $gates::low_steps}]]]
+    if {![dict exists $side_states $cell]} {
+        fail "no side states for $cell in char/sides.txt: run tclsh char/sides.tcl $cell"
+    }
+    foreach input [gates::inputs $gate] {
+        if {![dict exists $side_states $cell $input]} {
+            fail "no side state for $cell $input in char/sides.txt"
+        }
+        set side [side_values $gate $input [dict get $side_states $cell $input]]
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set key ${input}_${kind}_$edge
+                lappend jobs [list $prefix.$key \
+                    [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge] \
+                    [gates::search_records $key] [expr {2 + $gates::steps}]]
+            }
+        }
+    }
+    return $jobs
+}
+
+# The other inputs' values of a side state such as x10
+proc char::side_values {gate input side} {
+    set values [dict create]
+    foreach other [gates::inputs $gate] bit [split $side ""] {
+        if {$other ne $input} {
+            dict set values $other $bit
+        }
+    }
+    return $values
+}
+
+proc char::threshold_second {cell corner results} {
+    variable figures
+    set gate [gates::gate $cell]
+    set netlist [netlist $cell]
+    set prefix $cell.$corner
+    set sweep [gates::sweep_results $gate [dict get $results $prefix.sweep]]
+    set slow [gates::arc_patterns $gate $sweep slowest]
+    set fast [gates::arc_patterns $gate $sweep fastest]
+    set figures($cell,$corner,sweep) $sweep
+    set figures($cell,$corner,slow_patterns) $slow
+    set figures($cell,$corner,fast_patterns) $fast
+    set jobs {}
+    foreach which {slow fast} patterns [list $slow $fast] {
+        set plan [gates::grid_plan $gate $patterns]
+        set figures($cell,$corner,$which) $plan
+        foreach slew $gates::clk_slews index [lsearch -all $gates::clk_slews *] {
+            lappend jobs [list $prefix.$which$index [gates::grid_deck $gate $corner $netlist $slew $plan] \
+                [gates::grid_records $plan] [llength $gates::loads]]
+        }
+    }
+    lappend jobs [list $prefix.high [gates::high_deck $gate $corner $netlist high $slow] \
+        [gates::search_records high] [expr {2 + $gates::steps}]]
+    return $jobs
+}
+
+# Table rows, one for each CLK slew, of a grid record, scaled
+proc char::gate_table {results prefix which name scale} {
+    set rows {}
+    foreach index [lsearch -all $gates::clk_slews *] {
+        set records [dict get $results $prefix.$which$index]
+        set row {}
+        foreach load [lsearch -all $gates::loads *] {
+            set value [dict get $records [list $name $load]]
+            if {$value <= 0} {
+                fail "$prefix.$which$index: $name is $value at load $load"
+            }
+            lappend row [expr {$value * $scale}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc char::threshold_cell {cell corner results} {
+    variable figures
+    set gate [gates::gate $cell]
+    set prefix $cell.$corner
+    set values [dict create area [area $cell]]
+    set leakage [gates::leakage_results $gate $corner [dict get $results $prefix.leakage]]
+    dict set values leakage $leakage
+    dict set values capacitance [gates::capacitance_results $gate $corner [dict get $results $prefix.capacitance]]
+    foreach which {slow fast} {
+        set tables [dict create]
+        foreach measure [lindex $figures($cell,$corner,$which) 1] {
+            set name [lindex $measure 3]
+            dict set tables $name [list [gate_table $results $prefix $which ${name}_d 1e9] \
+                [gate_table $results $prefix $which ${name}_s 1e9]]
+        }
+        dict set values $which $tables
+    }
+    dict set values fast_patterns $figures($cell,$corner,fast_patterns)
+
+    # internal energy of the cycles in which Q rises and falls, less the
+    # load's C VDD^2 that each charges and the mean leakage
+    set vdd [dict get [decks::corner $corner] vdd]
+    set total 0.0
+    dict for {key entry} $leakage {
+        set total [expr {$total + [lindex $entry 1]}]
+    }
+    set leak [expr {$total / [dict size $leakage]}]
+    set period [gates::period $corner]
+    set energy {}
+    foreach cycle {1 2} {
+        set rows {}
+        foreach row [gate_table $results $prefix slow energy$cycle 1e12] {
+            set line {}
+            foreach value $row load $gates::loads {
+                lappend line [expr {$value - $load * $vdd * $vdd - $leak * $period * 1e-9}]
+            }
+            lappend rows $line
+        }
+        lappend energy $rows
+    }
+    dict set values energy $energy
+
+    set constraints [dict create]
+    foreach input [gates::inputs $gate] {
+        set entry [list [dict get $::char::side_states $cell $input]]
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set key ${input}_${kind}_$edge
+                lassign [gates::search_result [dict get $results $prefix.$key] $key "$prefix $key"] works
+                lappend entry [gates::constraint_value $kind $works]
+            }
+        }
+        dict set constraints $input $entry
+    }
+    dict set values constraints $constraints
+    lassign [gates::search_result [dict get $results $prefix.high] high "$prefix CLK high"] high
+    set low [gates::low_result [dict get $results $prefix.low] low "$prefix CLK low"]
+    dict set values pulse [list $high $low]
+    set figures($cell,$corner,values) $values
+    return [gates::liberty_cell $gate $values]
+}
+
+# Datasheet tables of the threshold gates, build/char/gates.md
+
+proc char::report {cells specs} {
+    variable root
+    variable figures
+    set lines {}
+    foreach cell $cells {
+        if {[dict get $specs $cell kind] ne "threshold"} continue
+        set gate [gates::gate $cell]
+        lappend lines "## $cell" ""
+        foreach corner [decks::names] {
+            set values $figures($cell,$corner,values)
+            lappend lines "### $corner" "" \
+                "CLK to Q at CLK slew [lindex $gates::clk_slews $gates::middle] ns and\
+                [lindex $gates::loads $gates::middle] pF on Q and QN, each pattern after the strongest opposite one:" "" \
+                "| pattern | sum | Q | Q delay, ps | Q slew, ps | QN delay, ps | QN slew, ps |" \
+                "|---|---|---|---|---|---|---|"
+            dict for {pattern row} $figures($cell,$corner,sweep) {
+                lassign $row q_d q_s qn_d qn_s
+                lappend lines [format "| %s | %d | %s | %.1f | %.1f | %.1f | %.1f |" $pattern \
+                    [truth::sum $gate $pattern] [expr {[gates::expected $gate $pattern] ? "rise" : "fall"}] \
+                    $q_d $q_s $qn_d $qn_s]
+            }
+            lappend lines "" "| arc | slowest pattern | ps | fastest pattern | ps |" "|---|---|---|---|---|"
+            foreach arc {q_rise q_fall qn_rise qn_fall} {
+                lassign [dict get $figures($cell,$corner,slow_patterns) $arc] slow_pattern slow_delay
+                lassign [dict get $figures($cell,$corner,fast_patterns) $arc] fast_pattern fast_delay
+                lappend lines [format "| %s | %s | %.1f | %s | %.1f |" [string map {_ " "} [string toupper $arc 0 1]] \
+                    $slow_pattern $slow_delay $fast_pattern $fast_delay]
+            }
+            lappend lines "" "| input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |" \
+                "|---|---|---|---|---|---|"
+            dict for {input entry} [dict get $values constraints] {
+                lassign $entry side setup_rise setup_fall hold_rise hold_fall
+                lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f |" $input \
+                    [gates::side_when $gate $side] {*}[lmap value [list $setup_rise $setup_fall $hold_rise $hold_fall] {
+                        expr {abs($value) < 0.05 ? 0.0 : $value}}]]
+            }
+            lassign [dict get $values pulse] high low
+            set leakage [lmap {key entry} [dict get $values leakage] {lindex $entry 1}]
+            lappend lines "" [format "Shortest CLK high %.1f ps, stated CLK low %d ps. Leakage %.0f to %.0f pW over %d states." \
+                $high $low [tcl::mathfunc::min {*}$leakage] [tcl::mathfunc::max {*}$leakage] [llength $leakage]] ""
+        }
+    }
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set head [list "# Threshold gate timing" "" \
+        "Written by char/char.tcl (\`make lib\`) on $date from ngspice runs on the extracted cells, and copied here by\
+        \`make views\`. The method is in doc/characterisation.md." ""]
+    set folder [file join $root build char]
+    file mkdir $folder
+    ngspice::write_text [file join $folder gates.md] "[join [concat $head $lines] \n]\n"
+}
+
 # Run
+
+proc char::pool {jobs expected} {
+    variable root
+    set runs [ngspice::pool [lmap job $jobs {lrange $job 0 1}] [file join $root build char]]
+    set results [dict create]
+    set core_seconds 0.0
+    set transients 0
+    foreach job $jobs {
+        lassign $job name - - count
+        lassign [dict get $runs $name] log seconds
+        dict set results $name [ngspice::records $log $name [dict get $expected $name]]
+        set core_seconds [expr {$core_seconds + $seconds}]
+        incr transients $count
+    }
+    return [list $results $core_seconds $transients]
+}
 
 proc char::run {names} {
     variable root
     variable library
     variable kinds
+    variable side_states
     set specs [specs]
     if {[llength $names] == 0} {
         set names [dict keys $specs]
@@ -234,28 +456,51 @@ proc char::run {names} {
         fail "no cell to characterise"
     }
     extract $cells
+    set side_states [sides::read]
 
-    set jobs {}
+    # first the decks that need nothing measured, then the grids and the
+    # CLK high search, which follow the pattern sweep
+    set phases {}
     set expected [dict create]
+    set jobs {}
     foreach corner [decks::names] {
         foreach cell $cells {
-            foreach job [[dict get $specs $cell kind]_jobs $cell $corner] {
-                lassign $job name deck records
-                lappend jobs [list $name $deck]
-                dict set expected $name $records
+            set kind [dict get $specs $cell kind]
+            if {$kind eq "threshold"} {
+                set list [threshold_first $cell $corner]
+            } else {
+                set list {}
+                foreach job [${kind}_jobs $cell $corner] {
+                    lassign $job name deck records
+                    lappend list [list $name $deck $records [regexp -all -line {^\s*tran\s} $deck]]
+                }
+            }
+            foreach job $list {
+                lappend jobs $job
+                dict set expected [lindex $job 0] [lindex $job 2]
             }
         }
     }
-    set runs [ngspice::pool $jobs [file join $root build char]]
+    lassign [pool $jobs $expected] results core_seconds transients
+    set decks [llength $jobs]
 
-    set results [dict create]
-    set core_seconds 0.0
-    set transients 0
-    dict for {name run} $runs {
-        lassign $run log seconds
-        dict set results $name [ngspice::records $log $name [dict get $expected $name]]
+    set jobs {}
+    foreach corner [decks::names] {
+        foreach cell $cells {
+            if {[dict get $specs $cell kind] eq "threshold"} {
+                foreach job [threshold_second $cell $corner $results] {
+                    lappend jobs $job
+                    dict set expected [lindex $job 0] [lindex $job 2]
+                }
+            }
+        }
+    }
+    if {[llength $jobs] > 0} {
+        lassign [pool $jobs $expected] second seconds count
+        set results [dict merge $results $second]
         set core_seconds [expr {$core_seconds + $seconds}]
-        incr transients [regexp -all -line {^\s*tran\s} [lindex [lsearch -inline -index 0 $jobs $name] 1]]
+        incr transients $count
+        incr decks [llength $jobs]
     }
 
     set folder [file join $root build lib]
@@ -267,12 +512,13 @@ proc char::run {names} {
         }
         set name ${library}_$corner
         set header [liberty::header $corner [decks::corner $corner] $decks::slews $decks::loads \
-            [decks::thresholds]]
+            [decks::thresholds] [gates::templates] $gates::clk_slews]
         set path [file join $folder $name.lib]
         ngspice::write_text $path [liberty::library $name $header $groups]
         puts "char: wrote build/lib/$name.lib"
     }
-    puts [format "char: %d decks, %d transients, %.1f core-s" [llength $jobs] $transients $core_seconds]
+    report $cells $specs
+    puts [format "char: %d decks, %d transients, %.1f core-s" $decks $transients $core_seconds]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

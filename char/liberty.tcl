@@ -74,7 +74,8 @@ proc liberty::table_group {kind template rows} {
 }
 
 # thresholds: shares of the swing, {delay D low L high H}
-proc liberty::header {name corner slews loads thresholds} {
+# templates: more template groups; driven: more slews for the driver waveform
+proc liberty::header {name corner slews loads thresholds {templates {}} {driven {}}} {
     foreach key {delay low high} {
         set $key [dict get $thresholds $key]
         set ${key}_pct [number [expr {100.0 * [set $key]}]]
@@ -112,8 +113,9 @@ proc liberty::header {name corner slews loads thresholds} {
 
     # straight ramp from rail to rail
     set shares [list 0 $low $delay $high 1]
+    set ramps [lsort -real -unique [concat $slews $driven]]
     set rows {}
-    foreach slew $slews {
+    foreach slew $ramps {
         set row {}
         foreach share $shares {
             lappend row [expr {$share * $slew / ($high - $low)}]
@@ -122,9 +124,9 @@ proc liberty::header {name corner slews loads thresholds} {
     }
     lappend lines {*}[group 0 "lu_table_template (driver_waveform)" [list \
         "variable_1 : input_net_transition;" "variable_2 : normalized_voltage;" \
-        "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $shares]);"]]
+        "index_1 ([quoted_list $ramps]);" "index_2 ([quoted_list $shares]);"]]
     lappend lines {*}[group 0 "normalized_driver_waveform (driver_waveform)" [concat \
-        [list "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $shares]);"] \
+        [list "index_1 ([quoted_list $ramps]);" "index_2 ([quoted_list $shares]);"] \
         [list "values ([join [lmap row $rows {quoted_list $row}] {, }]);"]]]
     lappend lines {*}[group 0 "lu_table_template (delay_template)" [list \
         "variable_1 : input_net_transition;" "variable_2 : total_output_net_capacitance;" \
@@ -132,6 +134,7 @@ proc liberty::header {name corner slews loads thresholds} {
     lappend lines {*}[group 0 "power_lut_template (energy_template)" [list \
         "variable_1 : input_transition_time;" "variable_2 : total_output_net_capacitance;" \
         "index_1 ([quoted_list $slews]);" "index_2 ([quoted_list $loads]);"]]
+    lappend lines {*}$templates
     return $lines
 }
 

@@ -48,7 +48,7 @@ proc verilog::delays {tree cell output input} {
     }
     set arcs {}
     foreach timing [liberty::children [lindex $pins 0] "timing*"] {
-        if {[liberty::attribute $timing related_pin] eq $input} {
+        if {[liberty::attribute $timing related_pin] eq $input && [catch {liberty::attribute $timing when}]} {
             lappend arcs $timing
         }
     }
@@ -62,10 +62,33 @@ proc verilog::delays {tree cell output input} {
             fail "$cell $input to $output has [llength $tables] $kind tables"
         }
         set values [liberty::values [lindex $tables 0]]
-        set row [lindex $values [expr {[llength $values] / 2}]]
-        lappend delays [lindex $row [expr {[llength $row] / 2}]]
+        set row [lindex $values [expr {([llength $values] - 1) / 2}]]
+        lappend delays [lindex $row [expr {([llength $row] - 1) / 2}]]
     }
     return $delays
+}
+
+# A constraint of an input pin, as written: type setup_rising,
+# hold_rising or min_pulse_width, kind rise_constraint or fall_constraint
+proc verilog::constraint {tree cell pin type kind} {
+    set pins [liberty::children [liberty::cell $tree $cell] "pin ($pin)"]
+    if {[llength $pins] != 1} {
+        fail "$cell has [llength $pins] pins named $pin in the Liberty file"
+    }
+    set found {}
+    foreach timing [liberty::children [lindex $pins 0] "timing*"] {
+        if {![catch {liberty::attribute $timing timing_type} found_type] && $found_type eq $type} {
+            lappend found {*}[liberty::children $timing "$kind *"]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$cell $pin has [llength $found] $type $kind tables"
+    }
+    set values [liberty::values [lindex $found 0]]
+    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+        fail "$cell $pin $type $kind is not one value"
+    }
+    return [lindex $values 0 0]
 }
 
 proc verilog::weighted_sum {spec} {
@@ -104,6 +127,21 @@ proc verilog::model {spec tree} {
                 "        Q <= sum >= [dict get $spec threshold];" \
                 "    end" "" \
                 "    assign QN = !Q;"
+            set paths {}
+            foreach output {Q QN} {
+                lassign [delays $tree $cell $output CLK] rise fall
+                lappend paths "        (CLK => $output) = ($rise, $fall);"
+            }
+            foreach input $inputs {
+                foreach edge {posedge negedge} kind {rise_constraint fall_constraint} {
+                    lappend paths "        \$setuphold (posedge CLK, $edge $input,\
+                        [constraint $tree $cell $input setup_rising $kind],\
+                        [constraint $tree $cell $input hold_rising $kind]);"
+                }
+            }
+            lappend paths "        \$width (posedge CLK, [constraint $tree $cell CLK min_pulse_width rise_constraint]);" \
+                "        \$width (negedge CLK, [constraint $tree $cell CLK min_pulse_width fall_constraint]);"
+            lappend body "" "    specify" {*}$paths "    endspecify"
         }
         default {
             fail "no Verilog model for $cell of kind $kind"

@@ -4,8 +4,8 @@ Design review
 These are the findings of the design review of the first plan (R1 to R10), of the later bank-bridge change
 (R11 to R13), of a second review of the plan (R14 to R16), of the review of the characterisation and budget change
 that followed it (R17 to R21), of the review after the truth-table bench and characteriser landed (R22 to R27) and
-of the review of the change that answered it (R28 to R32), and of what the generality set and the gate study found
-once they ran (R33, R34). Each has its failing case, the fix made to the plan, and
+of the review of the change that answered it (R28 to R32), of what the generality set and the gate study found
+once they ran (R33, R34), and of what the sequential characterisation found (R35). Each has its failing case, the fix made to the plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
 shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
@@ -71,9 +71,11 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - 2 by 2 constraint tables under one stated side state, seeded searches with a fixed step count, one ngspice
        process per search, 5 by 5 delay tables with two edges and two outputs per transient.
-     - The characteriser measures both edges of the output per transient, one input-slew row per deck, and counts
-       its transients (50 for INV_X1 at two corners, doc/bench-ci.md). signoff's arcs check passes INV_X1's 5 by 5
-       tables. Open: the threshold gates' tables and constraint searches, with their sequential Liberty.
+     - The characteriser measures both edges of both outputs per transient, one CLK-slew row per deck, and counts
+       its transients: 850 for INV_X1, TIE, TLMAJ3 and TLSUM at two corners, 912 core-seconds in ``make lib``.
+       Setup and hold are scalar under the side state of char/sides.txt, each search one ngspice run of 10
+       transients. signoff's arcs check passes all 208 items, the 4 by 4 tables and every constraint and pulse
+       width of both threshold gates among them (doc/characterisation.md).
    * - R8
      - The supply sweep alone is about 68,000 runs, 72 minutes on eight cores.
      - high
@@ -121,9 +123,9 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - Each output edge gets two arcs. The arc with no ``when`` holds the slowest pattern, and a second arc whose
        ``when`` is the full minterm of the fastest pattern holds that pattern alone.
-     - Still open. The case holds, and the fix is in the plan, but the threshold gates' sequential characterisation
-       is not built yet. It will be covered by signoff's arcs check on both arcs and the pattern sweep in each
-       datasheet.
+     - signoff's arcs check on both arcs of each output edge of TLMAJ3 and TLSUM at both corners, and the pattern
+       sweep in doc/timing.md. In the extracted TLSUM at typ_1p20V_25C, Q falls in 177.3 ps (0011) to 392.4 ps
+       (0000) and rises in 243.1 ps (1110) to 325.7 ps (0010); at slow_1p08V_125C Q falls in 285.0 to 670.2 ps.
    * - R15
      - Setup searched with one late input is shorter than with two late inputs together.
        ``tclsh benches/review.tcl 2`` bisected TLMAJ3 from 000 to 011 in 10 steps over -300 to 300 ps (0.59 ps
@@ -133,10 +135,12 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - A joint setup bench at the middle grid point, whose excess over the single-input value is stated in the
        datasheet and applied as clock uncertainty in the block's constraints.
-     - Still open. The case holds, and the joint bench belongs to the threshold gates' sequential characterisation,
-       which is not built yet. Note
-       that a 30% check of a setup this close to zero lies only 1.76 ps short, and the bench refuses one closer
-       than two resolutions.
+     - benches/joint.tcl and the rows TLMAJ3_joint_excess and TLSUM_joint_excess, with the same disturbance as
+       signoff (1% push-out of CLK to Q), at 3.1 ps resolution. TLMAJ3's B and C late together from 000 need
+       40.6 ps of setup against 34.4 ps for one input, 6.2 ps more at both corners. The largest excess is on hold
+       with falling data: 18.8 and 25.0 ps for TLMAJ3, 28.1 and 40.6 ps for TLSUM (typ, slow). A second
+       simulation on the schematic TLMAJ3 (tests/gates.test, gates-7.1) finds B and C captured at the joint setup
+       with under 1% push-out and disturbed 30% short of it. The block's timing run is still to come.
    * - R16
      - The plan allowed 110 minutes on two cores against a limit of 60. ``tclsh benches/review.tcl 3`` timed five
        runs of one two-cycle TLMAJ3 schematic transient with one thread and a 10 ps step. They took 0.57 to 1.02
@@ -159,8 +163,8 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - Two arcs per output edge. The arc with no ``when`` holds the slowest pattern, and an arc whose ``when`` is the
        full minterm of the fastest pattern holds that pattern alone.
-     - open: the threshold gates' sequential Liberty, judged by signoff's arcs check, and the pattern sweep in each
-       datasheet.
+     - Both arcs of every output edge of TLMAJ3 and TLSUM pass signoff's arcs check at both corners; the fastest
+       arc's ``when`` is the full minterm (for example ``A&B&C&!K`` on TLSUM's Q rise).
    * - R18
      - About 15,200 transients against 40 core-minutes allow 0.16 core-seconds each, where one flip-flop transient
        took 0.5 to 1.6.
@@ -182,7 +186,8 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - medium
      - A limit row per gate and corner for the excess, a second simulation at one point, and the block's own timing
        run with the excess as clock uncertainty.
-     - open: the joint bench, with the sequential Liberty, and the block's timing rows.
+     - The joint bench's rows, one per gate, with 50 ps, the block's clock uncertainty, in the limits file, and the
+       second simulation of gates-7.1. Open: the block's timing rows.
    * - R21
      - A stage that keeps one core busy for 10 CPU-minutes was projected at 5 minutes on two cores, and OpenROAD's
        minutes were measured with a thread on every core.
@@ -269,8 +274,10 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - medium
      - Each gate states its own minimum CLK low, one 50 ps step over the shortest that passes, at or below
        clk_low_ps, and runs its margin trials there.
-     - clk_low_ps is a corner parameter of the specification (300 and 450 ps), and the truth-table bench reads it
-       (truth-4.5, 4.8). Open: each gate's own minimum, with the sequential Liberty.
+     - Each gate's minimum CLK low is stated in its Liberty file and held by the row NAME_clk_low: 200 ps at
+       typ_1p20V_25C and 300 ps at slow_1p08V_125C for TLMAJ3 and TLSUM. signoff's arcs check finds both gates
+       working at it and disturbed 30% short of it at both corners. The truth-table bench runs each library gate's
+       trials at that value (gates-6.4). At it TLSUM misses its ratio row (R35).
    * - R31
      - The routed check wants a block with every row cell, and logic, liberty and arcs want each cell's Verilog
        and Liberty, so a generality configuration run whole fails four checks on every landing.
@@ -300,7 +307,17 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        fault still takes a third off the extracted margin at T (129.7 against 187.3 mV), but the stronger sense
        PMOS lowered the schematic reference to 152.0 mV, under the healthy extracted margin.
      - medium
-     - None yet. The fault is caught at slow_1p08V_125C (0.7676), so signoff's fault run passes, with 0.03 to
-       spare. A schematic reference with a stated sense-node load, or a ratio taken against the healthy extracted
-       gate of the same bank, would restore the gap.
-     - Open: signoff/pending holds review:r34_fault_ratio.
+     - None was made for the case itself. Since each gate's trials run at its own stated CLK low (R30), 200 ps at
+       typ, the healthy extracted margin at T is 152.2 mV against the schematic's 162.6 mV.
+     - signoff's fault run: with the half-width finger margin_ratio is 0.5430 at typ_1p20V_25C and 0.4996 at
+       slow_1p08V_125C, so the fault is caught at both corners.
+   * - R35
+     - At the stated CLK low that the zero-offset table gives (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C,
+       the table right from 150 and 250 ps), the extracted TLSUM keeps 0.6348 of its schematic margin at typ and
+       0.6709 at slow, on the T - 1 patterns with K = 1 (56.7 against 89.3 mV at typ). At 300 and 450 ps its
+       ratio was 1.0014 and 1.0043. The table at zero offset does not see the margin that an incomplete precharge
+       costs.
+     - medium
+     - None yet. The stated CLK low could be searched on the margin rows instead of the zero-offset table, at about
+       one margin search for each step, or TLSUM's precharge sized for the threshold bank's K fingers.
+     - Open: signoff/pending holds ubatl:spec:TLSUM_margin_ratio.

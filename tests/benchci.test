@@ -24,6 +24,12 @@ test benchci-1.4 {a bench run without its cycle count fails} -body {
     benchci::bench_totals [benchci_case uncounted]
 } -returnCodes error -match glob -result {benchci: *command.log has no figure cycles}
 
+test benchci-1.6 {the joint bench's transients and core-seconds, apart from the truth table's} -body {
+    set totals [benchci::bench_totals [benchci_case signoff] joint]
+    list [dict get $totals transients] [format %.1f [dict get $totals core_s]] \
+        [catch {benchci::bench_totals [benchci_case empty] joint} message] $message
+} -match glob -result {40 20.9 1 {benchci: no joint bench run under *}}
+
 test benchci-1.5 {the projection: two cycles at the bench's rate, times the plan's trials} -body {
     lassign [benchci::projection {transients 120 cycles 376 core_s 76.3}] trial minutes
     list [format %.4f $trial] [format %.2f $minutes] \

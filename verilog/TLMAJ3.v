@@ -20,5 +20,18 @@ module TLMAJ3 (
     end
 
     assign QN = !Q;
+
+    specify
+        (CLK => Q) = (0.289414, 0.223551);
+        (CLK => QN) = (0.306184, 0.212812);
+        $setuphold (posedge CLK, posedge A, 0.034375, 0.053125);
+        $setuphold (posedge CLK, negedge A, 0.01875, 0.140625);
+        $setuphold (posedge CLK, posedge B, 0.034375, 0.053125);
+        $setuphold (posedge CLK, negedge B, 0.021875, 0.140625);
+        $setuphold (posedge CLK, posedge C, 0.034375, 0.053125);
+        $setuphold (posedge CLK, negedge C, 0.021875, 0.140625);
+        $width (posedge CLK, 0.280312);
+        $width (negedge CLK, 0.2);
+    endspecify
 endmodule
 `endcelldefine

@@ -20,5 +20,20 @@ module TLSUM (
     end
 
     assign QN = !Q;
+
+    specify
+        (CLK => Q) = (0.325674, 0.392395);
+        (CLK => QN) = (0.472993, 0.251238);
+        $setuphold (posedge CLK, posedge A, 0.0375, 0.04375);
+        $setuphold (posedge CLK, negedge A, 0.03125, 0.1);
+        $setuphold (posedge CLK, posedge B, 0.0375, 0.04375);
+        $setuphold (posedge CLK, negedge B, 0.03125, 0.1);
+        $setuphold (posedge CLK, posedge C, 0.040625, 0.04375);
+        $setuphold (posedge CLK, negedge C, 0.03125, 0.1);
+        $setuphold (posedge CLK, posedge K, 0.053125, 0.021875);
+        $setuphold (posedge CLK, negedge K, 0.003125, 0.146875);
+        $width (posedge CLK, 0.303281);
+        $width (negedge CLK, 0.2);
+    endspecify
 endmodule
 `endcelldefine

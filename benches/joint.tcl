@@ -1,0 +1,152 @@
+#!/usr/bin/env tclsh
+# Joint setup and hold of a threshold gate: tclsh benches/joint.tcl NAME
+#
+# signoff runs it as the [[bench]] joint_NAME at each corner, with
+# SIGNOFF_HEADER, SIGNOFF_NETLIST (the extracted gate), SIGNOFF_DIR and
+# SIGNOFF_CORNER set. The single-input values come from the corner's
+# Liberty file in build/lib.
+
+package require Tcl 8.6
+
+namespace eval joint {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+foreach part {ngspice decks liberty gates sides} {
+    if {![namespace exists ::$part]} {
+        source [file join $joint::root char $part.tcl]
+    }
+}
+
+proc joint::fail {message} {
+    return -code error -errorcode {JOINT} "joint: $message"
+}
+
+proc joint::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+# The joint move of a gate: {inputs side}, side the other inputs' values
+proc joint::move {gate states} {
+    set name [dict get $gate name]
+    if {![dict exists $states joint $name]} {
+        fail "no joint move for $name in char/sides.txt: run tclsh char/sides.tcl $name"
+    }
+    lassign [dict get $states joint $name] inputs first second
+    set side [dict create]
+    foreach input [gates::inputs $gate] bit [split $first ""] {
+        if {$input ni $inputs} {
+            dict set side $input $bit
+        }
+    }
+    return [list $inputs $side]
+}
+
+# A single-input constraint of the Liberty cell, ps: type setup_rising or
+# hold_rising, edge rise or fall
+proc joint::single {cell input type edge} {
+    set pins [liberty::children $cell "pin ($input)"]
+    if {[llength $pins] != 1} {
+        fail "[lindex $cell 0] has [llength $pins] pins $input"
+    }
+    set found {}
+    foreach timing [liberty::children [lindex $pins 0] "timing*"] {
+        if {![catch {liberty::attribute $timing timing_type} found_type] && $found_type eq $type} {
+            lappend found {*}[liberty::children $timing "${edge}_constraint *"]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "[lindex $cell 0] $input has [llength $found] $type ${edge}_constraint tables"
+    }
+    set values [liberty::values [lindex $found 0]]
+    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+        fail "[lindex $cell 0] $input $type $edge is not one value"
+    }
+    return [expr {1000.0 * [lindex $values 0 0]}]
+}
+
+# Excess of each joint search over the greatest single value of its
+# inputs: dict of {kind edge} to {joint single excess}, ps
+proc joint::excess {joints singles} {
+    set result [dict create]
+    dict for {key value} $joints {
+        if {![dict exists $singles $key] || [llength [dict get $singles $key]] == 0} {
+            fail "no single-input value for [join $key { }]"
+        }
+        set single [tcl::mathfunc::max {*}[dict get $singles $key]]
+        dict set result $key [list $value $single [expr {$value - $single}]]
+    }
+    return $result
+}
+
+proc joint::run {name} {
+    variable root
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set folder [environment SIGNOFF_DIR]
+    set corner [environment SIGNOFF_CORNER]
+    foreach path [list $header $netlist] {
+        if {![file isfile $path]} {
+            fail "no file $path"
+        }
+    }
+    set gate [gates::gate $name]
+    lassign [move $gate [sides::read]] inputs side
+    set cell [liberty::cell [liberty::read [file join $root build lib ubatl_$corner.lib]] $name]
+
+    set joints [dict create]
+    set singles [dict create]
+    set core 0.0
+    set transients 0
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set key ${kind}_$edge
+            set deck [gates::constraint_deck $gate $corner $netlist $key $inputs $side $kind $edge $header]
+            lassign [ngspice::run $folder $key $deck] text seconds
+            set core [expr {$core + $seconds}]
+            incr transients [expr {2 + $gates::steps}]
+            lassign [gates::search_result [ngspice::records $text $key [gates::search_records $key]] \
+                $key "$name joint $key"] works
+            dict set joints [list $kind $edge] [gates::constraint_value $kind $works]
+            foreach input $inputs {
+                dict lappend singles [list $kind $edge] [single $cell $input ${kind}_rising $edge]
+            }
+        }
+    }
+    return [dict create inputs $inputs side $side excess [excess $joints $singles] \
+        core_s $core transients $transients]
+}
+
+proc joint::report {figures} {
+    set lines [list "# [join [dict get $figures inputs] { and }] together, others [dict get $figures side]" \
+        "# kind edge joint_ps single_ps excess_ps"]
+    set worst ""
+    dict for {key entry} [dict get $figures excess] {
+        lassign $key kind edge
+        lassign $entry value single excess
+        lappend lines [format "# %s %s %.1f %.1f %.1f" $kind $edge $value $single $excess]
+        if {$worst eq "" || $excess > $worst} {
+            set worst $excess
+        }
+    }
+    dict for {key entry} [dict get $figures excess] {
+        lappend lines [format "%s_excess_ps = %.2f" [join $key _] [lindex $entry 2]]
+    }
+    lappend lines [format "excess_ps = %.2f" $worst] "transients = [dict get $figures transients]" \
+        [format "core_s = %.1f" [dict get $figures core_s]]
+    return [join $lines "\n"]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/joint.tcl NAME"
+        exit 2
+    }
+    if {[catch {puts [joint::report [joint::run [lindex $argv 0]]]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,953 @@
+# Threshold gates: the decks, searches and Liberty cell of a clocked gate
+
+namespace eval gates {
+    # CLK to Q tables: CLK slew (ns) by load (pF). Index 1 on both axes is
+    # the middle grid point, where the pattern sweep, the constraints and
+    # the joint bench are taken.
+    variable clk_slews {0.02 0.05 0.15 0.4}
+    variable loads {0.002 0.006 0.02 0.06}
+    variable middle 1
+    variable data_slew 0.05
+
+    # CLK high and low of the characterisation cycles, ns
+    variable clocks {
+        typ_1p20V_25C   {high 1.2 low 1.2}
+        slow_1p08V_125C {high 1.8 low 1.8}
+    }
+    variable first_ns 0.1
+    variable step_ps 2
+    variable max_step_ps 20
+
+    # Constraint and CLK high searches: bisection steps after both ends,
+    # and the push-out of CLK to Q that counts as disturbed
+    variable steps 8
+    variable pushout 0.01
+    variable data_bracket_ps {-400 400}
+    variable high_bracket_ps {20 1000}
+
+    # CLK low: the truth table on a 50 ps grid up to low_top steps
+    variable low_grid_ps 50
+    variable low_top 16
+    variable low_steps 4
+}
+
+if {![namespace exists ::truth]} {
+    source [file join [file dirname [info script]] .. benches truthtable.tcl]
+}
+
+proc gates::fail {message} {
+    return -code error -errorcode {CHAR GATES} $message
+}
+
+# Gate and patterns
+
+proc gates::gate {name {file ""}} {
+    return [truth::gate $name $file]
+}
+
+proc gates::inputs {gate} {
+    return [dict get $gate inputs]
+}
+
+proc gates::expected {gate pattern} {
+    return [truth::expected $gate $pattern]
+}
+
+# Liberty minterm of a pattern, with or without some inputs
+proc gates::minterm {gate pattern {skip {}}} {
+    set terms {}
+    foreach input [inputs $gate] bit [split $pattern ""] {
+        if {$input in $skip} continue
+        lappend terms [expr {$bit ? $input : "!$input"}]
+    }
+    return [join $terms &]
+}
+
+# next_state as the prime implicants of the threshold function: positive
+# inputs at 1 and negative inputs at 0 that reach T whatever the others do
+proc gates::next_state {gate} {
+    set inputs [inputs $gate]
+    set weights [dict get $gate weights]
+    set threshold [dict get $gate threshold]
+    set count [llength $inputs]
+    set terms {}
+    for {set mask 1} {$mask < (1 << $count)} {incr mask} {
+        set worst 0
+        set literals {}
+        for {set index 0} {$index < $count} {incr index} {
+            set weight [lindex $weights $index]
+            set used [expr {($mask >> ($count - 1 - $index)) & 1}]
+            if {$used} {
+                if {$weight > 0} {
+                    incr worst $weight
+                    lappend literals [lindex $inputs $index]
+                } else {
+                    lappend literals "![lindex $inputs $index]"
+                }
+            } elseif {$weight < 0} {
+                incr worst $weight
+            }
+        }
+        if {$worst >= $threshold} {
+            lappend terms [list $mask $literals]
+        }
+    }
+    set prime {}
+    foreach term $terms {
+        lassign $term mask literals
+        set minimal 1
+        foreach other $terms {
+            set smaller [lindex $other 0]
+            if {$smaller != $mask && ($smaller & $mask) == $smaller} {
+                set minimal 0
+                break
+            }
+        }
+        if {$minimal} {
+            lappend prime "([join $literals &])"
+        }
+    }
+    if {[llength $prime] == 0} {
+        fail "[dict get $gate name] is never set"
+    }
+    return [join $prime |]
+}
+
+# Timing
+
+proc gates::timing {corner} {
+    variable clocks
+    if {![dict exists $clocks $corner]} {
+        fail "no characterisation clock for corner '$corner'"
+    }
+    return [dict get $clocks $corner]
+}
+
+proc gates::period {corner} {
+    set timing [timing $corner]
+    return [expr {[dict get $timing high] + [dict get $timing low]}]
+}
+
+# Rising CLK edges of count cycles, ns
+proc gates::edges {corner count} {
+    variable first_ns
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$first_ns + $index * [period $corner]}]
+    }
+    return $edges
+}
+
+proc gates::ns {value} {
+    return [decks::format_ns $value]
+}
+
+# CLK of the cycles: up at each edge, down high ns later (a number, or a
+# parameter expression in braces)
+proc gates::clock_source {edges high slew} {
+    set ramp [decks::full_ramp $slew]
+    set points [list 0 0]
+    foreach edge $edges {
+        lappend points [ns $edge] 0 [ns [expr {$edge + $ramp}]] "{vdd}"
+        if {[string is double -strict $high]} {
+            lappend points [ns [expr {$edge + $high}]] "{vdd}" [ns [expr {$edge + $high + $ramp}]] 0
+        } else {
+            lappend points "{${edge}n + $high}" "{vdd}" "{${edge}n + $high + ${ramp}n}" 0
+        }
+    }
+    return "VCLK clk 0 PWL([join $points { }])"
+}
+
+# Inputs: the bit of NET in cycle k is the parameter NET_k, which takes
+# effect in the middle of the CLK low before edge k
+proc gates::input_sources {gate edges low slew} {
+    set ramp [decks::full_ramp $slew]
+    set lines {}
+    set params {}
+    foreach input [inputs $gate] {
+        set net [string tolower $input]
+        set points [list 0 "{${net}_0 * vdd}"]
+        lappend params "${net}_0=0"
+        for {set index 1} {$index < [llength $edges]} {incr index} {
+            set change [expr {[lindex $edges $index] - $low / 2.0}]
+            lappend points [ns $change] "{${net}_[expr {$index - 1}] * vdd}" \
+                [ns [expr {$change + $ramp}]] "{${net}_$index * vdd}"
+            lappend params "${net}_$index=0"
+        }
+        lappend lines "V$input $net 0 PWL([join $points { }])"
+    }
+    return [list [join $params { }] $lines]
+}
+
+# Deck head: title, header, netlist, supplies, loads on Q and QN, the gate
+proc gates::head {gate corner title netlist load {header ""}} {
+    set name [dict get $gate name]
+    set ports [string tolower [truth::ports $gate]]
+    set models [expr {$header eq "" ? [decks::header $corner] : ".include $header"}]
+    return [list "* $name at $corner, $title; written by char/gates.tcl" \
+        $models ".include $netlist" [decks::supplies] \
+        ".param load=$load" "CQ q 0 {load}" "CQN qn 0 {load}" \
+        "XDUT $ports $name" ".option method=gear trtol=0.15 reltol=1e-4"]
+}
+
+proc gates::levels {corner} {
+    set vdd [dict get [decks::corner $corner] vdd]
+    set thresholds [decks::thresholds]
+    return [dict create vdd $vdd mid [expr {$vdd * [dict get $thresholds delay]}] \
+        low [expr {$vdd * [dict get $thresholds low]}] high [expr {$vdd * [dict get $thresholds high]}]]
+}
+
+proc gates::tran {stop} {
+    variable step_ps
+    variable max_step_ps
+    return "tran ${step_ps}p [ns $stop] 0 ${max_step_ps}p"
+}
+
+# Delay from CLK at 50% and slew of an output edge after edge, into
+# vectors NAME_d and NAME_s
+proc gates::edge_lines {name node direction edge slew corner} {
+    set levels [levels $corner]
+    set clock [expr {$edge + [decks::full_ramp $slew] / 2.0}]
+    if {$direction eq "rise"} {
+        lassign [list [dict get $levels low] [dict get $levels high]] from to
+    } else {
+        lassign [list [dict get $levels high] [dict get $levels low]] from to
+    }
+    set td [ns $edge]
+    return [list \
+        "meas tran ${name}_t when v($node)=[dict get $levels mid] $direction=1 td=$td" \
+        "let ${name}_d = ${name}_t - [ns $clock]" \
+        "meas tran ${name}_s trig v($node) val=$from $direction=1 td=$td targ v($node) val=$to $direction=1 td=$td"]
+}
+
+# Energy from VDD and VNW, J, between two times into vector NAME
+proc gates::energy_lines {name from to corner} {
+    set corner_values [decks::corner $corner]
+    set vdd [dict get $corner_values vdd]
+    set vnw [expr {$vdd - [dict get $corner_values fbb]}]
+    return [list \
+        "meas tran ${name}_vdd integ i(vdd) from=[ns $from] to=[ns $to]" \
+        "meas tran ${name}_vnw integ i(vnw) from=[ns $from] to=[ns $to]" \
+        "let $name = -($vdd * ${name}_vdd + $vnw * ${name}_vnw)"]
+}
+
+proc gates::echo {name key vector} {
+    return "echo \"measure $name $key \$&$vector\""
+}
+
+proc gates::bits {gate pattern cycle} {
+    set lines {}
+    foreach input [inputs $gate] bit [split $pattern ""] {
+        lappend lines "alterparam [string tolower $input]_$cycle = $bit"
+    }
+    return $lines
+}
+
+# Pattern sweep: every pattern after the strongest opposite one, at the
+# middle grid point. Records q_d, q_s, qn_d, qn_s by pattern, s.
+proc gates::sweep_deck {gate corner netlist} {
+    variable clk_slews
+    variable loads
+    variable middle
+    variable data_slew
+    set slew [lindex $clk_slews $middle]
+    set timing [timing $corner]
+    set edges [edges $corner 2]
+    set stop [expr {[lindex $edges 1] + [dict get $timing high]}]
+    lassign [input_sources $gate $edges [dict get $timing low] $data_slew] params sources
+    set lines [head $gate $corner "pattern sweep" $netlist [lindex $loads $middle]p]
+    lappend lines ".param $params" [clock_source $edges [dict get $timing high] $slew] {*}$sources .control
+    foreach pattern [truth::patterns $gate] {
+        set value [expected $gate $pattern]
+        lassign [expr {$value ? {rise fall} : {fall rise}}] q qn
+        lappend lines "* $pattern" {*}[bits $gate [truth::extreme $gate [expr {!$value}]] 0] \
+            {*}[bits $gate $pattern 1] reset [tran $stop] \
+            {*}[edge_lines q q $q [lindex $edges 1] $slew $corner] \
+            {*}[edge_lines qn qn $qn [lindex $edges 1] $slew $corner]
+        foreach vector {q_d q_s qn_d qn_s} {
+            lappend lines [echo $vector $pattern $vector]
+        }
+        lappend lines "destroy all"
+    }
+    lappend lines .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::sweep_records {gate} {
+    set expected {}
+    foreach pattern [truth::patterns $gate] {
+        foreach name {q_d q_s qn_d qn_s} {
+            lappend expected [list $name $pattern]
+        }
+    }
+    return $expected
+}
+
+# Sweep results: dict of pattern to {q_d q_s qn_d qn_s} in ps
+proc gates::sweep_results {gate records} {
+    set result [dict create]
+    foreach pattern [truth::patterns $gate] {
+        set values {}
+        foreach name {q_d q_s qn_d qn_s} {
+            set value [dict get $records [list $name $pattern]]
+            if {$value <= 0} {
+                fail "[dict get $gate name] pattern $pattern: $name is $value s"
+            }
+            lappend values [expr {$value * 1e12}]
+        }
+        dict set result $pattern $values
+    }
+    return $result
+}
+
+# Slowest or fastest pattern of an output edge: {pattern delay_ps}. Q
+# rises and QN falls on a pattern that sets the gate. Ties go to the
+# first pattern.
+proc gates::pick {gate sweep output edge which} {
+    set sets [expr {($output eq "q") == ($edge eq "rise")}]
+    set column [expr {$output eq "q" ? 0 : 2}]
+    set best ""
+    dict for {pattern values} $sweep {
+        if {[expected $gate $pattern] != $sets} continue
+        set delay [lindex $values $column]
+        if {$best eq "" || ($which eq "slowest" ? $delay > [lindex $best 1] : $delay < [lindex $best 1])} {
+            set best [list $pattern $delay]
+        }
+    }
+    if {$best eq ""} {
+        fail "[dict get $gate name]: no pattern makes $output $edge"
+    }
+    return $best
+}
+
+# The arc patterns of a sweep: dict of q_rise q_fall qn_rise qn_fall to
+# {pattern delay_ps}
+proc gates::arc_patterns {gate sweep which} {
+    set result [dict create]
+    foreach output {q qn} {
+        foreach edge {rise fall} {
+            dict set result ${output}_$edge [pick $gate $sweep $output $edge $which]
+        }
+    }
+    return $result
+}
+
+# Cycles and measures of a grid transient: {patterns measures}, measures
+# {cycle node edge name}. Q's patterns come first, and QN's get cycles of
+# their own only where they differ from Q's.
+proc gates::grid_plan {gate patterns} {
+    foreach key {q_rise q_fall qn_rise qn_fall} {
+        set $key [lindex [dict get $patterns $key] 0]
+    }
+    set zero [truth::extreme $gate 0]
+    if {$qn_fall eq $q_rise && $qn_rise eq $q_fall} {
+        return [list [list $zero $q_rise $q_fall] \
+            {{1 q rise q_rise} {1 qn fall qn_fall} {2 q fall q_fall} {2 qn rise qn_rise}}]
+    }
+    return [list [list $zero $q_rise $q_fall $qn_fall $qn_rise] \
+        {{1 q rise q_rise} {2 q fall q_fall} {3 qn fall qn_fall} {4 qn rise qn_rise}}]
+}
+
+# One CLK slew of a grid, every load: delays and slews of the plan's
+# measures, the energy of cycles 1 and 2 and CLK's charge in cycle 1
+proc gates::grid_deck {gate corner netlist slew plan} {
+    variable loads
+    variable data_slew
+    lassign $plan patterns measures
+    set timing [timing $corner]
+    set edges [edges $corner [expr {[llength $patterns] + 1}]]
+    set stop [lindex $edges end]
+    set edges [lrange $edges 0 end-1]
+    lassign [input_sources $gate $edges [dict get $timing low] $data_slew] params sources
+    set lines [head $gate $corner "CLK slew $slew ns" $netlist [lindex $loads 0]p]
+    lappend lines ".param $params" [clock_source $edges [dict get $timing high] $slew] {*}$sources .control
+    foreach pattern $patterns cycle [lsearch -all $patterns *] {
+        lappend lines {*}[bits $gate $pattern $cycle]
+    }
+    set high [dict get $timing high]
+    foreach load $loads index [lsearch -all $loads *] {
+        lappend lines "alterparam load = ${load}p" reset [tran $stop]
+        foreach measure $measures {
+            lassign $measure cycle node edge name
+            lappend lines {*}[edge_lines $name $node $edge [lindex $edges $cycle] $slew $corner] \
+                [echo ${name}_d $index ${name}_d] [echo ${name}_s $index ${name}_s]
+        }
+        foreach cycle {1 2} {
+            set from [lindex $edges $cycle]
+            set to [expr {$cycle + 1 < [llength $edges] ? [lindex $edges $cycle+1] : $stop}]
+            lappend lines {*}[energy_lines energy$cycle $from $to $corner] [echo energy$cycle $index energy$cycle]
+        }
+        set edge [lindex $edges 1]
+        lappend lines "meas tran clk_rise integ i(vclk) from=[ns $edge] to=[ns [expr {$edge + $high}]]" \
+            "meas tran clk_fall integ i(vclk) from=[ns [expr {$edge + $high}]] to=[ns [lindex $edges 2]]" \
+            [echo clk_rise $index clk_rise] [echo clk_fall $index clk_fall] "destroy all"
+    }
+    lappend lines .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::grid_records {plan} {
+    variable loads
+    set expected {}
+    foreach index [lsearch -all $loads *] {
+        foreach measure [lindex $plan 1] {
+            set name [lindex $measure 3]
+            lappend expected [list ${name}_d $index] [list ${name}_s $index]
+        }
+        lappend expected [list energy1 $index] [list energy2 $index] [list clk_rise $index] [list clk_fall $index]
+    }
+    return $expected
+}
+
+# Leakage: every state of CLK, the inputs and Q, each its own instance in
+# one operating point, held by nodesets. Q differs from the inputs' value
+# where they changed after the capture.
+proc gates::leakage_states {gate} {
+    set states {}
+    foreach clock {0 1} {
+        foreach pattern [truth::patterns $gate] {
+            foreach q {0 1} {
+                lappend states [list $clock $pattern $q]
+            }
+        }
+    }
+    return $states
+}
+
+proc gates::state_key {state} {
+    lassign $state clock pattern q
+    return c${clock}_${pattern}_q$q
+}
+
+proc gates::leakage_deck {gate corner netlist} {
+    set name [dict get $gate name]
+    set values [decks::corner $corner]
+    set vdd [dict get $values vdd]
+    set vnw [expr {$vdd - [dict get $values fbb]}]
+    set lines [list "* $name at $corner, leakage by state; written by char/gates.tcl" \
+        [decks::header $corner] ".include $netlist"]
+    set measures {}
+    foreach state [leakage_states $gate] index [lsearch -all [leakage_states $gate] *] {
+        lassign $state clock pattern q
+        set key [state_key $state]
+        lappend lines "Vdd$index vdd$index 0 {vdd}" "Vnw$index vnw$index 0 {vdd-fbb}" "Vss$index vss$index 0 0" \
+            "Vclk$index clk$index 0 [expr {$clock ? {{vdd}} : 0}]"
+        set power "$vdd * i(vdd$index) + $vnw * i(vnw$index)"
+        if {$clock} {
+            append power " + $vdd * i(vclk$index)"
+        }
+        set nets [list clk$index]
+        foreach input [inputs $gate] bit [split $pattern ""] {
+            set net [string tolower $input]$index
+            lappend nets $net
+            lappend lines "V$net $net 0 [expr {$bit ? {{vdd}} : 0}]"
+            if {$bit} {
+                append power " + $vdd * i(v$net)"
+            }
+        }
+        lappend nets q$index qn$index vdd$index vss$index vnw$index
+        lappend lines "XDUT$index [join $nets { }] $name"
+        set high [expr {$clock ? ($q ? {sr} : {sl}) : {sl sr}}]
+        foreach node {sl sr} {
+            lappend lines ".nodeset v(xdut$index.$node)=[expr {$node in $high ? $vdd : 0}]"
+        }
+        foreach {node level} [list lq $q lqn [expr {!$q}] q$index $q qn$index [expr {!$q}]] {
+            set path [expr {[string match q* $node] ? $node : "xdut$index.$node"}]
+            lappend lines ".nodeset v($path)=[expr {$level ? $vdd : 0}]"
+        }
+        lappend measures "let p$index = -($power)" [echo leakage $key p$index] \
+            "let q$index = v(q$index)" [echo q $key q$index]
+    }
+    lappend lines .control op {*}$measures .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::leakage_records {gate} {
+    set expected {}
+    foreach state [leakage_states $gate] {
+        lappend expected [list leakage [state_key $state]] [list q [state_key $state]]
+    }
+    return $expected
+}
+
+# Leakage by state, pW: dict of key to {when value}. A state whose Q did
+# not hold in the operating point fails.
+proc gates::leakage_results {gate corner records} {
+    set vdd [dict get [decks::corner $corner] vdd]
+    set result [dict create]
+    foreach state [leakage_states $gate] {
+        lassign $state clock pattern q
+        set key [state_key $state]
+        set level [dict get $records [list q $key]]
+        if {$q ? $level < 0.9 * $vdd : $level > 0.1 * $vdd} {
+            fail "[dict get $gate name] at $corner: Q is $level V in leakage state $key"
+        }
+        set power [expr {[dict get $records [list leakage $key]] * 1e12}]
+        if {$power <= 0} {
+            fail "[dict get $gate name] at $corner: leakage $power pW in state $key"
+        }
+        set when [expr {$clock ? "CLK" : "!CLK"}]&[minterm $gate $pattern]&[expr {$q ? "Q" : "!Q"}]
+        dict set result $key [list $when $power]
+    }
+    return $result
+}
+
+# Pin capacitance: after one capture, each input up and down in turn with
+# CLK low, then a CLK pulse; the charge each source gives on each edge
+proc gates::capacitance_deck {gate corner netlist} {
+    variable clk_slews
+    variable middle
+    variable data_slew
+    variable first_ns
+    set slew [lindex $clk_slews $middle]
+    set timing [timing $corner]
+    set high [dict get $timing high]
+    set window 0.5
+    set lines [head $gate $corner "pin capacitance" $netlist 0.006p]
+    set time [expr {$first_ns + $high + 0.2}]
+    set ramp [decks::full_ramp $data_slew]
+    set measures {}
+    foreach input [inputs $gate] {
+        set net [string tolower $input]
+        set up $time
+        set down [expr {$time + $window}]
+        lappend lines "V$input $net 0 PWL(0 0 [ns $up] 0 [ns [expr {$up + $ramp}]] {vdd}\
+            [ns $down] {vdd} [ns [expr {$down + $ramp}]] 0)"
+        lappend measures "meas tran ${net}_rise integ i(v$net) from=[ns $up] to=[ns $down]" \
+            "meas tran ${net}_fall integ i(v$net) from=[ns $down] to=[ns [expr {$down + $window}]]" \
+            [echo rise $input ${net}_rise] [echo fall $input ${net}_fall]
+        set time [expr {$down + $window}]
+    }
+    set edges [list $first_ns [expr {$time + 0.1}]]
+    set edge [lindex $edges 1]
+    set stop [expr {$edge + 2 * $high}]
+    lappend lines [clock_source $edges $high $slew]
+    lappend measures "meas tran clk_rise integ i(vclk) from=[ns $edge] to=[ns [expr {$edge + $high}]]" \
+        "meas tran clk_fall integ i(vclk) from=[ns [expr {$edge + $high}]] to=[ns $stop]" \
+        [echo rise CLK clk_rise] [echo fall CLK clk_fall]
+    lappend lines .control [tran $stop] {*}$measures .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::capacitance_records {gate} {
+    set expected {}
+    foreach pin [concat CLK [inputs $gate]] {
+        lappend expected [list rise $pin] [list fall $pin]
+    }
+    return $expected
+}
+
+# {rise fall} capacitance of each pin, pF
+proc gates::capacitance_results {gate corner records} {
+    set vdd [dict get [decks::corner $corner] vdd]
+    set result [dict create]
+    foreach pin [concat CLK [inputs $gate]] {
+        set rise [expr {-[dict get $records [list rise $pin]] / $vdd * 1e12}]
+        set fall [expr {[dict get $records [list fall $pin]] / $vdd * 1e12}]
+        if {$rise <= 0 || $fall <= 0} {
+            fail "[dict get $gate name] at $corner: $pin takes $rise pF rising and $fall pF falling"
+        }
+        dict set result $pin [list $rise $fall]
+    }
+    return $result
+}
+
+# Searches in one run. A trial sets ok and its delays d1, d2 ... from x;
+# the trial at the safe end gives the reference delays r1, r2 ..., then
+# the unsafe end, then steps that halve the bracket. a ends on a working
+# x and b on a disturbed one.
+proc gates::search_lines {key trial checks safe unsafe} {
+    variable steps
+    set lines {}
+    foreach vector {x ok a b k safe_ok unsafe_ok} {
+        lappend lines "let $vector = 0"
+    }
+    for {set check 1} {$check <= $checks} {incr check} {
+        lappend lines "let d$check = 0" "let r$check = 0"
+    }
+    lappend lines "let x = $safe" {*}$trial "let safe_ok = ok"
+    for {set check 1} {$check <= $checks} {incr check} {
+        lappend lines "let r$check = d$check"
+    }
+    lappend lines "let x = $unsafe" {*}$trial "let unsafe_ok = ok" \
+        "let a = $safe" "let b = $unsafe" "let k = 0" "while k lt $steps" \
+        "let x = (a + b) / 2" {*}$trial "if ok gt 0" "let a = x" else "let b = x" end \
+        "let k = k + 1" end
+    foreach vector {safe_ok unsafe_ok a b} {
+        lappend lines [echo $vector $key $vector]
+    }
+    return $lines
+}
+
+proc gates::search_records {key} {
+    return [list [list safe_ok $key] [list unsafe_ok $key] [list a $key] [list b $key]]
+}
+
+# {works disturbed} of a search, or a failure when an end of the bracket
+# did not behave as that end must
+proc gates::search_result {records key what} {
+    if {[dict get $records [list safe_ok $key]] <= 0} {
+        fail "$what: disturbed at the safe end of the bracket"
+    }
+    if {[dict get $records [list unsafe_ok $key]] > 0} {
+        fail "$what: still works at the unsafe end of the bracket"
+    }
+    return [list [dict get $records [list a $key]] [dict get $records [list b $key]]]
+}
+
+# Checks of one output edge after edge, to the end time: the output has
+# switched, stays past the crossing, and its delay from clock (ns) is
+# pushed out by at most pushout. Sets ok to 0 on a miss and d<check>.
+proc gates::check_lines {check node edge after clock end corner} {
+    variable pushout
+    set levels [levels $corner]
+    set name ${node}_$check
+    set lines [list "meas tran ${name}_end find v($node) at=[ns $end]"]
+    if {$edge eq "rise"} {
+        lappend lines "if ${name}_end lt [dict get $levels high]" "let ok = 0" end
+        set stay [list "meas tran ${name}_least min v($node) from=\$&${name}_t to=[ns $end]" \
+            "if ${name}_least lt [dict get $levels low]" "let ok = 0" end]
+    } else {
+        lappend lines "if ${name}_end gt [dict get $levels low]" "let ok = 0" end
+        set stay [list "meas tran ${name}_least max v($node) from=\$&${name}_t to=[ns $end]" \
+            "if ${name}_least gt [dict get $levels high]" "let ok = 0" end]
+    }
+    lappend lines "if ok gt 0" \
+        "meas tran ${name}_t when v($node)=[dict get $levels mid] $edge=1 td=[ns $after]" \
+        {*}$stay "let d$check = ${name}_t - [ns $clock]" \
+        "if r$check gt 0" "if d$check gt r$check * [expr {1 + $pushout}]" "let ok = 0" end end end
+    return $lines
+}
+
+# A pattern string from the values of each input
+proc gates::pattern_of {gate values} {
+    set pattern ""
+    foreach input [inputs $gate] {
+        if {![dict exists $values $input]} {
+            fail "no value for input $input"
+        }
+        append pattern [dict get $values $input]
+    }
+    return $pattern
+}
+
+# Setup or hold of inputs that move together on one data edge, side the
+# values of the others. x is the data's 50% time less CLK's, ps. Returns
+# {deck safe unsafe}.
+proc gates::constraint_deck {gate corner netlist key moving side kind edge {header ""}} {
+    variable clk_slews
+    variable loads
+    variable middle
+    variable data_slew
+    variable data_bracket_ps
+    set slew [lindex $clk_slews $middle]
+    set timing [timing $corner]
+    set high [dict get $timing high]
+    set low [dict get $timing low]
+    set before [expr {$edge eq "rise" ? 0 : 1}]
+    set after [expr {!$before}]
+    set from $side
+    set to $side
+    foreach input $moving {
+        dict set from $input $before
+        dict set to $input $after
+    }
+    set first [pattern_of $gate $from]
+    set second [pattern_of $gate $to]
+    if {[expected $gate $first] == [expected $gate $second]} {
+        fail "[dict get $gate name]: moving [join $moving {, }] from $first to $second leaves Q as it is"
+    }
+    # setup: the old data captured, the new data late; hold: the new data
+    # captured, the old data at the edge and the new data again after it
+    if {$kind eq "setup"} {
+        lassign [list $first $first [expected $gate $second]] init held value
+        lassign $data_bracket_ps safe unsafe
+    } else {
+        lassign [list $second $first [expected $gate $first]] init held value
+        lassign [lreverse $data_bracket_ps] safe unsafe
+    }
+    set edges [edges $corner 2]
+    set edge_time [lindex $edges 1]
+    set clock [expr {$edge_time + [decks::full_ramp $slew] / 2.0}]
+    set ramp [decks::full_ramp $data_slew]
+    set change [expr {$edge_time - $low / 2.0}]
+    set end [expr {$edge_time + $high - 0.05}]
+    set lines [head $gate $corner "$kind of [join $moving {, }] [expr {$edge eq "rise" ? "rising" : "falling"}]" \
+        $netlist [lindex $loads $middle]p $header]
+    lappend lines ".param tx=0" [clock_source $edges $high $slew]
+    foreach input [inputs $gate] start [split $init ""] middle_bit [split $held ""] {
+        set net [string tolower $input]
+        set points [list 0 [expr {$start ? "{vdd}" : 0}] [ns $change] [expr {$start ? "{vdd}" : 0}] \
+            [ns [expr {$change + $ramp}]] [expr {$middle_bit ? "{vdd}" : 0}]]
+        if {$input in $moving} {
+            lappend points "{${clock}n + tx - [expr {$ramp / 2.0}]n}" [expr {$middle_bit ? "{vdd}" : 0}] \
+                "{${clock}n + tx + [expr {$ramp / 2.0}]n}" [expr {$after ? "{vdd}" : 0}]
+        }
+        lappend lines "V$input $net 0 PWL([join $points { }])"
+    }
+    lassign [expr {$value ? {rise fall} : {fall rise}}] q qn
+    set trial [list "let xs = x * 1e-12" "alterparam tx = \$&xs" reset [tran [expr {$end + 0.05}]] "let ok = 1"]
+    lappend trial {*}[check_lines 1 q $q $edge_time $clock $end $corner] \
+        {*}[check_lines 2 qn $qn $edge_time $clock $end $corner] "destroy all"
+    lappend lines .control {*}[search_lines $key $trial 2 $safe $unsafe] .endc .end ""
+    return [join $lines "\n"]
+}
+
+# The constraint in ps from a search's working x
+proc gates::constraint_value {kind works} {
+    return [expr {$kind eq "setup" ? -$works : $works}]
+}
+
+# Shortest CLK high: the slowest pattern that sets the gate, then the
+# slowest that clears it, both with CLK high for x ps
+proc gates::high_deck {gate corner netlist key patterns} {
+    variable clk_slews
+    variable loads
+    variable middle
+    variable data_slew
+    variable high_bracket_ps
+    set slew [lindex $clk_slews $middle]
+    set timing [timing $corner]
+    set cycles [list [truth::extreme $gate 0] [lindex [dict get $patterns q_rise] 0] \
+        [lindex [dict get $patterns q_fall] 0]]
+    set edges [edges $corner 4]
+    set stop [lindex $edges 3]
+    set edges [lrange $edges 0 2]
+    lassign [input_sources $gate $edges [dict get $timing low] $data_slew] params sources
+    set lines [head $gate $corner "shortest CLK high" $netlist [lindex $loads $middle]p]
+    set ramp [decks::full_ramp $slew]
+    set points [list 0 0]
+    foreach edge $edges index {0 1 2} {
+        set high [expr {$index == 0 ? "[dict get $timing high]n" : "th"}]
+        lappend points [ns $edge] 0 [ns [expr {$edge + $ramp}]] "{vdd}" \
+            "{${edge}n + $high}" "{vdd}" "{${edge}n + $high + ${ramp}n}" 0
+    }
+    lappend lines ".param $params th=1n" "VCLK clk 0 PWL([join $points { }])" {*}$sources
+    set trial [list "let xs = x * 1e-12" "alterparam th = \$&xs" reset [tran $stop] "let ok = 1"]
+    set check 0
+    foreach cycle {1 2} q {rise fall} qn {fall rise} {
+        set edge [lindex $edges $cycle]
+        set clock [expr {$edge + $ramp / 2.0}]
+        set end [expr {($cycle < 2 ? [lindex $edges $cycle+1] : $stop) - 0.05}]
+        lappend trial {*}[check_lines [incr check] q $q $edge $clock $end $corner] \
+            {*}[check_lines [incr check] qn $qn $edge $clock $end $corner]
+    }
+    lappend trial "destroy all"
+    lappend lines .control {*}[bits $gate [lindex $cycles 0] 0] {*}[bits $gate [lindex $cycles 1] 1] \
+        {*}[bits $gate [lindex $cycles 2] 2] \
+        {*}[search_lines $key $trial 4 [lindex $high_bracket_ps 1] [lindex $high_bracket_ps 0]] .endc .end ""
+    return [join $lines "\n"]
+}
+
+# Shortest CLK low: the zero-offset truth table after both histories, on
+# the truth-table bench's clock, with CLK low k grid steps. k = 0 is taken
+# to fail, k = low_top must pass, then bisection on k. Records the table's
+# errors at the top and the least passing k.
+proc gates::low_deck {gate corner netlist key} {
+    variable low_grid_ps
+    variable low_top
+    variable low_steps
+    set timing [truth::timing $corner [expr {$low_top * $low_grid_ps}]]
+    set high [dict get $timing high]
+    set ramp $truth::ramp_ps
+    set first $truth::first_edge_ps
+    set cycles [truth::sequence $gate]
+    set count [llength $cycles]
+
+    set points [list 0 0]
+    for {set index 0} {$index < $count} {incr index} {
+        set edge [low_edge $first $high $index]
+        lappend points "{$edge}" 0 "{$edge + ${ramp}p}" "{vdd}" "{$edge + ${high}p}" "{vdd}" \
+            "{$edge + [expr {$high + $ramp}]p}" 0
+    }
+    set inputs [list "VCLK clk 0 PWL([join $points { }])"]
+    foreach input [inputs $gate] position [lsearch -all [inputs $gate] *] {
+        set levels [lmap pattern $cycles {expr {[string index $pattern $position] ? "{vdd}" : 0}}]
+        set points [list 0 [lindex $levels 0]]
+        for {set index 1} {$index < $count} {incr index} {
+            set change "[low_edge $first $high [expr {$index - 1}]] + [expr {$high / 2}]p"
+            lappend points "{$change}" [lindex $levels $index-1] "{$change + ${ramp}p}" [lindex $levels $index]
+        }
+        lappend inputs "V$input [string tolower $input] 0 PWL([join $points { }])"
+    }
+
+    set trial [list "let lv = k * ${low_grid_ps}e-12" "alterparam lowp = \$&lv" reset \
+        "let stop = ${first}e-12 + $count * (${high}e-12 + lv)" "tran ${truth::step_ps}p \$&stop" "let errors = 0"]
+    set vdd [dict get [decks::corner $corner] vdd]
+    set low_level [expr {$truth::level_share * $vdd}]
+    set high_level [expr {(1 - $truth::level_share) * $vdd}]
+    foreach pattern $cycles index [lsearch -all $cycles *] {
+        lappend trial "let at = ${first}e-12 + $index * (${high}e-12 + lv) + [expr {$high - 2 * $truth::step_ps}]e-12" \
+            "meas tran q$index find v(q) at=\$&at" "meas tran qn$index find v(qn) at=\$&at"
+        if {[expected $gate $pattern]} {
+            lappend trial "if q$index lt $high_level" "let errors = errors + 1" end \
+                "if qn$index gt $low_level" "let errors = errors + 1" end
+        } else {
+            lappend trial "if q$index gt $low_level" "let errors = errors + 1" end \
+                "if qn$index lt $high_level" "let errors = errors + 1" end
+        }
+    }
+    lappend trial "destroy all"
+
+    set lines [list [truth::title $gate "shortest CLK low at $corner"] [decks::header $corner] \
+        ".include $netlist" ".param lowp=[expr {$low_top * $low_grid_ps}]p" \
+        [truth::circuit $gate [dict get $gate name] [string tolower [truth::ports $gate]] $inputs] .control]
+    foreach vector {k lv stop at errors top_errors lo hi n} {
+        lappend lines "let $vector = 0"
+    }
+    lappend lines "let k = $low_top" {*}$trial "let top_errors = errors" "let lo = 0" "let hi = $low_top" \
+        "let n = 0" "while n lt $low_steps" "let k = floor((lo + hi) / 2)" {*}$trial \
+        "if errors eq 0" "let hi = k" else "let lo = k" end "let n = n + 1" end \
+        [echo top_errors $key top_errors] [echo lo $key lo] [echo hi $key hi] .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::low_records {key} {
+    return [list [list top_errors $key] [list lo $key] [list hi $key]]
+}
+
+# Stated CLK low, ps: one grid step above the least passing
+proc gates::low_result {records key what} {
+    variable low_grid_ps
+    if {[dict get $records [list top_errors $key]] != 0} {
+        fail "$what: the truth table still has [dict get $records [list top_errors $key]] errors at the top of the CLK low search"
+    }
+    set lo [dict get $records [list lo $key]]
+    set hi [dict get $records [list hi $key]]
+    if {$hi - $lo != 1} {
+        fail "$what: the CLK low search ended undecided between $lo and $hi grid steps"
+    }
+    return [expr {int(round(($hi + 1) * $low_grid_ps))}]
+}
+
+# Rising edge of cycle index, as an expression of the parameter lowp
+proc gates::low_edge {first high index} {
+    return "${first}p + $index * (${high}p + lowp)"
+}
+
+# Liberty
+
+proc gates::templates {} {
+    variable clk_slews
+    variable loads
+    variable middle
+    variable data_slew
+    return [concat \
+        [liberty::group 0 "lu_table_template (gate_delay)" [list \
+            "variable_1 : input_net_transition;" "variable_2 : total_output_net_capacitance;" \
+            "index_1 ([liberty::quoted_list $clk_slews]);" "index_2 ([liberty::quoted_list $loads]);"]] \
+        [liberty::group 0 "power_lut_template (gate_energy)" [list \
+            "variable_1 : input_transition_time;" "variable_2 : total_output_net_capacitance;" \
+            "index_1 ([liberty::quoted_list $clk_slews]);" "index_2 ([liberty::quoted_list $loads]);"]] \
+        [liberty::group 0 "lu_table_template (gate_constraint)" [list \
+            "variable_1 : related_pin_transition;" "variable_2 : constrained_pin_transition;" \
+            "index_1 (\"[liberty::number [lindex $clk_slews $middle]]\");" \
+            "index_2 (\"[liberty::number $data_slew]\");"]]]
+}
+
+proc gates::scalar {kind value} {
+    return [liberty::group 0 "$kind (scalar)" [list "values (\"[liberty::number $value]\");"]]
+}
+
+proc gates::constraint {kind value} {
+    return [liberty::group 0 "$kind (gate_constraint)" [list "values (\"[liberty::number $value]\");"]]
+}
+
+# Timing group of an output: tables is a list of {kind rows}
+proc gates::arc {when tables} {
+    set body [list "related_pin : \"CLK\";" "timing_sense : non_unate;" "timing_type : rising_edge;"]
+    if {$when ne ""} {
+        lappend body "when : \"$when\";" "sdf_cond : \"$when\";"
+    }
+    foreach table $tables {
+        lassign $table kind rows
+        lappend body {*}[liberty::table_group $kind gate_delay $rows]
+    }
+    return [liberty::group 0 "timing ()" $body]
+}
+
+# The cell. figures: area, leakage {key {when pW}}, capacitance {pin {rise
+# fall}} pF, slow and fast {arc {delay slew}} with arcs q_rise ... and
+# tables in ns, fast_patterns {arc {pattern ps}}, energy {rise fall} pJ,
+# constraints {input {side setup_rise setup_fall hold_rise hold_fall}} ps,
+# pulse {high low} ps
+proc gates::liberty_cell {gate figures} {
+    variable clk_slews
+    variable loads
+    set name [dict get $gate name]
+    set leakage [dict get $figures leakage]
+    set total 0.0
+    dict for {key entry} $leakage {
+        set total [expr {$total + [lindex $entry 1]}]
+    }
+    set body [list "area : [liberty::number [dict get $figures area]];" \
+        "cell_leakage_power : [liberty::number [expr {$total / [dict size $leakage]}]];"]
+    dict for {key entry} $leakage {
+        lassign $entry when value
+        lappend body {*}[liberty::group 0 "leakage_power ()" [list "when : \"$when\";" "value : [liberty::number $value];"]]
+    }
+    lappend body {*}[liberty::pg_pins]
+    lappend body {*}[liberty::group 0 "ff (IQ, IQN)" [list "clocked_on : \"CLK\";" "next_state : \"[next_state $gate]\";"]]
+
+    set capacitance [dict get $figures capacitance]
+    lassign [dict get $figures pulse] high low
+    lassign [dict get $capacitance CLK] rise fall
+    lappend body {*}[liberty::group 0 "pin (CLK)" [concat [list "direction : input;" "clock : true;" \
+        "related_power_pin : VDD;" "related_ground_pin : VSS;" \
+        "capacitance : [liberty::number [liberty::greater $rise $fall]];" \
+        "rise_capacitance : [liberty::number $rise];" "fall_capacitance : [liberty::number $fall];" \
+        "max_transition : [liberty::number [lindex $clk_slews end]];"] \
+        [liberty::group 0 "timing ()" [concat [list "related_pin : \"CLK\";" "timing_type : min_pulse_width;"] \
+            [scalar rise_constraint [expr {$high / 1000.0}]] [scalar fall_constraint [expr {$low / 1000.0}]]]]]]
+
+    foreach input [inputs $gate] {
+        lassign [dict get $capacitance $input] rise fall
+        lassign [dict get $figures constraints $input] side setup_rise setup_fall hold_rise hold_fall
+        set when [side_when $gate $side]
+        set groups {}
+        foreach type {setup_rising hold_rising} values [list [list $setup_rise $setup_fall] [list $hold_rise $hold_fall]] {
+            lappend groups {*}[liberty::group 0 "timing ()" [concat [list "related_pin : \"CLK\";" \
+                "timing_type : $type;" "when : \"$when\";" "sdf_cond : \"$when\";"] \
+                [constraint rise_constraint [expr {[lindex $values 0] / 1000.0}]] \
+                [constraint fall_constraint [expr {[lindex $values 1] / 1000.0}]]]]
+        }
+        lappend body {*}[liberty::group 0 "pin ($input)" [concat [list "direction : input;" \
+            "related_power_pin : VDD;" "related_ground_pin : VSS;" \
+            "capacitance : [liberty::number [liberty::greater $rise $fall]];" \
+            "rise_capacitance : [liberty::number $rise];" "fall_capacitance : [liberty::number $fall];"] $groups]]
+    }
+
+    set fast [dict get $figures fast_patterns]
+    foreach output {Q QN} function {IQ IQN} {
+        set key [string tolower $output]
+        set slow [dict get $figures slow]
+        set groups [arc "" [list \
+            [list cell_rise [lindex [dict get $slow ${key}_rise] 0]] \
+            [list rise_transition [lindex [dict get $slow ${key}_rise] 1]] \
+            [list cell_fall [lindex [dict get $slow ${key}_fall] 0]] \
+            [list fall_transition [lindex [dict get $slow ${key}_fall] 1]]]]
+        foreach edge {rise fall} {
+            set tables [dict get $figures fast ${key}_$edge]
+            lappend groups {*}[arc [minterm $gate [lindex [dict get $fast ${key}_$edge] 0]] [list \
+                [list cell_$edge [lindex $tables 0]] [list ${edge}_transition [lindex $tables 1]]]]
+        }
+        if {$output eq "Q"} {
+            lassign [dict get $figures energy] rise fall
+            lappend groups {*}[liberty::group 0 "internal_power ()" [concat [list "related_pin : \"CLK\";"] \
+                [liberty::table_group rise_power gate_energy $rise] [liberty::table_group fall_power gate_energy $fall]]]
+        }
+        lappend body {*}[liberty::group 0 "pin ($output)" [concat [list "direction : output;" \
+            "function : \"$function\";" "related_power_pin : VDD;" "related_ground_pin : VSS;" \
+            "max_capacitance : [liberty::number [lindex $loads end]];"] $groups]]
+    }
+    return [liberty::group 0 "cell ($name)" $body]
+}
+
+# Liberty condition of a side state: the other inputs' values
+proc gates::side_when {gate side} {
+    set position [string first x $side]
+    if {$position < 0 || [string length $side] != [llength [inputs $gate]]} {
+        fail "side state '$side' does not fit [dict get $gate name]"
+    }
+    return [minterm $gate [string replace $side $position $position 0] [list [lindex [inputs $gate] $position]]]
+}

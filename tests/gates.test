@@ -1,0 +1,275 @@
+# Sequential characterisation of the threshold gates, and the joint bench
+
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::tlsynth::root char char.tcl]
+source [file join $::tlsynth::root char verilog.tcl]
+source [file join $::tlsynth::root benches joint.tcl]
+
+set ::gates_tlmaj3 [file join $::tlsynth::root spice TLMAJ3.spice]
+
+proc gates_case {name} {
+    return [file join $::cases gates $name]
+}
+
+proc gates_fails {script pattern} {
+    set status [catch {uplevel 1 $script} message]
+    return [list $status [string match $pattern $message]]
+}
+
+# Sweep of a gate from delays: dict pattern -> {q_d q_s qn_d qn_s}
+proc gates_sweep {gate delays} {
+    set sweep [dict create]
+    foreach pattern [truth::patterns $gate] delay $delays {
+        dict set sweep $pattern [list $delay 40 [expr {$delay + 50}] 40]
+    }
+    return $sweep
+}
+
+# Function
+
+test gates-1.1 {next_state is the prime implicants, K negated} -body {
+    list [gates::next_state [gates::gate TLMAJ3]] [gates::next_state [gates::gate TLSUM]]
+} -result {(B&C)|(A&C)|(A&B) (C&!K)|(B&!K)|(A&!K)|(A&B&C)}
+
+test gates-1.2 {a minterm and a side state as Liberty conditions} -body {
+    set gate [gates::gate TLSUM]
+    list [gates::minterm $gate 0110] [gates::side_when $gate x111] [gates::side_when $gate 011x]
+} -result {!A&B&C&!K B&C&K !A&B&C}
+
+test gates-1.3 {a side state that does not fit the gate fails} -body {
+    set gate [gates::gate TLMAJ3]
+    list [gates_fails {gates::side_when $gate 0011} {*does not fit*}] \
+        [gates_fails {gates::side_when $gate 011} {*does not fit*}]
+} -result {{1 1} {1 1}}
+
+# Slowest and fastest patterns
+
+test gates-2.1 {slowest and fastest Q rise, unequal delays in both orders} -body {
+    set gate [gates::gate TLMAJ3]
+    set first [gates_sweep $gate {200 210 212 300 211 290 280 250}]
+    set second [gates_sweep $gate {200 210 212 280 211 290 300 250}]
+    list [gates::pick $gate $first q rise slowest] [gates::pick $gate $first q rise fastest] \
+        [gates::pick $gate $second q rise slowest] [gates::pick $gate $second q rise fastest]
+} -result {{011 300} {111 250} {110 300} {111 250}}
+
+test gates-2.2 {Q fall picks only patterns that clear the gate, QN its own column} -body {
+    set gate [gates::gate TLMAJ3]
+    set sweep [gates_sweep $gate {200 215 212 300 211 290 280 250}]
+    list [gates::pick $gate $sweep q fall slowest] [gates::pick $gate $sweep q fall fastest] \
+        [gates::pick $gate $sweep qn rise slowest] [gates::pick $gate $sweep qn fall fastest]
+} -result {{001 215} {000 200} {001 265} {111 300}}
+
+test gates-2.3 {equal delays go to the first pattern} -body {
+    set gate [gates::gate TLMAJ3]
+    gates::pick $gate [gates_sweep $gate {200 210 210 290 210 290 290 250}] q rise slowest
+} -result {011 290}
+
+test gates-2.4 {QN's patterns get cycles of their own only where they differ} -body {
+    set gate [gates::gate TLMAJ3]
+    set same [dict create q_rise {011 1} q_fall {001 1} qn_rise {001 1} qn_fall {011 1}]
+    set other [dict replace $same qn_fall {110 1}]
+    list [lindex [gates::grid_plan $gate $same] 0] [lindex [gates::grid_plan $gate $other] 0]
+} -result {{000 011 001} {000 011 001 110 001}}
+
+# Side states
+
+proc gates_margins {gate values} {
+    set margins [dict create]
+    foreach pattern [truth::patterns $gate] value $values {
+        dict set margins $pattern $value
+    }
+    return $margins
+}
+
+test gates-3.1 {the side state of least margin, unequal margins in both orders} -body {
+    set gate [gates::gate TLMAJ3]
+    # 001 and 101 join at side x01; 010 and 110 at x10
+    set first [gates_margins $gate {0.6 0.15 0.14 0.3 0.6 0.16 0.15 0.6}]
+    set second [gates_margins $gate {0.6 0.14 0.15 0.3 0.6 0.15 0.16 0.6}]
+    list [sides::least $gate A $first] [sides::least $gate A $second]
+} -result {{x10 0.14} {x01 0.14}}
+
+test gates-3.2 {a weight -2 input decides in every side state that crosses T} -body {
+    lmap entry [sides::deciding [gates::gate TLSUM] K] {lindex $entry 0}
+} -result {001x 010x 011x 100x 101x 110x}
+
+test gates-3.3 {the joint move needs both inputs, least margin first} -body {
+    set gate [gates::gate TLMAJ3]
+    set equal [gates_margins $gate {0.6 0.3 0.3 0.15 0.3 0.15 0.15 0.6}]
+    set lower [gates_margins $gate {0.6 0.3 0.3 0.15 0.3 0.15 0.12 0.6}]
+    list [sides::joint $gate $equal] [sides::joint $gate $lower] \
+        [lrange [sides::joint [gates::gate TLSUM] [gates_margins [gates::gate TLSUM] [lrepeat 16 0.1]]] 0 2]
+} -result {{{B C} 000 011 0.15} {{A B} 000 110 0.12} {{A B} 0011 1111}}
+
+test gates-3.4 {side states are read back, and a garbled line fails} -body {
+    set states [sides::read [gates_case sides_good.txt]]
+    list [dict get $states TLMAJ3 A] [dict get $states joint TLMAJ3] \
+        [gates_fails {sides::read [gates_case sides_garbled.txt]} {*garbled line*}] \
+        [gates_fails {sides::read [gates_case nokit.txt]} {*no side states*}]
+} -result {x01 {{B C} 000 011} {1 1} {1 1}}
+
+# Searches
+
+proc gates_search {key safe unsafe a b} {
+    return [dict create [list safe_ok $key] $safe [list unsafe_ok $key] $unsafe [list a $key] $a [list b $key] $b]
+}
+
+test gates-4.1 {a search gives its working end, and fails where an end misbehaves} -body {
+    list [gates::search_result [gates_search k 1 0 -53.1 -50] k x] \
+        [gates_fails {gates::search_result [gates_search k 0 0 -53.1 -50] k x} {x: disturbed at the safe end*}] \
+        [gates_fails {gates::search_result [gates_search k 1 1 -53.1 -50] k x} {x: still works at the unsafe end*}]
+} -result {{-53.1 -50} {1 1} {1 1}}
+
+test gates-4.2 {setup is the data's lead on CLK, hold its lag} -body {
+    list [gates::constraint_value setup -53.1] [gates::constraint_value hold 140.6]
+} -result {53.1 140.6}
+
+test gates-4.3 {a search runs both ends and then its fixed steps} -body {
+    set lines [gates::search_lines k {tran} 1 -400 400]
+    list [llength [lsearch -all $lines tran]] [lsearch -inline $lines "while k lt *"]
+} -result {3 {while k lt 8}}
+
+test gates-4.4 {CLK low is one grid step above the least that passes (R30)} -body {
+    set good [dict create {top_errors low} 0 {lo low} 4 {hi low} 5]
+    list [gates::low_result $good low x] \
+        [gates_fails {gates::low_result [dict replace $good {top_errors low} 2] low x} {*still has 2 errors*}] \
+        [gates_fails {gates::low_result [dict replace $good {lo low} 3] low x} {*undecided*}]
+} -result {300 {1 1} {1 1}}
+
+test gates-4.5 {moving inputs that leave Q as it is fail} -body {
+    set gate [gates::gate TLMAJ3]
+    gates_fails {gates::constraint_deck $gate typ_1p20V_25C x.spice k A {B 1 C 1} setup rise} {*leaves Q as it is}
+} -result {1 1}
+
+# Parsing
+
+test gates-5.1 {a sweep with a missing or negative delay fails} -body {
+    set gate [gates::gate TLMAJ3]
+    set records [dict create]
+    foreach pattern [truth::patterns $gate] {
+        foreach name {q_d q_s qn_d qn_s} {
+            dict set records [list $name $pattern] 2e-10
+        }
+    }
+    list [dict get [gates::sweep_results $gate $records] 011] \
+        [gates_fails {gates::sweep_results $gate [dict remove $records {q_d 011}]} *] \
+        [gates_fails {gates::sweep_results $gate [dict replace $records {qn_s 011} -1e-12]} {*qn_s is -1e-12*}]
+} -result {{200.0 200.0 200.0 200.0} {1 1} {1 1}}
+
+test gates-5.2 {a leakage state whose Q did not hold fails} -body {
+    set gate [gates::gate TLMAJ3]
+    set records [dict create]
+    foreach state [gates::leakage_states $gate] {
+        set key [gates::state_key $state]
+        dict set records [list leakage $key] 1.5e-9
+        dict set records [list q $key] [expr {[lindex $state 2] ? 1.2 : 0.0}]
+    }
+    set result [gates::leakage_results $gate typ_1p20V_25C $records]
+    list [dict get $result c1_000_q1] [dict size $result] \
+        [gates_fails {gates::leakage_results $gate typ_1p20V_25C [dict replace $records {q c1_000_q1} 0.6]} \
+            {*Q is 0.6 V in leakage state c1_000_q1}]
+} -result {{CLK&!A&!B&!C&Q 1500.0} 32 {1 1}}
+
+test gates-5.3 {a pin capacitance of the wrong sign fails} -body {
+    set gate [gates::gate TLMAJ3]
+    set records [dict create]
+    foreach pin {CLK A B C} {
+        dict set records [list rise $pin] -3.6e-15
+        dict set records [list fall $pin] 3.6e-15
+    }
+    list [dict get [gates::capacitance_results $gate typ_1p20V_25C $records] A] \
+        [gates_fails {gates::capacitance_results $gate typ_1p20V_25C [dict replace $records {fall B} -1e-15]} \
+            {*B takes*}]
+} -result {{0.003 0.003} {1 1}}
+
+# Joint bench
+
+test gates-6.1 {excess over the greatest single value, in both orders} -body {
+    set joints [dict create {setup rise} 70 {hold fall} 130]
+    set first [dict create {setup rise} {53 60} {hold fall} {140 120}]
+    set second [dict create {setup rise} {60 53} {hold fall} {120 140}]
+    list [joint::excess $joints $first] [joint::excess $joints $second] \
+        [gates_fails {joint::excess $joints [dict remove $first {hold fall}]} {*no single-input value for hold fall}]
+} -result {{{setup rise} {70 60 10} {hold fall} {130 140 -10}} {{setup rise} {70 60 10} {hold fall} {130 140 -10}} {1 1}}
+
+test gates-6.2 {a joint bench without signoff's settings fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    set result [gates_fails {joint::run TLMAJ3} {*SIGNOFF_HEADER is not set}]
+    array set ::env $saved
+    set result
+} -result {1 1}
+
+test gates-6.3 {the single values of a Liberty cell, and a missing table fails} -body {
+    set cell [liberty::cell [liberty::read [gates_case constraints.lib]] TLMAJ3]
+    list [joint::single $cell B setup_rising rise] [joint::single $cell B hold_rising fall] \
+        [gates_fails {joint::single $cell C setup_rising rise} {*C has 0 setup_rising*}]
+} -result {53.1 140.6 {1 1}}
+
+test gates-6.4 {the stated CLK low of a Liberty cell, and a cell without one fails} -body {
+    list [truth::stated_low TLMAJ3 [gates_case constraints.lib]] \
+        [gates_fails {truth::stated_low TLSUM [gates_case constraints.lib]} {*TLSUM has 0 minimum CLK low widths}]
+} -result {300 {1 1}}
+
+# Second simulation of the joint setup: B and C of the schematic TLMAJ3
+# from 000 to 011 at typ_1p20V_25C, late by the searched value and by 30%
+# less, in plain transients whose delays are read here
+
+proc gates_joint_trial {folder header x} {
+    set gate [gates::gate TLMAJ3]
+    set corner typ_1p20V_25C
+    set slew [lindex $gates::clk_slews $gates::middle]
+    set timing [gates::timing $corner]
+    set edges [gates::edges $corner 2]
+    set clock [expr {[lindex $edges 1] + [decks::full_ramp $slew] / 2.0}]
+    set ramp [decks::full_ramp $gates::data_slew]
+    set arrive [expr {$clock + $x / 1000.0}]
+    set lines [gates::head $gate $corner "joint trial" $::gates_tlmaj3 0.006p $header]
+    lappend lines [gates::clock_source $edges [dict get $timing high] $slew] "VA a 0 0"
+    foreach input {B C} {
+        lappend lines "V$input [string tolower $input] 0 PWL(0 0 [gates::ns [expr {$arrive - $ramp / 2}]] 0\
+            [gates::ns [expr {$arrive + $ramp / 2}]] {vdd})"
+    }
+    set end [expr {[lindex $edges 1] + [dict get $timing high] - 0.05}]
+    lappend lines .control [gates::tran [expr {$end + 0.05}]] \
+        "meas tran q_end find v(q) at=[gates::ns $end]" [gates::echo q_end 0 q_end] \
+        "meas tran q_t when v(q)=0.6 rise=1 td=[gates::ns [lindex $edges 1]]" [gates::echo q_t 0 q_t] \
+        "meas tran qn_t when v(qn)=0.6 fall=1 td=[gates::ns [lindex $edges 1]]" [gates::echo qn_t 0 qn_t] .endc .end ""
+    lassign [ngspice::run $folder trial [join $lines "\n"]] text
+    set records [ngspice::records $text trial {{q_end 0} {q_t 0} {qn_t 0}}]
+    return [list [dict get $records {q_end 0}] [expr {([dict get $records {q_t 0}] * 1e9 - $clock) * 1000}] \
+        [expr {([dict get $records {qn_t 0}] * 1e9 - $clock) * 1000}]]
+}
+
+test gates-7.1 {the joint setup captures at its value and is disturbed 30% short of it (R15)} -body {
+    set folder [scratch gates_joint]
+    set header [file join $folder header.spice]
+    write_text $header [ngspice::header typ_1p20V_25C]
+    set gate [gates::gate TLMAJ3]
+    set deck [gates::constraint_deck $gate typ_1p20V_25C $::gates_tlmaj3 joint {B C} {A 0} setup rise $header]
+    lassign [ngspice::run $folder search $deck] text
+    lassign [gates::search_result [ngspice::records $text search [gates::search_records joint]] joint search] works
+    set setup [gates::constraint_value setup $works]
+    lassign [gates_joint_trial $folder $header -400] - q_early qn_early
+    lassign [gates_joint_trial $folder $header [expr {-$setup}]] level_at q_at qn_at
+    lassign [gates_joint_trial $folder $header [expr {-0.7 * $setup}]] level_short q_short qn_short
+    set pushed_at [expr {max($q_at / $q_early, $qn_at / $qn_early) - 1}]
+    set pushed_short [expr {max($q_short / $q_early, $qn_short / $qn_early) - 1}]
+    puts "joint setup $setup ps: pushed out [format %.4f $pushed_at] at it, [format %.4f $pushed_short] 30% short"
+    list [expr {$level_at > 1.1 && $pushed_at <= 0.01}] [expr {$level_short < 1.1 || $pushed_short > 0.01}]
+} -result {1 1}
+
+test gates-7.2 {a setup just past the bracket fails the search} -body {
+    set folder [scratch gates_bracket]
+    set header [file join $folder header.spice]
+    write_text $header [ngspice::header typ_1p20V_25C]
+    set saved $gates::data_bracket_ps
+    # the schematic's joint setup of B and C is 50 ps (gates-7.1)
+    set gates::data_bracket_ps {-400 -56}
+    set deck [gates::constraint_deck [gates::gate TLMAJ3] typ_1p20V_25C $::gates_tlmaj3 joint {B C} {A 0} \
+        setup rise $header]
+    set gates::data_bracket_ps $saved
+    lassign [ngspice::run $folder search $deck] text
+    gates_fails {gates::search_result [ngspice::records $text search [gates::search_records joint]] joint search} \
+        {search: still works at the unsafe end*}
+} -result {1 1}

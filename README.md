@@ -22,9 +22,13 @@ every check it runs passes, and SIGNOFF FAIL otherwise. CI runs `bash .ci/run`, 
 prints signoff/pending and calls `make test`.
 
 `make lib` characterises the cells on their extracted netlists and writes the Liberty files to build/lib/ and the
-Verilog models to build/verilog/ (doc/characterisation.md). After a change to the synthesiser or the characteriser,
-`make views` copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in lef/, spice/, lib/ and
-verilog/, and `make doc` rewrites doc/template.md. signoff compares the committed views with the rebuilt ones.
+Verilog models to build/verilog/ (doc/characterisation.md). The threshold gates are flip-flops in Liberty, with
+CLK to Q tables for the slowest and the fastest pattern, setup and hold under the side states in char/sides.txt,
+and their own minimum CLK high and low. `tclsh char/sides.tcl` finds those side states from the schematics, once,
+and again when a threshold gate is added. After a change to the synthesiser or the characteriser, `make views`
+copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in lef/, spice/, lib/ and verilog/, and
+the gates' timing tables to doc/timing.md, and `make doc` rewrites doc/template.md. signoff compares the committed
+views with the rebuilt ones.
 
 The generality set is five gates that the library does not ship, with specs in tests/cases/gates/. `make test`
 builds them into build/generality/cells/ and runs `signoff run signoff/generality.toml` on them with TAP, limited
@@ -79,9 +83,14 @@ steps, gives 1.06 ms there and 3.45 us at tt and 25 C, where the simulation give
 
 Every threshold gate has a truth-table bench, `tclsh benches/truthtable.tcl NAME`, which signoff runs on the
 extracted gate at each corner for the specification's rows errors, margin_T_mV, margin_Tm1_mV and margin_ratio.
-Each margin trial decides the pattern after both previous results, with CLK low at the corner's clk_low_ps, the
-library's shortest CLK low (300 ps at typ_1p20V_25C, 450 ps at slow_1p08V_125C). The document Truth-table bench
-in doc/ describes it and its results. `tclsh benches/truthclock.tcl` runs the study behind its clock times.
+Each margin trial decides the pattern after both previous results, with CLK low at the gate's own stated minimum
+from its Liberty file, which the row NAME_clk_low holds at or below the corner's clk_low_ps, the library's
+shortest CLK low (300 ps at typ_1p20V_25C, 450 ps at slow_1p08V_125C). The document Truth-table bench in doc/
+describes it and its results. `tclsh benches/truthclock.tcl` runs the study behind its clock times.
+
+`tclsh benches/joint.tcl NAME` is the joint setup and hold bench, which signoff runs at each corner for the row
+NAME_joint_excess: two deciding inputs late together against the single-input values in the Liberty file
+(doc/characterisation.md, Joint setup and hold).
 
 `tclsh benches/precharge.tcl` runs the bench on a gate with devices added to its sense nodes, the runs that sized
 the sense PMOS (doc/gates.md, Sense PMOS).

@@ -58,14 +58,81 @@ The files are build/lib/ubatl_typ_1p20V_25C.lib and build/lib/ubatl_slow_1p08V_1
 kohm, pW for leakage and pJ for internal energy. Every cell has the pg_pins VDD (primary_power), VSS
 (primary_ground) and VNW (nwell), each with its voltage_map.
 
-| table | index_1 | index_2 |
-|---|---|---|
-| delay and slew | input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns | load 0.001, 0.004, 0.012, 0.035, 0.1 pF |
-| internal energy | the same | the same |
+| table | cells | index_1 | index_2 |
+|---|---|---|---|
+| delay and slew, internal energy | INV_X1 | input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns | load 0.001, 0.004, 0.012, 0.035, 0.1 pF |
+| CLK to Q and QN, internal energy | threshold gates | CLK slew 0.02, 0.05, 0.15, 0.4 ns | load 0.002, 0.006, 0.02, 0.06 pF |
+| setup, hold | threshold gates | CLK slew 0.05 ns | data slew 0.05 ns |
 
-The threshold gates are not in these files yet. They are flip-flops to every tool and need the sequential
-characterisation, and until then their liberty and arcs items stand in signoff/pending. TAP has no signal pin and
-no Liberty cell, which signoff notes.
+TAP has no signal pin and no Liberty cell, which signoff notes.
+
+## Threshold gates
+
+To every tool a threshold gate is a flip-flop. Its Liberty cell has an `ff (IQ, IQN)` group clocked on CLK, whose
+next_state is the threshold function as the sum of its prime implicants: for TLSUM
+`(C&!K)|(B&!K)|(A&!K)|(A&B&C)`. Q's function is IQ and QN's is IQN. The decks live in char/gates.tcl and run in
+the characteriser's pool in two rounds, because the CLK to Q tables need the pattern sweep first.
+
+A deck's cycles have CLK high and low for 1.2 ns each at typ_1p20V_25C and 1.8 ns at slow_1p08V_125C, long
+enough for the slowest edge at the largest load to settle. The first cycle captures a pattern that sets the
+output opposite to the one measured, so every measured edge switches Q and QN. A DC operating point leaves the
+output latch balanced, so this first capture is also what starts each deck from a known state. Inputs change in
+the middle of CLK low. The transients use gear integration with `trtol=0.15` and `reltol=1e-4`, a 2 ps step and at
+most 20 ps between points. With the default tolerances the output slews came out 4 to 8 ps above signoff's own
+runs, and TLMAJ3's QN slew at slow_1p08V_125C, 0.15 ns and 2 fF was still 2.2 ps over with `trtol` alone.
+
+**Pattern sweep.** CLK to Q depends strongly on the pattern, because the sense amplifier resolves slowly when the
+sum is near T. One transient for each pattern, after the strongest opposite pattern, measures both edges of Q and
+QN at the middle grid point (0.05 ns CLK slew, 6 fF on each output). The sweep picks, for each output edge, the
+slowest and the fastest pattern that makes that edge. Equal delays go to the first pattern in binary order.
+
+**CLK to Q tables.** Each output edge has two arcs with full 4 by 4 delay and slew tables. The arc with no `when`
+holds the slowest pattern, because signoff compares a table with the slowest side state that its condition
+allows, and OpenSTA uses it for setup. The arc whose `when` is the full minterm of the fastest pattern holds that
+pattern alone, and OpenSTA's min analysis takes it for hold. One transient for each grid point runs the patterns
+of an arc set one after another (strongest 0, slowest Q rise, slowest Q fall, and QN's own patterns where they
+differ), so it gives both edges of both outputs.
+
+**Setup and hold.** Each input has scalar setup and hold for each data edge, taken at 0.05 ns CLK and data slew.
+They are measured under one side state, the values of the other inputs in which that input decides Q with the
+least margin. `tclsh char/sides.tcl` finds it once from the schematic margins at typ_1p20V_25C of every pattern,
+and writes char/sides.txt. The Liberty file states it as the constraint's `when`. Each search starts from the
+state in which Q switches: for setup the old data is captured in the first cycle and the new data arrives late,
+and for hold the new data is captured first, the old data is held at the edge and the new data returns after it.
+A trial works when Q and QN reach their new rails, stay past the crossing, and CLK to Q is pushed out by at most
+1% against the trial at the safe end of the bracket. That is the definition of signoff's arcs check, which must
+find the gate working at the stated value and disturbed 30% short of it. Each search is one ngspice run that
+tries both ends of a bracket of -400 to 400 ps (data time against CLK) and then halves it 8 times, to 3.1 ps. An
+end that does not behave as that end must fails the run. The stated value is the last working point.
+
+**Pulse widths.** The shortest CLK high comes from the same kind of search, on the slowest pattern that sets the
+gate followed by the slowest that clears it. The stated CLK low is a search on the extracted truth table at zero
+offset, every pattern after both histories, on the truth-table bench's clock: CLK low on a 50 ps grid, the table
+right at 800 ps and 4 bisection steps, taking 0 ps as wrong. The value stated is one 50 ps step above the shortest
+that passes, so that signoff sees the gate disturbed 30% short of it. The spec row NAME_clk_low holds it at or
+below the corner's clk_low_ps, and the truth-table bench runs that gate's margin trials at it.
+
+**Leakage** is stated for every state of CLK, the inputs and Q. Each state is its own instance in one operating
+point, held by nodesets on SL, SR, the latch and the outputs, and the run fails if Q did not hold. With CLK high
+the states include every input pattern with either Q, which are the states after the inputs changed following
+the capture, where a floating sense node would show. Power is counted from every source, the inputs' too.
+cell_leakage_power is the mean.
+
+**Pin capacitance** is the charge each input takes on its edges over VDD, with CLK low, and CLK's over a capture.
+**Internal energy** sits on Q with related pin CLK: rise_power is the energy from VDD and VNW over the cycle in
+which Q rises, fall_power over the cycle in which it falls, each less the C VDD^2 of the load it charges and the
+mean leakage over the cycle.
+
+### Joint setup and hold
+
+Near its setup limit a late input is only part of the way to its rail, so two late inputs can turn a decision
+that neither turns alone. benches/joint.tcl, run by signoff as the benches joint_TLMAJ3 and joint_TLSUM at each
+corner, moves two deciding inputs together and searches setup and hold for each data edge in the same way as the
+characteriser, at the middle grid point. The pair is the one found by char/sides.tcl: two inputs that must both
+rise to change Q, with the least schematic margin (TLMAJ3: B and C from 000 to 011; TLSUM: A and B from 0011 to
+1111). The falling edge moves them back. The excess is the joint value less the greater of the two inputs' single
+values in the corner's Liberty file, and the figure excess_ps is the worst of the four. Its row holds it to the
+clock uncertainty that the block's constraints apply.
 
 ## Verilog
 
@@ -73,7 +140,8 @@ no Liberty cell, which signoff notes.
 the typical Liberty file that was just written, read back with our own reader, and are the middle entries of the
 cell_rise and cell_fall tables (0.15 ns input slew, 12 fF load). Power pins are ports only under
 `ifdef USE_POWER_PINS`. A threshold gate's model is a register that takes the weighted sum of its inputs against T at
-the rising CLK edge. It has no specify block until the gate has a Liberty cell.
+the rising CLK edge. Its specify block has CLK to Q and QN from the arc with no `when` at the middle grid point
+(0.05 ns, 6 fF), `$setuphold` for each input and data edge, and `$width` for CLK high and low.
 
 ## Results
 

@@ -130,3 +130,24 @@ device counts from its lvs items. The kit areas are read from sg13g2_stdcell_typ
 
 TLMAJ3 is 1.53 times the kit's register and majority netlist (72.58 um2). TLSUM has the same width as TLMAJ3,
 because every threshold gate of the same bank length is drawn in the same columns.
+
+## Timing
+
+Both gates are characterised as flip-flops (doc/characterisation.md), and doc/timing.md has every pattern's CLK to
+Q, the arcs' patterns, the setup and hold of each input and the pulse widths at both corners, from `make lib`. At the
+middle grid point (0.05 ns CLK slew, 6 fF):
+
+| figure | TLMAJ3 typ_1p20V_25C | TLMAJ3 slow_1p08V_125C | TLSUM typ_1p20V_25C | TLSUM slow_1p08V_125C |
+|---|---|---|---|---|
+| CLK to Q rise, fastest to slowest pattern | 250.8 to 289.4 ps | 402.8 to 471.3 ps | 243.1 to 325.7 ps | 392.4 to 540.9 ps |
+| CLK to Q fall, fastest to slowest pattern | 217.1 to 223.6 ps | 358.8 to 366.7 ps | 177.3 to 392.4 ps | 285.0 to 670.2 ps |
+| setup, worst input and edge | 34.4 ps | 34.4 ps | 53.1 ps | 56.2 ps |
+| hold, worst input and edge | 140.6 ps | 225.0 ps | 146.9 ps | 234.4 ps |
+| shortest CLK high | 280.3 ps | 444.9 ps | 303.3 ps | 544.5 ps |
+| stated CLK low | 200 ps | 300 ps | 200 ps | 300 ps |
+| joint excess, worst edge | 18.8 ps | 25.0 ps | 28.1 ps | 40.6 ps |
+
+The hold times are long because the disturbance that counts is 1% of CLK to Q, and a data edge while the amplifier
+is still resolving a sum near T slows it that much. The fastest output edge at each corner (TLSUM's QN falling,
+169.5 ps at typ and 272.6 ps at slow) is longer than the longest hold (146.9 and 234.4 ps). Whether a block meets
+hold with the 50 ps of clock uncertainty is for the block's timing run.

@@ -69,15 +69,18 @@ too (design review R25).
 
 ## Clocks
 
-| corner | CLK high | CLK low | sense sample after each deciding edge | ramp | step | load on Q and QN |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 500 ps | 300 ps | 250 ps | 50 ps | 10 ps | 5 fF |
-| slow_1p08V_125C | 800 ps | 450 ps | 400 ps | 50 ps | 10 ps | 5 fF |
+| corner | CLK high | CLK low, library gate | CLK low, gate given by its spec | sense sample after each deciding edge | ramp | step | load on Q and QN |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 500 ps | its stated minimum, 200 ps for TLMAJ3 and TLSUM | 300 ps | 250 ps | 50 ps | 10 ps | 5 fF |
+| slow_1p08V_125C | 800 ps | its stated minimum, 300 ps for TLMAJ3 and TLSUM | 450 ps | 400 ps | 50 ps | 10 ps | 5 fF |
 
-CLK low is the corner parameter clk_low_ps of signoff/corners.toml, which signoff hands to the bench as
-SIGNOFF_CLK_LOW_PS. It is the library's promise that every threshold gate works with CLK low at least that long.
-Each gate's own minimum comes with its sequential Liberty, and until then every trial and the table run at
-clk_low_ps. `tclsh benches/truthclock.tcl` (81 s on one core) ran the schematic TLMAJ3's table at zero offset with
+A library gate runs every trial and its table at its own stated minimum CLK low, the fall_constraint of the
+min_pulse_width arc on CLK in the corner's Liberty file in build/lib (doc/characterisation.md, Pulse widths). The
+bench prints it as clk_low_ps and, as clk_low_spare_ps, what is left of the corner parameter clk_low_ps of
+signoff/corners.toml, which signoff hands to the bench as SIGNOFF_CLK_LOW_PS. That parameter is the library's
+promise that every threshold gate works with CLK low at least that long, and the row NAME_clk_low holds each gate's
+minimum at or below it. A gate given by its spec and schematic, as in the generality set, has no Liberty file and
+runs at clk_low_ps. `tclsh benches/truthclock.tcl` (81 s on one core) ran the schematic TLMAJ3's table at zero offset with
 CLK low on a 50 ps grid, and the margin of 011 over a range of sense samples:
 
 | corner | CLK low: errors of 32 cycles | shortest right, every longer right too | clk_low_ps |
@@ -97,38 +100,38 @@ has settled.
 
 ## Results
 
-From `signoff run -j 8 signoff/ubatl.toml` on 2026-12-20, on the change that sized the sense PMOS by the bank
-(doc/gates.md, Sense PMOS). Margins in mV, schematic then extracted.
+From `signoff run -j 8 signoff/ubatl.toml` on 2026-12-20, on the change that runs each gate's trials at its own
+stated CLK low (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C). Margins in mV, schematic then extracted.
 
 | gate | corner | patterns | class | schematic | extracted | ratio |
 |---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 362.9 | 386.2 | 1.064 |
-| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 152.0 | 187.3 | 1.232 |
-| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 263.8 | 272.5 | 1.033 |
-| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 123.5 | 143.1 | 1.159 |
-| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 629.3 | 630.2 | 1.001 |
-| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 302.8 | 314.3 | 1.038 |
-| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 73.4 | 83.7 | 1.141 |
-| TLSUM | typ_1p20V_25C | 1111 | T | 55.2 | 132.4 | 2.400 |
-| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 587.8 | 590.4 | 1.004 |
-| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 252.2 | 259.2 | 1.028 |
-| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 59.6 | 62.2 | 1.044 |
-| TLSUM | slow_1p08V_125C | 1111 | T | 45.2 | 68.1 | 1.507 |
+| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 385.0 | 322.2 | 0.837 |
+| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 162.6 | 152.2 | 0.936 |
+| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 270.0 | 226.5 | 0.839 |
+| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 126.6 | 115.5 | 0.912 |
+| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 627.5 | 623.1 | 0.993 |
+| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 300.4 | 292.6 | 0.974 |
+| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 89.3 | 56.7 | 0.635 |
+| TLSUM | typ_1p20V_25C | 1111 | T | 72.1 | 64.3 | 0.891 |
+| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 586.5 | 579.7 | 0.988 |
+| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 249.0 | 240.5 | 0.966 |
+| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 65.1 | 43.7 | 0.671 |
+| TLSUM | slow_1p08V_125C | 1111 | T | 52.0 | 44.0 | 0.847 |
 
-| gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | core_s |
-|---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 0 | 187.26 | 386.17 | 1.0641 | 28.9 |
-| TLMAJ3 | slow_1p08V_125C | 0 | 143.10 | 272.51 | 1.0330 | 39.0 |
-| TLSUM | typ_1p20V_25C | 0 | 132.41 | 83.75 | 1.0014 | 46.8 |
-| TLSUM | slow_1p08V_125C | 0 | 68.12 | 62.20 | 1.0043 | 60.2 |
+| gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | clk_low_ps | core_s |
+|---|---|---|---|---|---|---|---|
+| TLMAJ3 | typ_1p20V_25C | 0 | 152.18 | 322.17 | 0.8368 | 200 | 24.3 |
+| TLMAJ3 | slow_1p08V_125C | 0 | 115.53 | 226.49 | 0.8389 | 300 | 31.7 |
+| TLSUM | typ_1p20V_25C | 0 | 64.30 | 56.70 | 0.6348 | 200 | 42.1 |
+| TLSUM | slow_1p08V_125C | 0 | 44.03 | 43.66 | 0.6709 | 300 | 52.6 |
 
-Every row is met at both corners. With the first sizing, TLSUM's 0111 class kept 72.5 mV extracted against 94.6 mV
-in the schematic at typ_1p20V_25C, a ratio of 0.766, because the extracted gate lost more than the schematic after a
-cycle with the same result (design review R22). With 1.2 um of precharge and latch PMOS a side the extracted margins
-rose and the schematic margins fell, so every extracted margin now stands at or above its schematic one. The
-schematic has no wiring on SL and SR, and its margins are the smaller ones wherever the stronger PMOS costs the
-compared current most, as at TLSUM's 1111. That weakens the ratio row as a detector of a layout fault (Planted
-faults). CLK low stays at clk_low_ps.
+Every row is met but TLSUM's margin_ratio, which stands in signoff/pending (design review R35). At 300 and 450 ps
+of CLK low every extracted margin stood at or above its schematic one, and the ratios were 1.06 and 1.03 for TLMAJ3
+and 1.001 and 1.004 for TLSUM. The shorter stated CLK low leaves the extracted sense nodes, with their wiring, less
+time to precharge than the schematic's. The margins now fall by 5 to 21% for TLMAJ3 and by a third on TLSUM's
+T - 1 patterns with K = 1, whose threshold bank holds K's four fingers. The stated CLK low comes from the table at
+zero offset, which is right from 150 ps at typ and 250 ps at slow for both gates, and the table does not see the
+margin.
 
 The transients are 8 schematic trials per weight class, 5 extracted trials per pattern and one table, 2 x 8 + 6 x 5
 + 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM, as before.
@@ -137,15 +140,13 @@ The transients are 8 schematic trials per weight class, 5 extracted trials per p
 
 | [[fault]] | patch | must fail | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
-| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.8533 (101, 110 at 129.7 mV) | ratio 0.7676 (101, 110 at 94.8 mV) |
+| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.5430 (101, 110 at 88.3 mV) | ratio 0.4996 (101, 110 at 63.3 mV) |
 | half_width_finger_lvs | the same patch | lvs:TLMAJ3 | caught | caught |
 
-Both were caught in the same run, the ratio fault at slow_1p08V_125C only. At typ_1p20V_25C the faulty 101 and 110
-keep 129.7 mV against 187.3 mV healthy, 0.69 of it, but the schematic reference is 152.0 mV, so the ratio is 0.853
-and passes the 0.8 row. With the first sizing the ratio was 0.5623 at typ and 0.5689 at slow. The fault still lowers
-the extracted margin by about a third at both corners. What moved is the reference, because the schematic margin now
-sits under the healthy extracted one. This stands in signoff/pending as review:r34_fault_ratio, and design review
-R34 holds the case.
+Both were caught in the same run, the ratio fault at both corners. At each gate's stated CLK low the faulty 101 and
+110 keep 88.3 mV at typ_1p20V_25C against 152.2 mV healthy and 162.6 mV in the schematic. At 300 ps of CLK low, with
+the same sense PMOS, the ratio had been 0.8533 at typ and passed the 0.8 row, because the schematic margin then sat
+under the healthy extracted one (design review R34).
 
 tests/truth.test plants two gates whose decision depends on the previous one, each as a patch in tests/cases/truth
 to a copy of the TLMAJ3 schematic. In same_history.patch one unit of each bank is gated against the last decision,

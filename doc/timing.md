@@ -1,0 +1,147 @@
+# Threshold gate timing
+
+Written by char/char.tcl (`make lib`) on 2026-12-20 from ngspice runs on the extracted cells, and copied here by
+`make views`. The method is in doc/characterisation.md.
+
+## TLMAJ3
+
+### typ_1p20V_25C
+
+CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the strongest opposite one:
+
+| pattern | sum | Q | Q delay, ps | Q slew, ps | QN delay, ps | QN slew, ps |
+|---|---|---|---|---|---|---|
+| 000 | 0 | fall | 217.1 | 33.1 | 296.7 | 40.8 |
+| 001 | 1 | fall | 223.6 | 31.9 | 306.2 | 40.7 |
+| 010 | 1 | fall | 223.6 | 31.9 | 306.3 | 40.7 |
+| 011 | 2 | rise | 289.4 | 39.7 | 212.8 | 32.3 |
+| 100 | 1 | fall | 223.6 | 31.9 | 306.3 | 40.7 |
+| 101 | 2 | rise | 289.4 | 39.7 | 212.8 | 32.3 |
+| 110 | 2 | rise | 289.3 | 39.7 | 212.7 | 32.3 |
+| 111 | 3 | rise | 250.8 | 39.6 | 176.0 | 31.5 |
+
+| arc | slowest pattern | ps | fastest pattern | ps |
+|---|---|---|---|---|
+| Q rise | 011 | 289.4 | 111 | 250.8 |
+| Q fall | 100 | 223.6 | 000 | 217.1 |
+| QN rise | 100 | 306.3 | 000 | 296.7 |
+| QN fall | 011 | 212.8 | 111 | 176.0 |
+
+| input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
+|---|---|---|---|---|---|
+| A | !B&C | 34.4 | 18.8 | 53.1 | 140.6 |
+| B | !A&C | 34.4 | 21.9 | 53.1 | 140.6 |
+| C | !A&B | 34.4 | 21.9 | 53.1 | 140.6 |
+
+Shortest CLK high 280.3 ps, stated CLK low 200 ps. Leakage 779 to 1423 pW over 32 states.
+
+### slow_1p08V_125C
+
+CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the strongest opposite one:
+
+| pattern | sum | Q | Q delay, ps | Q slew, ps | QN delay, ps | QN slew, ps |
+|---|---|---|---|---|---|---|
+| 000 | 0 | fall | 358.8 | 54.3 | 488.5 | 64.0 |
+| 001 | 1 | fall | 366.6 | 51.9 | 500.0 | 63.7 |
+| 010 | 1 | fall | 366.6 | 51.9 | 500.1 | 63.7 |
+| 011 | 2 | rise | 471.3 | 62.3 | 347.2 | 52.4 |
+| 100 | 1 | fall | 366.7 | 51.9 | 500.1 | 63.7 |
+| 101 | 2 | rise | 471.2 | 62.3 | 347.2 | 52.4 |
+| 110 | 2 | rise | 471.1 | 62.3 | 347.1 | 52.4 |
+| 111 | 3 | rise | 402.8 | 62.1 | 281.4 | 51.0 |
+
+| arc | slowest pattern | ps | fastest pattern | ps |
+|---|---|---|---|---|
+| Q rise | 011 | 471.3 | 111 | 402.8 |
+| Q fall | 100 | 366.7 | 000 | 358.8 |
+| QN rise | 100 | 500.1 | 000 | 488.5 |
+| QN fall | 011 | 347.2 | 111 | 281.4 |
+
+| input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
+|---|---|---|---|---|---|
+| A | !B&C | 34.4 | 18.8 | 81.2 | 225.0 |
+| B | !A&C | 34.4 | 18.8 | 81.2 | 225.0 |
+| C | !A&B | 34.4 | 18.8 | 81.2 | 225.0 |
+
+Shortest CLK high 444.9 ps, stated CLK low 300 ps. Leakage 3343 to 3668 pW over 32 states.
+
+## TLSUM
+
+### typ_1p20V_25C
+
+CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the strongest opposite one:
+
+| pattern | sum | Q | Q delay, ps | Q slew, ps | QN delay, ps | QN slew, ps |
+|---|---|---|---|---|---|---|
+| 0000 | 0 | fall | 392.4 | 41.7 | 473.0 | 41.3 |
+| 0001 | -2 | fall | 179.0 | 31.5 | 258.6 | 40.6 |
+| 0010 | 1 | rise | 325.7 | 39.8 | 251.2 | 33.9 |
+| 0011 | -1 | fall | 177.3 | 30.8 | 257.9 | 40.6 |
+| 0100 | 1 | rise | 325.6 | 39.8 | 251.2 | 33.9 |
+| 0101 | -1 | fall | 177.3 | 30.8 | 257.9 | 40.6 |
+| 0110 | 2 | rise | 264.3 | 39.6 | 190.6 | 32.2 |
+| 0111 | 0 | fall | 225.2 | 31.7 | 311.2 | 40.7 |
+| 1000 | 1 | rise | 325.6 | 39.8 | 251.2 | 33.9 |
+| 1001 | -1 | fall | 177.3 | 30.8 | 257.9 | 40.6 |
+| 1010 | 2 | rise | 264.3 | 39.6 | 190.6 | 32.2 |
+| 1011 | 0 | fall | 225.2 | 31.7 | 311.2 | 40.7 |
+| 1100 | 2 | rise | 264.3 | 39.6 | 190.6 | 32.2 |
+| 1101 | 0 | fall | 225.4 | 31.7 | 311.4 | 40.7 |
+| 1110 | 3 | rise | 243.1 | 39.6 | 169.5 | 31.5 |
+| 1111 | 1 | rise | 287.2 | 39.7 | 209.2 | 32.0 |
+
+| arc | slowest pattern | ps | fastest pattern | ps |
+|---|---|---|---|---|
+| Q rise | 0010 | 325.7 | 1110 | 243.1 |
+| Q fall | 0000 | 392.4 | 0011 | 177.3 |
+| QN rise | 0000 | 473.0 | 0011 | 257.9 |
+| QN fall | 0010 | 251.2 | 1110 | 169.5 |
+
+| input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
+|---|---|---|---|---|---|
+| A | B&C&K | 37.5 | 31.2 | 43.8 | 100.0 |
+| B | A&C&K | 37.5 | 31.2 | 43.8 | 100.0 |
+| C | A&B&K | 40.6 | 31.2 | 43.8 | 100.0 |
+| K | !A&B&C | 53.1 | 3.1 | 21.9 | 146.9 |
+
+Shortest CLK high 303.3 ps, stated CLK low 200 ps. Leakage 688 to 1515 pW over 64 states.
+
+### slow_1p08V_125C
+
+CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the strongest opposite one:
+
+| pattern | sum | Q | Q delay, ps | Q slew, ps | QN delay, ps | QN slew, ps |
+|---|---|---|---|---|---|---|
+| 0000 | 0 | fall | 670.2 | 69.4 | 802.7 | 64.8 |
+| 0001 | -2 | fall | 290.1 | 51.3 | 419.5 | 63.7 |
+| 0010 | 1 | rise | 540.9 | 62.4 | 419.7 | 55.3 |
+| 0011 | -1 | fall | 285.0 | 50.0 | 415.4 | 63.6 |
+| 0100 | 1 | rise | 540.9 | 62.4 | 419.7 | 55.3 |
+| 0101 | -1 | fall | 285.1 | 50.0 | 415.4 | 63.6 |
+| 0110 | 2 | rise | 430.8 | 62.3 | 310.7 | 52.2 |
+| 0111 | 0 | fall | 360.9 | 51.4 | 498.9 | 63.7 |
+| 1000 | 1 | rise | 540.8 | 62.4 | 419.7 | 55.3 |
+| 1001 | -1 | fall | 285.1 | 50.0 | 415.5 | 63.6 |
+| 1010 | 2 | rise | 430.7 | 62.3 | 310.7 | 52.2 |
+| 1011 | 0 | fall | 361.0 | 51.4 | 499.0 | 63.7 |
+| 1100 | 2 | rise | 430.7 | 62.3 | 310.7 | 52.2 |
+| 1101 | 0 | fall | 361.2 | 51.4 | 499.2 | 63.7 |
+| 1110 | 3 | rise | 392.4 | 62.2 | 272.6 | 51.2 |
+| 1111 | 1 | rise | 465.7 | 62.2 | 339.8 | 51.8 |
+
+| arc | slowest pattern | ps | fastest pattern | ps |
+|---|---|---|---|---|
+| Q rise | 0010 | 540.9 | 1110 | 392.4 |
+| Q fall | 0000 | 670.2 | 0011 | 285.0 |
+| QN rise | 0000 | 802.7 | 0011 | 415.4 |
+| QN fall | 0010 | 419.7 | 1110 | 272.6 |
+
+| input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
+|---|---|---|---|---|---|
+| A | B&C&K | 37.5 | 31.2 | 65.6 | 165.6 |
+| B | A&C&K | 37.5 | 31.2 | 65.6 | 162.5 |
+| C | A&B&K | 37.5 | 31.2 | 65.6 | 162.5 |
+| K | !A&B&C | 56.2 | -3.1 | 31.2 | 234.4 |
+
+Shortest CLK high 544.5 ps, stated CLK low 300 ps. Leakage 3323 to 3688 pW over 64 states.
+
