@@ -349,7 +349,7 @@ proc gates::grid_plan {gate patterns} {
 }
 
 # One CLK slew of a grid, every load: delays and slews of the plan's
-# measures, the energy of cycles 1 and 2 and CLK's charge in cycle 1
+# measures and the energy of cycles 1 and 2
 proc gates::grid_deck {gate corner netlist slew plan} {
     variable loads
     variable data_slew
@@ -364,7 +364,6 @@ proc gates::grid_deck {gate corner netlist slew plan} {
     foreach pattern $patterns cycle [lsearch -all $patterns *] {
         lappend lines {*}[bits $gate $pattern $cycle]
     }
-    set high [dict get $timing high]
     foreach load $loads index [lsearch -all $loads *] {
         lappend lines "alterparam load = ${load}p" reset [tran $stop]
         foreach measure $measures {
@@ -377,10 +376,7 @@ proc gates::grid_deck {gate corner netlist slew plan} {
             set to [expr {$cycle + 1 < [llength $edges] ? [lindex $edges $cycle+1] : $stop}]
             lappend lines {*}[energy_lines energy$cycle $from $to $corner] [echo energy$cycle $index energy$cycle]
         }
-        set edge [lindex $edges 1]
-        lappend lines "meas tran clk_rise integ i(vclk) from=[ns $edge] to=[ns [expr {$edge + $high}]]" \
-            "meas tran clk_fall integ i(vclk) from=[ns [expr {$edge + $high}]] to=[ns [lindex $edges 2]]" \
-            [echo clk_rise $index clk_rise] [echo clk_fall $index clk_fall] "destroy all"
+        lappend lines "destroy all"
     }
     lappend lines .endc .end ""
     return [join $lines "\n"]
@@ -394,7 +390,7 @@ proc gates::grid_records {plan} {
             set name [lindex $measure 3]
             lappend expected [list ${name}_d $index] [list ${name}_s $index]
         }
-        lappend expected [list energy1 $index] [list energy2 $index] [list clk_rise $index] [list clk_fall $index]
+        lappend expected [list energy1 $index] [list energy2 $index]
     }
     return $expected
 }

@@ -63,9 +63,10 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - Stage budgets of 57 of 60 minutes on eight cores come to about 200 minutes on two.
      - high
      - Simulation budgeted in core-minutes, a fault rebuilds only its cell, searches run inside one ngspice process.
-     - ``make bench-ci`` runs every stage of ``make test`` on two cores (doc/bench-ci.md). With the cells built so far
-       and the generality set it took 11.5 minutes at 38bfee3. Open until every cell and corner is in, because the
-       run grows with them.
+     - ``make bench-ci`` runs every stage of ``make test`` on two cores (doc/bench-ci.md). With the cells built so far,
+       the threshold gates' sequential characterisation and the generality set it took 24.2 minutes at 78e7f0e, of
+       which the characteriser took 9.2 minutes (850 transients, 15.8 core-minutes) and signoff 8.8 minutes. Open
+       until every cell and corner is in, because the run grows with them.
    * - R7
      - Full constraint tables with bisection need about 27,000 ngspice runs.
      - high
@@ -151,11 +152,11 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - 60 minutes on two cores is the only limit, and each budget line is its transient count times the measured
        time per transient. Fixed in the plan.
-     - ``make bench-ci`` at 38bfee3 took 11.5 minutes on two cores. In it the truth-table bench ran 334 transients
-       of 1,240 clock cycles of the library in 248.4 core-seconds, models loaded, which is 0.40 core-seconds a
-       two-cycle trial (doc/bench-ci.md). One three-cycle trial of the extracted TLMAJ3 alone took 0.35 core-seconds, 0.82 with the
-       models loaded. The rate of the bench is under the plan's 0.47, so no cut of the architecture's Budgets was
-       needed. ``make bench-ci`` is read again as cells and corners are added.
+     - ``make bench-ci`` at 78e7f0e took 24.2 minutes on two cores. In it the truth-table bench ran 334 transients
+       of 1,240 clock cycles of the library in 218.4 core-seconds, models loaded, which is 0.35 core-seconds a
+       two-cycle trial (doc/bench-ci.md). The rate of the bench is under the plan's 0.47, so no cut of the
+       architecture's Budgets was needed. The characteriser's rate is not (R18). ``make bench-ci`` is read again
+       as cells and corners are added.
    * - R17
      - TLSUM's 184 and 375 ps patterns under one ``when`` class. signoff compares an arc with the slowest state its
        ``when`` allows, so a table holding the fastest is 51% out, and one holding the class's slowest leaves hold
@@ -172,8 +173,12 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - Budgets counts transients line by line (about 8,000), and each line's budget is its count times the time
        ``make bench-ci`` measures on the extracted TLMAJ3.
      - ``make bench-ci`` measures it. At the truth-table bench's 0.40 core-seconds a two-cycle trial, the plan's
-       7,700 trials come to 51 core-minutes against 60 (doc/bench-ci.md). Open for the stages that are not built
-       yet: the sequential characterisation and the supply check.
+       7,700 trials come to 51 core-minutes against 60 (doc/bench-ci.md). The sequential characterisation of TLMAJ3
+       and TLSUM at two corners took 850 transients in 15.8 core-minutes on two cores at 78e7f0e, 1.1 core-seconds
+       each, because its cycles are 2.4 and 3.6 ns long and run at ``reltol=1e-4`` to match signoff's slews. At that
+       rate the five threshold gates at four corners would take about 80 core-minutes for the characteriser alone.
+       Open: the supply check, and the cut of the characteriser's cycle lengths before more gates and corners are
+       added.
    * - R19
      - Margins hold down to 0.70 V, so Vlow is 0.85 V and the slow corner 0.765 V. A check at Vlow and Vlow - 50 mV
        never reaches either.
@@ -257,10 +262,10 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        study shows them monotonic, the generality set at the slow corner only in CI, and a recount of about 7,700
        two-cycle trials. Extracted patterns are never cut.
      - The bench runs one schematic search per weight class (truth-1.5), and 011 and 110 give the same schematic
-       margin to 0.1 mV (truth-6.4). The generality set runs at the slow corner only. ``make bench-ci`` at 38bfee3
-       took 11.5 minutes on two cores with the set, whose run took 4.3 minutes and 340 transients against the 500
-       budgeted, and the plan's 7,700 trials come to 51 core-minutes at the bench's measured rate
-       (doc/bench-ci.md). Open: the supply check, which is not built.
+       margin to 0.1 mV (truth-6.4). The generality set runs at the slow corner only. ``make bench-ci`` at 78e7f0e
+       took 24.2 minutes on two cores with the set, whose run took 4.1 minutes and 340 transients against the 500
+       budgeted, and the plan's 7,700 trials come to 45 core-minutes at the truth-table bench's measured rate
+       (doc/bench-ci.md). Open: the supply check, which is not built, and the characteriser's rate (R18).
    * - R29
      - A 450 ps period with a 50% duty cycle gives 225 ps of CLK low at the pin, less after the clock buffers, and
        the schematic TLMAJ3 was wrong in 6 of 32 cycles at 200 ps.

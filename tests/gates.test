@@ -273,3 +273,40 @@ test gates-7.2 {a setup just past the bracket fails the search} -body {
     gates_fails {gates::search_result [ngspice::records $text search [gates::search_records joint]] joint search} \
         {search: still works at the unsafe end*}
 } -result {1 1}
+
+# Liberty cell
+
+proc gates_figures {gate} {
+    set table {{0.2 0.21 0.22 0.25} {0.21 0.22 0.23 0.26} {0.23 0.24 0.25 0.28} {0.3 0.31 0.32 0.35}}
+    set figures [dict create area 111.28 pulse {280.3 200} \
+        leakage {c0_000_q0 {!CLK&!A&!B&!C&!Q 800} c1_111_q1 {CLK&A&B&C&Q 1400}} \
+        capacitance {CLK {0.0266 0.0265} A {0.0027 0.0026} B {0.0028 0.0027} C {0.0027 0.0026}} \
+        fast_patterns {q_rise {111 250} q_fall {000 217} qn_rise {000 296} qn_fall {111 176}} \
+        energy [list $table $table]]
+    foreach which {slow fast} {
+        foreach arc {q_rise q_fall qn_rise qn_fall} {
+            dict set figures $which $arc [list $table $table]
+        }
+    }
+    foreach input {A B C} side {x01 0x1 01x} {
+        dict set figures constraints $input [list $side 34.4 18.8 53.1 140.6]
+    }
+    return $figures
+}
+
+test gates-8.1 {the cell: ff group, three arcs an output, constraints under their side state, pulse widths} -body {
+    set gate [gates::gate TLMAJ3]
+    set text [liberty::library case {} [list [gates::liberty_cell $gate [gates_figures $gate]]]]
+    set folder [scratch gates_cell]
+    write_text [file join $folder case.lib] $text
+    set cell [liberty::cell [liberty::read [file join $folder case.lib]] TLMAJ3]
+    set q [lindex [liberty::children $cell "pin (Q)"] 0]
+    set whens [lmap timing [liberty::children $q "timing*"] {
+        expr {[catch {liberty::attribute $timing when} when] ? "" : $when}}]
+    set a [lindex [liberty::children $cell "pin (A)"] 0]
+    set setup [lindex [liberty::children $a "timing*"] 0]
+    list [liberty::attribute [lindex [liberty::children $cell "ff *"] 0] next_state] $whens \
+        [liberty::attribute $setup when] [liberty::values [lindex [liberty::children $setup "fall_constraint *"] 0]] \
+        [truth::stated_low TLMAJ3 [file join $folder case.lib]] \
+        [liberty::attribute $cell cell_leakage_power]
+} -result {(B&C)|(A&C)|(A&B) {{} A&B&C !A&!B&!C} !B&C 0.0188 200 1100}

@@ -121,7 +121,10 @@ cell_leakage_power is the mean.
 **Pin capacitance** is the charge each input takes on its edges over VDD, with CLK low, and CLK's over a capture.
 **Internal energy** sits on Q with related pin CLK: rise_power is the energy from VDD and VNW over the cycle in
 which Q rises, fall_power over the cycle in which it falls, each less the C VDD^2 of the load it charges and the
-mean leakage over the cycle.
+mean leakage over the cycle. signoff's energy check passes this at both corners (for TLSUM at typ_1p20V_25C, 20 ps
+and 2 fF, 132 fJ for rise plus fall against 65.53 fJ for one cycle in its run). Note that a cycle in which Q holds
+costs nearly as much, because the amplifier precharges and decides on every cycle, and the CLK pin has no
+internal_power group, so a power tool that reads the file counts only the cycles in which Q switches.
 
 ### Joint setup and hold
 
@@ -164,7 +167,23 @@ logic,liberty,arcs -v` then passed every item of INV_X1 and TIE at both corners.
 slew it chose within 0.8% of its own ngspice run (for example cell_fall at typ_1p20V_25C, 0.15 ns and 100 fF: 254.1
 ps in the table and 254.3 ps in ngspice), the pin capacitance within 0.1% and the energy within 0.3%.
 
-TIE's leakage is the one figure that signoff does not simulate again, because TIE has no arc. tests/char.test
+For the threshold gates, `tclsh char/char.tcl` on eight cores wrote 122 decks with 850 transients in 912.3
+core-seconds for all four cells at both corners, 4 minutes of wall time. In `bash .ci/run` on a clean clone of
+78e7f0e, signoff's logic (30 items), liberty (51) and arcs (208) checks passed every item. Some of TLSUM's at
+typ_1p20V_25C, as signoff printed them:
+
+| item | Liberty | signoff's ngspice |
+|---|---|---|
+| CLK to Q rise, no `when`, 150 ps, 60 fF | 495 ps | 435 to 496.1 ps over the side states |
+| CLK to Q rise, `A&B&C&!K`, 50 ps, 2 fF | 230.6 ps | 231.7 ps |
+| CLK to QN fall, `A&B&C&!K`, 50 ps, 2 fF | 158 ps | 158.9 ps |
+| setup of K rising, `!A&B&C` | 53.13 ps | works at 66.87 ps, disturbed at 7.298 ps |
+| CLK low | 200 ps | works at 213.7 ps, disturbed at 140 ps |
+| CLK high | 303.3 ps | works at 318.4 ps, disturbed at 212.3 ps |
+
+The tables of every pattern, arc, constraint and pulse width are in doc/timing.md.
+
+TIE's leakage is the one figure of INV_X1 and TIE that signoff does not simulate again, because TIE has no arc. tests/char.test
 (char-7.1) checks it against a second simulation, a 20 ns transient from the held state averaged over its last
 10 ns: 26.93 pW against 26.92 pW in the typical Liberty.
 
