@@ -48,24 +48,7 @@ proc joint::move {gate states} {
 # A single-input constraint of the Liberty cell, ps: type setup_rising or
 # hold_rising, edge rise or fall
 proc joint::single {cell input type edge} {
-    set pins [liberty::children $cell "pin ($input)"]
-    if {[llength $pins] != 1} {
-        fail "[lindex $cell 0] has [llength $pins] pins $input"
-    }
-    set found {}
-    foreach timing [liberty::children [lindex $pins 0] "timing*"] {
-        if {![catch {liberty::attribute $timing timing_type} found_type] && $found_type eq $type} {
-            lappend found {*}[liberty::children $timing "${edge}_constraint *"]
-        }
-    }
-    if {[llength $found] != 1} {
-        fail "[lindex $cell 0] $input has [llength $found] $type ${edge}_constraint tables"
-    }
-    set values [liberty::values [lindex $found 0]]
-    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
-        fail "[lindex $cell 0] $input $type $edge is not one value"
-    }
-    return [expr {1000.0 * [lindex $values 0 0]}]
+    return [expr {1000.0 * [liberty::constraint $cell $input $type ${edge}_constraint]}]
 }
 
 # Excess of each joint search over the greatest single value of its

@@ -754,22 +754,8 @@ proc truth::stated_low {name path} {
         variable root
         source [file join $root char liberty.tcl]
     }
-    set widths {}
-    foreach pin [liberty::children [liberty::cell [liberty::read $path] $name] "pin (CLK)"] {
-        foreach timing [liberty::children $pin "timing*"] {
-            if {![catch {liberty::attribute $timing timing_type} type] && $type eq "min_pulse_width"} {
-                lappend widths {*}[liberty::children $timing "fall_constraint *"]
-            }
-        }
-    }
-    if {[llength $widths] != 1} {
-        fail "$path: $name has [llength $widths] minimum CLK low widths"
-    }
-    set values [liberty::values [lindex $widths 0]]
-    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
-        fail "$path: $name's minimum CLK low is not one value"
-    }
-    return [expr {round(1000.0 * [lindex $values 0 0])}]
+    set cell [liberty::cell [liberty::read $path] $name]
+    return [expr {round(1000.0 * [liberty::constraint $cell CLK min_pulse_width fall_constraint])}]
 }
 
 proc truth::millivolts {value note} {

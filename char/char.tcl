@@ -316,11 +316,7 @@ proc char::threshold_cell {cell corner results} {
     # internal energy of the cycles in which Q rises and falls, less the
     # load's C VDD^2 that each charges and the mean leakage
     set vdd [dict get [decks::corner $corner] vdd]
-    set total 0.0
-    dict for {key entry} $leakage {
-        set total [expr {$total + [lindex $entry 1]}]
-    }
-    set leak [expr {$total / [dict size $leakage]}]
+    set leak [gates::mean_leakage $leakage]
     set period [gates::period $corner]
     set energy {}
     foreach cycle {1 2} {

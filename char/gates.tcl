@@ -488,6 +488,15 @@ proc gates::leakage_results {gate corner records} {
     return $result
 }
 
+# Mean of the leakage states, pW
+proc gates::mean_leakage {leakage} {
+    set total 0.0
+    dict for {key entry} $leakage {
+        set total [expr {$total + [lindex $entry 1]}]
+    }
+    return [expr {$total / [dict size $leakage]}]
+}
+
 # Pin capacitance: after one capture, each input up and down in turn with
 # CLK low, then a CLK pulse; the charge each source gives on each edge
 proc gates::capacitance_deck {gate corner netlist} {
@@ -872,12 +881,8 @@ proc gates::liberty_cell {gate figures} {
     variable loads
     set name [dict get $gate name]
     set leakage [dict get $figures leakage]
-    set total 0.0
-    dict for {key entry} $leakage {
-        set total [expr {$total + [lindex $entry 1]}]
-    }
     set body [list "area : [liberty::number [dict get $figures area]];" \
-        "cell_leakage_power : [liberty::number [expr {$total / [dict size $leakage]}]];"]
+        "cell_leakage_power : [liberty::number [mean_leakage $leakage]];"]
     dict for {key entry} $leakage {
         lassign $entry when value
         lappend body {*}[liberty::group 0 "leakage_power ()" [list "when : \"$when\";" "value : [liberty::number $value];"]]

@@ -253,6 +253,30 @@ proc liberty::cell {tree name} {
     return [lindex $found 0]
 }
 
+# The one value of a constraint of a pin, as written: type setup_rising,
+# hold_rising or min_pulse_width, kind rise_constraint or fall_constraint
+proc liberty::constraint {cell pin type kind} {
+    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
+    set pins [children $cell "pin ($pin)"]
+    if {[llength $pins] != 1} {
+        fail "$name has [llength $pins] pins named $pin"
+    }
+    set found {}
+    foreach timing [children [lindex $pins 0] "timing*"] {
+        if {![catch {attribute $timing timing_type} found_type] && $found_type eq $type} {
+            lappend found {*}[children $timing "$kind *"]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$name $pin has [llength $found] $type $kind tables"
+    }
+    set values [values [lindex $found 0]]
+    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+        fail "$name $pin $type $kind is not one value"
+    }
+    return [lindex $values 0 0]
+}
+
 # values of a table group as a list of rows of numbers
 proc liberty::values {group} {
     set text [attribute $group values]

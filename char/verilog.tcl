@@ -68,29 +68,6 @@ proc verilog::delays {tree cell output input} {
     return $delays
 }
 
-# A constraint of an input pin, as written: type setup_rising,
-# hold_rising or min_pulse_width, kind rise_constraint or fall_constraint
-proc verilog::constraint {tree cell pin type kind} {
-    set pins [liberty::children [liberty::cell $tree $cell] "pin ($pin)"]
-    if {[llength $pins] != 1} {
-        fail "$cell has [llength $pins] pins named $pin in the Liberty file"
-    }
-    set found {}
-    foreach timing [liberty::children [lindex $pins 0] "timing*"] {
-        if {![catch {liberty::attribute $timing timing_type} found_type] && $found_type eq $type} {
-            lappend found {*}[liberty::children $timing "$kind *"]
-        }
-    }
-    if {[llength $found] != 1} {
-        fail "$cell $pin has [llength $found] $type $kind tables"
-    }
-    set values [liberty::values [lindex $found 0]]
-    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
-        fail "$cell $pin $type $kind is not one value"
-    }
-    return [lindex $values 0 0]
-}
-
 proc verilog::weighted_sum {spec} {
     set terms {}
     foreach {input weight} [dict get $spec inputs] {
@@ -128,6 +105,7 @@ proc verilog::model {spec tree} {
                 "    end" "" \
                 "    assign QN = !Q;"
             set paths {}
+            set group [liberty::cell $tree $cell]
             foreach output {Q QN} {
                 lassign [delays $tree $cell $output CLK] rise fall
                 lappend paths "        (CLK => $output) = ($rise, $fall);"
@@ -135,12 +113,12 @@ proc verilog::model {spec tree} {
             foreach input $inputs {
                 foreach edge {posedge negedge} kind {rise_constraint fall_constraint} {
                     lappend paths "        \$setuphold (posedge CLK, $edge $input,\
-                        [constraint $tree $cell $input setup_rising $kind],\
-                        [constraint $tree $cell $input hold_rising $kind]);"
+                        [liberty::constraint $group $input setup_rising $kind],\
+                        [liberty::constraint $group $input hold_rising $kind]);"
                 }
             }
-            lappend paths "        \$width (posedge CLK, [constraint $tree $cell CLK min_pulse_width rise_constraint]);" \
-                "        \$width (negedge CLK, [constraint $tree $cell CLK min_pulse_width fall_constraint]);"
+            lappend paths "        \$width (posedge CLK, [liberty::constraint $group CLK min_pulse_width rise_constraint]);" \
+                "        \$width (negedge CLK, [liberty::constraint $group CLK min_pulse_width fall_constraint]);"
             lappend body "" "    specify" {*}$paths "    endspecify"
         }
         default {

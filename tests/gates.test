@@ -206,9 +206,15 @@ test gates-6.3 {the single values of a Liberty cell, and a missing table fails} 
         [gates_fails {joint::single $cell C setup_rising rise} {*C has 0 setup_rising*}]
 } -result {53.1 140.6 {1 1}}
 
+test gates-6.5 {a constraint of two values, or of a missing pin, fails} -body {
+    set cell [liberty::cell [liberty::read [gates_case constraints.lib]] TLMAJ3]
+    list [gates_fails {liberty::constraint $cell D setup_rising rise_constraint} {TLMAJ3 D setup_rising rise_constraint is not one value}] \
+        [gates_fails {liberty::constraint $cell E setup_rising rise_constraint} {TLMAJ3 has 0 pins named E}]
+} -result {{1 1} {1 1}}
+
 test gates-6.4 {the stated CLK low of a Liberty cell, and a cell without one fails} -body {
     list [truth::stated_low TLMAJ3 [gates_case constraints.lib]] \
-        [gates_fails {truth::stated_low TLSUM [gates_case constraints.lib]} {*TLSUM has 0 minimum CLK low widths}]
+        [gates_fails {truth::stated_low TLSUM [gates_case constraints.lib]} {TLSUM CLK has 0 min_pulse_width fall_constraint tables}]
 } -result {300 {1 1}}
 
 # Second simulation of the joint setup: B and C of the schematic TLMAJ3

@@ -47,6 +47,16 @@ library (case) {
     pin (C) {
       direction : input;
     }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (gate_constraint) {
+          values ("0.01, 0.02");
+        }
+      }
+    }
   }
   cell (TLSUM) {
     pin (CLK) {
