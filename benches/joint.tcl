@@ -87,16 +87,27 @@ proc joint::run {name} {
     foreach kind {setup hold} {
         foreach edge {rise fall} {
             set key ${kind}_$edge
-            set deck [gates::constraint_deck $gate $corner $netlist $key $inputs $side $kind $edge $header]
-            lassign [ngspice::run $folder $key $deck] text seconds
-            set core [expr {$core + $seconds}]
-            incr transients [expr {2 + $gates::steps}]
-            lassign [gates::search_result [ngspice::records $text $key [gates::search_records $key]] \
-                $key "$name joint $key"] works
-            dict set joints [list $kind $edge] [gates::constraint_value $kind $works]
             foreach input $inputs {
                 dict lappend singles [list $kind $edge] [single $cell $input ${kind}_rising $edge]
             }
+
+            # first within 50 ps past the greater single value, then over the whole bracket
+            set single [tcl::mathfunc::max {*}[dict get $singles [list $kind $edge]]]
+            set bracket [gates::seed_bracket $kind [expr {$single + $gates::seed_ps}]]
+            set deck [gates::constraint_deck $gate $corner $netlist $key $inputs $side $kind $edge $header $bracket]
+            lassign [ngspice::run $folder $key $deck] text seconds
+            set core [expr {$core + $seconds}]
+            incr transients [expr {3 + [lindex $bracket 2]}]
+            set records [ngspice::records $text $key [gates::search_records $key]]
+            if {![gates::bracket_held $records $key]} {
+                set deck [gates::constraint_deck $gate $corner $netlist $key $inputs $side $kind $edge $header]
+                lassign [ngspice::run $folder $key.full $deck] text seconds
+                set core [expr {$core + $seconds}]
+                incr transients [expr {2 + $gates::steps}]
+                set records [ngspice::records $text $key [gates::search_records $key]]
+            }
+            lassign [gates::search_result $records $key "$name joint $key"] works
+            dict set joints [list $kind $edge] [gates::constraint_value $kind $works]
         }
     }
     return [dict create inputs $inputs side $side excess [excess $joints $singles] \

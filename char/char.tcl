@@ -8,6 +8,11 @@ namespace eval char {
     variable config signoff/ubatl.toml
     variable library ubatl
     variable kinds {inverter tie threshold}
+    variable limits_file signoff/ubatl.limits.toml
+
+    # Searches start from the values of the Liberty files here, where they
+    # hold the cell; "" starts every search afresh
+    variable seed_folder [file join $root lib]
     variable figures
 }
 
@@ -231,9 +236,17 @@ proc char::threshold_first {cell corner} {
         foreach kind {setup hold} {
             foreach edge {rise fall} {
                 set key ${input}_${kind}_$edge
+                set full [list [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge] \
+                    [expr {2 + $gates::steps}]]
+                set seed [committed $cell $corner [list $input ${kind}_rising ${edge}_constraint]]
+                if {$seed eq ""} {
+                    lappend jobs [list $prefix.$key {*}[lindex $full 0] [gates::search_records $key] [lindex $full 1]]
+                    continue
+                }
+                set bracket [gates::seed_bracket $kind $seed]
                 lappend jobs [list $prefix.$key \
-                    [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge] \
-                    [gates::search_records $key] [expr {2 + $gates::steps}]]
+                    [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge "" $bracket] \
+                    [gates::search_records $key] [expr {3 + [lindex $bracket 2]}] [list $key {*}$full]]
             }
         }
     }
@@ -260,20 +273,182 @@ proc char::threshold_second {cell corner results} {
     set slow [gates::arc_patterns $gate $sweep slowest]
     set fast [gates::arc_patterns $gate $sweep fastest]
     set figures($cell,$corner,sweep) $sweep
+    set figures($cell,$corner,energies) [gates::sweep_energies $gate [dict get $results $prefix.sweep]]
     set figures($cell,$corner,slow_patterns) $slow
     set figures($cell,$corner,fast_patterns) $fast
     set jobs {}
-    foreach which {slow fast} patterns [list $slow $fast] {
-        set plan [gates::grid_plan $gate $patterns]
+    foreach which {slow fast} patterns [list $slow $fast] hold {1 0} {
+        set plan [gates::grid_plan $gate $patterns $hold]
         set figures($cell,$corner,$which) $plan
         foreach slew $gates::clk_slews index [lsearch -all $gates::clk_slews *] {
             lappend jobs [list $prefix.$which$index [gates::grid_deck $gate $corner $netlist $slew $plan] \
                 [gates::grid_records $plan] [llength $gates::loads]]
         }
     }
-    lappend jobs [list $prefix.high [gates::high_deck $gate $corner $netlist high $slow] \
-        [gates::search_records high] [expr {2 + $gates::steps}]]
+    set full [list [gates::high_deck $gate $corner $netlist high $slow] [expr {2 + $gates::steps}]]
+    set seed [committed $cell $corner {CLK min_pulse_width rise_constraint}]
+    if {$seed eq ""} {
+        lappend jobs [list $prefix.high [lindex $full 0] [gates::search_records high] [lindex $full 1]]
+    } else {
+        set bracket [gates::seed_bracket high $seed]
+        lappend jobs [list $prefix.high [gates::high_deck $gate $corner $netlist high $slow $bracket] \
+            [gates::search_records high] [expr {3 + [lindex $bracket 2]}] [list high {*}$full]]
+    }
     return $jobs
+}
+
+# Stated CLK low of every threshold gate and corner, by the rule of
+# gates::low_start, in rounds: each round runs the schematic searches and
+# tables of every unfinished search side by side, then their extracted
+# searches. Sets figures(CELL,CORNER,low) to the final search state.
+# Returns {core_seconds transients}.
+proc char::low_search {cells results} {
+    variable root
+    variable figures
+    variable limits_file
+    set folder [file join $root build char low]
+    file mkdir $folder
+    set rows [ngspice::toml [file join $root $limits_file] spec]
+    set states [dict create]
+    foreach corner [decks::names] {
+        set header [file join $folder $corner.header.spice]
+        ngspice::write_text $header [ngspice::header $corner]
+        set promise [ngspice::parameter [decks::corner $corner] clk_low_ps]
+        foreach cell $cells {
+            set gate [gates::gate $cell]
+            set schematic [file join $folder ${cell}_schematic.spice]
+            ngspice::write_text $schematic [truth::subcircuit [file join $root spice $cell.spice] $cell \
+                [truth::ports $gate] ${cell}_schematic]
+            set edge [gates::low_result [dict get $results $cell.$corner.low] low "$cell.$corner CLK low"]
+            dict set states $cell,$corner [dict create gate $gate corner $corner \
+                limits [gates::row_limits $cell $rows] paths [list $header [netlist $cell] $schematic] seeds {} \
+                state [gates::low_start $edge $promise [expr {$gates::low_top * $gates::low_grid_ps}] \
+                    [committed_low $cell $corner]]]
+        }
+    }
+
+    set core_seconds 0.0
+    set transients 0
+    set round 0
+    while 1 {
+        set active {}
+        dict for {key entry} $states {
+            if {[dict get $entry state next] ne ""} {
+                lappend active $key
+            }
+        }
+        if {[llength $active] == 0} break
+        if {[incr round] > $gates::low_rounds} {
+            fail "the CLK low search of [join $active {, }] did not end in $gates::low_rounds rounds"
+        }
+
+        # schematic searches and tables
+        set jobs {}
+        foreach key $active {
+            set entry [dict get $states $key]
+            lassign [dict get $entry state next] low kind
+            set gate [dict get $entry gate]
+            set patterns [gates::low_patterns $gate $kind [dict get $entry state patterns]]
+            set name [string map {, .} $key].low$round
+            dict set states $key trial [list $name $low $patterns]
+            foreach {what deck} [gates::low_first_decks $gate [dict get $entry corner] $low $patterns \
+                    [dict get $entry paths] [dict get $entry seeds]] {
+                lappend jobs [list $name.$what $deck]
+            }
+        }
+        set runs [ngspice::pool $jobs $folder]
+        set jobs {}
+        foreach key $active {
+            set entry [dict get $states $key]
+            lassign [dict get $entry trial] name low patterns
+            set gate [dict get $entry gate]
+            set corner [dict get $entry corner]
+            set schematic [dict create]
+            set errors ""
+            if {[dict exists $runs $name.schematic]} {
+                lassign [dict get $runs $name.schematic] text seconds
+                set schematic [truth::parse_trials $text [gates::low_representatives $gate $patterns] $name.schematic]
+                set core_seconds [expr {$core_seconds + $seconds}]
+                dict for {pattern trials} $schematic {
+                    incr transients [llength $trials]
+                    dict set states $key seeds $pattern [truth::margin $trials]
+                }
+            }
+            if {[dict exists $runs $name.table]} {
+                lassign [dict get $runs $name.table] text seconds
+                set errors [truth::errors $gate [truth::parse_table $text [truth::sequence $gate]] \
+                    [dict get [decks::corner $corner] vdd]]
+                set core_seconds [expr {$core_seconds + $seconds}]
+                incr transients
+            }
+            dict set states $key schematic $schematic
+            dict set states $key errors $errors
+            set deck [gates::low_extracted_deck $gate $corner $low $patterns [dict get $entry paths] $schematic]
+            if {$deck ne ""} {
+                lappend jobs [list $name.extracted $deck]
+            }
+        }
+
+        # extracted searches, then the next step of each
+        set runs [ngspice::pool $jobs $folder]
+        foreach key $active {
+            set entry [dict get $states $key]
+            lassign [dict get $entry trial] name low patterns
+            set gate [dict get $entry gate]
+            set extracted [dict create]
+            if {[dict exists $runs $name.extracted]} {
+                lassign [dict get $runs $name.extracted] text seconds
+                set extracted [truth::parse_trials $text [lsearch -all -inline -exact -not $patterns table] \
+                    $name.extracted]
+                set core_seconds [expr {$core_seconds + $seconds}]
+                dict for {pattern trials} $extracted {
+                    incr transients [llength $trials]
+                }
+            }
+            set failing [gates::low_failing $gate [dict get $entry limits] [dict get $entry errors] \
+                [dict get $entry schematic] $extracted]
+            dict set states $key state [gates::low_advance [dict get $entry state] $failing]
+            puts "char: CLK low of [string map {, { at }} $key], $low ps:\
+                [expr {[llength $failing] ? "fails at [join $failing {, }]" : "every row holds"}]"
+        }
+    }
+    dict for {key entry} $states {
+        set figures($key,low) [dict get $entry state]
+    }
+    return [list $core_seconds $transients]
+}
+
+# The stated CLK low of the committed Liberty file, ps, or "" for a cell or
+# corner it does not hold
+proc char::committed_low {cell corner {folder ""}} {
+    set value [committed $cell $corner {CLK min_pulse_width fall_constraint} $folder]
+    return [expr {$value eq "" ? "" : round($value)}]
+}
+
+# A constraint of the committed Liberty file, {pin type kind}, in ps, or ""
+# for a cell or corner it does not hold
+proc char::committed {cell corner constraint {folder ""}} {
+    variable library
+    variable committed_files
+    variable seed_folder
+    if {$folder eq ""} {
+        set folder $seed_folder
+    }
+    if {$folder eq ""} {
+        return ""
+    }
+    set path [file join $folder ${library}_$corner.lib]
+    if {![file isfile $path]} {
+        return ""
+    }
+    if {![info exists committed_files($path)]} {
+        set committed_files($path) [liberty::read $path]
+    }
+    set cells [liberty::children $committed_files($path) "cell ($cell)"]
+    if {[llength $cells] == 0} {
+        return ""
+    }
+    return [expr {1000.0 * [liberty::constraint [lindex $cells 0] {*}$constraint]}]
 }
 
 # Table rows, one for each CLK slew, of a grid record, scaled
@@ -331,6 +506,7 @@ proc char::threshold_cell {cell corner results} {
         lappend energy $rows
     }
     dict set values energy $energy
+    dict set values clock_energy [clock_energy $results $cell $corner $leak]
 
     set constraints [dict create]
     foreach input [gates::inputs $gate] {
@@ -346,10 +522,41 @@ proc char::threshold_cell {cell corner results} {
     }
     dict set values constraints $constraints
     lassign [gates::search_result [dict get $results $prefix.high] high "$prefix CLK high"] high
-    set low [gates::low_result [dict get $results $prefix.low] low "$prefix CLK low"]
+    set low [dict get $figures($cell,$corner,low) stated]
     dict set values pulse [list $high $low]
     set figures($cell,$corner,values) $values
     return [gates::liberty_cell $gate $values]
+}
+
+# Energy of a holding cycle, pJ, less the mean leakage: {rise fall} rows
+# over CLK slew for CLK high and CLK low. The grid holds one pattern at
+# each slew, mean over the loads, and is scaled to the mean over every
+# pattern of the sweep, because the holding cycle's energy moves with the
+# pattern (TLSUM 37 to 45 fJ at typ_1p20V_25C).
+proc char::clock_energy {results cell corner leak} {
+    variable figures
+    set prefix $cell.$corner
+    set energies $figures($cell,$corner,energies)
+    set pattern [lindex $figures($cell,$corner,slow) 0 end]
+    set timing [gates::timing $corner]
+    set result {}
+    foreach name {hold_rise hold_fall} column {1 2} window [list [dict get $timing high] [dict get $timing low]] {
+        set mean [mean [lmap {key values} $energies {lindex $values $column}]]
+        set scale [expr {$mean / [lindex [dict get $energies $pattern] $column]}]
+        set row {}
+        foreach values [gate_table $results $prefix slow $name 1e12] {
+            lappend row [expr {[mean $values] * $scale - $leak * $window * 1e-9}]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+proc char::mean {values} {
+    if {[llength $values] == 0} {
+        fail "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
 # Datasheet tables of the threshold gates, build/char/gates.md
@@ -394,6 +601,30 @@ proc char::report {cells specs} {
             set leakage [lmap {key entry} [dict get $values leakage] {lindex $entry 1}]
             lappend lines "" [format "Shortest CLK high %.1f ps, stated CLK low %d ps. Leakage %.0f to %.0f pW over %d states." \
                 $high $low [tcl::mathfunc::min {*}$leakage] [tcl::mathfunc::max {*}$leakage] [llength $leakage]] ""
+            set search $figures($cell,$corner,low)
+            set trials {}
+            foreach {low failing} [dict get $search tried] {
+                lappend trials "$low ps [expr {[llength $failing] ? "fails at [join $failing {, }]" : "passes"}]"
+            }
+            lappend lines "The zero-offset table is right from [dict get $search edge] ps (10 ps grid), and the truth-table\
+                rows were tried at [join $trials {; }]." ""
+            set toggle {}
+            set hold {}
+            dict for {pattern energy} $figures($cell,$corner,energies) {
+                lassign $energy toggle_energy hold_rise hold_fall
+                lappend toggle $toggle_energy
+                lappend hold [expr {$hold_rise + $hold_fall}]
+            }
+            set clock [lindex [dict get $values capacitance CLK] 0]
+            set vdd [dict get [decks::corner $corner] vdd]
+            lappend lines "| energy from VDD and VNW, [lindex $gates::loads $gates::middle] pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |" \
+                "|---|---|---|---|" \
+                [format "| cycle in which Q toggles | %.1f | %.1f | %.1f |" [mean $toggle] \
+                    [tcl::mathfunc::min {*}$toggle] [tcl::mathfunc::max {*}$toggle]] \
+                [format "| cycle in which Q holds | %.1f | %.1f | %.1f |" [mean $hold] \
+                    [tcl::mathfunc::min {*}$hold] [tcl::mathfunc::max {*}$hold]] "" \
+                [format "CLK pin %.2f fF, so a clock driver spends %.1f fJ a cycle on it (C VDD^2)." \
+                    [expr {$clock * 1000}] [expr {$clock * $vdd * $vdd * 1000}]] ""
         }
     }
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
@@ -407,16 +638,30 @@ proc char::report {cells specs} {
 
 # Run
 
+# Jobs {name deck records transients ?full?}. A seeded search has full,
+# {key deck transients} of the search over the whole bracket, which runs
+# where the seed's bracket no longer holds the working point.
 proc char::pool {jobs expected} {
     variable root
     set runs [ngspice::pool [lmap job $jobs {lrange $job 0 1}] [file join $root build char]]
     set results [dict create]
     set core_seconds 0.0
     set transients 0
+    set again {}
     foreach job $jobs {
-        lassign $job name - - count
+        lassign $job name - - count full
         lassign [dict get $runs $name] log seconds
         dict set results $name [ngspice::records $log $name [dict get $expected $name]]
+        set core_seconds [expr {$core_seconds + $seconds}]
+        incr transients $count
+        if {$full ne "" && ![gates::bracket_held [dict get $results $name] [lindex $full 0]]} {
+            puts "char: $name no longer lies within 25 ps of its committed value, searched over the whole bracket"
+            lappend again [list $name [lindex $full 1] - [lindex $full 2]]
+        }
+    }
+    if {[llength $again] > 0} {
+        lassign [pool $again $expected] rerun seconds count
+        set results [dict merge $results $rerun]
         set core_seconds [expr {$core_seconds + $seconds}]
         incr transients $count
     }
@@ -497,6 +742,18 @@ proc char::run {names} {
         set core_seconds [expr {$core_seconds + $seconds}]
         incr transients $count
         incr decks [llength $jobs]
+    }
+
+    set gate_cells {}
+    foreach cell $cells {
+        if {[dict get $specs $cell kind] eq "threshold"} {
+            lappend gate_cells $cell
+        }
+    }
+    if {[llength $gate_cells] > 0} {
+        lassign [low_search $gate_cells $results] seconds count
+        set core_seconds [expr {$core_seconds + $seconds}]
+        incr transients $count
     }
 
     set folder [file join $root build lib]

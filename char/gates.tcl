@@ -22,13 +22,21 @@ namespace eval gates {
     # and the push-out of CLK to Q that counts as disturbed
     variable steps 8
     variable pushout 0.01
+
+    # A search seeded by a value stated before tries the working point
+    # within seed_ps of it, in seed_steps, after a reference trial at the
+    # bracket's far safe end
+    variable seed_ps 25
+    variable seed_steps 4
     variable data_bracket_ps {-400 400}
     variable high_bracket_ps {20 1000}
 
-    # CLK low: the truth table on a 50 ps grid up to low_top steps
-    variable low_grid_ps 50
-    variable low_top 16
-    variable low_steps 4
+    # CLK low: the zero-offset table on a 10 ps grid up to low_top steps,
+    # then the truth-table rows on the same grid
+    variable low_grid_ps 10
+    variable low_top 80
+    variable low_steps 7
+    variable low_rounds 24
 }
 
 if {![namespace exists ::truth]} {
@@ -243,8 +251,10 @@ proc gates::bits {gate pattern cycle} {
     return $lines
 }
 
-# Pattern sweep: every pattern after the strongest opposite one, at the
-# middle grid point. Records q_d, q_s, qn_d, qn_s by pattern, s.
+# Pattern sweep: every pattern after the strongest opposite one, then
+# once more, at the middle grid point. Records q_d, q_s, qn_d, qn_s by
+# pattern, s, the energy of the toggling cycle and of the holding cycle's
+# CLK high and CLK low, J.
 proc gates::sweep_deck {gate corner netlist} {
     variable clk_slews
     variable loads
@@ -252,19 +262,22 @@ proc gates::sweep_deck {gate corner netlist} {
     variable data_slew
     set slew [lindex $clk_slews $middle]
     set timing [timing $corner]
-    set edges [edges $corner 2]
-    set stop [expr {[lindex $edges 1] + [dict get $timing high]}]
+    set high [dict get $timing high]
+    set edges [edges $corner 3]
+    set stop [expr {[lindex $edges 2] + [period $corner]}]
     lassign [input_sources $gate $edges [dict get $timing low] $data_slew] params sources
     set lines [head $gate $corner "pattern sweep" $netlist [lindex $loads $middle]p]
-    lappend lines ".param $params" [clock_source $edges [dict get $timing high] $slew] {*}$sources .control
+    lappend lines ".param $params" [clock_source $edges $high $slew] {*}$sources .control
     foreach pattern [truth::patterns $gate] {
         set value [expected $gate $pattern]
         lassign [expr {$value ? {rise fall} : {fall rise}}] q qn
         lappend lines "* $pattern" {*}[bits $gate [truth::extreme $gate [expr {!$value}]] 0] \
-            {*}[bits $gate $pattern 1] reset [tran $stop] \
+            {*}[bits $gate $pattern 1] {*}[bits $gate $pattern 2] reset [tran $stop] \
             {*}[edge_lines q q $q [lindex $edges 1] $slew $corner] \
-            {*}[edge_lines qn qn $qn [lindex $edges 1] $slew $corner]
-        foreach vector {q_d q_s qn_d qn_s} {
+            {*}[edge_lines qn qn $qn [lindex $edges 1] $slew $corner] \
+            {*}[energy_lines toggle [lindex $edges 1] [lindex $edges 2] $corner] \
+            {*}[hold_lines [lindex $edges 2] $high $stop $corner]
+        foreach vector {q_d q_s qn_d qn_s toggle hold_rise hold_fall} {
             lappend lines [echo $vector $pattern $vector]
         }
         lappend lines "destroy all"
@@ -273,14 +286,38 @@ proc gates::sweep_deck {gate corner netlist} {
     return [join $lines "\n"]
 }
 
+# Energy of a holding cycle from its edge: CLK high into hold_rise, CLK
+# low into hold_fall
+proc gates::hold_lines {edge high stop corner} {
+    return [concat [energy_lines hold_rise $edge [expr {$edge + $high}] $corner] \
+        [energy_lines hold_fall [expr {$edge + $high}] $stop $corner]]
+}
+
 proc gates::sweep_records {gate} {
     set expected {}
     foreach pattern [truth::patterns $gate] {
-        foreach name {q_d q_s qn_d qn_s} {
+        foreach name {q_d q_s qn_d qn_s toggle hold_rise hold_fall} {
             lappend expected [list $name $pattern]
         }
     }
     return $expected
+}
+
+# Sweep energies: dict of pattern to {toggle hold_rise hold_fall} in fJ
+proc gates::sweep_energies {gate records} {
+    set result [dict create]
+    foreach pattern [truth::patterns $gate] {
+        set values {}
+        foreach name {toggle hold_rise hold_fall} {
+            set value [dict get $records [list $name $pattern]]
+            if {$value <= 0} {
+                fail "[dict get $gate name] pattern $pattern: $name energy is $value J"
+            }
+            lappend values [expr {$value * 1e15}]
+        }
+        dict set result $pattern $values
+    }
+    return $result
 }
 
 # Sweep results: dict of pattern to {q_d q_s qn_d qn_s} in ps
@@ -332,28 +369,34 @@ proc gates::arc_patterns {gate sweep which} {
     return $result
 }
 
-# Cycles and measures of a grid transient: {patterns measures}, measures
-# {cycle node edge name}. Q's patterns come first, and QN's get cycles of
-# their own only where they differ from Q's.
-proc gates::grid_plan {gate patterns} {
+# Cycles and measures of a grid transient: {patterns measures hold},
+# measures {cycle node edge name}. Q's patterns come first, and QN's get
+# cycles of their own only where they differ from Q's. With hold, the last
+# pattern runs once more and hold is the index of that holding cycle.
+proc gates::grid_plan {gate patterns {hold 0}} {
     foreach key {q_rise q_fall qn_rise qn_fall} {
         set $key [lindex [dict get $patterns $key] 0]
     }
     set zero [truth::extreme $gate 0]
     if {$qn_fall eq $q_rise && $qn_rise eq $q_fall} {
-        return [list [list $zero $q_rise $q_fall] \
-            {{1 q rise q_rise} {1 qn fall qn_fall} {2 q fall q_fall} {2 qn rise qn_rise}}]
+        set cycles [list $zero $q_rise $q_fall]
+        set measures {{1 q rise q_rise} {1 qn fall qn_fall} {2 q fall q_fall} {2 qn rise qn_rise}}
+    } else {
+        set cycles [list $zero $q_rise $q_fall $qn_fall $qn_rise]
+        set measures {{1 q rise q_rise} {2 q fall q_fall} {3 qn fall qn_fall} {4 qn rise qn_rise}}
     }
-    return [list [list $zero $q_rise $q_fall $qn_fall $qn_rise] \
-        {{1 q rise q_rise} {2 q fall q_fall} {3 qn fall qn_fall} {4 qn rise qn_rise}}]
+    if {!$hold} {
+        return [list $cycles $measures ""]
+    }
+    return [list [concat $cycles [lindex $cycles end]] $measures [llength $cycles]]
 }
 
 # One CLK slew of a grid, every load: delays and slews of the plan's
-# measures and the energy of cycles 1 and 2
+# measures, the energy of cycles 1 and 2 and of the holding cycle
 proc gates::grid_deck {gate corner netlist slew plan} {
     variable loads
     variable data_slew
-    lassign $plan patterns measures
+    lassign $plan patterns measures hold
     set timing [timing $corner]
     set edges [edges $corner [expr {[llength $patterns] + 1}]]
     set stop [lindex $edges end]
@@ -376,6 +419,11 @@ proc gates::grid_deck {gate corner netlist slew plan} {
             set to [expr {$cycle + 1 < [llength $edges] ? [lindex $edges $cycle+1] : $stop}]
             lappend lines {*}[energy_lines energy$cycle $from $to $corner] [echo energy$cycle $index energy$cycle]
         }
+        if {$hold ne ""} {
+            set to [expr {$hold + 1 < [llength $edges] ? [lindex $edges $hold+1] : $stop}]
+            lappend lines {*}[hold_lines [lindex $edges $hold] [dict get $timing high] $to $corner] \
+                [echo hold_rise $index hold_rise] [echo hold_fall $index hold_fall]
+        }
         lappend lines "destroy all"
     }
     lappend lines .endc .end ""
@@ -391,6 +439,9 @@ proc gates::grid_records {plan} {
             lappend expected [list ${name}_d $index] [list ${name}_s $index]
         }
         lappend expected [list energy1 $index] [list energy2 $index]
+        if {[lindex $plan 2] ne ""} {
+            lappend expected [list hold_rise $index] [list hold_fall $index]
+        }
     }
     return $expected
 }
@@ -560,11 +611,14 @@ proc gates::capacitance_results {gate corner records} {
 # Searches in one run. A trial sets ok and its delays d1, d2 ... from x;
 # the trial at the safe end gives the reference delays r1, r2 ..., then
 # the unsafe end, then steps that halve the bracket. a ends on a working
-# x and b on a disturbed one.
-proc gates::search_lines {key trial checks safe unsafe} {
+# x and b on a disturbed one. With a seed {safe unsafe steps}, the
+# reference is still taken at the far safe end, and the seed's bracket is
+# tried and halved.
+proc gates::search_lines {key trial checks safe unsafe {seed {}}} {
     variable steps
+    set count $steps
     set lines {}
-    foreach vector {x ok a b k safe_ok unsafe_ok} {
+    foreach vector {x ok a b k safe_ok unsafe_ok reference_ok} {
         lappend lines "let $vector = 0"
     }
     for {set check 1} {$check <= $checks} {incr check} {
@@ -574,8 +628,12 @@ proc gates::search_lines {key trial checks safe unsafe} {
     for {set check 1} {$check <= $checks} {incr check} {
         lappend lines "let r$check = d$check"
     }
+    if {[llength $seed] > 0} {
+        lassign $seed safe unsafe count
+        lappend lines "let reference_ok = safe_ok" "let x = $safe" {*}$trial "let safe_ok = ok * reference_ok"
+    }
     lappend lines "let x = $unsafe" {*}$trial "let unsafe_ok = ok" \
-        "let a = $safe" "let b = $unsafe" "let k = 0" "while k lt $steps" \
+        "let a = $safe" "let b = $unsafe" "let k = 0" "while k lt $count" \
         "let x = (a + b) / 2" {*}$trial "if ok gt 0" "let a = x" else "let b = x" end \
         "let k = k + 1" end
     foreach vector {safe_ok unsafe_ok a b} {
@@ -586,6 +644,26 @@ proc gates::search_lines {key trial checks safe unsafe} {
 
 proc gates::search_records {key} {
     return [list [list safe_ok $key] [list unsafe_ok $key] [list a $key] [list b $key]]
+}
+
+# A seed's bracket around a stated value in ps, as {safe unsafe steps} in
+# the search's x (data time against CLK, or CLK high)
+proc gates::seed_bracket {kind value} {
+    variable seed_ps
+    variable seed_steps
+    if {![string is double -strict $value]} {
+        fail "seed '$value' is not a number of ps"
+    }
+    switch -- $kind {
+        setup { return [list [expr {-$value - $seed_ps}] [expr {-$value + $seed_ps}] $seed_steps] }
+        hold - high { return [list [expr {$value + $seed_ps}] [expr {$value - $seed_ps}] $seed_steps] }
+        default { fail "no seed bracket for '$kind'" }
+    }
+}
+
+# 1 where both ends of a search's bracket behaved
+proc gates::bracket_held {records key} {
+    return [expr {[dict get $records [list safe_ok $key]] > 0 && [dict get $records [list unsafe_ok $key]] <= 0}]
 }
 
 # {works disturbed} of a search, or a failure when an end of the bracket
@@ -639,7 +717,7 @@ proc gates::pattern_of {gate values} {
 # Setup or hold of inputs that move together on one data edge, side the
 # values of the others. x is the data's 50% time less CLK's, ps. Returns
 # {deck safe unsafe}.
-proc gates::constraint_deck {gate corner netlist key moving side kind edge {header ""}} {
+proc gates::constraint_deck {gate corner netlist key moving side kind edge {header ""} {seed {}}} {
     variable clk_slews
     variable loads
     variable middle
@@ -694,7 +772,7 @@ proc gates::constraint_deck {gate corner netlist key moving side kind edge {head
     set trial [list "let xs = x * 1e-12" "alterparam tx = \$&xs" reset [tran [expr {$end + 0.05}]] "let ok = 1"]
     lappend trial {*}[check_lines 1 q $q $edge_time $clock $end $corner] \
         {*}[check_lines 2 qn $qn $edge_time $clock $end $corner] "destroy all"
-    lappend lines .control {*}[search_lines $key $trial 2 $safe $unsafe] .endc .end ""
+    lappend lines .control {*}[search_lines $key $trial 2 $safe $unsafe $seed] .endc .end ""
     return [join $lines "\n"]
 }
 
@@ -705,7 +783,7 @@ proc gates::constraint_value {kind works} {
 
 # Shortest CLK high: the slowest pattern that sets the gate, then the
 # slowest that clears it, both with CLK high for x ps
-proc gates::high_deck {gate corner netlist key patterns} {
+proc gates::high_deck {gate corner netlist key patterns {seed {}}} {
     variable clk_slews
     variable loads
     variable middle
@@ -740,7 +818,7 @@ proc gates::high_deck {gate corner netlist key patterns} {
     lappend trial "destroy all"
     lappend lines .control {*}[bits $gate [lindex $cycles 0] 0] {*}[bits $gate [lindex $cycles 1] 1] \
         {*}[bits $gate [lindex $cycles 2] 2] \
-        {*}[search_lines $key $trial 4 [lindex $high_bracket_ps 1] [lindex $high_bracket_ps 0]] .endc .end ""
+        {*}[search_lines $key $trial 4 [lindex $high_bracket_ps 1] [lindex $high_bracket_ps 0] $seed] .endc .end ""
     return [join $lines "\n"]
 }
 
@@ -811,7 +889,7 @@ proc gates::low_records {key} {
     return [list [list top_errors $key] [list lo $key] [list hi $key]]
 }
 
-# Stated CLK low, ps: one grid step above the least passing
+# Edge of the zero-offset table, ps: the least passing grid step
 proc gates::low_result {records key what} {
     variable low_grid_ps
     if {[dict get $records [list top_errors $key]] != 0} {
@@ -822,7 +900,240 @@ proc gates::low_result {records key what} {
     if {$hi - $lo != 1} {
         fail "$what: the CLK low search ended undecided between $lo and $hi grid steps"
     }
-    return [expr {int(round(($hi + 1) * $low_grid_ps))}]
+    return [expr {int(round($hi * $low_grid_ps))}]
+}
+
+# Stated CLK low: the least 10 ps step at or above the zero-offset edge
+# at which every truth-table row holds. Every pattern is tried at the edge.
+# Where rows fail, the failing patterns alone are searched by halving
+# between the last failing step and the corner's clk_low_ps (or the top of
+# the grid, where they fail there too), and the step found is tried again
+# with every pattern. The pattern "table" stands for the zero-offset table.
+# A seed, the value stated before, is tried first, one step below it and
+# then at it, with every pattern. Where it no longer holds the search goes
+# on from what those trials showed.
+# State: edge promise top seed lo hi hi_full patterns tried next stated,
+# next being {low full|partial}.
+proc gates::low_start {edge promise top {seed ""}} {
+    variable low_grid_ps
+    foreach {name value} [list edge $edge "clk_low_ps" $promise top $top] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "CLK low search: $name '$value' is not a positive number of ps"
+        }
+    }
+    if {$edge > $top} {
+        fail "CLK low search: the edge $edge ps lies past the top $top ps"
+    }
+    if {$seed ne "" && (![string is double -strict $seed] || $seed > $top)} {
+        fail "CLK low search: seed '$seed' is not a number of ps up to the top"
+    }
+    set first $edge
+    if {$seed ne "" && $seed > $edge} {
+        set first [expr {$seed - $low_grid_ps}]
+    }
+    return [dict create edge $edge promise $promise top $top seed $seed lo [expr {$edge - $low_grid_ps}] \
+        hi "" hi_full 0 \
+        patterns {} tried {} next [list $first full] stated ""]
+}
+
+# The state after the trial of next, whose failing patterns are given
+proc gates::low_advance {state failing} {
+    variable low_grid_ps
+    lassign [dict get $state next] low kind
+    dict set state tried $low $failing
+    set patterns [dict get $state patterns]
+    if {[llength $failing] == 0} {
+        dict set state hi $low
+        dict set state hi_full [expr {$kind eq "full"}]
+        if {$kind eq "full" && [dict get $state lo] == $low - $low_grid_ps} {
+            dict set state stated $low
+            dict set state next ""
+            return $state
+        }
+    } else {
+        if {$low >= [dict get $state top]} {
+            fail "CLK low search: [join $failing {, }] still fail at the top, $low ps"
+        }
+        set new 0
+        foreach pattern $failing {
+            if {$pattern ni $patterns} {
+                lappend patterns $pattern
+                set new 1
+            }
+        }
+        dict set state patterns $patterns
+        dict set state lo $low
+        # a pass of fewer patterns says nothing of new ones
+        set hi [dict get $state hi]
+        if {$hi ne "" && (($new && ![dict get $state hi_full]) || $hi <= $low)} {
+            dict set state hi ""
+        }
+    }
+
+    # every pattern where none has failed yet
+    set lo [dict get $state lo]
+    set hi [dict get $state hi]
+    set seed [dict get $state seed]
+    set kind [expr {[llength $patterns] ? "partial" : "full"}]
+    if {$hi eq ""} {
+        set promise [expr {$low_grid_ps * int(ceil([dict get $state promise] / double($low_grid_ps)))}]
+        if {$seed ne "" && $seed > $lo && ![dict exists $state tried $seed]} {
+            dict set state next [list $seed full]
+        } elseif {$promise > $lo && $promise < [dict get $state top]} {
+            dict set state next [list $promise $kind]
+        } else {
+            dict set state next [list [dict get $state top] $kind]
+        }
+    } elseif {$hi - $lo > $low_grid_ps} {
+        set steps [expr {int(round(($hi - $lo) / double($low_grid_ps)))}]
+        dict set state next [list [expr {$lo + $low_grid_ps * ($steps / 2)}] $kind]
+    } else {
+        dict set state next [list $hi full]
+    }
+    return $state
+}
+
+# Patterns that fail a row: each pattern's extracted margin against the
+# row of its sum, and its ratio to the schematic margin of its weight
+# class. Only the least-ratio pattern of each class is kept, because the
+# rest of the class follows it. limits: errors (greatest), margin_T and
+# margin_Tm1 (V) and ratio (least). errors is "" where the table was not
+# run.
+proc gates::low_failing {gate limits errors schematic extracted} {
+    set failing {}
+    if {$errors ne "" && $errors > [dict get $limits errors]} {
+        lappend failing table
+    }
+    set first [dict create]
+    dict for {representative members} [truth::representatives $gate] {
+        foreach pattern $members {
+            dict set first $pattern $representative
+        }
+    }
+    dict for {pattern trials} $extracted {
+        if {![dict exists $first $pattern]} {
+            fail "[dict get $gate name]: pattern $pattern is not searched"
+        }
+    }
+    set least [dict create]
+    foreach pattern [truth::patterns $gate] {
+        if {![dict exists $extracted $pattern]} continue
+        set representative [dict get $first $pattern]
+        if {![dict exists $schematic $representative]} {
+            fail "[dict get $gate name]: no schematic search for $pattern"
+        }
+        set margin [truth::margin [dict get $extracted $pattern]]
+        lassign [truth::ratio [truth::margin [dict get $schematic $representative]] $margin] ratio
+        set floor [dict get $limits margin_[truth::class $gate $pattern]]
+        if {[lindex $margin 0] >= $floor && $ratio >= [dict get $limits ratio]} continue
+        if {![dict exists $least $representative] || $ratio < [lindex [dict get $least $representative] 1]} {
+            dict set least $representative [list $pattern $ratio]
+        }
+    }
+    set picked [lmap entry [dict values $least] {lindex $entry 0}]
+    foreach pattern [truth::patterns $gate] {
+        if {$pattern in $picked} {
+            lappend failing $pattern
+        }
+    }
+    return $failing
+}
+
+# What a trial of kind tries: every searched pattern and the table, or the
+# failing patterns alone
+proc gates::low_patterns {gate kind patterns} {
+    if {$kind eq "full"} {
+        return [concat table [truth::searched $gate]]
+    }
+    return $patterns
+}
+
+# The first pattern of each weight class that patterns touch
+proc gates::low_representatives {gate patterns} {
+    set result {}
+    dict for {representative members} [truth::representatives $gate] {
+        foreach pattern $members {
+            if {$pattern in $patterns} {
+                lappend result $representative
+                break
+            }
+        }
+    }
+    return $result
+}
+
+# The truth-table bench's decks at CLK low low: {schematic DECK table DECK},
+# each where patterns need it. paths: header, extracted netlist, schematic
+# renamed NAME_schematic. With seeds, the schematic margins of the classes
+# at the last step, the schematic search starts from them as the extracted
+# one does.
+proc gates::low_first_decks {gate corner low patterns paths {seeds {}}} {
+    lassign $paths header netlist schematic
+    set name [dict get $gate name]
+    set timing [truth::timing $corner $low]
+    set connections [string tolower [truth::ports $gate]]
+    set decks {}
+    set representatives [low_representatives $gate $patterns]
+    if {[llength $representatives] > 0} {
+        set seeded {}
+        foreach representative $representatives {
+            if {![dict exists $seeds $representative]} {
+                set seeded {}
+                break
+            }
+            dict set seeded $representative [dict get $seeds $representative]
+        }
+        lappend decks schematic [truth::margin_deck $gate $header $schematic ${name}_schematic $connections \
+            $timing [dict get [decks::corner $corner] vdd] $representatives $seeded]
+    }
+    if {"table" in $patterns} {
+        lappend decks table [truth::table_deck $gate $header $netlist $name $connections $timing]
+    }
+    return $decks
+}
+
+# The extracted search of the searched patterns, seeded by the schematic
+# trials of their classes, or "" where there is none
+proc gates::low_extracted_deck {gate corner low patterns paths schematic} {
+    lassign $paths header netlist
+    set searched [lsearch -all -inline -exact -not $patterns table]
+    if {[llength $searched] == 0} {
+        return ""
+    }
+    set seeds [dict create]
+    dict for {representative members} [truth::representatives $gate] {
+        foreach pattern $members {
+            if {$pattern in $searched} {
+                dict set seeds $pattern [truth::margin [dict get $schematic $representative]]
+            }
+        }
+    }
+    return [truth::margin_deck $gate $header $netlist [dict get $gate name] \
+        [string tolower [truth::ports $gate]] [truth::timing $corner $low] \
+        [dict get [decks::corner $corner] vdd] $searched $seeds]
+}
+
+# The limits of a gate's truth-table rows, margins in V
+proc gates::row_limits {name rows} {
+    set limits [dict create]
+    foreach {key figure bound scale} {errors errors max 1 margin_T margin_T_mV min 1e-3
+            margin_Tm1 margin_Tm1_mV min 1e-3 ratio margin_ratio min 1} {
+        set found {}
+        foreach row $rows {
+            if {[dict exists $row figure] && [dict get $row figure] eq "truth_$name.$figure"} {
+                lappend found $row
+            }
+        }
+        if {[llength $found] != 1 || ![dict exists [lindex $found 0] $bound]} {
+            fail "$name: [llength $found] rows with a $bound on truth_$name.$figure, expected one"
+        }
+        set value [dict get [lindex $found 0] $bound]
+        if {![string is double -strict $value]} {
+            fail "$name: the $bound of truth_$name.$figure is '$value'"
+        }
+        dict set limits $key [expr {$value * $scale}]
+    }
+    return $limits
 }
 
 # Rising edge of cycle index, as an expression of the parameter lowp
@@ -844,6 +1155,8 @@ proc gates::templates {} {
         [liberty::group 0 "power_lut_template (gate_energy)" [list \
             "variable_1 : input_transition_time;" "variable_2 : total_output_net_capacitance;" \
             "index_1 ([liberty::quoted_list $clk_slews]);" "index_2 ([liberty::quoted_list $loads]);"]] \
+        [liberty::group 0 "power_lut_template (gate_clock_energy)" [list \
+            "variable_1 : input_transition_time;" "index_1 ([liberty::quoted_list $clk_slews]);"]] \
         [liberty::group 0 "lu_table_template (gate_constraint)" [list \
             "variable_1 : related_pin_transition;" "variable_2 : constrained_pin_transition;" \
             "index_1 (\"[liberty::number [lindex $clk_slews $middle]]\");" \
@@ -874,8 +1187,8 @@ proc gates::arc {when tables} {
 # The cell. figures: area, leakage {key {when pW}}, capacitance {pin {rise
 # fall}} pF, slow and fast {arc {delay slew}} with arcs q_rise ... and
 # tables in ns, fast_patterns {arc {pattern ps}}, energy {rise fall} pJ,
-# constraints {input {side setup_rise setup_fall hold_rise hold_fall}} ps,
-# pulse {high low} ps
+# clock_energy {rise fall} rows over CLK slew in pJ, constraints {input
+# {side setup_rise setup_fall hold_rise hold_fall}} ps, pulse {high low} ps
 proc gates::liberty_cell {gate figures} {
     variable clk_slews
     variable loads
@@ -899,7 +1212,8 @@ proc gates::liberty_cell {gate figures} {
         "rise_capacitance : [liberty::number $rise];" "fall_capacitance : [liberty::number $fall];" \
         "max_transition : [liberty::number [lindex $clk_slews end]];"] \
         [liberty::group 0 "timing ()" [concat [list "related_pin : \"CLK\";" "timing_type : min_pulse_width;"] \
-            [scalar rise_constraint [expr {$high / 1000.0}]] [scalar fall_constraint [expr {$low / 1000.0}]]]]]]
+            [scalar rise_constraint [expr {$high / 1000.0}]] [scalar fall_constraint [expr {$low / 1000.0}]]]] \
+        [clock_power $gate [dict get $figures clock_energy]]]]
 
     foreach input [inputs $gate] {
         lassign [dict get $capacitance $input] rise fall
@@ -942,6 +1256,23 @@ proc gates::liberty_cell {gate figures} {
             "max_capacitance : [liberty::number [lindex $loads end]];"] $groups]]
     }
     return [liberty::group 0 "cell ($name)" $body]
+}
+
+# A cycle in which Q holds costs nearly as much as one in which it
+# toggles, and Q's table already holds the toggling cycle, so CLK carries
+# only the holding cycle, under a condition that is false whenever Q
+# toggles
+proc gates::clock_power {gate energy} {
+    lassign $energy rise fall
+    return [liberty::group 0 "internal_power ()" [concat [list "when : \"[hold_when $gate]\";"] \
+        [liberty::table_group rise_power gate_clock_energy [list $rise]] \
+        [liberty::table_group fall_power gate_clock_energy [list $fall]]]]
+}
+
+# Q equals the next state
+proc gates::hold_when {gate} {
+    set next [next_state $gate]
+    return "(Q&($next))|(!Q&!($next))"
 }
 
 # Liberty condition of a side state: the other inputs' values

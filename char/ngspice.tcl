@@ -46,7 +46,7 @@ proc ngspice::write_text {path text} {
 # Corners
 
 # Every [[corner]] of a limits file: dict of name to {process vdd temp res
-# cap hbt params}. tclsh has no TOML reader, so Python's tomllib reads it.
+# cap hbt params}
 proc ngspice::corners {{path ""}} {
     variable limits
     variable cache
@@ -56,16 +56,8 @@ proc ngspice::corners {{path ""}} {
     if {[dict exists $cache $path]} {
         return [dict get $cache $path]
     }
-    if {![file isfile $path]} {
-        fail "no limits file $path"
-    }
-    package require json
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb")).get("corner", [])))}
-    if {[catch {exec python3 -c $script $path 2>@1} text]} {
-        fail "$path: [lindex [split $text \n] end]"
-    }
     set result [dict create]
-    foreach corner [json::json2dict $text] {
+    foreach corner [toml $path corner] {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 fail "$path: a corner has no $key"
@@ -100,6 +92,20 @@ proc ngspice::corners {{path ""}} {
     }
     dict set cache $path $result
     return $result
+}
+
+# The tables of one array of a TOML file, as a list of dicts. tclsh has
+# no TOML reader, so Python's tomllib reads it.
+proc ngspice::toml {path key} {
+    if {![file isfile $path]} {
+        fail "no limits file $path"
+    }
+    package require json
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb")).get(sys.argv[2], [])))}
+    if {[catch {exec python3 -c $script $path $key 2>@1} text]} {
+        fail "$path: [lindex [split $text \n] end]"
+    }
+    return [json::json2dict $text]
 }
 
 proc ngspice::corner {name {path ""}} {

@@ -5,7 +5,8 @@ These are the findings of the design review of the first plan (R1 to R10), of th
 (R11 to R13), of a second review of the plan (R14 to R16), of the review of the characterisation and budget change
 that followed it (R17 to R21), of the review after the truth-table bench and characteriser landed (R22 to R27) and
 of the review of the change that answered it (R28 to R32), of what the generality set and the gate study found
-once they ran (R33, R34), and of what the sequential characterisation found (R35). Each has its failing case, the fix made to the plan, and
+once they ran (R33, R34), of what the sequential characterisation found (R35), and of the review after the
+sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47). Each has its failing case, the fix made to the plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
 shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
@@ -279,10 +280,10 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - medium
      - Each gate states its own minimum CLK low, one 50 ps step over the shortest that passes, at or below
        clk_low_ps, and runs its margin trials there.
-     - Each gate's minimum CLK low is stated in its Liberty file and held by the row NAME_clk_low: 200 ps at
-       typ_1p20V_25C and 300 ps at slow_1p08V_125C for TLMAJ3 and TLSUM. signoff's arcs check finds both gates
-       working at it and disturbed 30% short of it at both corners. The truth-table bench runs each library gate's
-       trials at that value (gates-6.4). At it TLSUM misses its ratio row (R35).
+     - Each gate's minimum CLK low is stated in its Liberty file and held by the row NAME_clk_low, now by the rule
+       of R44 and R45: 160 and 230 ps for TLMAJ3, 250 and 370 ps for TLSUM, at typ_1p20V_25C and slow_1p08V_125C.
+       The truth-table bench runs each library gate's trials at that value (gates-6.4). signoff's arcs check finds
+       every gate disturbed 30% short of it but TLSUM at slow_1p08V_125C (R45).
    * - R31
      - The routed check wants a block with every row cell, and logic, liberty and arcs want each cell's Verilog
        and Liberty, so a generality configuration run whole fails four checks on every landing.
@@ -317,12 +318,82 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - signoff's fault run: with the half-width finger margin_ratio is 0.5430 at typ_1p20V_25C and 0.4996 at
        slow_1p08V_125C, so the fault is caught at both corners.
    * - R35
-     - At the stated CLK low that the zero-offset table gives (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C,
-       the table right from 150 and 250 ps), the extracted TLSUM keeps 0.6348 of its schematic margin at typ and
-       0.6709 at slow, on the T - 1 patterns with K = 1 (56.7 against 89.3 mV at typ). At 300 and 450 ps its
-       ratio was 1.0014 and 1.0043. The table at zero offset does not see the margin that an incomplete precharge
-       costs.
+     - At the stated CLK low that the zero-offset table gave (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C,
+       the table right from 150 and 250 ps on a 50 ps grid), the extracted TLSUM kept 0.6348 of its schematic
+       margin at typ and 0.6709 at slow, on the T - 1 patterns with K = 1 (56.7 against 89.3 mV at typ). At 300 and
+       450 ps its ratio was 1.0014 and 1.0043. The table at zero offset does not see the margin that an incomplete
+       precharge costs.
      - medium
-     - None yet. The stated CLK low could be searched on the margin rows instead of the zero-offset table, at about
-       one margin search for each step, or TLSUM's precharge sized for the threshold bank's K fingers.
-     - Open: signoff/pending holds ubatl:spec:TLSUM_margin_ratio.
+     - The stated CLK low is the shortest 10 ps step at which every truth-table row holds, margin_ratio included
+       (R44, R45). TLSUM's precharge was not resized; that is for the energy study (R40).
+     - Covered. ``make lib`` states TLSUM's CLK low at 250 ps at typ_1p20V_25C and 370 ps at slow_1p08V_125C, where
+       ``signoff run signoff/ubatl.toml`` gives margin_ratio 0.852 and 0.8424, within the corners' clk_low_ps (300
+       and 450 ps). One step below, at 240 and 360 ps, the ratio is 0.7822 and 0.7726 (tests/gates.test, gates-9.1). The pending
+       row is gone.
+   * - R36
+     - TLMAJ3 at typ_1p20V_25C with 6 fF on Q and QN draws 42.1 fJ in a cycle in which Q holds, and the Liberty
+       gave 0.003 fJ, because neither CLK nor QN had internal power. At an activity of 0.36 or less OpenSTA's power
+       is half the truth or less.
+     - high
+     - Internal power on CLK for the holding cycle, checked once against a second simulation within 10% at both
+       corners.
+     - Covered. CLK carries the holding cycle's energy over CLK slew, the mean over every pattern (doc/characterisation.md,
+       Internal energy). tests/energy.test (energy-3.1) holds OpenSTA's report_power of one instance within 10% of
+       ngspice runs of the extracted gate through every pattern, for TLMAJ3 and TLSUM at both corners: holding
+       41.5 against 41.2 fJ and toggling 75.1 against 74.2 fJ for TLMAJ3 at typ_1p20V_25C (doc/gates.md, Energy).
+       signoff's arcs check judges the CLK table too (TLMAJ3 at typ_1p20V_25C: 43.23 fJ in the table at 20 ps, 44.54
+       fJ in its ngspice run).
+   * - R41
+     - ``make bench-ci`` at efecd1a used 26.2 core-minutes on one machine and 40.7 on another for two threshold
+       gates at two corners, and signoff's logic and arcs checks grow with every gate and corner, so the whole
+       release came to about 59 to 90 minutes on two cores.
+     - high
+     - The bench-ci report projects the whole release from measured per-item costs, signoff's checks per cell and
+       corner, and lists cuts in our own run counts with their savings.
+     - Open. BENCHCI_R41
+   * - R42
+     - With an ideal clock the hold slack from TLSUM's Q to another TLSUM's K is 30.4 ps at typ_1p20V_25C, against
+       246 to 291 ps on the kit's flip-flops, and no corner is faster than typ.
+     - low
+     - None in the first release. A fast corner comes after the supply study if the two-core budget allows it, and
+       the block's hold slack is reported at both corners it has.
+     - Open: no fast corner and no block timing run yet.
+   * - R43
+     - Internal power on QN would count a toggling cycle twice, because Q's table already holds the whole cycle
+       (136.3 fJ for rise plus fall in TLMAJ3's at typ), and an unconditional 42 fJ on CLK would do the same.
+     - high
+     - QN keeps no internal power, and the holding cycle goes on CLK under a ``when`` that is false whenever Q
+       toggles. If signoff cannot judge such a table, a 'tool:' row and the second simulation stand in.
+     - Covered. The condition is ``(Q&(F))|(!Q&!(F))`` with F the next_state, true exactly when Q equals the next
+       state for every pattern of both gates (gates-5.6), and QN has no internal_power group (gates-8.1).
+       OpenSTA's toggling cycle stays within 10% of ngspice (energy-3.1). signoff's arcs check judged every CLK table
+       at both corners, so no 'tool:' row was needed.
+   * - R44
+     - On a 50 ps grid, with the stated value one step above the shortest that passes, a gate whose table fails
+       below 105 ps, or whose edge lies between 150 and 175 ps or between 200 and 210 ps, is stated where signoff's
+       arcs check still finds it working 30% short of the stated value.
+     - high
+     - The zero-offset edge is searched to 10 ps, and the stating rule is tested with edges at 95, 120 and 160 ps.
+     - Covered. The deck bisects the table 7 times over 0 to 800 ps. The rule states 100, 120 and 160 ps for those
+       edges, each more than 30% above 0.7 of it (gates-4.6). signoff's arcs check finds TLMAJ3 disturbed at 112
+       ps against its stated 160 ps at typ_1p20V_25C and at 161 against 230 ps at slow_1p08V_125C, and TLSUM at
+       175 against 250 ps at typ.
+   * - R45
+     - With one time constant for the residue, TLSUM's ratio reaches 0.8 about 1.6 edges out, while signoff's arcs
+       check wants the gate disturbed at 0.7 of the stated value, at most 1.43 edges.
+     - high
+     - The stated value is the shortest 10 ps step at which every row holds. Where signoff then finds the gate
+       undisturbed 30% short of it, a 'tool:' row gives both figures and our own test, a row failing one step
+       below, stands in.
+     - TLSUM at slow_1p08V_125C is stated at 370 ps against a zero-offset edge of 220 ps, and signoff finds it
+       working at 259 ps. signoff/pending holds that item with a 'tool:' reason, and tests/gates.test (gates-9.1)
+       runs the truth-table bench one step below the stated value, where margin_ratio fails at both corners. The
+       rule itself is tested with rows met two steps above the edge (gates-4.7), rows that fail at clk_low_ps
+       (gates-4.8) and a seed from the committed Liberty file that still holds or has gone stale (gates-4.15).
+   * - R47
+     - CLK to Q at 0.8 V is about four times that at 1.2 V, so the projection that priced the reduced-supply
+       corners at their 1.2 V cost was about 1.4 times low.
+     - medium
+     - ``make bench-ci`` runs one scratch characterisation and truth-table search of TLMAJ3 at a provisional tt
+       0.8 V 25 C corner and an ss 0.72 V -40 C corner, and projects each corner at its own cost.
+     - BENCHCI_R47

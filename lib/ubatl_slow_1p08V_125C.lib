@@ -64,6 +64,10 @@ library (ubatl_slow_1p08V_125C) {
     index_1 ("0.02, 0.05, 0.15, 0.4");
     index_2 ("0.002, 0.006, 0.02, 0.06");
   }
+  power_lut_template (gate_clock_energy) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.05, 0.15, 0.4");
+  }
   lu_table_template (gate_constraint) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -369,7 +373,20 @@ library (ubatl_slow_1p08V_125C) {
           values ("0.444922");
         }
         fall_constraint (scalar) {
-          values ("0.3");
+          values ("0.23");
+        }
+      }
+      internal_power () {
+        when : "(Q&((B&C)|(A&C)|(A&B)))|(!Q&!((B&C)|(A&C)|(A&B)))";
+        rise_power (gate_clock_energy) {
+          values ( \
+            "0.00781538, 0.00756196, 0.00747047, 0.00820524" \
+          );
+        }
+        fall_power (gate_clock_energy) {
+          values ( \
+            "0.0279367, 0.0269507, 0.0255076, 0.0247594" \
+          );
         }
       }
     }
@@ -570,10 +587,10 @@ library (ubatl_slow_1p08V_125C) {
         }
         fall_power (gate_energy) {
           values ( \
-            "0.0560282, 0.0562081, 0.0564932, 0.0567254", \
-            "0.0548037, 0.0549717, 0.0552618, 0.0555004", \
-            "0.0533369, 0.0534986, 0.0538036, 0.0540314", \
-            "0.0534855, 0.0536443, 0.0539098, 0.0541564" \
+            "0.0560282, 0.0562082, 0.0564933, 0.0567264", \
+            "0.0548037, 0.0549718, 0.0552619, 0.0555004", \
+            "0.0533369, 0.0534987, 0.0538037, 0.0540314", \
+            "0.0534879, 0.0536467, 0.0539122, 0.0541594" \
           );
         }
       }
@@ -962,7 +979,20 @@ library (ubatl_slow_1p08V_125C) {
           values ("0.544453");
         }
         fall_constraint (scalar) {
-          values ("0.3");
+          values ("0.37");
+        }
+      }
+      internal_power () {
+        when : "(Q&((C&!K)|(B&!K)|(A&!K)|(A&B&C)))|(!Q&!((C&!K)|(B&!K)|(A&!K)|(A&B&C)))";
+        rise_power (gate_clock_energy) {
+          values ( \
+            "0.00706133, 0.00649969, 0.0056977, 0.00522445" \
+          );
+        }
+        fall_power (gate_clock_energy) {
+          values ( \
+            "0.0271966, 0.0270698, 0.0264185, 0.0255487" \
+          );
         }
       }
     }
@@ -1196,9 +1226,9 @@ library (ubatl_slow_1p08V_125C) {
         fall_power (gate_energy) {
           values ( \
             "0.0537058, 0.0538268, 0.0540645, 0.0543384", \
-            "0.0531483, 0.0532674, 0.0535166, 0.0537694", \
-            "0.0518477, 0.0519646, 0.0522126, 0.0524824", \
-            "0.0505143, 0.0506359, 0.0508836, 0.0511534" \
+            "0.0531483, 0.0532675, 0.0535167, 0.0537694", \
+            "0.0518478, 0.0519647, 0.0522127, 0.0524824", \
+            "0.050517, 0.0506385, 0.0508861, 0.0511564" \
           );
         }
       }

@@ -64,6 +64,10 @@ library (ubatl_typ_1p20V_25C) {
     index_1 ("0.02, 0.05, 0.15, 0.4");
     index_2 ("0.002, 0.006, 0.02, 0.06");
   }
+  power_lut_template (gate_clock_energy) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.05, 0.15, 0.4");
+  }
   lu_table_template (gate_constraint) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -369,7 +373,20 @@ library (ubatl_typ_1p20V_25C) {
           values ("0.280312");
         }
         fall_constraint (scalar) {
-          values ("0.2");
+          values ("0.16");
+        }
+      }
+      internal_power () {
+        when : "(Q&((B&C)|(A&C)|(A&B)))|(!Q&!((B&C)|(A&C)|(A&B)))";
+        rise_power (gate_clock_energy) {
+          values ( \
+            "0.00959231, 0.00928633, 0.00959261, 0.0115174" \
+          );
+        }
+        fall_power (gate_clock_energy) {
+          values ( \
+            "0.0336408, 0.0322016, 0.0307609, 0.0308948" \
+          );
         }
       }
     }
@@ -570,10 +587,10 @@ library (ubatl_typ_1p20V_25C) {
         }
         fall_power (gate_energy) {
           values ( \
-            "0.0684575, 0.0686738, 0.0690508, 0.0693254", \
-            "0.0667473, 0.0669476, 0.0673274, 0.0676124", \
-            "0.0658055, 0.0659922, 0.0663486, 0.0666354", \
-            "0.0681786, 0.0683524, 0.0686905, 0.0690124" \
+            "0.0684576, 0.0686739, 0.0690509, 0.0693254", \
+            "0.0667474, 0.0669477, 0.0673275, 0.0676124", \
+            "0.065806, 0.0659926, 0.0663491, 0.0666354", \
+            "0.068179, 0.0683511, 0.0686904, 0.0690114" \
           );
         }
       }
@@ -962,7 +979,20 @@ library (ubatl_typ_1p20V_25C) {
           values ("0.303281");
         }
         fall_constraint (scalar) {
-          values ("0.2");
+          values ("0.25");
+        }
+      }
+      internal_power () {
+        when : "(Q&((C&!K)|(B&!K)|(A&!K)|(A&B&C)))|(!Q&!((C&!K)|(B&!K)|(A&!K)|(A&B&C)))";
+        rise_power (gate_clock_energy) {
+          values ( \
+            "0.0088847, 0.00802727, 0.00713646, 0.00707099" \
+          );
+        }
+        fall_power (gate_clock_energy) {
+          values ( \
+            "0.0326562, 0.0323994, 0.0313433, 0.0306371" \
+          );
         }
       }
     }
@@ -1195,10 +1225,10 @@ library (ubatl_typ_1p20V_25C) {
         }
         fall_power (gate_energy) {
           values ( \
-            "0.0663708, 0.0665135, 0.0668174, 0.0671424", \
-            "0.0654511, 0.0655944, 0.0659024, 0.0662254", \
-            "0.0636121, 0.0637541, 0.0640686, 0.0644044", \
-            "0.0628157, 0.0629654, 0.0632806, 0.0635904" \
+            "0.0663709, 0.0665137, 0.0668175, 0.0671424", \
+            "0.0654513, 0.0655946, 0.0659026, 0.0662254", \
+            "0.0636127, 0.0637546, 0.0640691, 0.0644044", \
+            "0.0628186, 0.0629682, 0.0632816, 0.0635934" \
           );
         }
       }

@@ -129,12 +129,183 @@ test gates-4.3 {a search runs both ends and then its fixed steps} -body {
     list [llength [lsearch -all $lines tran]] [lsearch -inline $lines "while k lt *"]
 } -result {3 {while k lt 8}}
 
-test gates-4.4 {CLK low is one grid step above the least that passes (R30)} -body {
-    set good [dict create {top_errors low} 0 {lo low} 4 {hi low} 5]
+test gates-4.4 {the zero-offset edge is the least passing grid step} -body {
+    set good [dict create {top_errors low} 0 {lo low} 14 {hi low} 15]
     list [gates::low_result $good low x] \
         [gates_fails {gates::low_result [dict replace $good {top_errors low} 2] low x} {*still has 2 errors*}] \
-        [gates_fails {gates::low_result [dict replace $good {lo low} 3] low x} {*undecided*}]
-} -result {300 {1 1} {1 1}}
+        [gates_fails {gates::low_result [dict replace $good {lo low} 13] low x} {*undecided*}]
+} -result {150 {1 1} {1 1}}
+
+# The stated CLK low of a stand-in gate whose zero-offset table is right
+# from edge ps and whose rows hold from rows ps: the deck's bisection of
+# the table, then the rule. Returns {stated trials}.
+proc gates_stated {edge rows {promise 300} {seed ""}} {
+    set top [expr {$gates::low_top * $gates::low_grid_ps}]
+    set lo 0
+    set hi $gates::low_top
+    for {set step 0} {$step < $gates::low_steps} {incr step} {
+        set k [expr {($lo + $hi) / 2}]
+        if {$k * $gates::low_grid_ps >= $edge} { set hi $k } else { set lo $k }
+    }
+    set found [gates::low_result [dict create {top_errors low} 0 {lo low} $lo {hi low} $hi] low x]
+    set state [gates::low_start $found $promise $top $seed]
+    while {[dict get $state next] ne ""} {
+        lassign [dict get $state next] low kind
+        set failing {}
+        if {$low < $edge} {
+            lappend failing table
+        }
+        if {$low < $rows && ($kind eq "full" || 0111 in [dict get $state patterns])} {
+            lappend failing 0111
+        }
+        set state [gates::low_advance $state $failing]
+    }
+    return [list [dict get $state stated] [dict get $state tried]]
+}
+
+test gates-4.6 {edges at 95, 120 and 160 ps are stated where signoff finds the gate disturbed 30% short (R44)} -body {
+    lmap edge {95 120 160} {
+        set stated [lindex [gates_stated $edge $edge] 0]
+        list $stated [expr {0.7 * $stated < $edge}]
+    }
+} -result {{100 1} {120 1} {160 1}}
+
+test gates-4.7 {rows met two steps above the edge are stated there, and fail one step below (R45)} -body {
+    lassign [gates_stated 150 170] stated tried
+    list $stated [dict get $tried 160] [dict get $tried 150]
+} -result {170 0111 0111}
+
+test gates-4.8 {rows that fail at clk_low_ps are searched up to the top, and fail past it} -body {
+    list [lindex [gates_stated 150 460] 0] \
+        [gates_fails {gates_stated 150 900} {*0111 still fail at the top, 800 ps}]
+} -result {460 {1 1}}
+
+test gates-4.15 {a seed that still holds takes two trials, and a stale one is searched past} -body {
+    lmap {rows seed} {170 170 170 250 170 160 150 200 310 200} {
+        lassign [gates_stated 150 $rows 300 $seed] stated tried
+        list $stated [dict keys $tried]
+    }
+} -result {{170 {160 170}} {170 {240 190 160 170}} {170 {150 160 300 230 190 170}} {150 {190 160 150}}\
+    {310 {190 200 300 800 550 420 360 330 310}}}
+
+test gates-4.17 {the seed is the committed Liberty's CLK low, or none for a missing file or cell or where seeds are off} -body {
+    set folder [gates_case committed]
+    list [char::committed_low TLMAJ3 typ_1p20V_25C $folder] [char::committed_low TLMAJ3 slow_1p08V_125C $folder] \
+        [char::committed_low NOKIT typ_1p20V_25C $folder] \
+        [gates_fails {char::committed_low TLSUM typ_1p20V_25C $folder} {TLSUM CLK has 0 min_pulse_width*}] \
+        [apply {{} {
+            set saved $::char::seed_folder
+            set ::char::seed_folder ""
+            set value [char::committed_low TLMAJ3 typ_1p20V_25C]
+            set ::char::seed_folder $saved
+            set value
+        }}]
+} -result {300 {} {} {1 1} {}}
+
+test gates-4.16 {a garbled seed or one past the top fails} -body {
+    list [gates_fails {gates::low_start 150 300 800 x} {*seed 'x'*}] \
+        [gates_fails {gates::low_start 150 300 800 810} {*seed '810'*}]
+} -result {{1 1} {1 1}}
+
+test gates-4.9 {a full trial that fails only where the partial one passed moves the search up} -body {
+    set state [gates::low_start 150 300 800]
+    set state [gates::low_advance $state 0111]
+    set state [gates::low_advance [dict replace $state next {300 full}] 0111]
+    list [dict get $state lo] [dict get $state patterns] [dict get $state next]
+} -result {300 0111 {800 partial}}
+
+test gates-4.10 {a garbled edge or promise, or an edge past the top, fails} -body {
+    list [gates_fails {gates::low_start x 300 800} {*edge 'x'*}] \
+        [gates_fails {gates::low_start 150 -1 800} {*clk_low_ps '-1'*}] \
+        [gates_fails {gates::low_start 810 300 800} {*past the top*}]
+} -result {{1 1} {1 1} {1 1}}
+
+# Rows of a stand-in trial: schematic trials of 011 only (its class holds
+# 101 and 110), extracted trials as {offset f2 f3} turning over at margin V
+proc gates_trials {margin} {
+    return [list [list 0 0.1 0.1] [list [expr {$margin - 0.001}] 0.01 0.01] [list [expr {$margin + 0.001}] -0.01 -0.01]]
+}
+
+test gates-4.11 {a pattern fails just past each row's limit, the least of its class alone, and the table on one error} -body {
+    set gate [gates::gate TLMAJ3]
+    set limits [dict create errors 0 margin_T 0.02 margin_Tm1 0.02 ratio 0.8]
+    set schematic [dict create 011 [gates_trials 0.1] 001 [gates_trials 0.3]]
+    list [gates::low_failing $gate $limits 0 $schematic [dict create 011 [gates_trials 0.081] 101 [gates_trials 0.079]]] \
+        [gates::low_failing $gate $limits 0 $schematic [dict create 011 [gates_trials 0.079] 101 [gates_trials 0.081]]] \
+        [gates::low_failing $gate $limits 0 $schematic [dict create 011 [gates_trials 0.07] 101 [gates_trials 0.075]]] \
+        [gates::low_failing $gate $limits 0 $schematic [dict create 011 [gates_trials 0.075] 101 [gates_trials 0.07]]] \
+        [gates::low_failing $gate [dict replace $limits ratio 0.05] 1 $schematic [dict create 001 [gates_trials 0.019] 010 [gates_trials 0.021]]] \
+        [gates::low_failing $gate $limits "" $schematic {}]
+} -result {101 011 011 101 {table 001} {}}
+
+test gates-4.12 {a trial with no schematic search or an unsearched pattern fails} -body {
+    set gate [gates::gate TLMAJ3]
+    set limits [dict create errors 0 margin_T 0.02 margin_Tm1 0.02 ratio 0.8]
+    list [gates_fails {gates::low_failing $gate $limits 0 {} [dict create 011 [gates_trials 0.1]]} {*no schematic search for 011}] \
+        [gates_fails {gates::low_failing $gate $limits 0 {} [dict create 111 [gates_trials 0.1]]} {*111 is not searched}]
+} -result {{1 1} {1 1}}
+
+test gates-4.13 {row limits from the specification, and a missing or garbled row fails} -body {
+    set rows [ngspice::toml [file join $::tlsynth::root signoff ubatl.limits.toml] spec]
+    set garbled [lmap row $rows {
+        expr {[dict get $row figure] eq "truth_TLMAJ3.margin_ratio" ? [dict replace $row min x] : $row}}]
+    list [gates::row_limits TLMAJ3 $rows] \
+        [gates_fails {gates::row_limits NOKIT $rows} {*0 rows with a max on truth_NOKIT.errors*}] \
+        [gates_fails {gates::row_limits TLMAJ3 $garbled} {*the min of truth_TLMAJ3.margin_ratio is 'x'}]
+} -result {{errors 0 margin_T 0.02 margin_Tm1 0.02 ratio 0.8} {1 1} {1 1}}
+
+test gates-4.14 {a full trial runs the table and every searched pattern, a partial one its patterns from the last margins} -body {
+    set gate [gates::gate TLMAJ3]
+    set paths {h.spice x.spice s.spice}
+    list [gates::low_patterns $gate full 011] [gates::low_patterns $gate partial 011] \
+        [gates::low_representatives $gate {101 110 table}] \
+        [dict keys [gates::low_first_decks $gate typ_1p20V_25C 200 {table 101} $paths]] \
+        [dict keys [gates::low_first_decks $gate typ_1p20V_25C 200 table $paths]] \
+        [gates::low_extracted_deck $gate typ_1p20V_25C 200 table $paths {}] \
+        [regexp -line {^let x = 0.05$} [dict get [gates::low_first_decks $gate typ_1p20V_25C 200 101 $paths \
+            {011 {0.1 {}}}] schematic]]
+} -result {{table 001 010 011 100 101 110} 011 011 {schematic table} table {} 1}
+
+test gates-4.18 {a seed's bracket straddles its value by 25 ps, safe end first} -body {
+    list [lmap value [gates::seed_bracket setup 34.4] {format %.1f $value}] \
+        [gates::seed_bracket hold 140.6] [gates::seed_bracket high 280] \
+        [gates_fails {gates::seed_bracket setup x} {*seed 'x'*}] \
+        [gates_fails {gates::seed_bracket recovery 10} {*no seed bracket for 'recovery'}]
+} -result {{-59.4 -9.4 4.0} {165.6 115.6 4} {305 255 4} {1 1} {1 1}}
+
+test gates-4.19 {a seeded search takes its reference at the far safe end, then its own bracket} -body {
+    set lines [gates::search_lines k {tran} 1 -400 400 {-59.4 -9.4 4}]
+    list [llength [lsearch -all $lines tran]] [lsearch -inline $lines "while k lt *"] \
+        [lrange [lsearch -all -inline $lines {let x = *}] 1 3]
+} -result {4 {while k lt 4} {{let x = -400} {let x = -59.4} {let x = -9.4}}}
+
+test gates-4.20 {a bracket holds only where the safe end works and the unsafe end does not} -body {
+    lmap {safe unsafe} {1 0 0 0 1 1 0 1} {
+        gates::bracket_held [gates_search k $safe $unsafe -53.1 -50] k
+    }
+} -result {1 0 0 0}
+
+test gates-4.21 {a committed constraint in ps, or none for a missing file or cell} -body {
+    set folder [gates_case committed]
+    list [char::committed TLMAJ3 typ_1p20V_25C {B setup_rising rise_constraint} $folder] \
+        [char::committed TLMAJ3 slow_1p08V_125C {B setup_rising rise_constraint} $folder] \
+        [char::committed NOKIT typ_1p20V_25C {B setup_rising rise_constraint} $folder] \
+        [gates_fails {char::committed TLMAJ3 typ_1p20V_25C {Z setup_rising rise_constraint} $folder} {*0 pins named Z}]
+} -result {53.1 {} {} {1 1}}
+
+# Stand-in decks that print a search's records
+proc gates_search_deck {key safe unsafe} {
+    return "* stand-in search\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"measure safe_ok $key $safe\"\n\
+echo \"measure unsafe_ok $key $unsafe\"\necho \"measure a $key -50\"\necho \"measure b $key -47\"\n.endc\n.end\n"
+}
+
+test gates-4.22 {a seeded search whose bracket misses is run again over the whole bracket} -body {
+    set expected [dict create X.c.k [gates::search_records k] X.c.j [gates::search_records j]]
+    set jobs [list [list X.c.k [gates_search_deck k 0 0] - 7 [list k [gates_search_deck k 1 0] 10]] \
+        [list X.c.j [gates_search_deck j 1 0] - 7 [list j [gates_search_deck j 0 0] 10]]]
+    lassign [char::pool $jobs $expected] results seconds transients
+    list [dict get $results X.c.k {safe_ok k}] [dict get $results X.c.j {safe_ok j}] $transients
+} -result {1.0 1.0 24}
 
 test gates-4.5 {moving inputs that leave Q as it is fail} -body {
     set gate [gates::gate TLMAJ3]
@@ -155,6 +326,19 @@ test gates-5.1 {a sweep with a missing or negative delay fails} -body {
         [gates_fails {gates::sweep_results $gate [dict remove $records {q_d 011}]} *] \
         [gates_fails {gates::sweep_results $gate [dict replace $records {qn_s 011} -1e-12]} {*qn_s is -1e-12*}]
 } -result {{200.0 200.0 200.0 200.0} {1 1} {1 1}}
+
+test gates-5.4 {sweep energies in fJ, and a missing or negative one fails} -body {
+    set gate [gates::gate TLMAJ3]
+    set records [dict create]
+    foreach pattern [truth::patterns $gate] {
+        foreach name {toggle hold_rise hold_fall} value {7.4e-14 9e-15 3.2e-14} {
+            dict set records [list $name $pattern] $value
+        }
+    }
+    list [lmap value [dict get [gates::sweep_energies $gate $records] 011] {format %.1f $value}] \
+        [gates_fails {gates::sweep_energies $gate [dict remove $records {hold_fall 011}]} *] \
+        [gates_fails {gates::sweep_energies $gate [dict replace $records {hold_rise 011} -1e-16]} {*hold_rise energy is -1e-16*}]
+} -result {{74.0 9.0 32.0} {1 1} {1 1}}
 
 test gates-5.2 {a leakage state whose Q did not hold fails} -body {
     set gate [gates::gate TLMAJ3]
@@ -280,6 +464,49 @@ test gates-7.2 {a setup just past the bracket fails the search} -body {
         {search: still works at the unsafe end*}
 } -result {1 1}
 
+# CLK's holding-cycle energy: the grid's pattern (001) scaled to the mean
+# of every pattern, less the leakage. By hand at the first CLK slew: the
+# grid's rise values 44, 44, 46 and 46 fJ average 45 fJ, the sweep's mean
+# is 42 against 44 for 001, so 45 * 42 / 44 = 42.954545 fJ, less
+# 1000 pW * 1.2 ns = 1.2e-3 fJ. CLK low at the last slew: 22.5 * 33 / 36 fJ, less the same.
+test gates-5.5 {the holding cycle's energy over CLK slew, scaled to the mean pattern} -body {
+    set gate [gates::gate TLMAJ3]
+    set corner typ_1p20V_25C
+    set ::char::figures(X,$corner,energies) [dict create 000 {70 40 30} 001 {72 44 36}]
+    set ::char::figures(X,$corner,slow) [list {000 011 001 001} {} 3]
+    set results [dict create]
+    foreach index {0 1 2 3} {
+        foreach load {0 1 2 3} value {44e-15 44e-15 46e-15 46e-15} {
+            dict set results X.$corner.slow$index [list hold_rise $load] $value
+            dict set results X.$corner.slow$index [list hold_fall $load] [expr {$value / 2}]
+        }
+    }
+    lassign [char::clock_energy $results X $corner 1000] rise fall
+    list [format %.9f [lindex $rise 0]] [format %.9f [lindex $fall 3]] \
+        [gates_fails {char::clock_energy [dict remove $results X.$corner.slow2] X $corner 1000} *]
+} -result {0.042953345 0.020623800 {1 1}}
+
+test gates-5.6 {CLK's energy condition holds exactly when Q equals the next state} -body {
+    lmap cell {TLMAJ3 TLSUM} {
+        set gate [gates::gate $cell]
+        set when [gates::hold_when $gate]
+        set wrong 0
+        foreach pattern [truth::patterns $gate] {
+            foreach q {0 1} {
+                set values [list Q $q]
+                foreach input [gates::inputs $gate] bit [split $pattern ""] {
+                    lappend values $input $bit
+                }
+                set test [string map {& && | ||} [string map $values $when]]
+                if {[expr $test] != ($q == [gates::expected $gate $pattern])} {
+                    incr wrong
+                }
+            }
+        }
+        set wrong
+    }
+} -result {0 0}
+
 # Liberty cell
 
 proc gates_figures {gate} {
@@ -288,7 +515,7 @@ proc gates_figures {gate} {
         leakage {c0_000_q0 {!CLK&!A&!B&!C&!Q 800} c1_111_q1 {CLK&A&B&C&Q 1400}} \
         capacitance {CLK {0.0266 0.0265} A {0.0027 0.0026} B {0.0028 0.0027} C {0.0027 0.0026}} \
         fast_patterns {q_rise {111 250} q_fall {000 217} qn_rise {000 296} qn_fall {111 176}} \
-        energy [list $table $table]]
+        energy [list $table $table] clock_energy {{0.0096 0.0093 0.0096 0.0115} {0.0336 0.0322 0.0308 0.0309}}]
     foreach which {slow fast} {
         foreach arc {q_rise q_fall qn_rise qn_fall} {
             dict set figures $which $arc [list $table $table]
@@ -300,7 +527,7 @@ proc gates_figures {gate} {
     return $figures
 }
 
-test gates-8.1 {the cell: ff group, three arcs an output, constraints under their side state, pulse widths} -body {
+test gates-8.1 {the cell: ff group, three arcs an output, constraints under their side state, pulse widths, CLK's holding energy} -body {
     set gate [gates::gate TLMAJ3]
     set text [liberty::library case {} [list [gates::liberty_cell $gate [gates_figures $gate]]]]
     set folder [scratch gates_cell]
@@ -314,5 +541,54 @@ test gates-8.1 {the cell: ff group, three arcs an output, constraints under thei
     list [liberty::attribute [lindex [liberty::children $cell "ff *"] 0] next_state] $whens \
         [liberty::attribute $setup when] [liberty::values [lindex [liberty::children $setup "fall_constraint *"] 0]] \
         [truth::stated_low TLMAJ3 [file join $folder case.lib]] \
-        [liberty::attribute $cell cell_leakage_power]
-} -result {(B&C)|(A&C)|(A&B) {{} A&B&C !A&!B&!C} !B&C 0.0188 200 1100}
+        [liberty::attribute $cell cell_leakage_power] \
+        [liberty::attribute [lindex [liberty::children [lindex [liberty::children $cell "pin (CLK)"] 0] "internal_power*"] 0] when] \
+        [llength [liberty::children [lindex [liberty::children $cell "pin (QN)"] 0] "internal_power*"]]
+} -result {(B&C)|(A&C)|(A&B) {{} A&B&C !A&!B&!C} !B&C 0.0188 200 1100 (Q&((B&C)|(A&C)|(A&B)))|(!Q&!((B&C)|(A&C)|(A&B))) 0}
+
+# Stand-in for signoff's pulse-width check where it finds the gate
+# undisturbed 30% short of its stated CLK low (R45): the truth-table bench
+# on the extracted gate one grid step below the stated value must fail a row
+
+proc gates_rows_failing {cell corner low} {
+    set folder [scratch gates_rows_$cell.$corner]
+    set header [file join $folder header.spice]
+    write_text $header [ngspice::header $corner]
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [char::netlist $cell] SIGNOFF_DIR $folder \
+            SIGNOFF_CORNER $corner SIGNOFF_VDD [dict get [ngspice::corner $corner] vdd] SIGNOFF_CLK_LOW_PS $low] {
+        set ::env($name) $value
+    }
+    set status [catch {truth::run $cell "" [file join $::tlsynth::root specs [string tolower $cell].spec] \
+        [file join $::tlsynth::root spice $cell.spice]} figures]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    array set ::env $saved
+    if {$status} {
+        error $figures
+    }
+    set limits [gates::row_limits $cell [ngspice::toml [file join $::tlsynth::root signoff ubatl.limits.toml] spec]]
+    set failing {}
+    if {[dict get $figures errors] > [dict get $limits errors]} {
+        lappend failing errors
+    }
+    foreach row {margin_T margin_Tm1} {
+        if {[lindex [dict get $figures $row] 1] < [dict get $limits $row]} {
+            lappend failing $row
+        }
+    }
+    if {[lindex [dict get $figures ratio] 1] < [dict get $limits ratio]} {
+        lappend failing margin_ratio
+    }
+    puts [format "%s at %s, CLK low %d ps: errors %d, margin_T %.1f mV, margin_Tm1 %.1f mV, margin_ratio %.4f at %s: %s" \
+        $cell $corner $low [dict get $figures errors] [expr {1000 * [lindex [dict get $figures margin_T] 1]}] \
+        [expr {1000 * [lindex [dict get $figures margin_Tm1] 1]}] {*}[lreverse [dict get $figures ratio]] \
+        [expr {[llength $failing] ? "fails [join $failing {, }]" : "every row holds"}]]
+    return $failing
+}
+
+test gates-9.1 {TLSUM fails a truth-table row one step below its stated CLK low, at both corners} -body {
+    lmap corner {typ_1p20V_25C slow_1p08V_125C} {
+        set stated [truth::stated_low TLSUM [file join $::tlsynth::root build lib ubatl_$corner.lib]]
+        expr {[llength [gates_rows_failing TLSUM $corner [expr {$stated - $gates::low_grid_ps}]]] > 0}
+    }
+} -result {1 1}

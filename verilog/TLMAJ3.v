@@ -31,7 +31,7 @@ module TLMAJ3 (
         $setuphold (posedge CLK, posedge C, 0.034375, 0.053125);
         $setuphold (posedge CLK, negedge C, 0.021875, 0.140625);
         $width (posedge CLK, 0.280312);
-        $width (negedge CLK, 0.2);
+        $width (negedge CLK, 0.16);
     endspecify
 endmodule
 `endcelldefine

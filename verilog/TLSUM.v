@@ -33,7 +33,7 @@ module TLSUM (
         $setuphold (posedge CLK, posedge K, 0.053125, 0.021875);
         $setuphold (posedge CLK, negedge K, 0.003125, 0.146875);
         $width (posedge CLK, 0.303281);
-        $width (negedge CLK, 0.2);
+        $width (negedge CLK, 0.25);
     endspecify
 endmodule
 `endcelldefine

@@ -92,6 +92,9 @@ describes it and its results. `tclsh benches/truthclock.tcl` runs the study behi
 NAME_joint_excess: two deciding inputs late together against the single-input values in the Liberty file
 (doc/characterisation.md, Joint setup and hold).
 
+`tclsh benches/energy.tcl` sets OpenSTA's power of one gate, in a cycle in which Q toggles and in one in which it
+holds, beside ngspice runs of the extracted gate over every pattern (doc/gates.md, Energy).
+
 `tclsh benches/precharge.tcl` runs the bench on a gate with devices added to its sense nodes, the runs that sized
 the sense PMOS (doc/gates.md, Sense PMOS).
 

@@ -61,7 +61,8 @@ kohm, pW for leakage and pJ for internal energy. Every cell has the pg_pins VDD 
 | table | cells | index_1 | index_2 |
 |---|---|---|---|
 | delay and slew, internal energy | INV_X1 | input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns | load 0.001, 0.004, 0.012, 0.035, 0.1 pF |
-| CLK to Q and QN, internal energy | threshold gates | CLK slew 0.02, 0.05, 0.15, 0.4 ns | load 0.002, 0.006, 0.02, 0.06 pF |
+| CLK to Q and QN, internal energy on Q | threshold gates | CLK slew 0.02, 0.05, 0.15, 0.4 ns | load 0.002, 0.006, 0.02, 0.06 pF |
+| internal energy on CLK | threshold gates | CLK slew 0.02, 0.05, 0.15, 0.4 ns | |
 | setup, hold | threshold gates | CLK slew 0.05 ns | data slew 0.05 ns |
 
 TAP has no signal pin and no Liberty cell, which signoff notes.
@@ -83,8 +84,9 @@ runs, and TLMAJ3's QN slew at slow_1p08V_125C, 0.15 ns and 2 fF was still 2.2 ps
 
 **Pattern sweep.** CLK to Q depends strongly on the pattern, because the sense amplifier resolves slowly when the
 sum is near T. One transient for each pattern, after the strongest opposite pattern, measures both edges of Q and
-QN at the middle grid point (0.05 ns CLK slew, 6 fF on each output). The sweep picks, for each output edge, the
-slowest and the fastest pattern that makes that edge. Equal delays go to the first pattern in binary order.
+QN at the middle grid point (0.05 ns CLK slew, 6 fF on each output), and the pattern then runs once more, a cycle
+in which Q holds, for the energy below. The sweep picks, for each output edge, the slowest and the fastest pattern
+that makes that edge. Equal delays go to the first pattern in binary order.
 
 **CLK to Q tables.** Each output edge has two arcs with full 4 by 4 delay and slew tables. The arc with no `when`
 holds the slowest pattern, because signoff compares a table with the slowest side state that its condition
@@ -101,16 +103,30 @@ state in which Q switches: for setup the old data is captured in the first cycle
 and for hold the new data is captured first, the old data is held at the edge and the new data returns after it.
 A trial works when Q and QN reach their new rails, stay past the crossing, and CLK to Q is pushed out by at most
 1% against the trial at the safe end of the bracket. That is the definition of signoff's arcs check, which must
-find the gate working at the stated value and disturbed 30% short of it. Each search is one ngspice run that
-tries both ends of a bracket of -400 to 400 ps (data time against CLK) and then halves it 8 times, to 3.1 ps. An
-end that does not behave as that end must fails the run. The stated value is the last working point.
+find the gate working at the stated value and disturbed 30% short of it. Each search is one ngspice run. Where
+the committed Liberty file holds the constraint, the run takes its reference delays at the safe end of the whole
+bracket (-400 or 400 ps of data time against CLK), then tries both ends of a bracket 25 ps either side of the
+committed value and halves it 4 times, to 3.1 ps, 7 transients in all. Where an end of that bracket does not
+behave as that end must, because the cell or the characteriser changed, the search runs again over the whole
+bracket, both ends and 8 halvings, to the same 3.1 ps. A new cell has no committed value and runs the whole
+bracket at once. An end of the whole bracket that does not behave fails the run. The stated value is the last
+working point.
 
 **Pulse widths.** The shortest CLK high comes from the same kind of search, on the slowest pattern that sets the
-gate followed by the slowest that clears it. The stated CLK low is a search on the extracted truth table at zero
-offset, every pattern after both histories, on the truth-table bench's clock: CLK low on a 50 ps grid, the table
-right at 800 ps and 4 bisection steps, taking 0 ps as wrong. The value stated is one 50 ps step above the shortest
-that passes, so that signoff sees the gate disturbed 30% short of it. The spec row NAME_clk_low holds it at or
-below the corner's clk_low_ps, and the truth-table bench runs that gate's margin trials at it.
+gate followed by the slowest that clears it, seeded in the same way. The stated CLK low is the shortest CLK low at which every truth-table
+row of the gate holds, found on the truth-table bench's clock in two steps. First the extracted table at zero
+offset, every pattern after both histories, is searched on a 10 ps grid: right at 800 ps, 0 ps taken as wrong, and
+7 bisection steps, which leave the edge to one grid step. Then the bench's margin rows (errors, margin_T,
+margin_Tm1 and margin_ratio, with the limits of signoff/ubatl.limits.toml) are tried at the edge with every
+pattern. Where a row fails, only the pattern of least ratio in each failing weight class is searched further, by
+halving on the 10 ps grid between the last failing step and the corner's clk_low_ps (or 800 ps, where they fail
+at clk_low_ps too). The step found is then tried again with every pattern, and the first step at which every row
+holds is stated. A partial step starts its schematic search from the margins of the step before, with 5 trials in
+place of 8. Where the committed Liberty file states a CLK low, the search tries every pattern one step below it and
+then at it, and states it again where the first fails and the second holds. Otherwise it goes on from what those
+two trials showed. The rows of TLSUM hold only well above its zero-offset edge (design review R35), because the table at
+zero offset does not see the margin that an incomplete precharge costs. The spec row NAME_clk_low holds the stated
+value at or below the corner's clk_low_ps, and the truth-table bench runs that gate's margin trials at it.
 
 **Leakage** is stated for every state of CLK, the inputs and Q. Each state is its own instance in one operating
 point, held by nodesets on SL, SR, the latch and the outputs, and the run fails if Q did not hold. With CLK high
@@ -119,12 +135,25 @@ the capture, where a floating sense node would show. Power is counted from every
 cell_leakage_power is the mean.
 
 **Pin capacitance** is the charge each input takes on its edges over VDD, with CLK low, and CLK's over a capture.
-**Internal energy** sits on Q with related pin CLK: rise_power is the energy from VDD and VNW over the cycle in
-which Q rises, fall_power over the cycle in which it falls, each less the C VDD^2 of the load it charges and the
-mean leakage over the cycle. signoff's energy check passes this at both corners (for TLSUM at typ_1p20V_25C, 20 ps
-and 2 fF, 132 fJ for rise plus fall against 65.53 fJ for one cycle in its run). Note that a cycle in which Q holds
-costs nearly as much, because the amplifier precharges and decides on every cycle, and the CLK pin has no
-internal_power group, so a power tool that reads the file counts only the cycles in which Q switches.
+
+**Internal energy.** The amplifier precharges and decides on every cycle, so a cycle in which Q holds costs more
+than half of one in which it toggles. Q carries the toggling cycle with related pin CLK: rise_power is the energy
+from VDD and VNW over the cycle in which Q rises, fall_power over the cycle in which it falls, each less the
+C VDD^2 of the load it charges and the mean leakage over the cycle. CLK carries the holding cycle, under the
+condition `(Q&(F))|(!Q&!(F))` with F the next_state, which is false whenever Q toggles. Its rise_power is the
+energy of the holding cycle's CLK high and its fall_power that of its CLK low, as tables over CLK slew. QN has no
+internal energy, because OpenSTA adds the pins and would count a toggling cycle twice.
+
+The holding cycle's energy depends on the pattern (TLSUM 37.1 to 44.6 fJ at typ_1p20V_25C and 6 fF), so the pattern
+sweep runs every pattern a third cycle and the CLK table gives the mean over every pattern. The grid's slowest
+pattern gives the slope over CLK slew: its holding cycle, run once more at the end of each grid transient and
+averaged over the loads, is scaled by the sweep's mean over every pattern against its own value.
+
+OpenSTA evaluates a `when` from the static probabilities of the pins, so a power run with propagated activities
+takes Q and the next state as independent (doc/gates.md, Energy). With the
+activities of one toggling or one holding cycle set on Q and the inputs, `tclsh benches/energy.tcl` compares
+OpenSTA's report_power of one instance with ngspice runs of the extracted gate that cycle through every pattern
+(doc/gates.md, Energy).
 
 ### Joint setup and hold
 
@@ -133,7 +162,9 @@ that neither turns alone. benches/joint.tcl, run by signoff as the benches joint
 corner, moves two deciding inputs together and searches setup and hold for each data edge in the same way as the
 characteriser, at the middle grid point. The pair is the one found by char/sides.tcl: two inputs that must both
 rise to change Q, with the least schematic margin (TLMAJ3: B and C from 000 to 011; TLSUM: A and B from 0011 to
-1111). The falling edge moves them back. The excess is the joint value less the greater of the two inputs' single
+1111). The falling edge moves them back. Each search first tries a bracket from the greater of the two inputs'
+single values to 50 ps past it, with its reference at the safe end of the whole bracket, and runs the whole bracket
+where an end of that one does not behave. The excess is the joint value less the greater of the two inputs' single
 values in the corner's Liberty file, and the figure excess_ps is the worst of the four. Its row holds it to the
 clock uncertainty that the block's constraints apply.
 

@@ -144,10 +144,43 @@ middle grid point (0.05 ns CLK slew, 6 fF):
 | setup, worst input and edge | 34.4 ps | 34.4 ps | 53.1 ps | 56.2 ps |
 | hold, worst input and edge | 140.6 ps | 225.0 ps | 146.9 ps | 234.4 ps |
 | shortest CLK high | 280.3 ps | 444.9 ps | 303.3 ps | 544.5 ps |
-| stated CLK low | 200 ps | 300 ps | 200 ps | 300 ps |
+| stated CLK low | 160 ps | 230 ps | 250 ps | 370 ps |
+| zero-offset table right from | 150 ps | 220 ps | 150 ps | 220 ps |
 | joint excess, worst edge | 18.8 ps | 25.0 ps | 28.1 ps | 40.6 ps |
 
 The hold times are long because the disturbance that counts is 1% of CLK to Q, and a data edge while the amplifier
 is still resolving a sum near T slows it that much. The fastest output edge at each corner (TLSUM's QN falling,
 169.5 ps at typ and 272.6 ps at slow) is longer than the longest hold (146.9 and 234.4 ps). Whether a block meets
 hold with the 50 ps of clock uncertainty is for the block's timing run.
+
+## Energy
+
+The amplifier precharges and decides on every cycle, so a gate draws more than half of a toggling cycle's energy
+in a cycle in which Q holds, and the clock driver spends C VDD^2 on the CLK pin on every cycle. The Liberty files
+put the toggling cycle on Q and the holding cycle on CLK, under a condition that is false whenever Q toggles
+(doc/characterisation.md, Internal energy).
+
+The table is from `tclsh benches/energy.tcl` in this checkout on 2026-12-20, after `make lib`, with 6 fF on Q and QN
+and a CLK slew of 0.05 ns. The ngspice columns are the mean energy from VDD and VNW of the extracted gate over a run
+that toggles Q on every cycle through every setting and clearing pattern, and over a run that holds every pattern
+for a second cycle, with a clock period of 2 ns at typ_1p20V_25C and 3 ns at slow_1p08V_125C. The OpenSTA columns
+are report_power of one instance at the same period, loads and CLK slew, times the period, with the activities of
+one toggling or one holding cycle. The CLK pin's capacitance is the Liberty file's, and its C VDD^2 is drawn from
+the clock driver's supply, not the gate's.
+
+| cell | corner | toggling, ngspice | toggling, OpenSTA | holding, ngspice | holding, OpenSTA | CLK pin | CLK C VDD^2 |
+|---|---|---|---|---|---|---|---|
+| TLMAJ3 | typ_1p20V_25C | 74.2 fJ | 75.1 fJ | 41.2 fJ | 41.5 fJ | 26.63 fF | 38.3 fJ |
+| TLMAJ3 | slow_1p08V_125C | 60.9 fJ | 61.7 fJ | 34.3 fJ | 34.5 fJ | 25.75 fF | 30.0 fJ |
+| TLSUM | typ_1p20V_25C | 72.9 fJ | 73.5 fJ | 40.2 fJ | 40.4 fJ | 26.64 fF | 38.4 fJ |
+| TLSUM | slow_1p08V_125C | 59.8 fJ | 60.0 fJ | 33.4 fJ | 33.6 fJ | 25.68 fF | 29.9 fJ |
+
+tests/energy.test (energy-3.1) holds every OpenSTA figure within 10% of its ngspice figure. Before the CLK table
+was added, OpenSTA gave 0.003 fJ for TLMAJ3's holding cycle at typ_1p20V_25C. The spread of each cycle's energy over
+the patterns is in doc/timing.md (TLSUM's holding cycle 37.1 to 44.6 fJ at typ_1p20V_25C).
+
+Note that OpenSTA evaluates the CLK table's condition from the static probabilities of Q and the inputs, and with
+propagated activities it takes Q and the next state as independent. With both at a duty of one half it counts the
+holding energy on half the cycles, whatever the toggle rate, so a block whose gates toggle on fewer than half the
+cycles gets too little holding energy and one that toggles more gets too much. The figures above set the
+activities of one cycle explicitly.

@@ -1,7 +1,6 @@
 # Threshold gate timing
 
-Written by char/char.tcl (`make lib`) on 2026-12-20 from ngspice runs on the extracted cells, and copied here by
-`make views`. The method is in doc/characterisation.md.
+Written by char/char.tcl (`make lib`) on 2026-12-20 from ngspice runs on the extracted cells, and copied here by `make views`. The method is in doc/characterisation.md.
 
 ## TLMAJ3
 
@@ -33,7 +32,16 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | B | !A&C | 34.4 | 21.9 | 53.1 | 140.6 |
 | C | !A&B | 34.4 | 21.9 | 53.1 | 140.6 |
 
-Shortest CLK high 280.3 ps, stated CLK low 200 ps. Leakage 779 to 1423 pW over 32 states.
+Shortest CLK high 280.3 ps, stated CLK low 160 ps. Leakage 779 to 1423 pW over 32 states.
+
+The zero-offset table is right from 150 ps (10 ps grid), and the truth-table rows were tried at 150 ps fails at 100, 110; 160 ps passes.
+
+| energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
+|---|---|---|---|
+| cycle in which Q toggles | 74.2 | 71.7 | 75.6 |
+| cycle in which Q holds | 41.5 | 39.3 | 42.5 |
+
+CLK pin 26.63 fF, so a clock driver spends 38.3 fJ a cycle on it (C VDD^2).
 
 ### slow_1p08V_125C
 
@@ -63,7 +71,16 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | B | !A&C | 34.4 | 18.8 | 81.2 | 225.0 |
 | C | !A&B | 34.4 | 18.8 | 81.2 | 225.0 |
 
-Shortest CLK high 444.9 ps, stated CLK low 300 ps. Leakage 3343 to 3668 pW over 32 states.
+Shortest CLK high 444.9 ps, stated CLK low 230 ps. Leakage 3343 to 3668 pW over 32 states.
+
+The zero-offset table is right from 220 ps (10 ps grid), and the truth-table rows were tried at 220 ps fails at 110; 230 ps passes.
+
+| energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
+|---|---|---|---|
+| cycle in which Q toggles | 60.9 | 58.9 | 62.0 |
+| cycle in which Q holds | 34.5 | 32.7 | 35.3 |
+
+CLK pin 25.75 fF, so a clock driver spends 30.0 fJ a cycle on it (C VDD^2).
 
 ## TLSUM
 
@@ -104,7 +121,16 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | C | A&B&K | 40.6 | 31.2 | 43.8 | 100.0 |
 | K | !A&B&C | 53.1 | 3.1 | 21.9 | 146.9 |
 
-Shortest CLK high 303.3 ps, stated CLK low 200 ps. Leakage 688 to 1515 pW over 64 states.
+Shortest CLK high 303.3 ps, stated CLK low 250 ps. Leakage 688 to 1515 pW over 64 states.
+
+The zero-offset table is right from 150 ps (10 ps grid), and the truth-table rows were tried at 240 ps fails at 1101; 250 ps passes.
+
+| energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
+|---|---|---|---|
+| cycle in which Q toggles | 73.1 | 69.5 | 78.2 |
+| cycle in which Q holds | 40.4 | 37.1 | 44.6 |
+
+CLK pin 26.64 fF, so a clock driver spends 38.4 fJ a cycle on it (C VDD^2).
 
 ### slow_1p08V_125C
 
@@ -143,5 +169,14 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | C | A&B&K | 37.5 | 31.2 | 65.6 | 162.5 |
 | K | !A&B&C | 56.2 | -3.1 | 31.2 | 234.4 |
 
-Shortest CLK high 544.5 ps, stated CLK low 300 ps. Leakage 3323 to 3688 pW over 64 states.
+Shortest CLK high 544.5 ps, stated CLK low 370 ps. Leakage 3323 to 3688 pW over 64 states.
+
+The zero-offset table is right from 220 ps (10 ps grid), and the truth-table rows were tried at 360 ps fails at 0111; 370 ps passes.
+
+| energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
+|---|---|---|---|
+| cycle in which Q toggles | 60.0 | 57.3 | 63.8 |
+| cycle in which Q holds | 33.6 | 31.0 | 36.9 |
+
+CLK pin 25.68 fF, so a clock driver spends 29.9 fJ a cycle on it (C VDD^2).
 
