@@ -240,7 +240,7 @@ proc char::threshold_first {cell corner} {
                     [expr {2 + $gates::steps}]]
                 set seed [committed $cell $corner [list $input ${kind}_rising ${edge}_constraint]]
                 if {$seed eq ""} {
-                    lappend jobs [list $prefix.$key {*}[lindex $full 0] [gates::search_records $key] [lindex $full 1]]
+                    lappend jobs [list $prefix.$key [lindex $full 0] [gates::search_records $key] [lindex $full 1]]
                     continue
                 }
                 set bracket [gates::seed_bracket $kind $seed]

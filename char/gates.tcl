@@ -303,38 +303,32 @@ proc gates::sweep_records {gate} {
     return $expected
 }
 
-# Sweep energies: dict of pattern to {toggle hold_rise hold_fall} in fJ
-proc gates::sweep_energies {gate records} {
+# Sweep records of names by pattern, scaled: dict of pattern to values.
+# A missing, zero or negative record fails.
+proc gates::sweep_values {gate records names scale unit} {
     set result [dict create]
     foreach pattern [truth::patterns $gate] {
         set values {}
-        foreach name {toggle hold_rise hold_fall} {
+        foreach name $names {
             set value [dict get $records [list $name $pattern]]
             if {$value <= 0} {
-                fail "[dict get $gate name] pattern $pattern: $name energy is $value J"
+                fail "[dict get $gate name] pattern $pattern: $name is $value $unit"
             }
-            lappend values [expr {$value * 1e15}]
+            lappend values [expr {$value * $scale}]
         }
         dict set result $pattern $values
     }
     return $result
 }
 
+# Sweep energies: dict of pattern to {toggle hold_rise hold_fall} in fJ
+proc gates::sweep_energies {gate records} {
+    return [sweep_values $gate $records {toggle hold_rise hold_fall} 1e15 J]
+}
+
 # Sweep results: dict of pattern to {q_d q_s qn_d qn_s} in ps
 proc gates::sweep_results {gate records} {
-    set result [dict create]
-    foreach pattern [truth::patterns $gate] {
-        set values {}
-        foreach name {q_d q_s qn_d qn_s} {
-            set value [dict get $records [list $name $pattern]]
-            if {$value <= 0} {
-                fail "[dict get $gate name] pattern $pattern: $name is $value s"
-            }
-            lappend values [expr {$value * 1e12}]
-        }
-        dict set result $pattern $values
-    }
-    return $result
+    return [sweep_values $gate $records {q_d q_s qn_d qn_s} 1e12 s]
 }
 
 # Slowest or fastest pattern of an output edge: {pattern delay_ps}. Q

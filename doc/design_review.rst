@@ -315,8 +315,10 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - medium
      - None was made for the case itself. Since each gate's trials run at its own stated CLK low (R30), 200 ps at
        typ, the healthy extracted margin at T is 152.2 mV against the schematic's 162.6 mV.
-     - signoff's fault run: with the half-width finger margin_ratio is 0.5430 at typ_1p20V_25C and 0.4996 at
-       slow_1p08V_125C, so the fault is caught at both corners.
+     - signoff's fault run: with the half-width finger margin_ratio is 0.7714 at typ_1p20V_25C and 0.6353 at
+       slow_1p08V_125C at the CLK low of R44 and R45 (160 and 230 ps), so the fault is caught at both corners, at
+       typ with 0.03 to spare. At 160 ps the schematic reference (142.7 mV at T) again sits under the healthy
+       extracted margin (163.9 mV). At 200 ps the ratio had been 0.5430 and 0.4996.
    * - R35
      - At the stated CLK low that the zero-offset table gave (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C,
        the table right from 150 and 250 ps on a 50 ps grid), the extracted TLSUM kept 0.6348 of its schematic

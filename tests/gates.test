@@ -307,6 +307,20 @@ test gates-4.22 {a seeded search whose bracket misses is run again over the whol
     list [dict get $results X.c.k {safe_ok k}] [dict get $results X.c.j {safe_ok j}] $transients
 } -result {1.0 1.0 24}
 
+test gates-4.23 {constraint and CLK high searches run the whole bracket without a seed, and the seed's with one} -body {
+    set ::char::side_states [sides::read]
+    set saved $::char::seed_folder
+    set result {}
+    foreach folder [list "" [file join $::tlsynth::root lib]] {
+        set ::char::seed_folder $folder
+        set job [lsearch -inline -index 0 [char::threshold_first TLMAJ3 typ_1p20V_25C] TLMAJ3.typ_1p20V_25C.B_setup_rise]
+        set lines [split [lindex $job 1] "\n"]
+        lappend result [llength $job] [lindex $job 3] [lsearch -inline $lines "while k lt *"]
+    }
+    set ::char::seed_folder $saved
+    set result
+} -result {4 10 {while k lt 8} 5 7 {while k lt 4}}
+
 test gates-4.5 {moving inputs that leave Q as it is fail} -body {
     set gate [gates::gate TLMAJ3]
     gates_fails {gates::constraint_deck $gate typ_1p20V_25C x.spice k A {B 1 C 1} setup rise} {*leaves Q as it is}
@@ -337,7 +351,7 @@ test gates-5.4 {sweep energies in fJ, and a missing or negative one fails} -body
     }
     list [lmap value [dict get [gates::sweep_energies $gate $records] 011] {format %.1f $value}] \
         [gates_fails {gates::sweep_energies $gate [dict remove $records {hold_fall 011}]} *] \
-        [gates_fails {gates::sweep_energies $gate [dict replace $records {hold_rise 011} -1e-16]} {*hold_rise energy is -1e-16*}]
+        [gates_fails {gates::sweep_energies $gate [dict replace $records {hold_rise 011} -1e-16]} {*hold_rise is -1e-16 J}]
 } -result {{74.0 9.0 32.0} {1 1} {1 1}}
 
 test gates-5.2 {a leakage state whose Q did not hold fails} -body {
@@ -465,7 +479,7 @@ test gates-7.2 {a setup just past the bracket fails the search} -body {
 } -result {1 1}
 
 # CLK's holding-cycle energy: the grid's pattern (001) scaled to the mean
-# of every pattern, less the leakage. By hand at the first CLK slew: the
+# of every pattern, less the leakage. Worked out at the first CLK slew: the
 # grid's rise values 44, 44, 46 and 46 fJ average 45 fJ, the sweep's mean
 # is 42 against 44 for 001, so 45 * 42 / 44 = 42.954545 fJ, less
 # 1000 pW * 1.2 ns = 1.2e-3 fJ. CLK low at the last slew: 22.5 * 33 / 36 fJ, less the same.

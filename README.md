@@ -36,8 +36,9 @@ with `--only` to the checks that apply to a gate with no Liberty or block, so it
 (doc/generality.md). `make study-gates` runs the offline sweep of 60 gates at both 1.2 V corners behind the
 synthesiser's decision, fan-in and weight limits, and writes doc/study-gates.csv, doc/study-gates.md and synth/limits.tcl.
 
-`make bench-ci` runs every stage of `make test` on two cores and writes the times to doc/bench-ci.md. It is a
-benchmark, not part of CI.
+`make bench-ci` runs every stage of `make test` on two cores, runs TLMAJ3 alone at two provisional reduced-supply
+corners (benches/benchci-corners.toml), and writes the times and a projection of the whole first release on two
+cores to doc/bench-ci.md. It is a benchmark, not part of CI.
 
 ## Tools
 

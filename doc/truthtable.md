@@ -100,38 +100,37 @@ has settled.
 
 ## Results
 
-From `signoff run -j 8 signoff/ubatl.toml` on 2026-12-20, on the change that runs each gate's trials at its own
-stated CLK low (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C). Margins in mV, schematic then extracted.
+From `signoff run -j 6 signoff/ubatl.toml` on 2026-12-20, on the change that states each gate's CLK low where every
+truth-table row holds (160 and 230 ps for TLMAJ3, 250 and 370 ps for TLSUM, at typ_1p20V_25C and
+slow_1p08V_125C). Margins in mV, schematic then extracted.
 
 | gate | corner | patterns | class | schematic | extracted | ratio |
 |---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 385.0 | 322.2 | 0.837 |
-| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 162.6 | 152.2 | 0.936 |
-| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 270.0 | 226.5 | 0.839 |
-| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 126.6 | 115.5 | 0.912 |
-| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 627.5 | 623.1 | 0.993 |
-| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 300.4 | 292.6 | 0.974 |
-| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 89.3 | 56.7 | 0.635 |
-| TLSUM | typ_1p20V_25C | 1111 | T | 72.1 | 64.3 | 0.891 |
-| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 586.5 | 579.7 | 0.988 |
-| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 249.0 | 240.5 | 0.966 |
-| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 65.1 | 43.7 | 0.671 |
-| TLSUM | slow_1p08V_125C | 1111 | T | 52.0 | 44.0 | 0.847 |
+| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 344.0 | 405.6 | 1.179 |
+| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 142.7 | 163.9 | 1.148 |
+| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 226.4 | 275.5 | 1.217 |
+| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 104.8 | 120.2 | 1.147 |
+| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 630.8 | 629.8 | 0.998 |
+| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 310.4 | 306.0 | 0.986 |
+| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 85.0 | 72.4 | 0.852 |
+| TLSUM | typ_1p20V_25C | 1111 | T | 65.2 | 85.8 | 1.316 |
+| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 590.8 | 589.5 | 0.998 |
+| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 256.9 | 252.4 | 0.982 |
+| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 64.3 | 54.1 | 0.842 |
+| TLSUM | slow_1p08V_125C | 1111 | T | 51.7 | 58.4 | 1.129 |
 
 | gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | clk_low_ps | core_s |
 |---|---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 0 | 152.18 | 322.17 | 0.8368 | 200 | 24.3 |
-| TLMAJ3 | slow_1p08V_125C | 0 | 115.53 | 226.49 | 0.8389 | 300 | 31.7 |
-| TLSUM | typ_1p20V_25C | 0 | 64.30 | 56.70 | 0.6348 | 200 | 42.1 |
-| TLSUM | slow_1p08V_125C | 0 | 44.03 | 43.66 | 0.6709 | 300 | 52.6 |
+| TLMAJ3 | typ_1p20V_25C | 0 | 163.86 | 405.65 | 1.1484 | 160 | 16.3 |
+| TLMAJ3 | slow_1p08V_125C | 0 | 120.19 | 275.51 | 1.1467 | 230 | 20.9 |
+| TLSUM | typ_1p20V_25C | 0 | 85.75 | 72.38 | 0.8520 | 250 | 25.0 |
+| TLSUM | slow_1p08V_125C | 0 | 58.43 | 54.13 | 0.8424 | 370 | 32.4 |
 
-Every row is met but TLSUM's margin_ratio, which stands in signoff/pending (design review R35). At 300 and 450 ps
-of CLK low every extracted margin stood at or above its schematic one, and the ratios were 1.06 and 1.03 for TLMAJ3
-and 1.001 and 1.004 for TLSUM. The shorter stated CLK low leaves the extracted sense nodes, with their wiring, less
-time to precharge than the schematic's. The margins now fall by 5 to 21% for TLMAJ3 and by a third on TLSUM's
-T - 1 patterns with K = 1, whose threshold bank holds K's four fingers. The stated CLK low comes from the table at
-zero offset, which is right from 150 ps at typ and 250 ps at slow for both gates, and the table does not see the
-margin.
+Every row is met at both corners. At TLMAJ3's stated CLK low the schematic margins sit below the extracted ones,
+which they did not at 200 and 300 ps (162.6 mV at T at typ, against 142.7 mV now), so its ratio is above 1. TLSUM's
+T - 1 patterns with K = 1, whose threshold bank holds K's four fingers, keep the least ratio, and one 10 ps step
+below the stated value it falls under 0.8 at both corners (0.7822 at 240 ps and 0.7726 at 360 ps, tests/gates.test
+gates-9.1). At the earlier stated values, 200 and 300 ps, it was 0.6348 and 0.6709 (design review R35).
 
 The transients are 8 schematic trials per weight class, 5 extracted trials per pattern and one table, 2 x 8 + 6 x 5
 + 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM, as before.
@@ -140,13 +139,14 @@ The transients are 8 schematic trials per weight class, 5 extracted trials per p
 
 | [[fault]] | patch | must fail | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|---|
-| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.5430 (101, 110 at 88.3 mV) | ratio 0.4996 (101, 110 at 63.3 mV) |
+| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.7714 (101, 110 at 110.1 mV) | ratio 0.6353 (101, 110 at 66.6 mV) |
 | half_width_finger_lvs | the same patch | lvs:TLMAJ3 | caught | caught |
 
-Both were caught in the same run, the ratio fault at both corners. At each gate's stated CLK low the faulty 101 and
-110 keep 88.3 mV at typ_1p20V_25C against 152.2 mV healthy and 162.6 mV in the schematic. At 300 ps of CLK low, with
-the same sense PMOS, the ratio had been 0.8533 at typ and passed the 0.8 row, because the schematic margin then sat
-under the healthy extracted one (design review R34).
+Both were caught in the same run, the ratio fault at both corners. At TLMAJ3's stated CLK low the faulty 101 and
+110 keep 110.1 mV at typ_1p20V_25C against 163.9 mV healthy and 142.7 mV in the schematic. The typical corner
+catches it with little to spare (0.7714 against the 0.8 row), because the schematic margin sits under the healthy
+extracted one at this CLK low, as it did at 300 ps, where the ratio had been 0.8533 and passed (design review R34).
+At 200 ps it had been 0.5430 at typ and 0.4996 at slow.
 
 tests/truth.test plants two gates whose decision depends on the previous one, each as a patch in tests/cases/truth
 to a copy of the TLMAJ3 schematic. In same_history.patch one unit of each bank is gated against the last decision,
@@ -170,8 +170,8 @@ Vth 0.40 V is the maximum-transconductance extrapolation of a 0.3/0.26 um sg13_l
 was a listed miss. The stronger sense PMOS lowered it to 152.0 mV, inside the factor. During evaluation BL and BR
 sit at 0.2 to 0.4 V, so the bank fingers are in triode, and the triode estimate of truth-7.2 is the closer one.
 
-The other figures, worked out from the run above: margin_ratio at typ for TLMAJ3 is 187.26 / 152.0 = 1.232 at T
-and 386.17 / 362.9 = 1.064 at T - 1, so 1.064 as reported. The transient counts are worked out above. core_s is GNU
+The other figures, worked out from the Results run: margin_ratio at typ for TLMAJ3 is 163.9 / 142.7 = 1.149 at T
+and 405.6 / 344.0 = 1.179 at T - 1, so 1.148 as reported, the least. The transient counts are worked out above. core_s is GNU
 time's user and system time and is not compared with a second measurement.
 
 ## Not done
@@ -179,4 +179,3 @@ time's user and system time and is not compared with a second measurement.
 - The margins at the reduced-supply corners, which wait for the supply study.
 - NOR2 and A OR NOT B (design review R5) have no spec in specs/, so their truth tables are not simulated.
 - The hold-phase leakage states of design review R11.
-- Each gate's own minimum CLK low, which comes with the sequential Liberty.
