@@ -599,7 +599,7 @@ proc char::report {cells specs} {
             }
             lassign [dict get $values pulse] high low
             set leakage [lmap {key entry} [dict get $values leakage] {lindex $entry 1}]
-            lappend lines "" [format "Shortest CLK high %.1f ps, stated CLK low %d ps. Leakage %.0f to %.0f pW over %d states." \
+            lappend lines "" [format "Shortest CLK high %.1f ps, stated CLK low %.0f ps. Leakage %.0f to %.0f pW over %d states." \
                 $high $low [tcl::mathfunc::min {*}$leakage] [tcl::mathfunc::max {*}$leakage] [llength $leakage]] ""
             set search $figures($cell,$corner,low)
             set trials {}

@@ -77,3 +77,18 @@ test energy-3.1 {OpenSTA's toggling and holding cycles within 10% of ngspice, bo
     }
     set results
 } -result {1 1 1 1 1 1 1 1}
+
+test energy-2.5 {the mean of the counted cycles, and a missing record or a wrong Q fails} -body {
+    set gate [truth::gate TLMAJ3]
+    lassign [energy::sequence $gate hold] cycles counted
+    set lines {}
+    foreach cycle $counted value {40 41 42 43 44 45 46 47} {
+        set q [expr {[truth::expected $gate [lindex $cycles $cycle]] ? 1.2 : 0.0}]
+        lappend lines "measure energy $cycle ${value}e-15" "measure q $cycle $q"
+    }
+    set text [join $lines "\n"]
+    set wrong [string map [list "measure q [lindex $counted end] 1.2" "measure q [lindex $counted end] 0.3"] $text]
+    list [format %.2f [energy::mean $gate hold $text 1.2]] \
+        [energy_fails {energy::mean $gate hold [join [lrange $lines 1 end] "\n"] 1.2} {*no record energy*}] \
+        [energy_fails {energy::mean $gate hold $wrong 1.2} {*Q is 0.3 V after cycle*}]
+} -result {43.50 {1 1} {1 1}}

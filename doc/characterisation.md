@@ -113,20 +113,21 @@ bracket at once. An end of the whole bracket that does not behave fails the run.
 working point.
 
 **Pulse widths.** The shortest CLK high comes from the same kind of search, on the slowest pattern that sets the
-gate followed by the slowest that clears it, seeded in the same way. The stated CLK low is the shortest CLK low at which every truth-table
-row of the gate holds, found on the truth-table bench's clock in two steps. First the extracted table at zero
-offset, every pattern after both histories, is searched on a 10 ps grid: right at 800 ps, 0 ps taken as wrong, and
-7 bisection steps, which leave the edge to one grid step. Then the bench's margin rows (errors, margin_T,
-margin_Tm1 and margin_ratio, with the limits of signoff/ubatl.limits.toml) are tried at the edge with every
-pattern. Where a row fails, only the pattern of least ratio in each failing weight class is searched further, by
-halving on the 10 ps grid between the last failing step and the corner's clk_low_ps (or 800 ps, where they fail
-at clk_low_ps too). The step found is then tried again with every pattern, and the first step at which every row
-holds is stated. A partial step starts its schematic search from the margins of the step before, with 5 trials in
-place of 8. Where the committed Liberty file states a CLK low, the search tries every pattern one step below it and
-then at it, and states it again where the first fails and the second holds. Otherwise it goes on from what those
-two trials showed. The rows of TLSUM hold only well above its zero-offset edge (design review R35), because the table at
-zero offset does not see the margin that an incomplete precharge costs. The spec row NAME_clk_low holds the stated
-value at or below the corner's clk_low_ps, and the truth-table bench runs that gate's margin trials at it.
+gate followed by the slowest that clears it, seeded in the same way. The stated CLK low is the shortest CLK low at
+which every truth-table row of the gate holds, found on the truth-table bench's clock in two steps. First the
+extracted table at zero offset, every pattern after both histories, is searched on a 10 ps grid: right at 800 ps, 0
+ps taken as wrong, and 7 bisection steps, which leave the edge to one grid step. Then the bench's margin rows
+(errors, margin_T, margin_Tm1 and margin_ratio, with the limits of signoff/ubatl.limits.toml) are tried at the edge
+with every pattern. Where a row fails, only the pattern of least ratio in each failing weight class is searched
+further, by halving on the 10 ps grid between the last failing step and the corner's clk_low_ps (or 800 ps, where
+they fail at clk_low_ps too). The step found is then tried again with every pattern, and the first step at which
+every row holds is stated. A partial step starts its schematic search from the margins of the step before, with 5
+trials in place of 8. Where the committed Liberty file states a CLK low, the search tries every pattern one step
+below it and then at it, and states it again where the first fails and the second holds. Otherwise it goes on from
+what those two trials showed. The rows of TLSUM hold only well above its zero-offset edge (design review R35),
+because the table at zero offset does not see the margin that an incomplete precharge costs. The spec row
+NAME_clk_low holds the stated value at or below the corner's clk_low_ps, and the truth-table bench runs that gate's
+margin trials at it.
 
 **Leakage** is stated for every state of CLK, the inputs and Q. Each state is its own instance in one operating
 point, held by nodesets on SL, SR, the latch and the outputs, and the run fails if Q did not hold. With CLK high
@@ -150,10 +151,9 @@ pattern gives the slope over CLK slew: its holding cycle, run once more at the e
 averaged over the loads, is scaled by the sweep's mean over every pattern against its own value.
 
 OpenSTA evaluates a `when` from the static probabilities of the pins, so a power run with propagated activities
-takes Q and the next state as independent (doc/gates.md, Energy). With the
-activities of one toggling or one holding cycle set on Q and the inputs, `tclsh benches/energy.tcl` compares
-OpenSTA's report_power of one instance with ngspice runs of the extracted gate that cycle through every pattern
-(doc/gates.md, Energy).
+takes Q and the next state as independent. With the activities of one toggling or one holding cycle set on Q and
+the inputs, `tclsh benches/energy.tcl` compares OpenSTA's report_power of one instance with ngspice runs of the
+extracted gate that cycle through every pattern (doc/gates.md, Energy).
 
 ### Joint setup and hold
 
@@ -198,10 +198,12 @@ logic,liberty,arcs -v` then passed every item of INV_X1 and TIE at both corners.
 slew it chose within 0.8% of its own ngspice run (for example cell_fall at typ_1p20V_25C, 0.15 ns and 100 fF: 254.1
 ps in the table and 254.3 ps in ngspice), the pin capacitance within 0.1% and the energy within 0.3%.
 
-For the threshold gates, `tclsh char/char.tcl` on eight cores wrote 122 decks with 850 transients in 912.3
-core-seconds for all four cells at both corners, 4 minutes of wall time. In `bash .ci/run` on a clean clone of
-78e7f0e, signoff's logic (30 items), liberty (51) and arcs (208) checks passed every item. Some of TLSUM's at
-typ_1p20V_25C, as signoff printed them:
+For the threshold gates, `make lib` on eight cores wrote 122 decks with 1126 transients in 1137.9 core-seconds
+for all four cells at both corners, 6 minutes of wall time, with every search seeded from the committed Liberty
+files. The first run of the CLK low rule, seeded with the earlier 200 and 300 ps, took 1733 transients and 1361.3
+core-seconds. In `bash .ci/run` on a clean clone of 3c5dd71, signoff's logic (30 items) and liberty (51) checks
+passed every item, and arcs passed 211 of 212, the one left being TLSUM's CLK low at slow_1p08V_125C (design review
+R45, signoff/pending). Some of TLSUM's items at typ_1p20V_25C, as signoff printed them:
 
 | item | Liberty | signoff's ngspice |
 |---|---|---|
@@ -209,7 +211,8 @@ typ_1p20V_25C, as signoff printed them:
 | CLK to Q rise, `A&B&C&!K`, 50 ps, 2 fF | 230.6 ps | 231.7 ps |
 | CLK to QN fall, `A&B&C&!K`, 50 ps, 2 fF | 158 ps | 158.9 ps |
 | setup of K rising, `!A&B&C` | 53.13 ps | works at 66.87 ps, disturbed at 7.298 ps |
-| CLK low | 200 ps | works at 213.7 ps, disturbed at 140 ps |
+| CLK low | 250 ps | works at 263.7 ps, disturbed at 175 ps |
+| CLK energy, holding cycle, 20 ps | 41.54 fJ | 40.28 fJ |
 | CLK high | 303.3 ps | works at 318.4 ps, disturbed at 212.3 ps |
 
 The tables of every pattern, arc, constraint and pulse width are in doc/timing.md.
