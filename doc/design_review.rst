@@ -352,7 +352,13 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - The bench-ci report projects the whole release from measured per-item costs, signoff's checks per cell and
        corner, and lists cuts in our own run counts with their savings.
-     - Open. BENCHCI_R41
+     - Open. ``make bench-ci`` at 51556b5 took 24.1 minutes on two cores today, with the holding-cycle energy, the
+       CLK low rule of R44 and R45 and every search seeded from the committed Liberty. doc/bench-ci.md projects the
+       first release (sixteen cells, four corners, the block's 8-minute budget, faults and the generality set) to
+       132.9 minutes on two cores, 67.9 of them the threshold gates' characterisation. Seeding the constraint, CLK
+       high, CLK low and joint searches was made in this change, and the two cuts left, fewer model loads and a
+       shorter CLK high in the truth-table trials, save 1.0 and 4.5 minutes, so no cut in our own run counts brings
+       it under 55. signoff/pending holds the projection, and the next review changes the plan with these figures.
    * - R42
      - With an ideal clock the hold slack from TLSUM's Q to another TLSUM's K is 30.4 ps at typ_1p20V_25C, against
        246 to 291 ps on the kit's flip-flops, and no corner is faster than typ.
@@ -398,4 +404,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - medium
      - ``make bench-ci`` runs one scratch characterisation and truth-table search of TLMAJ3 at a provisional tt
        0.8 V 25 C corner and an ss 0.72 V -40 C corner, and projects each corner at its own cost.
-     - BENCHCI_R47
+     - Covered. The scratch stage of ``make bench-ci`` runs TLMAJ3 alone at both signoff corners and at tt 0.80 V 25 C
+       and ss 0.72 V -40 C (benches/benchci-corners.toml), on clocks stretched 3.5 and 6.5 times. Against
+       typ_1p20V_25C its characterisation cost 1.36 and 2.10 times as many ngspice core-seconds and its truth-table
+       bench 1.53 and 3.64 times, and the projection prices each reduced-supply corner at its own ratio.
