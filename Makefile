@@ -71,11 +71,11 @@ signoff-generality:
 # offline: the gate sweep at both 1.2 V corners, its CSV, table and the
 # synthesiser's limits
 study-gates: all
-	tclsh benches/studygates.tcl run
+	tclsh studies/studygates.tcl run
 
 # the whole of make test on two cores, timed stage by stage, into doc/bench-ci.md
 bench-ci:
-	tclsh benches/benchci.tcl
+	tclsh .ci/benchci.tcl
 
 clean:
 	rm -rf build

@@ -116,10 +116,10 @@ proc energy::deck {gate corner header netlist kind} {
     lappend lines "VCLK clk 0 PWL([join $points { }])"
     foreach input [dict get $gate inputs] position [lsearch -all [dict get $gate inputs] *] {
         set levels [lmap pattern $cycles {expr {[string index $pattern $position] ? "\{vdd\}" : 0}}]
-        lappend lines "V$input [string tolower $input] 0 [truth::level_pwl $levels $changes $stop]"
+        lappend lines "V$input [truth::node $input] 0 [truth::level_pwl $levels $changes $stop]"
     }
     lappend lines "CQ q 0 ${load_pF}p" "CQN qn 0 ${load_pF}p" \
-        "XDUT [string tolower [truth::ports $gate]] $name" .control "set num_threads=1" \
+        "XDUT [truth::connections $gate] $name" .control "set num_threads=1" \
         "tran ${step_ps}p [truth::ps $stop] 0 ${max_step_ps}p"
     foreach cycle $counted {
         set from [truth::ps [lindex $edges $cycle]]

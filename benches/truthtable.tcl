@@ -79,6 +79,18 @@ proc truth::ports {gate} {
     return [concat CLK [dict get $gate inputs] Q QN VDD VSS VNW]
 }
 
+# Deck node of an input. Input names are single letters and the decks'
+# vectors are single letters too (x, f, n), so an input's node keeps the
+# prefix in_ and never shadows a vector.
+proc truth::node {input} {
+    return in_[string tolower $input]
+}
+
+# Deck nets of the ports, in port order
+proc truth::connections {gate} {
+    return [concat clk [lmap input [dict get $gate inputs] {node $input}] q qn vdd vss vnw]
+}
+
 # Patterns are strings of bits in input order
 proc truth::patterns {gate} {
     set count [llength [dict get $gate inputs]]
@@ -105,13 +117,39 @@ proc truth::expected {gate pattern} {
     return [expr {[sum $gate $pattern] >= [dict get $gate threshold]}]
 }
 
+# The sums of margin_T and margin_Tm1: the least reachable sum of at least
+# T and the greatest below it. {A 2 B -2} with T = 1 reaches no sum of 1,
+# so its margin_T is taken at 2 and its margin_Tm1 at 0.
+proc truth::target_sums {gate} {
+    set threshold [dict get $gate threshold]
+    set above {}
+    set below {}
+    foreach pattern [patterns $gate] {
+        set total [sum $gate $pattern]
+        if {$total >= $threshold} {
+            lappend above $total
+        } else {
+            lappend below $total
+        }
+    }
+    if {[llength $above] == 0} {
+        fail "[dict get $gate name]: no pattern reaches a sum of $threshold or more"
+    }
+    if {[llength $below] == 0} {
+        fail "[dict get $gate name]: no pattern has a sum below $threshold"
+    }
+    return [dict create T [tcl::mathfunc::min {*}$above] Tm1 [tcl::mathfunc::max {*}$below]]
+}
+
 # T, Tm1 or other
 proc truth::class {gate pattern} {
-    switch -- [expr {[sum $gate $pattern] - [dict get $gate threshold]}] {
-        0 { return T }
-        -1 { return Tm1 }
-        default { return other }
+    set total [sum $gate $pattern]
+    dict for {class target} [target_sums $gate] {
+        if {$total == $target} {
+            return $class
+        }
     }
+    return other
 }
 
 # Offset sign of each input, against the correct output, inputs at 0 too:
@@ -126,11 +164,13 @@ proc truth::directions {gate pattern} {
     return $result
 }
 
-# Patterns whose margin is searched: sum = T and T - 1
+# Patterns whose margin is searched: those at the sums of margin_T and
+# margin_Tm1
 proc truth::searched {gate} {
+    set targets [dict values [target_sums $gate]]
     set result {}
     foreach pattern [patterns $gate] {
-        if {[class $gate $pattern] ne "other"} {
+        if {[sum $gate $pattern] in $targets} {
             lappend result $pattern
         }
     }
@@ -301,16 +341,16 @@ proc truth::table_deck {gate header netlist subcircuit connections timing} {
         foreach pattern $cycles {
             lappend levels [expr {[string index $pattern $position] ? "\{vdd\}" : 0}]
         }
-        lappend inputs "V$input [string tolower $input] 0 [level_pwl $levels $changes $stop]"
+        lappend inputs "V$input [node $input] 0 [level_pwl $levels $changes $stop]"
     }
 
     set lines [list [title $gate "zero offset"] ".include $header" ".include $netlist"]
     lappend lines [circuit $gate $subcircuit $connections $inputs]
     lappend lines .control "set num_threads=1" "tran [ps $step_ps] [ps $stop]"
     foreach sample $samples index [lsearch -all $cycles *] {
-        lappend lines "meas tran q$index find v(q) at=[ps $sample]" \
-            "meas tran qn$index find v(qn) at=[ps $sample]" \
-            "echo \"measure q $index \$&q$index\"" "echo \"measure qn $index \$&qn$index\""
+        lappend lines "meas tran tb_q$index find v(q) at=[ps $sample]" \
+            "meas tran tb_qn$index find v(qn) at=[ps $sample]" \
+            "echo \"measure q $index \$&tb_q$index\"" "echo \"measure qn $index \$&tb_qn$index\""
     }
     lappend lines .endc .end ""
     return [join $lines "\n"]
@@ -322,21 +362,21 @@ proc truth::trial_lines {pattern sign timing} {
     lassign [trial_times $timing] - second third stop
     set sense [dict get $timing sense]
     return [list \
-        "alterparam off = \$&x" \
+        "alterparam off = \$&tb_x" \
         reset \
         "tran [ps $step_ps] [ps $stop]" \
-        "meas tran sl2 find v(xdut.sl) at=[ps [expr {$second + $sense}]]" \
-        "meas tran sr2 find v(xdut.sr) at=[ps [expr {$second + $sense}]]" \
-        "meas tran sl3 find v(xdut.sl) at=[ps [expr {$third + $sense}]]" \
-        "meas tran sr3 find v(xdut.sr) at=[ps [expr {$third + $sense}]]" \
-        "let f2 = $sign * (sr2 - sl2)" \
-        "let f3 = $sign * (sr3 - sl3)" \
-        "let f = f2" \
-        "if f3 lt f2" "let f = f3" end \
-        "echo \"measure x $pattern:\$&n \$&x\"" \
-        "echo \"measure f2 $pattern:\$&n \$&f2\"" \
-        "echo \"measure f3 $pattern:\$&n \$&f3\"" \
-        "let n = n + 1" \
+        "meas tran tb_sl2 find v(xdut.sl) at=[ps [expr {$second + $sense}]]" \
+        "meas tran tb_sr2 find v(xdut.sr) at=[ps [expr {$second + $sense}]]" \
+        "meas tran tb_sl3 find v(xdut.sl) at=[ps [expr {$third + $sense}]]" \
+        "meas tran tb_sr3 find v(xdut.sr) at=[ps [expr {$third + $sense}]]" \
+        "let tb_f2 = $sign * (tb_sr2 - tb_sl2)" \
+        "let tb_f3 = $sign * (tb_sr3 - tb_sl3)" \
+        "let tb_f = tb_f2" \
+        "if tb_f3 lt tb_f2" "let tb_f = tb_f3" end \
+        "echo \"measure x $pattern:\$&tb_n \$&tb_x\"" \
+        "echo \"measure f2 $pattern:\$&tb_n \$&tb_f2\"" \
+        "echo \"measure f3 $pattern:\$&tb_n \$&tb_f3\"" \
+        "let tb_n = tb_n + 1" \
         "destroy all"]
 }
 
@@ -356,14 +396,14 @@ proc truth::illinois_lines {trial count} {
     if {$count <= 0} {
         return {}
     }
-    set lines [list "let k = 0" "let side = 0" "while k lt $count"]
-    lappend lines "let x = b - fb * (b - a) / (fb - fa)"
+    set lines [list "let tb_k = 0" "let tb_side = 0" "while tb_k lt $count"]
+    lappend lines "let tb_x = tb_b - tb_fb * (tb_b - tb_a) / (tb_fb - tb_fa)"
     lappend lines {*}$trial
-    lappend lines "if f gt 0" "let a = x" "let fa = f" \
-        "if side eq 1" "let fb = fb / 2" end "let side = 1" \
-        else "let b = x" "let fb = f" \
-        "if side eq -1" "let fa = fa / 2" end "let side = -1" end
-    lappend lines "let k = k + 1" end
+    lappend lines "if tb_f gt 0" "let tb_a = tb_x" "let tb_fa = tb_f" \
+        "if tb_side eq 1" "let tb_fb = tb_fb / 2" end "let tb_side = 1" \
+        else "let tb_b = tb_x" "let tb_fb = tb_f" \
+        "if tb_side eq -1" "let tb_fa = tb_fa / 2" end "let tb_side = -1" end
+    lappend lines "let tb_k = tb_k + 1" end
     return $lines
 }
 
@@ -373,16 +413,16 @@ proc truth::ladder_lines {trial offsets count direction} {
     if {[llength $offsets] == 0 || $count <= 0} {
         return {}
     }
-    set right [list "let a = x" "let fa = f"]
-    set wrong [list "let b = x" "let fb = f"]
+    set right [list "let tb_a = tb_x" "let tb_fa = tb_f"]
+    set wrong [list "let tb_b = tb_x" "let tb_fb = tb_f"]
     if {$direction eq "up"} {
-        set test "if f le 0"
+        set test "if tb_f le 0"
         lassign [list $wrong $right] found going
     } else {
-        set test "if f gt 0"
+        set test "if tb_f gt 0"
         lassign [list $right $wrong] found going
     }
-    set lines [list "let x = [lindex $offsets 0]" {*}$trial $test {*}$found]
+    set lines [list "let tb_x = [lindex $offsets 0]" {*}$trial $test {*}$found]
     lappend lines {*}[illinois_lines $trial [expr {$count - 1}]] else {*}$going
     lappend lines {*}[ladder_lines $trial [lrange $offsets 1 end] [expr {$count - 1}] $direction] end
     return $lines
@@ -391,9 +431,9 @@ proc truth::ladder_lines {trial offsets count direction} {
 # A search of count trials from start, up through up or down through down
 # to a bracket, then Illinois on it
 proc truth::search_lines {trial start up down count} {
-    set lines [list "let x = $start" {*}$trial "if f gt 0" "let a = x" "let fa = f"]
+    set lines [list "let tb_x = $start" {*}$trial "if tb_f gt 0" "let tb_a = tb_x" "let tb_fa = tb_f"]
     lappend lines {*}[ladder_lines $trial $up [expr {$count - 1}] up]
-    lappend lines else "let b = x" "let fb = f"
+    lappend lines else "let tb_b = tb_x" "let tb_fb = tb_f"
     lappend lines {*}[ladder_lines $trial $down [expr {$count - 1}] down] end
     return $lines
 }
@@ -428,7 +468,7 @@ proc truth::margin_deck {gate header netlist subcircuit connections timing vdd p
     set params [list ".param off = 0"]
     set inputs [list "VCLK clk 0 [clock_pwl [lrange [trial_times $timing] 0 2] [dict get $timing high] $stop]"]
     foreach input [dict get $gate inputs] {
-        set net [string tolower $input]
+        set net [node $input]
         lappend params ".param ${net}_before = 0 ${net}_bit = 0 ${net}_sign = 0"
         lappend inputs "V$input $net 0 [level_pwl [list "\{${net}_before * vdd\}" \
             "\{${net}_bit * vdd + ${net}_sign * off\}"] [list $change] $stop]"
@@ -444,17 +484,17 @@ proc truth::margin_deck {gate header netlist subcircuit connections timing vdd p
     # vectors made before the first transient outlive its plot
     lappend lines .control "set num_threads=1"
     foreach vector {x f f2 f3 a fa b fb k side n} {
-        lappend lines "let $vector = 0"
+        lappend lines "let tb_$vector = 0"
     }
 
     foreach pattern $patterns {
         set value [expected $gate $pattern]
         set sign [expr {$value ? 1 : -1}]
         set before [extreme $gate [expr {!$value}]]
-        lappend lines "* pattern $pattern after $before, then after itself" "let n = 0"
+        lappend lines "* pattern $pattern after $before, then after itself" "let tb_n = 0"
         foreach input [dict get $gate inputs] bit [split $pattern ""] \
                 old [split $before ""] direction [directions $gate $pattern] {
-            set net [string tolower $input]
+            set net [node $input]
             lappend lines "alterparam ${net}_before = $old" \
                 "alterparam ${net}_bit = $bit" "alterparam ${net}_sign = $direction"
         }
@@ -470,7 +510,7 @@ proc truth::margin_deck {gate header netlist subcircuit connections timing vdd p
             set count $extracted_steps
         }
         lappend lines {*}[search_lines $trial $start $up $down $count]
-        lappend lines "echo \"measure trials $pattern \$&n\""
+        lappend lines "echo \"measure trials $pattern \$&tb_n\""
     }
     lappend lines .endc .end ""
     return [join $lines "\n"]
@@ -658,10 +698,12 @@ proc truth::figures {gate schematic extracted} {
         lappend rows [list $pattern $class {*}$sch {*}$ext $ratio $ratio_note]
     }
     foreach class {T Tm1} {
-        if {[dict size [dict get $by_class $class]] > 0} {
-            dict set figures margin_$class [least [dict get $by_class $class]]
+        if {[dict size [dict get $by_class $class]] == 0} {
+            fail "[dict get $gate name]: no searched pattern for margin_$class"
         }
+        dict set figures margin_$class [least [dict get $by_class $class]]
     }
+    dict set figures sums [target_sums $gate]
     dict set figures ratio [least $ratios]
     dict set figures rows $rows
     return $figures
@@ -685,7 +727,7 @@ proc truth::run {name {connections ""} {file ""} {schematic_file ""}} {
     }
     set ports [ports $gate]
     if {$connections eq ""} {
-        set connections [string tolower $ports]
+        set connections [connections $gate]
     }
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -774,10 +816,9 @@ proc truth::report {figures} {
     }
     lappend lines "errors = [dict get $figures errors]"
     foreach class {T Tm1} {
-        if {[dict exists $figures margin_$class]} {
-            lassign [dict get $figures margin_$class] pattern value
-            lappend lines [format "margin_%s_mV = %.2f" $class [expr {1000 * $value}]]
-        }
+        lassign [dict get $figures margin_$class] pattern value
+        lappend lines [format "margin_%s_mV = %.2f" $class [expr {1000 * $value}]] \
+            "margin_${class}_sum = [dict get $figures sums $class]"
     }
     lappend lines [format "margin_ratio = %.4f" [lindex [dict get $figures ratio] 1]]
     lappend lines "clk_low_ps = [dict get $figures clk_low_ps]"

@@ -173,7 +173,7 @@ proc gates::input_sources {gate edges low slew} {
     set lines {}
     set params {}
     foreach input [inputs $gate] {
-        set net [string tolower $input]
+        set net [truth::node $input]
         set points [list 0 "{${net}_0 * vdd}"]
         lappend params "${net}_0=0"
         for {set index 1} {$index < [llength $edges]} {incr index} {
@@ -190,7 +190,7 @@ proc gates::input_sources {gate edges low slew} {
 # Deck head: title, header, netlist, supplies, loads on Q and QN, the gate
 proc gates::head {gate corner title netlist load {header ""}} {
     set name [dict get $gate name]
-    set ports [string tolower [truth::ports $gate]]
+    set ports [truth::connections $gate]
     set models [expr {$header eq "" ? [decks::header $corner] : ".include $header"}]
     return [list "* $name at $corner, $title; written by char/gates.tcl" \
         $models ".include $netlist" [decks::supplies] \
@@ -246,7 +246,7 @@ proc gates::echo {name key vector} {
 proc gates::bits {gate pattern cycle} {
     set lines {}
     foreach input [inputs $gate] bit [split $pattern ""] {
-        lappend lines "alterparam [string tolower $input]_$cycle = $bit"
+        lappend lines "alterparam [truth::node $input]_$cycle = $bit"
     }
     return $lines
 }
@@ -479,7 +479,7 @@ proc gates::leakage_deck {gate corner netlist} {
         }
         set nets [list clk$index]
         foreach input [inputs $gate] bit [split $pattern ""] {
-            set net [string tolower $input]$index
+            set net [truth::node $input]$index
             lappend nets $net
             lappend lines "V$net $net 0 [expr {$bit ? {{vdd}} : 0}]"
             if {$bit} {
@@ -558,13 +558,13 @@ proc gates::capacitance_deck {gate corner netlist} {
     set ramp [decks::full_ramp $data_slew]
     set measures {}
     foreach input [inputs $gate] {
-        set net [string tolower $input]
+        set net [truth::node $input]
         set up $time
         set down [expr {$time + $window}]
         lappend lines "V$input $net 0 PWL(0 0 [ns $up] 0 [ns [expr {$up + $ramp}]] {vdd}\
             [ns $down] {vdd} [ns [expr {$down + $ramp}]] 0)"
-        lappend measures "meas tran ${net}_rise integ i(v$net) from=[ns $up] to=[ns $down]" \
-            "meas tran ${net}_fall integ i(v$net) from=[ns $down] to=[ns [expr {$down + $window}]]" \
+        lappend measures "meas tran ${net}_rise integ i(v[string tolower $input]) from=[ns $up] to=[ns $down]" \
+            "meas tran ${net}_fall integ i(v[string tolower $input]) from=[ns $down] to=[ns [expr {$down + $window}]]" \
             [echo rise $input ${net}_rise] [echo fall $input ${net}_fall]
         set time [expr {$down + $window}]
     }
@@ -753,7 +753,7 @@ proc gates::constraint_deck {gate corner netlist key moving side kind edge {head
         $netlist [lindex $loads $middle]p $header]
     lappend lines ".param tx=0" [clock_source $edges $high $slew]
     foreach input [inputs $gate] start [split $init ""] middle_bit [split $held ""] {
-        set net [string tolower $input]
+        set net [truth::node $input]
         set points [list 0 [expr {$start ? "{vdd}" : 0}] [ns $change] [expr {$start ? "{vdd}" : 0}] \
             [ns [expr {$change + $ramp}]] [expr {$middle_bit ? "{vdd}" : 0}]]
         if {$input in $moving} {
@@ -845,7 +845,7 @@ proc gates::low_deck {gate corner netlist key} {
             set change "[low_edge $first $high [expr {$index - 1}]] + [expr {$high / 2}]p"
             lappend points "{$change}" [lindex $levels $index-1] "{$change + ${ramp}p}" [lindex $levels $index]
         }
-        lappend inputs "V$input [string tolower $input] 0 PWL([join $points { }])"
+        lappend inputs "V$input [truth::node $input] 0 PWL([join $points { }])"
     }
 
     set trial [list "let lv = k * ${low_grid_ps}e-12" "alterparam lowp = \$&lv" reset \
@@ -868,7 +868,7 @@ proc gates::low_deck {gate corner netlist key} {
 
     set lines [list [truth::title $gate "shortest CLK low at $corner"] [decks::header $corner] \
         ".include $netlist" ".param lowp=[expr {$low_top * $low_grid_ps}]p" \
-        [truth::circuit $gate [dict get $gate name] [string tolower [truth::ports $gate]] $inputs] .control]
+        [truth::circuit $gate [dict get $gate name] [truth::connections $gate] $inputs] .control]
     foreach vector {k lv stop at errors top_errors lo hi n} {
         lappend lines "let $vector = 0"
     }
@@ -1065,7 +1065,7 @@ proc gates::low_first_decks {gate corner low patterns paths {seeds {}}} {
     lassign $paths header netlist schematic
     set name [dict get $gate name]
     set timing [truth::timing $corner $low]
-    set connections [string tolower [truth::ports $gate]]
+    set connections [truth::connections $gate]
     set decks {}
     set representatives [low_representatives $gate $patterns]
     if {[llength $representatives] > 0} {
@@ -1103,7 +1103,7 @@ proc gates::low_extracted_deck {gate corner low patterns paths schematic} {
         }
     }
     return [truth::margin_deck $gate $header $netlist [dict get $gate name] \
-        [string tolower [truth::ports $gate]] [truth::timing $corner $low] \
+        [truth::connections $gate] [truth::timing $corner $low] \
         [dict get [decks::corner $corner] vdd] $searched $seeds]
 }
 

@@ -104,7 +104,7 @@ proc sides::margins {gate folder} {
     set low [ngspice::parameter [ngspice::corner $corner] clk_low_ps]
     set patterns [truth::patterns $gate]
     lassign [ngspice::run $folder $name [truth::margin_deck $gate $header $schematic $name \
-        [string tolower $ports] [truth::timing $corner $low] $vdd $patterns]] text
+        [truth::connections $gate] [truth::timing $corner $low] $vdd $patterns]] text
     set margins [dict create]
     dict for {pattern trials} [truth::parse_trials $text $patterns "$name schematic margins"] {
         dict set margins $pattern [lindex [truth::margin $trials] 0]

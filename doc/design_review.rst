@@ -6,10 +6,11 @@ These are the findings of the design review of the first plan (R1 to R10), of th
 that followed it (R17 to R21), of the review after the truth-table bench and characteriser landed (R22 to R27) and
 of the review of the change that answered it (R28 to R32), of what the generality set and the gate study found
 once they ran (R33, R34), of what the sequential characterisation found (R35), and of the review after the
-sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47). Each has its failing case, the fix made to the plan, and
+sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what held-out
+specs found in the truth-table bench and the fault list (R37, R38, R46). Each has its failing case, the fix made to the plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
-shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
+shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - high
      - margin_ratio, the least extracted-to-schematic margin ratio at sum = T and T - 1, with a limit of 0.8. The
        20 mV floor stays, provisional until the mismatch study.
-     - The [[fault]] entries half_width_finger_lvs and half_width_finger_ratio, both caught by ``signoff run``. The
+     - The [[fault]] entries half_width_finger_TLMAJ3_lvs and half_width_finger_TLMAJ3_ratio, both caught by ``signoff run``. The
        ratio came to 0.8533 at typ_1p20V_25C and 0.7676 at slow_1p08V_125C against the 0.8 limit, so only the slow
        corner catches it since the sense PMOS sizing (R34; Truth-table bench, Planted faults).
    * - R3
@@ -118,7 +119,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        both previous results (R23), at the corner's clk_low_ps.
    * - R14
      - TLSUM's CLK to Q depends on the input pattern, so a table measured under A = B = C = 1, K = 0 understates
-       the slowest pattern. ``tclsh benches/review.tcl 1`` ran each of the 16 patterns after a cycle with the
+       the slowest pattern. ``tclsh studies/review.tcl 1`` ran each of the 16 patterns after a cycle with the
        opposite result. Q took 168.8 ps (0011) to 385.3 ps (0000), and the easy pattern 1110 took 250.7 ps. That is
        81.5 ps under the slowest Q rise (1111, 332.2 ps) and 134.6 ps under the slowest Q of either edge, where the
        review had estimated 184 to 375 ps and up to about 190 ps.
@@ -130,7 +131,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        (0000) and rises in 243.1 ps (1110) to 325.7 ps (0010); at slow_1p08V_125C Q falls in 285.0 to 670.2 ps.
    * - R15
      - Setup searched with one late input is shorter than with two late inputs together.
-       ``tclsh benches/review.tcl 2`` bisected TLMAJ3 from 000 to 011 in 10 steps over -300 to 300 ps (0.59 ps
+       ``tclsh studies/review.tcl 2`` bisected TLMAJ3 from 000 to 011 in 10 steps over -300 to 300 ps (0.59 ps
        resolution). B alone, with C early, had a setup of -4.69 ps, and B and C together 5.86 ps, an excess of
        10.55 ps. A second simulation confirmed the joint value, because both inputs captured at 5.86 ps and did not
        at 4.10 ps (30% short).
@@ -144,7 +145,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        simulation on the schematic TLMAJ3 (tests/gates.test, gates-7.1) finds B and C captured at the joint setup
        with under 1% push-out and disturbed 30% short of it. The block's timing run is still to come.
    * - R16
-     - The plan allowed 110 minutes on two cores against a limit of 60. ``tclsh benches/review.tcl 3`` timed five
+     - The plan allowed 110 minutes on two cores against a limit of 60. ``tclsh studies/review.tcl 3`` timed five
        runs of one two-cycle TLMAJ3 schematic transient with one thread and a 10 ps step. They took 0.57 to 1.02
        core-seconds (median 0.94), of which ngspice's analysis was 0.35 to 0.62 s and the rest was loading. The
        spread between runs is large, and an earlier run of the same case gave 0.54 to 0.86 (median 0.59). Every run
@@ -211,7 +212,7 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        and CLK kept away from SL and SR across the bank, as measurement on the generality set settles. The minimum
        CLK low is a number of the specification.
      - Covered. The sizing stage gives the latch PMOS and precharge two 0.6 um fingers a side for every bank up to
-       16 fingers, chosen with ``tclsh benches/precharge.tcl`` on the first sizing's cells, where the equaliser
+       16 fingers, chosen with ``tclsh studies/precharge.tcl`` on the first sizing's cells, where the equaliser
        alone also worked and taking out CLK's coupling did not (doc/gates.md, Sense PMOS). The generality set meets
        every row at slow_1p08V_125C in ``make signoff-generality``, with 37.7 mV or more (GEN_NEG2 at T - 1), and
        every library gate at both corners in ``signoff run signoff/ubatl.toml``. ``make study-gates`` ran 60 gates
@@ -345,6 +346,30 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        41.5 against 41.2 fJ and toggling 75.1 against 74.2 fJ for TLMAJ3 at typ_1p20V_25C (doc/gates.md, Energy).
        signoff's arcs check judges the CLK table too (TLMAJ3 at typ_1p20V_25C: 43.23 fJ in the table at 20 ps, 44.54
        fJ in its ngspice run).
+   * - R37
+     - Inputs {A 2 B -2} with T = 1 reach only the sums -2, 0 and 2, and {A 3 B -1} with T = 1 only -1, 0, 2 and
+       3. The bench printed no margin_T, and signoff failed the row with no value, though both gates were right at
+       both corners.
+     - medium
+     - margin_T at the least reachable sum of at least T and margin_Tm1 at the greatest reachable sum below T, each
+       printed with its sum.
+     - Covered. GEN_GAP and GEN_SKEW are the two gates in the generality set, and at slow_1p08V_125C they meet every
+       row with margin_T at sum 2 (402.23 and 219.87 mV) and margin_Tm1 at sum 0 (62.38 and 590.67 mV)
+       (doc/generality.md). tests/truth.test checks the sums of both gates, TLMAJ3, TLSUM and a gate with T below
+       zero (truth-1.7), the patterns searched (truth-1.8), the report (truth-1.10), and that a gate with no sum on
+       one side of T fails (truth-1.9).
+   * - R38
+     - A gate with an input named F gave margins of 0 at both corners with no error, because the node of input F
+       was the vector ``f`` that the control script uses for its trial figure. N and X turned the echoed records
+       into waveforms.
+     - medium
+     - Input nodes carry the prefix ``in_`` and the bench's own vectors ``tb_``. The characteriser, the energy bench
+       and the clock study build their decks with the same input nodes.
+     - Covered. GEN_FNX (inputs F 1, N 2, X 1, K -1, T = 2) meets every row at slow_1p08V_125C, margin_T 78.46 mV
+       (doc/generality.md). truth-7.4 runs TLMAJ3's schematic with its inputs named F, N and X and finds the margin
+       of 011 that A, B and C give, where the bench before the change read 0 there. truth-1.11 checks that no
+       deck vector is named f, n, x or after an input node. ``make lib`` wrote the same Liberty files as before the
+       renaming.
    * - R41
      - ``make bench-ci`` at efecd1a used 26.2 core-minutes on one machine and 40.7 on another for two threshold
        gates at two corners, and signoff's logic and arcs checks grow with every gate and corner, so the whole
@@ -398,6 +423,17 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
        runs the truth-table bench one step below the stated value, where margin_ratio fails at both corners. The
        rule itself is tested with rows met two steps above the edge (gates-4.7), rows that fail at clk_low_ps
        (gates-4.8) and a seed from the committed Liberty file that still holds or has gone stale (gates-4.15).
+   * - R46
+     - tests/faults/half_width_finger.patch halved the first finger whose net is A, so TLDFF, which has only D,
+       would build unchanged and its fault entries would pass. The patch's header named TLMAJ3, and a quarter of
+       A's width, which is false for TLW211's A of weight 2 (an eighth).
+     - medium
+     - The patch halves the first finger of the spec's first input whatever its name, its header names no gate,
+       and every library threshold gate has its own lvs and margin_ratio fault entries.
+     - Covered for TLMAJ3 and TLSUM. ``signoff run signoff/ubatl.toml --only faults`` caught
+       half_width_finger_TLSUM_lvs (XMBL1 at 0.45 against 0.6 um) and half_width_finger_TLSUM_ratio (0.7219 at
+       typ_1p20V_25C and 0.6604 at slow_1p08V_125C), with both TLMAJ3 entries. TLW211, TLMAJ5 and TLDFF get
+       their pair with their specs.
    * - R47
      - CLK to Q at 0.8 V is about four times that at 1.2 V, so the projection that priced the reduced-supply
        corners at their 1.2 V cost was about 1.4 times low.
@@ -405,6 +441,6 @@ shows each case, with ``tclsh benches/review.tcl`` at typ_1p20V_25C.
      - ``make bench-ci`` runs one scratch characterisation and truth-table search of TLMAJ3 at a provisional tt
        0.8 V 25 C corner and an ss 0.72 V -40 C corner, and projects each corner at its own cost.
      - Covered. The scratch stage of ``make bench-ci`` runs TLMAJ3 alone at both signoff corners and at tt 0.80 V 25 C
-       and ss 0.72 V -40 C (benches/benchci-corners.toml), on clocks stretched 3.5 and 6.5 times. Against
+       and ss 0.72 V -40 C (.ci/benchci-corners.toml), on clocks stretched 3.5 and 6.5 times. Against
        typ_1p20V_25C its characterisation cost 1.36 and 2.10 times as many ngspice core-seconds and its truth-table
        bench 1.53 and 3.64 times, and the projection prices each reduced-supply corner at its own ratio.

@@ -247,3 +247,13 @@ proc spec::inputs {spec} {
     }
     return $result
 }
+
+# tclsh synth/spec.tcl SPEC ...: read each spec, the first refusal on stderr
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach file $argv {
+        if {[catch {spec::read $file} message]} {
+            puts stderr "tlsynth: $message"
+            exit 1
+        }
+    }
+}

@@ -1,7 +1,7 @@
 # Two-core CI benchmark
 
 source [file join [file dirname [info script]] helpers.tcl]
-source [file join $::tlsynth::root benches benchci.tcl]
+source [file join $::tlsynth::root .ci benchci.tcl]
 
 proc benchci_case {name} {
     return [file join $::cases benchci $name]
@@ -59,7 +59,7 @@ test benchci-3.2 {a stage's wall and CPU time} -body {
 
 test benchci-3.3 {one CPU is too few} -body {
     set script [file join [scratch benchci] cpus.tcl]
-    write_text $script "source [file join $::tlsynth::root benches benchci.tcl]\nputs \[benchci::cpus\]\n"
+    write_text $script "source [file join $::tlsynth::root .ci benchci.tcl]\nputs \[benchci::cpus\]\n"
     catch {exec taskset -c 0 tclsh $script 2>@1} message
     set message
 } -match glob -result {*only 1 CPUs available, 2 needed*}

@@ -74,6 +74,19 @@ test build-2.1 {a refused spec leaves the cell's views as they were} -body {
         [expr {[snapshot [file join $out INV_X1]] eq $before}] [glob -nocomplain -directory $out .INV_X1*]
 } -result {1 1 1 {}}
 
+test build-2.3 {a refused spec leaves the output folder as it was, or never makes it} -body {
+    set out [scratch refused_listing]
+    tlsynth $out [list [file join $::tlsynth::root specs inv_x1.spec]]
+    set before [lsort [glob -nocomplain -tails -directory $out * .*]]
+    set refused [list [file join $::tlsynth::root specs inv_x1.spec] [file join $::cases synth inv_x1_drive3.spec]]
+    lassign [tlsynth $out $refused] status output
+    set fresh [file join $out fresh]
+    lassign [tlsynth $fresh [list [file join $::cases synth inv_x1_drive3.spec]]] fresh_status
+    list $status [regexp {drive: '3' is not one of 1, 2, 4} $output] \
+        [expr {[lsort [glob -nocomplain -tails -directory $out * .*]] eq $before}] \
+        $fresh_status [file exists $fresh]
+} -result {1 1 1 1 0}
+
 test build-2.2 {a build that fails in layout leaves the views as they were} -body {
     set out [scratch kept_failed]
     tlsynth $out [list [file join $::tlsynth::root specs inv_x1.spec]]

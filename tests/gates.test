@@ -262,7 +262,7 @@ test gates-4.14 {a full trial runs the table and every searched pattern, a parti
         [dict keys [gates::low_first_decks $gate typ_1p20V_25C 200 {table 101} $paths]] \
         [dict keys [gates::low_first_decks $gate typ_1p20V_25C 200 table $paths]] \
         [gates::low_extracted_deck $gate typ_1p20V_25C 200 table $paths {}] \
-        [regexp -line {^let x = 0.05$} [dict get [gates::low_first_decks $gate typ_1p20V_25C 200 101 $paths \
+        [regexp -line {^let tb_x = 0.05$} [dict get [gates::low_first_decks $gate typ_1p20V_25C 200 101 $paths \
             {011 {0.1 {}}}] schematic]]
 } -result {{table 001 010 011 100 101 110} 011 011 {schematic table} table {} 1}
 
@@ -429,9 +429,9 @@ proc gates_joint_trial {folder header x} {
     set ramp [decks::full_ramp $gates::data_slew]
     set arrive [expr {$clock + $x / 1000.0}]
     set lines [gates::head $gate $corner "joint trial" $::gates_tlmaj3 0.006p $header]
-    lappend lines [gates::clock_source $edges [dict get $timing high] $slew] "VA a 0 0"
+    lappend lines [gates::clock_source $edges [dict get $timing high] $slew] "VA in_a 0 0"
     foreach input {B C} {
-        lappend lines "V$input [string tolower $input] 0 PWL(0 0 [gates::ns [expr {$arrive - $ramp / 2}]] 0\
+        lappend lines "V$input [truth::node $input] 0 PWL(0 0 [gates::ns [expr {$arrive - $ramp / 2}]] 0\
             [gates::ns [expr {$arrive + $ramp / 2}]] {vdd})"
     }
     set end [expr {[lindex $edges 1] + [dict get $timing high] - 0.05}]

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 source [file join $::tlsynth::root synth sizing.tcl]
-source [file join $::tlsynth::root benches studygates.tcl]
+source [file join $::tlsynth::root studies studygates.tcl]
 if {![namespace exists ::truth]} {
     source [file join $::tlsynth::root benches truthtable.tcl]
 }

@@ -1,14 +1,14 @@
 # Review bench
 
 source [file join [file dirname [info script]] helpers.tcl]
-source [file join $::tlsynth::root benches review.tcl]
+source [file join $::tlsynth::root studies review.tcl]
 
 proc review_case {name} {
     return [file join $::cases review $name]
 }
 
 proc review_run {case args} {
-    set script [file join $::tlsynth::root benches review.tcl]
+    set script [file join $::tlsynth::root studies review.tcl]
     set status [catch {exec env REVIEW_WORK=[scratch review_run] {*}$args tclsh $script $case 2>@1} output]
     regsub {\nchild process exited abnormally$} $output "" output
     return [list $status $output]

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 source [file join $::tlsynth::root benches truthtable.tcl]
-source [file join $::tlsynth::root benches truthclock.tcl]
+source [file join $::tlsynth::root studies truthclock.tcl]
 
 proc truth_case {name} {
     return [file join $::cases truth $name]
@@ -25,7 +25,7 @@ proc truth_search {name netlist corner patterns {extra {}} {seeds {}}} {
     set folder [scratch truth_search]
     set gate [truth::gate $name]
     set deck [truth::margin_deck $gate [truth_header $folder $corner $extra] $netlist $name \
-        [string tolower [truth::ports $gate]] [truth_timing $corner] [truth_vdd $corner] $patterns $seeds]
+        [truth::connections $gate] [truth_timing $corner] [truth_vdd $corner] $patterns $seeds]
     lassign [ngspice::run $folder search $deck] text seconds
     set result [dict create]
     dict for {pattern trials} [truth::parse_trials $text $patterns search] {
@@ -39,7 +39,7 @@ proc truth_trials {name netlist corner patterns} {
     set folder [scratch truth_trials]
     set gate [truth::gate $name]
     set deck [truth::margin_deck $gate [truth_header $folder $corner] $netlist $name \
-        [string tolower [truth::ports $gate]] [truth_timing $corner] [truth_vdd $corner] $patterns]
+        [truth::connections $gate] [truth_timing $corner] [truth_vdd $corner] $patterns]
     lassign [ngspice::run $folder search $deck] text seconds
     return [truth::parse_trials $text $patterns search]
 }
@@ -49,7 +49,7 @@ proc truth_table {name netlist corner {connections {}}} {
     set folder [scratch truth_table]
     set gate [truth::gate $name]
     if {$connections eq ""} {
-        set connections [string tolower [truth::ports $gate]]
+        set connections [truth::connections $gate]
     }
     set deck [truth::table_deck $gate [truth_header $folder $corner] $netlist $name $connections \
         [truth_timing $corner]]
@@ -120,9 +120,9 @@ test truth-1.5 {one schematic search per weight class, K apart from the data inp
 test truth-1.6 {a trial runs the opposite result, the pattern, then the pattern again} -body {
     set timing [truth::timing typ_1p20V_25C 300]
     set deck [truth::margin_deck [truth::gate TLMAJ3] header.spice TLMAJ3.spice TLMAJ3 \
-        {clk a b c q qn vdd vss vnw} $timing 1.2 {011}]
-    list [truth::trial_times $timing] [regexp {meas tran sl2 find v\(xdut.sl\) at=1150p} $deck] \
-        [regexp {meas tran sl3 find v\(xdut.sl\) at=1950p} $deck] \
+        {clk in_a in_b in_c q qn vdd vss vnw} $timing 1.2 {011}]
+    list [truth::trial_times $timing] [regexp {meas tran tb_sl2 find v\(xdut.sl\) at=1150p} $deck] \
+        [regexp {meas tran tb_sl3 find v\(xdut.sl\) at=1950p} $deck] \
         [regexp {VCLK clk 0 PWL\(0 0 100p 0 150p \{vdd\} 600p \{vdd\} 650p 0 900p 0 950p \{vdd\} 1400p \{vdd\} 1450p 0 1700p 0 1750p} $deck]
 } -result {{100 900 1700 1960} 1 1 1}
 
@@ -206,6 +206,66 @@ test truth-2.10 {an edge-bound pattern names itself in the report} -body {
         [regexp -line {^margin_ratio = 0.0000$} [truth::report $figures]]
 } -result {{001 0.0} 1 1}
 
+# Sums of margin_T and margin_Tm1
+
+# A gate from a weight list, not read from a spec
+proc truth_made {weights threshold {name GATE}} {
+    set gate [dict create name $name file made.spec threshold $threshold inputs {} weights {}]
+    foreach {input weight} $weights {
+        dict lappend gate inputs $input
+        dict lappend gate weights $weight
+    }
+    return $gate
+}
+
+test truth-1.7 {margin_T at the least reachable sum of at least T, margin_Tm1 at the greatest below (R37)} -body {
+    lmap gate [list [truth::gate TLMAJ3] [truth::gate TLSUM] [truth_made {A 2 B -2} 1] \
+            [truth_made {A 3 B -1} 1] [truth_made {A -1 B -1 C -1} -1]] {
+        truth::target_sums $gate
+    }
+} -result {{T 2 Tm1 1} {T 1 Tm1 0} {T 2 Tm1 0} {T 2 Tm1 0} {T -1 Tm1 -2}}
+
+test truth-1.8 {a gate with no sum = T searches the patterns at the sums it reaches (R37)} -body {
+    set gate [truth_made {A 2 B -2} 1]
+    set other [truth_made {A 3 B -1} 1]
+    list [truth::searched $gate] [lmap p [truth::searched $gate] {truth::class $gate $p}] \
+        [truth::searched $other] [lmap p [truth::searched $other] {truth::class $other $p}]
+} -result {{00 10 11} {Tm1 T Tm1} {00 11} {Tm1 T}}
+
+test truth-1.9 {a gate with no sum on one side of T fails} -body {
+    list [truth_fails {truth::target_sums [truth_made {A 1 B 1} 3]} {no pattern reaches a sum of 3 or more}] \
+        [truth_fails {truth::target_sums [truth_made {A 1 B 1} 0]} {no pattern has a sum below 0}] \
+        [truth_fails {truth::searched [truth_made {A 1 B 1} 3]} {no pattern reaches}] \
+        [truth_fails {truth::target_sums [truth_made {A 1 B 1} 2]} {no pattern}]
+} -result {{1 1} {1 1} {1 1} {0 0}}
+
+test truth-1.10 {the report names the sum of each margin (R37)} -body {
+    set gate [truth_made {A 2 B -2} 1]
+    set schematic [dict create 00 [truth_trials_at 0.3] 10 [truth_trials_at 0.2] 11 [truth_trials_at 0.3]]
+    set extracted [dict create 00 [truth_trials_at 0.25] 10 [truth_trials_at 0.15] 11 [truth_trials_at 0.2]]
+    set figures [dict merge [truth::figures $gate $schematic $extracted] \
+        {errors 0 transients 1 cycles 3 core_s 1 clk_low_ps 300}]
+    set report [truth::report $figures]
+    list [regexp -line {^margin_T_mV = 150.00$} $report] [regexp -line {^margin_T_sum = 2$} $report] \
+        [regexp -line {^margin_Tm1_mV = 200.00$} $report] [regexp -line {^margin_Tm1_sum = 0$} $report]
+} -result {1 1 1 1}
+
+test truth-1.11 {an input's node and the bench's vectors never share a name (R38)} -body {
+    set gate [truth_made {F 1 N 1 X 1} 2 TLMAJ3]
+    set deck [truth::margin_deck $gate header.spice TLMAJ3.spice TLMAJ3 [truth::connections $gate] \
+        [truth::timing typ_1p20V_25C 300] 1.2 {011}]
+    set table [truth::table_deck $gate header.spice TLMAJ3.spice TLMAJ3 [truth::connections $gate] \
+        [truth::timing typ_1p20V_25C 300]]
+    set vectors {}
+    foreach line [split $deck\n$table "\n"] {
+        if {[regexp {^(?:let|meas tran) (\S+)} $line -> vector]} {
+            lappend vectors [string tolower $vector]
+        }
+    }
+    list [truth::connections $gate] [regexp -line {^VF in_f 0 } $deck] \
+        [lsearch -all -inline -regexp [lsort -unique $vectors] {^(f|n|x|in_.*)$}]
+} -result {{clk in_f in_n in_x q qn vdd vss vnw} 1 {}}
+
 # Parsing
 
 set ::truth_good_patterns {001 010 011 100 101 110}
@@ -268,7 +328,7 @@ test truth-3.12 {every log fault fails the bench's runs} -body {
     set folder [scratch truth_spoiled]
     set header [truth_header $folder typ_1p20V_25C {".param s0=1.5"}]
     set deck [truth::margin_deck $gate $header [truth_case standin.spice] TLMAJ3 \
-        [string tolower [truth::ports $gate]] [truth_timing typ_1p20V_25C] 1.2 {011}]
+        [truth::connections $gate] [truth_timing typ_1p20V_25C] 1.2 {011}]
     set results {}
     foreach fault [concat $::log_faults {{drop {^measure f3 011:1 }} {repeat {^measure x 011:0 }}}] {
         lassign [with_spoiled_ngspice $fault {
@@ -327,7 +387,7 @@ test truth-4.7 {an ngspice run that fails is no result} -body {
     set folder [scratch truth_failed]
     set gate [truth::gate TLMAJ3]
     set deck [truth::margin_deck $gate [truth_header $folder typ_1p20V_25C] [truth_case garbled.spice] \
-        TLMAJ3 [string tolower [truth::ports $gate]] [truth_timing typ_1p20V_25C] 1.2 {011}]
+        TLMAJ3 [truth::connections $gate] [truth_timing typ_1p20V_25C] 1.2 {011}]
     truth_fails {
         lassign [ngspice::run $folder search $deck] text seconds
         truth::parse_trials $text {011} garbled
@@ -391,9 +451,9 @@ test truth-6.1 {a threshold bank one finger short has a T - 1 margin near zero (
 
 test truth-6.2 {TLSUM with K and A swapped reports errors} -body {
     set gate [truth::gate TLSUM]
-    set connections [string tolower [truth::ports $gate]]
-    set swapped [lreplace $connections 1 1 k]
-    set swapped [lreplace $swapped 4 4 a]
+    set connections [truth::connections $gate]
+    set swapped [lreplace $connections 1 1 in_k]
+    set swapped [lreplace $swapped 4 4 in_a]
     list [truth_table TLSUM $::truth_tlsum typ_1p20V_25C] \
         [expr {[truth_table TLSUM $::truth_tlsum typ_1p20V_25C $swapped] > 0}]
 } -result {0 1}
@@ -477,11 +537,11 @@ test truth-7.3 {bisection on Q after both histories finds the margin of 011 with
     set gate [truth::gate TLMAJ3]
     set timing [truth_timing typ_1p20V_25C]
     set deck [truth::margin_deck $gate [truth_header $folder typ_1p20V_25C] $::truth_tlmaj3 \
-        TLMAJ3 [string tolower [truth::ports $gate]] $timing 1.2 {011}]
+        TLMAJ3 [truth::connections $gate] $timing 1.2 {011}]
     lassign [truth::trial_times $timing] first second third stop
     set ends [lmap edge [list $second $third] {expr {$edge + [dict get $timing high] - 20}}]
     set lines [list [string range $deck 0 [string first .control $deck]-1] .control "set num_threads=1"]
-    foreach {input before bit sign} {a 0 0 -1 b 0 1 -1 c 0 1 -1} {
+    foreach {input before bit sign} {in_a 0 0 -1 in_b 0 1 -1 in_c 0 1 -1} {
         lappend lines "alterparam ${input}_before = $before" "alterparam ${input}_bit = $bit" \
             "alterparam ${input}_sign = $sign"
     }
@@ -497,6 +557,16 @@ test truth-7.3 {bisection on Q after both histories finds the margin of 011 with
     set bisection [expr {([dict get $values {bisect lo}] + [dict get $values {bisect hi}]) / 2}]
     set search [truth_margin_T]
     expr {abs($bisection - $search) < 0.05 * $search ? 1 : "bisection $bisection, search $search"}
+} -result 1
+
+test truth-7.4 {TLMAJ3 with its inputs named F, N and X has the margins of A, B and C (R38)} -body {
+    set gate [truth_made {F 1 N 1 X 1} 2 TLMAJ3]
+    set folder [scratch truth_fnx]
+    set deck [truth::margin_deck $gate [truth_header $folder typ_1p20V_25C] $::truth_tlmaj3 TLMAJ3 \
+        [truth::connections $gate] [truth_timing typ_1p20V_25C] 1.2 {011}]
+    lassign [ngspice::run $folder search $deck] text seconds
+    set margin [lindex [truth::margin [dict get [truth::parse_trials $text {011} search] 011]] 0]
+    expr {$margin > 0.02 && abs($margin - [truth_margin_T]) < 0.001}
 } -result 1
 
 # Clock study

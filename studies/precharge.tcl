@@ -3,7 +3,7 @@
 # parallel to both its extracted and schematic netlists, or with the CLK
 # coupling to SL and SR taken out of the extracted one.
 #
-#     tclsh benches/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT
+#     tclsh studies/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT
 #
 # VARIANT joins with + any of: base, nocouple, preW (one more precharge PMOS
 # of W um a side), latW (one more latch PMOS a side), eqW (an equaliser PMOS
@@ -101,7 +101,7 @@ proc precharge::run {name spec extracted schematic corner variant} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 6} {
-        puts stderr "usage: tclsh benches/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT"
+        puts stderr "usage: tclsh studies/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT"
         exit 2
     }
     if {[catch {puts [precharge::run {*}$argv]} message]} {

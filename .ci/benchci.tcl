@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# CI on two cores: tclsh benches/benchci.tcl [REPORT | scratch [REPORT] | stretch]
+# CI on two cores: tclsh .ci/benchci.tcl [REPORT | scratch [REPORT] | stretch]
 
 package require Tcl 8.6
 
@@ -43,7 +43,7 @@ namespace eval benchci {
     # up to a half (3.05 to 3.5 and 6.34 to 6.5). The brackets and the CLK
     # low grid of the searches are stretched with it and every step count
     # is kept, so a scratch corner runs exactly the runs of a 1.2 V corner.
-    variable corners_file [file join $root benches benchci-corners.toml]
+    variable corners_file [file join $root .ci benchci-corners.toml]
     variable reference typ_1p20V_25C
     variable stretches {
         typ_0p80V_25C   {base typ_1p20V_25C stretch 3.5}
@@ -299,10 +299,10 @@ proc benchci::gate_decks {repo} {
     set change [expr {[lindex $edges 0] + [dict get $timing high] / 2}]
     set inputs [list "VCLK clk 0 [truth::clock_pwl $edges [dict get $timing high] $stop]"]
     foreach input {A B C} level {0 1 1} {
-        lappend inputs "V$input [string tolower $input] 0 [truth::level_pwl [list 0 [expr {$level ? "\{vdd\}" : 0}]] $change $stop]"
+        lappend inputs "V$input [truth::node $input] 0 [truth::level_pwl [list 0 [expr {$level ? "\{vdd\}" : 0}]] $change $stop]"
     }
     set circuit [list "* TLMAJ3, one three-cycle trial" [string trimright [ngspice::header typ_1p20V_25C] "\n"] \
-        ".include $netlist" [truth::circuit $gate TLMAJ3 [string tolower [truth::ports $gate]] $inputs] .control]
+        ".include $netlist" [truth::circuit $gate TLMAJ3 [truth::connections $gate] $inputs] .control]
     set with [join [concat $circuit [list "tran [truth::ps $truth::step_ps] [truth::ps $stop]" \
         "meas tran last find v(q) at=[truth::ps $stop]"] [finish_lines last]] "\n"]
     set without [join [concat $circuit [list op] [finish_lines v(q)]] "\n"]
@@ -1369,10 +1369,10 @@ proc benchci::run {report} {
     set date [clock format $started -format %Y-%m-%d -gmt 1]
     set machine [exec nproc --all]
     set lines [list "# CI on two cores" "" \
-        "Written by benches/benchci.tcl (\`make bench-ci\`) on $date from commit $commit, cloned into build/bench-ci,\
+        "Written by .ci/benchci.tcl (\`make bench-ci\`) on $date from commit $commit, cloned into build/bench-ci,\
 with every stage of \`make test\` run under \`taskset -c $cpus\` on a machine with $machine cores, a worker\
 pool of $cores for the characteriser and \`signoff run -j $cores\`. The characterisation stage runs the\
-characteriser as \`make lib\` does, from benches/benchci.tcl, which keeps each deck's core-seconds.\
+characteriser as \`make lib\` does, from .ci/benchci.tcl, which keeps each deck's core-seconds.\
 The apt-get step of .ci/run is not timed." "" \
         "| stage | wall, min | CPU, core-min | transients |" "|---|---|---|---|"]
     foreach stage $stages {
@@ -1416,7 +1416,7 @@ same models and finds the operating point." "" \
 proc benchci::scratch_intro {} {
     variable scratch_gate
     return [list "$scratch_gate alone was characterised and its truth-table bench run at each signoff corner and at\
-two provisional reduced-supply corners of benches/benchci-corners.toml (tt 0.80 V 25 C and ss 0.72 V -40 C, VNW at\
+two provisional reduced-supply corners of .ci/benchci-corners.toml (tt 0.80 V 25 C and ss 0.72 V -40 C, VNW at\
 VDD), each run timed on the same two CPUs. A scratch corner runs on the clocks of the signoff corner of its process\
 stretched by the ratio of the slowest CLK to Q, with the searches' brackets and CLK low grid stretched alike and\
 every step count kept, so each corner runs the same transients. The ratio is each corner's ngspice core-seconds\
@@ -1445,7 +1445,7 @@ proc benchci::scratch_run {report} {
     lassign [transient_time $folder [lindex [split $cpus ,] 0] gate {*}[gate_decks $root]] with without
     set projection [gate_release $scratch $without]
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-    set lines [list "# Reduced-supply corners" "" "Written by \`tclsh benches/benchci.tcl scratch\` on $date in a\
+    set lines [list "# Reduced-supply corners" "" "Written by \`tclsh .ci/benchci.tcl scratch\` on $date in a\
 checkout of commit $commit, under \`taskset -c $cpus\` with a worker pool of $benchci::cores." "" \
         {*}[scratch_intro] "" {*}[scratch_lines $scratch] "" "## The threshold gates at the release" "" \
         "The table projects the five threshold gates' characterisation, truth-table benches and supply check at\

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Offline sweep of threshold gates through the truth-table bench at both
-# 1.2 V corners: tclsh benches/studygates.tcl run | collect | publish | limits CSV
+# 1.2 V corners: tclsh studies/studygates.tcl run | collect | publish | limits CSV
 
 package require Tcl 8.6
 
@@ -95,7 +95,7 @@ proc study::spec_text {gate} {
 proc study::config_text {names} {
     set cells [join [lmap name $names {format {"%s"} $name}] ", "]
     return [join [list \
-        "# written by benches/studygates.tcl for signoff extract" \
+        "# written by studies/studygates.tcl for signoff extract" \
         {include = "signoff/corners.toml"} \
         "" \
         {[library]} \
@@ -196,7 +196,7 @@ proc study::run {} {
     # the sweep goes past the limits it measures
     set measured [lmap gate $gates {measures [lindex $gate 1] [lindex $gate 2]}]
     set open [file join $folder limits.tcl]
-    ngspice::write_text $open [join [list "# every gate of the sweep, written by benches/studygates.tcl" \
+    ngspice::write_text $open [join [list "# every gate of the sweep, written by studies/studygates.tcl" \
         "max_fanin [tcl::mathfunc::max {*}[lmap item $measured {lindex $item 0}]]" \
         "max_weight [tcl::mathfunc::max {*}[lmap item $measured {lindex $item 1}]]" \
         "max_decision [tcl::mathfunc::max {*}[lmap item $measured {lindex $item 3}]]" ""] "\n"]
@@ -274,7 +274,7 @@ proc study::collect {} {
 
 proc study::csv_text {rows} {
     variable columns
-    set lines [list "# written by benches/studygates.tcl (make study-gates)" [join $columns ,]]
+    set lines [list "# written by studies/studygates.tcl (make study-gates)" [join $columns ,]]
     foreach row $rows {
         lappend lines [join [lmap column $columns {
             set value [dict get $row $column]
@@ -407,7 +407,7 @@ proc study::choose {rows limits} {
 
 proc study::limits_text {chosen} {
     return [join [list \
-        "# Synthesiser limits, written by benches/studygates.tcl (make study-gates)" \
+        "# Synthesiser limits, written by studies/studygates.tcl (make study-gates)" \
         "# from doc/study-gates.csv: every swept gate within them met its truth-table" \
         "# rows at both 1.2 V corners. max_decision is the most fingers either bank" \
         "# may conduct at a pattern whose sum is T or T - 1." \
@@ -420,7 +420,7 @@ proc study::table_text {rows chosen limits} {
     variable corners
     set failed [dict get $chosen failed]
     set lines [list "# Gate study" "" \
-        "Written by benches/studygates.tcl (\`make study-gates\`) from doc/study-gates.csv. Every gate is built from its\
+        "Written by studies/studygates.tcl (\`make study-gates\`) from doc/study-gates.csv. Every gate is built from its\
 spec, extracted with \`signoff extract\` and run through the truth-table bench at [join $corners { and }]. Fingers\
 are the larger bank's, and decision is the most fingers either bank conducts at a pattern whose sum is T or T - 1.\
 A margin class that no pattern reaches is none. A row is met when errors, both margins and margin_ratio meet the\
@@ -475,7 +475,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set chosen [study::choose $rows [study::rows_of_spec]]
             }
             default {
-                puts stderr "usage: tclsh benches/studygates.tcl run | collect | publish | limits CSV"
+                puts stderr "usage: tclsh studies/studygates.tcl run | collect | publish | limits CSV"
                 exit 2
             }
         }

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Clock study of the truth-table bench on the schematic TLMAJ3: tclsh benches/truthclock.tcl
+# Clock study of the truth-table bench on the schematic TLMAJ3: tclsh studies/truthclock.tcl
 
 package require Tcl 8.6
-source [file join [file dirname [info script]] truthtable.tcl]
+source [file join [file dirname [info script]] .. benches truthtable.tcl]
 
 namespace eval truthclock {
     # CLK low and sense-sample times tried, ps
@@ -49,7 +49,7 @@ proc truthclock::run {} {
     variable gate_name
     variable pattern
     set gate [truth::gate $gate_name]
-    set connections [string tolower [truth::ports $gate]]
+    set connections [truth::connections $gate]
     set netlist [file join $truth::root spice $gate_name.spice]
     set lows {}
     set senses {}

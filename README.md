@@ -37,7 +37,7 @@ with `--only` to the checks that apply to a gate with no Liberty or block, so it
 synthesiser's decision, fan-in and weight limits, and writes doc/study-gates.csv, doc/study-gates.md and synth/limits.tcl.
 
 `make bench-ci` runs every stage of `make test` on two cores, runs TLMAJ3 alone at two provisional reduced-supply
-corners (benches/benchci-corners.toml), and writes the times and a projection of the whole first release on two
+corners (.ci/benchci-corners.toml), and writes the times and a projection of the whole first release on two
 cores to doc/bench-ci.md. It is a benchmark, not part of CI.
 
 ## Tools
@@ -87,7 +87,7 @@ extracted gate at each corner for the specification's rows errors, margin_T_mV, 
 Each margin trial decides the pattern after both previous results, with CLK low at the gate's own stated minimum
 from its Liberty file, which the row NAME_clk_low holds at or below the corner's clk_low_ps, the library's
 shortest CLK low (300 ps at typ_1p20V_25C, 450 ps at slow_1p08V_125C). The document Truth-table bench in doc/
-describes it and its results. `tclsh benches/truthclock.tcl` runs the study behind its clock times.
+describes it and its results. `tclsh studies/truthclock.tcl` runs the study behind its clock times.
 
 `tclsh benches/joint.tcl NAME` is the joint setup and hold bench, which signoff runs at each corner for the row
 NAME_joint_excess: two deciding inputs late together against the single-input values in the Liberty file
@@ -96,10 +96,10 @@ NAME_joint_excess: two deciding inputs late together against the single-input va
 `tclsh benches/energy.tcl` sets OpenSTA's power of one gate, in a cycle in which Q toggles and in one in which it
 holds, beside ngspice runs of the extracted gate over every pattern (doc/gates.md, Energy).
 
-`tclsh benches/precharge.tcl` runs the bench on a gate with devices added to its sense nodes, the runs that sized
+`tclsh studies/precharge.tcl` runs the bench on a gate with devices added to its sense nodes, the runs that sized
 the sense PMOS (doc/gates.md, Sense PMOS).
 
-`tclsh benches/review.tcl` runs the schematic simulations behind rows R14 to R16 of doc/design_review.rst, the
+`tclsh studies/review.tcl` runs the schematic simulations behind rows R14 to R16 of doc/design_review.rst, the
 cases of the second review of the plan.
 
 ## Specs
@@ -119,7 +119,9 @@ T - 1 neither bank may conduct more than 11 fingers. These are the limits that t
 (synth/limits.tcl, doc/generality.md). A spec with an unknown, missing or repeated key, a weight that is zero or not
 an integer, a duplicate or reserved input name, a threshold that makes the function constant or passes the decision
 limit, a weight or total past its limit or a drive outside 1, 2 and 4 is refused with a message that names the
-file, the key and the reason. A refused or failed build leaves the cell's previous views in build/cells/NAME/ untouched.
+file, the key and the reason. Every spec is read before Magic starts, so a refused spec leaves build/ as it was and nothing else is built in that
+call. A build that fails later leaves the cell's previous views in build/cells/NAME/ untouched and keeps Magic's
+log, whose path it prints.
 
 ## Repository
 
@@ -128,7 +130,9 @@ file, the key and the reason. A refused or failed build leaves the cell's previo
 | specs/ | one spec per cell |
 | bin/, synth/ | the synthesiser, with the template (synth/template.tcl) and sizing data (synth/sizes.tcl) |
 | char/ | the characteriser |
-| benches/ | SPICE benches and their scripts |
+| benches/ | the SPICE benches signoff runs, and the energy bench |
+| studies/ | offline studies and the design review's cases |
+| .ci/ | the CI script, and the two-core timer of `make bench-ci` with its scratch corners |
 | signoff/ | configuration, the specification's limits and the pending list |
 | lef/, lib/, verilog/, spice/ | committed views, rebuilt and compared by signoff |
 | doc/ | template, datasheets, studies, design review |

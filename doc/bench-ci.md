@@ -1,6 +1,6 @@
 # CI on two cores
 
-Written by benches/benchci.tcl (`make bench-ci`) on 2026-12-20 from commit 51556b5, cloned into build/bench-ci, with every stage of `make test` run under `taskset -c 0,1` on a machine with 8 cores, a worker pool of 2 for the characteriser and `signoff run -j 2`. The characterisation stage runs the characteriser as `make lib` does, from benches/benchci.tcl, which keeps each deck's core-seconds. The apt-get step of .ci/run is not timed.
+Written by .ci/benchci.tcl (`make bench-ci`) on 2026-12-20 from commit 51556b5, cloned into build/bench-ci, with every stage of `make test` run under `taskset -c 0,1` on a machine with 8 cores, a worker pool of 2 for the characteriser and `signoff run -j 2`. The characterisation stage runs the characteriser as `make lib` does, from .ci/benchci.tcl, which keeps each deck's core-seconds. The apt-get step of .ci/run is not timed.
 
 | stage | wall, min | CPU, core-min | transients |
 |---|---|---|---|
@@ -53,7 +53,7 @@ One transient on one CPU, median of three runs. The deck without the transient l
 
 ## Reduced-supply corners
 
-TLMAJ3 alone was characterised and its truth-table bench run at each signoff corner and at two provisional reduced-supply corners of benches/benchci-corners.toml (tt 0.80 V 25 C and ss 0.72 V -40 C, VNW at VDD), each run timed on the same two CPUs. A scratch corner runs on the clocks of the signoff corner of its process stretched by the ratio of the slowest CLK to Q, with the searches' brackets and CLK low grid stretched alike and every step count kept, so each corner runs the same transients. The ratio is each corner's ngspice core-seconds over typ_1p20V_25C's.
+TLMAJ3 alone was characterised and its truth-table bench run at each signoff corner and at two provisional reduced-supply corners of .ci/benchci-corners.toml (tt 0.80 V 25 C and ss 0.72 V -40 C, VNW at VDD), each run timed on the same two CPUs. A scratch corner runs on the clocks of the signoff corner of its process stretched by the ratio of the slowest CLK to Q, with the searches' brackets and CLK low grid stretched alike and every step count kept, so each corner runs the same transients. The ratio is each corner's ngspice core-seconds over typ_1p20V_25C's.
 
 | corner | stretch | characterisation wall, min | CPU, core-min | transients | ngspice, core-s | ratio | truth table wall, min | CPU, core-min | transients | ngspice, core-s | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|

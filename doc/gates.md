@@ -43,7 +43,7 @@ one row so far. Every bank up to 16 fingers, which the fan-in limit of 8 allows 
 a side for each, and a bank past the table has no size and stops the build. The latch PMOS and precharge share one
 diffusion strip, so they have the same finger width. The cell width does not change.
 
-The row was chosen with benches/precharge.tcl, which adds devices in parallel to both the extracted and the
+The row was chosen with studies/precharge.tcl, which adds devices in parallel to both the extracted and the
 schematic netlist of a gate and runs the truth-table bench on them. The runs below were made on the cells of the
 first sizing (commit 277ae73, rebuilt in a separate work tree), with CLK low at the corner's clk_low_ps. Each cell
 gives the margins at T and T - 1 in mV and margin_ratio, or the error count where the table was wrong.
@@ -57,7 +57,7 @@ gives the margins at T and T - 1 in mV and margin_ratio, or the error count wher
 | as above, and latch PMOS 1.2 um a side (the built sizing) | 71.7, 76.0, 1.13 | 66.6, 77.3, 1.16 | 49.9, 48.1, 1.28 | 112.3, 83.8, 1.00 | 66.2, 62.0, 1.01 | 185.2, 385.8, 1.07 |
 | an equaliser of 0.6 um, SL to SR, gate CLK | 95.1, 91.3, 1.74 | 83.1, 91.8, 1.79 | 76.1, 72.6, 3.46 | 109.0, 73.2, 1.00 | 67.5, 60.2, 1.01 | 180.2, 366.0, 1.08 |
 
-Each cell is one run of `tclsh benches/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT` with the variants
+Each cell is one run of `tclsh studies/precharge.tcl NAME SPEC EXTRACTED SCHEMATIC CORNER VARIANT` with the variants
 base, nocouple, pre0.3, pre0.6, pre0.6+lat0.6 and eq0.6, slow being slow_1p08V_125C and typ typ_1p20V_25C.
 
 Taking CLK's coupling out does not help. The gates then fail at T - 1 instead, so the track plan is kept as it is.

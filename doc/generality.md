@@ -1,8 +1,8 @@
 # Generality set
 
 The synthesiser is judged on gates that the library does not ship, because a user's first act is to change a weight.
-The generality set is five gates of our own, each a spec in tests/cases/gates/, chosen at the extremes of what the
-synthesiser accepts. They are built by the same `bin/tlsynth` as the library, into build/generality/cells/, and
+The generality set is eight gates of our own, each a spec in tests/cases/gates/, chosen at the extremes of what the
+synthesiser accepts and at the spec shapes that once broke the truth-table bench. They are built by the same `bin/tlsynth` as the library, into build/generality/cells/, and
 checked through a second sign-off configuration, signoff/generality.toml, together with the library's TAP.
 
 | gate | inputs | T | fan-in | fingers a bank | why |
@@ -12,6 +12,9 @@ checked through a second sign-off configuration, signoff/generality.toml, togeth
 | GEN_TNEG | A -1, B -1, C -1 | -1 | 3 | 6 | T below zero, so the constant fingers sit in the input bank |
 | GEN_NEG2 | A 2, B 1, C -1, D -2 | 1 | 6 | 7 | two negative weights |
 | GEN_WIDE | A 2, B 2, C 1, D 1, E 1 | 4 | 7 | 14 | the 14-finger gate of design review R22 |
+| GEN_FNX | F 1, N 2, X 1, K -1 | 2 | 5 | 8 | inputs named F, N, X and K, once the names of the bench's own vectors (design review R38) |
+| GEN_GAP | A 2, B -2 | 1 | 4 | 5 | no pattern at sum = T, the sums being -2, 0 and 2 (design review R37) |
+| GEN_SKEW | A 3, B -1 | 1 | 4 | 6 | no pattern at sum = T, the sums being -1, 0, 2 and 3 (design review R37) |
 
 `make test` builds the set (`make generality`) and, after the library's own run, calls
 
@@ -30,16 +33,26 @@ The abutment run places the set and TAP together, which puts TAP above a TAP shi
 
 ## Results
 
-From `make signoff-generality` on 2026-12-20, with the sense PMOS of doc/gates.md, at slow_1p08V_125C. drc, lvs,
-lef, pex, original and abutment passed for every gate and TAP.
+From `signoff run -j 4 signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec` on 2026-12-20, the
+command of `make signoff-generality` on four workers, with the new gates and the bench's sums and prefixed names, at
+slow_1p08V_125C. drc, lvs, lef, pex, original and abutment passed for every gate and TAP. The five earlier gates gave
+the same margins and ratios as before the change. Each margin's sum is in parentheses.
 
 | gate | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | transients | core_s |
 |---|---|---|---|---|---|---|
-| GEN_FANIN | 0 | 52.20 | 48.41 | 1.2666 | 58 | 80.2 |
-| GEN_NEG2 | 0 | 65.85 | 37.73 | 1.0067 | 92 | 82.4 |
-| GEN_TNEG | 0 | 311.15 | 125.49 | 1.0163 | 47 | 40.5 |
-| GEN_W3 | 0 | 74.19 | 76.55 | 1.1378 | 40 | 42.9 |
-| GEN_WIDE | 0 | 68.86 | 77.80 | 1.1631 | 103 | 128.6 |
+| GEN_FANIN | 0 | 52.20 (5) | 48.41 (4) | 1.2666 | 58 | 59.3 |
+| GEN_FNX | 0 | 78.46 (2) | 84.42 (1) | 1.0337 | 89 | 65.2 |
+| GEN_GAP | 0 | 402.23 (2) | 62.38 (0) | 1.0019 | 40 | 23.8 |
+| GEN_NEG2 | 0 | 65.85 (1) | 37.73 (0) | 1.0067 | 92 | 64.2 |
+| GEN_SKEW | 0 | 219.87 (2) | 590.67 (0) | 1.0046 | 27 | 17.0 |
+| GEN_TNEG | 0 | 311.15 (-1) | 125.49 (-2) | 1.0163 | 47 | 29.9 |
+| GEN_W3 | 0 | 74.19 (4) | 76.55 (3) | 1.1378 | 40 | 32.6 |
+| GEN_WIDE | 0 | 68.86 (4) | 77.80 (3) | 1.1631 | 103 | 89.1 |
+
+GEN_GAP and GEN_SKEW reach no sum of 1, so their margin_T is taken at 2. GEN_GAP's least margin is at 11, where A
+and B cancel to a sum of 0 and both banks conduct four fingers. Before the change the bench read a margin of 0 for
+pattern 011 of TLMAJ3's schematic with its inputs named F, N and X, and truth-7.4 now finds the margin of A, B and C
+there.
 
 The first run of this configuration, with the first sizing (two 0.3 um precharge fingers a side), failed. GEN_FANIN
 decided 7 patterns wrongly, GEN_WIDE 14, and GEN_W3 kept 1.73 mV at sum = T. GEN_TNEG and GEN_NEG2 met their rows.
@@ -49,10 +62,10 @@ does.
 ## Gate study
 
 `make study-gates` builds 60 gates, ten weight shapes with T over each shape's whole range (SG01 to SG55) and the
-five gates of the set, extracts them with `signoff extract` and runs the truth-table bench on each at typ_1p20V_25C
+five gates the set held when it last ran, extracts them with `signoff extract` and runs the truth-table bench on each at typ_1p20V_25C
 and slow_1p08V_125C. The shapes cover weights 1 to 3 of both signs and fan-in up to 8. The study builds its gates
 with a limits file of its own (TLSYNTH_LIMITS), so that it reaches past the limits it measures.
-benches/studygates.tcl writes doc/study-gates.csv and doc/study-gates.md, and from them synth/limits.tcl, which the
+studies/studygates.tcl writes doc/study-gates.csv and doc/study-gates.md, and from them synth/limits.tcl, which the
 spec reader loads.
 
 In the run of 2026-12-20 (13 minutes on seven workers, 69 core-minutes, with the sense PMOS of doc/gates.md), 53 of
@@ -78,6 +91,6 @@ the sweep measured. A spec past a limit is refused with the spec file, the key, 
     tests/cases/spec/refused/over_decision.spec: threshold: T = 6 makes the banks compare 12 fingers with 11, past the decision limit of 11 (limits.tcl, max_decision)
     tests/cases/spec/refused/over_weight.spec: inputs: weight 4 of A is past the weight limit of 3 (limits.tcl, max_weight)
 
-The study takes about 70 core-minutes, so it is not part of CI. `tclsh benches/studygates.tcl collect` rebuilds the
+The study takes about 70 core-minutes, so it is not part of CI. `tclsh studies/studygates.tcl collect` rebuilds the
 CSV from the reports of the last run, and `publish` rewrites the table and the limits from the committed CSV alone.
 A unit test checks that synth/limits.tcl is what the CSV gives.

@@ -1,6 +1,6 @@
 # Gate study
 
-Written by benches/studygates.tcl (`make study-gates`) from doc/study-gates.csv. Every gate is built from its spec, extracted with `signoff extract` and run through the truth-table bench at typ_1p20V_25C and slow_1p08V_125C. Fingers are the larger bank's, and decision is the most fingers either bank conducts at a pattern whose sum is T or T - 1. A margin class that no pattern reaches is none. A row is met when errors, both margins and margin_ratio meet the specification's truth-table rows.
+Written by studies/studygates.tcl (`make study-gates`) from doc/study-gates.csv. Every gate is built from its spec, extracted with `signoff extract` and run through the truth-table bench at typ_1p20V_25C and slow_1p08V_125C. Fingers are the larger bank's, and decision is the most fingers either bank conducts at a pattern whose sum is T or T - 1. A margin class that no pattern reaches is none. A row is met when errors, both margins and margin_ratio meet the specification's truth-table rows.
 
 The limits chosen are fan-in 8, |weight| 3 and decision 11 fingers (synth/limits.tcl). The gates that failed a row are SG18, SG24, SG25, SG26, SG32, SG33, SG34.
 

@@ -20,11 +20,24 @@ It prints one row per searched pattern, then these figures:
 |---|---|---|
 | errors | wrong Q or QN over the table | 0 |
 | margin_T_mV | least extracted margin at sum = T | at least 20 mV |
+| margin_T_sum | the sum of margin_T's patterns, T unless no pattern reaches it | none |
 | margin_Tm1_mV | least extracted margin at sum = T - 1 | at least 20 mV |
+| margin_Tm1_sum | the sum of margin_Tm1's patterns, T - 1 unless no pattern reaches it | none |
 | margin_ratio | least extracted-to-schematic margin ratio over the searched patterns | at least 0.8 |
 | transients | transient runs, all three decks | none |
 | cycles | clock cycles simulated, all three decks | none |
 | core_s | user and system CPU time of the three ngspice processes, from GNU time | none |
+
+Some gates reach no pattern at sum = T or T - 1. Inputs {A 2 B -2} with T = 1 reach only -2, 0 and 2, and {A 3 B
+-1} with T = 1 only -1, 0, 2 and 3. The bench therefore searches the least reachable sum of at least T for
+margin_T and the greatest reachable sum below T for margin_Tm1, and prints each sum beside its margin (2 and 0 for
+both gates, design review R37). A gate with no pattern on one side of T is constant, which the spec reader refuses,
+and the bench fails on it.
+
+The decks name each input's node with the prefix in_ (in_a for input A) and the bench's own ngspice vectors with
+tb_ (tb_x, tb_f, tb_n). Input names are single capitals, and an input F once shared the node name f with the trial
+vector, so every search of that gate read the node and stopped at its first trial with a margin of 0 (design review
+R38). The characteriser's and the energy bench's decks use the same input nodes.
 
 ## Table
 
@@ -80,7 +93,7 @@ bench prints it as clk_low_ps and, as clk_low_spare_ps, what is left of the corn
 signoff/corners.toml, which signoff hands to the bench as SIGNOFF_CLK_LOW_PS. That parameter is the library's
 promise that every threshold gate works with CLK low at least that long, and the row NAME_clk_low holds each gate's
 minimum at or below it. A gate given by its spec and schematic, as in the generality set, has no Liberty file and
-runs at clk_low_ps. `tclsh benches/truthclock.tcl` (81 s on one core) ran the schematic TLMAJ3's table at zero offset with
+runs at clk_low_ps. `tclsh studies/truthclock.tcl` (81 s on one core) ran the schematic TLMAJ3's table at zero offset with
 CLK low on a 50 ps grid, and the margin of 011 over a range of sense samples:
 
 | corner | CLK low: errors of 32 cycles | shortest right, every longer right too | clk_low_ps |
@@ -137,16 +150,26 @@ The transients are 8 schematic trials per weight class, 5 extracted trials per p
 
 ## Planted faults
 
-| [[fault]] | patch | must fail | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|---|---|
-| half_width_finger_ratio | one input finger of TLMAJ3 (A's first) at half width | spec:TLMAJ3_margin_ratio | ratio 0.7714 (101, 110 at 110.1 mV) | ratio 0.6353 (101, 110 at 66.6 mV) |
-| half_width_finger_lvs | the same patch | lvs:TLMAJ3 | caught | caught |
+tests/faults/half_width_finger.patch halves the first weight finger of the spec's first input, whatever its name,
+by cutting the bank diffusion under it to half its height. Every library threshold gate has its own pair of
+[[fault]] entries with that patch, one for lvs and one for margin_ratio.
 
-Both were caught in the same run, the ratio fault at both corners. At TLMAJ3's stated CLK low the faulty 101 and
-110 keep 110.1 mV at typ_1p20V_25C against 163.9 mV healthy and 142.7 mV in the schematic. The typical corner
-catches it with little to spare (0.7714 against the 0.8 row), because the schematic margin sits under the healthy
-extracted one at this CLK low, as it did at 300 ps, where the ratio had been 0.8533 and passed (design review R34).
-At 200 ps it had been 0.5430 at typ and 0.4996 at slow.
+| [[fault]] | must fail | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| half_width_finger_TLMAJ3_ratio | spec:TLMAJ3_margin_ratio | ratio 0.7714 (101, 110 at 110.1 mV) | ratio 0.6353 (101, 110 at 66.6 mV) |
+| half_width_finger_TLMAJ3_lvs | lvs:TLMAJ3 | caught | caught |
+| half_width_finger_TLSUM_ratio | spec:TLSUM_margin_ratio | ratio 0.7219 (1000 at 224.1 mV) | ratio 0.6604 (1111 at 34.2 mV) |
+| half_width_finger_TLSUM_lvs | lvs:TLSUM | caught | caught |
+
+From `signoff run -j 4 signoff/ubatl.toml --only faults` on 2026-12-20, which caught all six entries in 327 s. lvs
+names XMBL1 at W = 0.45 um in the layout against 0.6 um in the schematic in both gates. At TLMAJ3's stated CLK low
+the faulty 101 and 110 keep 110.1 mV at typ_1p20V_25C against 163.9 mV healthy and 142.7 mV in the schematic. The
+typical corner catches it with little to spare (0.7714 against the 0.8 row), because the schematic margin sits under
+the healthy extracted one at this CLK low, as it did at 300 ps, where the ratio had been 0.8533 and passed (design
+review R34). In TLSUM the fault shows at typ_1p20V_25C where A decides alone (1000, 224.1 mV against 305.4 mV at 0010
+and 0100) and at slow_1p08V_125C where A sits against K (1111, 34.2 mV against 58.4 mV healthy). Its T - 1 patterns
+with A at 1 gain margin (121.8 mV at 1011 and 1101 against 73.0 mV at 0111), because A is the input that argues
+against the decision there.
 
 tests/truth.test plants two gates whose decision depends on the previous one, each as a patch in tests/cases/truth
 to a copy of the TLMAJ3 schematic. In same_history.patch one unit of each bank is gated against the last decision,
