@@ -79,8 +79,8 @@ proc truth::ports {gate} {
     return [concat CLK [dict get $gate inputs] Q QN VDD VSS VNW]
 }
 
-# Deck node of an input. Input names are single letters and the decks'
-# vectors are single letters too (x, f, n), so an input's node keeps the
+# Deck node of an input. Input names are single letters, and the
+# characteriser's vectors are too (x, k, n), so an input's node keeps the
 # prefix in_ and never shadows a vector.
 proc truth::node {input} {
     return in_[string tolower $input]
@@ -356,7 +356,7 @@ proc truth::table_deck {gate header netlist subcircuit connections timing} {
     return [join $lines "\n"]
 }
 
-# One three-cycle trial at offset x: its two figures, f the lesser
+# One three-cycle trial at offset tb_x: its two figures, tb_f the lesser
 proc truth::trial_lines {pattern sign timing} {
     variable step_ps
     lassign [trial_times $timing] - second third stop

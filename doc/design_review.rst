@@ -6,8 +6,8 @@ These are the findings of the design review of the first plan (R1 to R10), of th
 that followed it (R17 to R21), of the review after the truth-table bench and characteriser landed (R22 to R27) and
 of the review of the change that answered it (R28 to R32), of what the generality set and the gate study found
 once they ran (R33, R34), of what the sequential characterisation found (R35), and of the review after the
-sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what held-out
-specs found in the truth-table bench and the fault list (R37, R38, R46). Each has its failing case, the fix made to the plan, and
+sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what specs that
+no project file names found in the truth-table bench and the fault list (R37, R38, R46). Each has its failing case, the fix made to the plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
 shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
