@@ -220,10 +220,10 @@ proc truth_made {weights threshold {name GATE}} {
 
 test truth-1.7 {margin_T at the least reachable sum of at least T, margin_Tm1 at the greatest below (R37)} -body {
     lmap gate [list [truth::gate TLMAJ3] [truth::gate TLSUM] [truth_made {A 2 B -2} 1] \
-            [truth_made {A 3 B -1} 1] [truth_made {A -1 B -1 C -1} -1]] {
+            [truth_made {A 3 B -1} 1] [truth_made {A -1 B -1 C -1} -1] [truth_made {A -3 B 1} 0]] {
         truth::target_sums $gate
     }
-} -result {{T 2 Tm1 1} {T 1 Tm1 0} {T 2 Tm1 0} {T 2 Tm1 0} {T -1 Tm1 -2}}
+} -result {{T 2 Tm1 1} {T 1 Tm1 0} {T 2 Tm1 0} {T 2 Tm1 0} {T -1 Tm1 -2} {T 0 Tm1 -2}}
 
 test truth-1.8 {a gate with no sum = T searches the patterns at the sums it reaches (R37)} -body {
     set gate [truth_made {A 2 B -2} 1]
