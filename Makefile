@@ -11,7 +11,7 @@ GATE_STAMPS := $(patsubst tests/cases/gates/%.spec,build/stamps/generality/%.bui
 SYNTH := bin/tlsynth $(wildcard synth/*.tcl)
 SITE := build/lef/ubatl_site.lef
 
-.PHONY: all lib views unit test generality signoff-generality study-gates bench-ci doc clean
+.PHONY: all lib views unit test generality signoff-generality pinaccess pinaccess-generality pinaccess-stock study-gates bench-ci doc clean
 
 all: $(STAMPS) $(SITE)
 	@mkdir -p build/lef build/spice
@@ -57,10 +57,28 @@ doc:
 unit:
 	tclsh tests/all.tcl
 
+# pin access of the built cells, one R0 instance each; reads what `make all`
+# and `make generality` built, and rebuilds nothing
+pinaccess: $(SITE)
+	tclsh pinaccess/run.tcl -out build/pinaccess/library -threads $(CORES) \
+	    $(SITE) $(wildcard build/cells/*/*.lef)
+
+pinaccess-generality: $(SITE)
+	tclsh pinaccess/run.tcl -out build/pinaccess/generality -threads $(CORES) \
+	    $(SITE) $(wildcard build/generality/cells/*/*.lef)
+
+# a figure, not a test: the library on the installed flow platform's tracks
+pinaccess-stock: $(SITE)
+	tclsh pinaccess/run.tcl -out build/pinaccess/stock -threads $(CORES) \
+	    -tracks $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl \
+	    $(SITE) $(wildcard build/cells/*/*.lef)
+
 test:
 	$(MAKE) lib
 	$(MAKE) generality
 	$(MAKE) unit
+	$(MAKE) pinaccess
+	$(MAKE) pinaccess-generality
 	signoff run -j $(CORES) signoff/ubatl.toml
 	$(MAKE) signoff-generality
 

@@ -7,7 +7,8 @@ that followed it (R17 to R21), of the review after the truth-table bench and cha
 of the review of the change that answered it (R28 to R32), of what the generality set and the gate study found
 once they ran (R33, R34), of what the sequential characterisation found (R35), and of the review after the
 sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what specs that
-no project file names found in the truth-table bench and the fault list (R37, R38, R46). Each has its failing case, the fix made to the plan, and
+no project file names found in the truth-table bench and the fault list (R37, R38, R46), and of what the pin-access
+check met in OpenROAD (R48). Each has its failing case, the fix made to the plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
 shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
@@ -255,7 +256,9 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
      - low
      - The block's platform folder makes the tech LEF's tracks, and the pin-access check reports the stock grid
        beside them.
-     - Open: the pin-access check and the block's platform folder.
+     - The pin-access check reports the stock grid as a figure (``make pinaccess-stock``, doc/pinaccess.md): on it
+       Q of both threshold gates, INV_X1/A and Y and TIE/HI have no on-grid point, and CLK one. On the tech LEF's
+       grid ``make pinaccess`` finds 3 points or more on every library pin. Open: the block's platform folder.
    * - R28
      - A three-cycle trial lasts 1.7 times a two-cycle one, and the supply check was still counted with two-cycle
        trials: about 11,900 transients, 71 minutes on two cores.
@@ -444,3 +447,17 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
        and ss 0.72 V -40 C (.ci/benchci-corners.toml), on clocks stretched 3.5 and 6.5 times. Against
        typ_1p20V_25C its characterisation cost 1.36 and 2.10 times as many ngspice core-seconds and its truth-table
        bench 1.53 and 3.64 times, and the projection prices each reduced-supply corner at its own ratio.
+   * - R48
+     - In OpenROAD 26Q2's Tcl an access point's types and directions come back as bare pointers, so a planar-only
+       point on Metal1 would count as if a Via1 went up from it. Reading access points by id past the last one
+       crashes OpenROAD. A cell's points from all its unique instances share one list, each point in its own
+       instance's orientation: one run with PA_TWO in R0 and MX gave each instance 3 points where it has 2.
+     - medium
+     - Points come from the block's own list (``getAccessPoints``), and only core cells are counted: OpenROAD gives a
+       core cell's pin at or below the via-access layer no planar access, so a Metal1 point it keeps has a Via1 up.
+       A counted point must have an access left, on Metal1 or Metal2, on both grids. A design is run once per
+       orientation, and a run with more unique instances than cells fails.
+     - tests/pinaccess.test: points without access, on Metal3 or off a track do not count (pinaccess-1.6), R0 and
+       MX together give 2 points (2.7.1), a flipped point lies in its own orientation (2.7.3), and a cell at two
+       offsets to the tracks fails (2.7.2). A planar-only Metal1 point is not tested, because OpenROAD makes none
+       for a core cell and no LEF case of ours can produce one.

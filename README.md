@@ -12,7 +12,7 @@ spacing and enclosure from the kit's rule file when it runs.
 These two commands do all the set-up on a fresh machine:
 
     make          # rebuild every cell from specs/ into build/cells/
-    make test     # rebuild and characterise, unit tests, signoff on the library, then on the generality set
+    make test     # rebuild and characterise, unit tests, pin access, signoff on the library, then on the generality set
 
 `make test` prints two verdicts of `signoff`, the sign-off command installed on the machine: the library's, then the
 generality set's. Only SIGNOFF PASS of the library's run is signed off. SIGNOFF OPEN means that everything still
@@ -36,6 +36,12 @@ with `--only` to the checks that apply to a gate with no Liberty or block, so it
 (doc/generality.md). `make study-gates` runs the offline sweep of 60 gates at both 1.2 V corners behind the
 synthesiser's decision, fan-in and weight limits, and writes doc/study-gates.csv, doc/study-gates.md and synth/limits.tcl.
 
+`make pinaccess` runs OpenROAD's pin-access analysis on one R0 instance of every built library cell and prints
+each signal pin's on-grid Metal2 access points and their tracks, then every pin under two points; it exits non-zero
+if there is one. `make pinaccess-generality` does the same for the generality set, and `make test` runs both. Neither
+rebuilds a cell: run `make` and `make generality` first. `make pinaccess-stock` reports the library on the installed
+flow platform's tracks, as a figure (doc/pinaccess.md).
+
 `make bench-ci` runs every stage of `make test` on two cores, runs TLMAJ3 alone at two provisional reduced-supply
 corners (.ci/benchci-corners.toml), and writes the times and a projection of the whole first release on two
 cores to doc/bench-ci.md. It is a benchmark, not part of CI.
@@ -48,6 +54,7 @@ cores to doc/bench-ci.md. It is a benchmark, not part of CI.
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
 | OpenSTA (`sta`), Yosys | the Liberty tests read our number format with both |
+| OpenROAD 26Q2 | the pin-access check (`pin_access`) |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
 | Python 3.11 or later | tomllib reads the corner table of signoff/corners.toml for the characteriser and the benches |
 | GNU time | CPU time of the ngspice runs of the characteriser and the benches |
@@ -132,6 +139,7 @@ log, whose path it prints.
 | char/ | the characteriser |
 | benches/ | the SPICE benches signoff runs, and the energy bench |
 | studies/ | offline studies and the design review's cases |
+| pinaccess/ | the pin-access check, OpenROAD Tcl |
 | .ci/ | the CI script, and the two-core timer of `make bench-ci` with its scratch corners |
 | signoff/ | configuration, the specification's limits and the pending list |
 | lef/, lib/, verilog/, spice/ | committed views, rebuilt and compared by signoff |

@@ -114,7 +114,9 @@ SL and SR also carry a plain Metal2 label at the middle of their tracks, no port
 netlist keeps the names xdut.sl and xdut.sr that the truth-table bench probes, also under a planted layout fault.
 
 The pin rows are the Metal1 tracks at 3.78 and 4.20 um, the ones whose Via1 keeps Mn.b from the top track. The row at
-3.36 um is too close to T3, so it is not used. OpenROAD's pin-access analysis has not been run on these cells yet.
+3.36 um is too close to T3, so it is not used. In OpenROAD's pin-access analysis (`make pinaccess`, doc/pinaccess.md)
+every pin of both gates has 4 on-grid points or more: an input of weight 1 has 4 on 2 Metal2 tracks, A of TLMAJ3 and
+TLSUM 6 on 3, K of TLSUM 10 on 5, CLK 22 on 20, Q 9 and QN 4, each on one track.
 
 ## Figures
 

@@ -31,6 +31,9 @@ most and the CI budget holds one corner of the set. Both 1.2 V corners are cover
 The abutment run places the set and TAP together, which puts TAP above a TAP shifted by one site in the flipped row
 (design review R26).
 
+`make test` also runs the pin-access check on the set (`make pinaccess-generality`, doc/pinaccess.md): none of its
+51 signal pins has fewer than 4 on-grid points.
+
 ## Results
 
 From `signoff run -j 4 signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec` on 2026-12-20, the
