@@ -1063,7 +1063,7 @@ proc benchci::release {measured} {
     lappend lines [list "characterisation, other cells" [expr {$cell_today * $char_rate / 60.0}] \
         [expr {$cell_release * $char_rate / 60.0}] "per cell of its kind, BUF_X2 priced as an inverter, and none for tap, fill and decap"]
 
-    foreach name {"generality set" "unit tests"} {
+    foreach name {"generality set" "unit tests" "pin access"} {
         lassign [stage $measured $name] wall
         lappend lines [list $name [expr {$wall / 60.0}] [expr {$wall / 60.0}] "as measured, the same at the release"]
     }
@@ -1298,6 +1298,7 @@ proc benchci::run {report} {
             characterisation "tclsh '$script' characterise '$repo' '$deck_file' && tclsh char/verilog.tcl" \
             "generality set" "make CORES=$cores generality" \
             "unit tests" "make CORES=$cores unit" \
+            "pin access" "make CORES=$cores pinaccess pinaccess-generality" \
             signoff "signoff run -j $cores signoff/ubatl.toml" \
             "generality signoff" "make CORES=$cores signoff-generality"] {
         puts "benchci: $name"

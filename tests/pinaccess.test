@@ -130,13 +130,13 @@ test pinaccess-1.5.1 {merge keeps each pin's least, in both orders} -body {
 test pinaccess-1.5.2 {one unique instance a cell, from OpenROAD's log} -body {
     set parsed [pinaccess::parse [pa_dump "inst u1 C 0 0 R0 960 5040\ninst u2 C 960 0 R0 960 5040\ninst u3 D 0 0 R0 960 5040\npin u1 A a"]]
     set results {}
-    foreach log {
+    foreach said {
         {[INFO DRT-0164] Number of unique instances = 2.}
         {[INFO DRT-0164] Number of unique instances = 3.}
         {[INFO DRT-0164] Number of unique instances = 1.}
         {no such line}
     } {
-        lappend results [catch {pinaccess::check_unique $parsed $log}]
+        lappend results [catch {pinaccess::check_unique $parsed $said}]
     }
     set results
 } -result {0 1 1 1}
@@ -155,7 +155,7 @@ point C A Metal2 960 2100 1}]
 
 test pinaccess-1.7 {a garbled, cut or empty dump fails} -body {
     set results {}
-    foreach text [list \
+    foreach dump [list \
         [pa_dump "inst u1 C 0 0 R0 960\npin u1 A a"] \
         [pa_dump "inst u1 C 0 0 R0 960 5040\npin u1 A a\npoint C A Metal1 4x0 420 1"] \
         [pa_dump "inst u1 C 0 0 R0 960 5040\npin u1 A a\nsomething else"] \
@@ -165,7 +165,7 @@ test pinaccess-1.7 {a garbled, cut or empty dump fails} -body {
         "track Metal2 x 0 480\ninst u1 C 0 0 R0 960 5040\npin u1 A a\nend\n" \
         [pa_dump "inst u1 C 0 0 R0 960 5040"] \
         ""] {
-        lappend results [catch {pinaccess::count [pinaccess::parse $text]}]
+        lappend results [catch {pinaccess::count [pinaccess::parse $dump]}]
     }
     set results
 } -result {1 1 1 1 1 1 1 1 1}

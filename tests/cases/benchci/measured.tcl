@@ -3,6 +3,7 @@ stages {
     characterisation {415 800}
     {generality set} {60 70}
     {unit tests} {120 130}
+    {pin access} {30 40}
     signoff {890 1700}
     {generality signoff} {240 400}
 }

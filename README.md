@@ -54,7 +54,7 @@ cores to doc/bench-ci.md. It is a benchmark, not part of CI.
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
 | OpenSTA (`sta`), Yosys | the Liberty tests read our number format with both |
-| OpenROAD 26Q2 | the pin-access check (`pin_access`) |
+| OpenROAD 26Q2 | the pin-access check (`pin_access`); `make pinaccess-stock` also reads the ihp-sg13g2 platform's make_tracks.tcl under $FLOW_HOME |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
 | Python 3.11 or later | tomllib reads the corner table of signoff/corners.toml for the characteriser and the benches |
 | GNU time | CPU time of the ngspice runs of the characteriser and the benches |
