@@ -380,13 +380,13 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
      - high
      - The bench-ci report projects the whole release from measured per-item costs, signoff's checks per cell and
        corner, and lists cuts in our own run counts with their savings.
-     - Open. ``make bench-ci`` at 51556b5 took 24.1 minutes on two cores today, with the holding-cycle energy, the
-       CLK low rule of R44 and R45 and every search seeded from the committed Liberty. doc/bench-ci.md projects the
-       first release (sixteen cells, four corners, the block's 8-minute budget, faults and the generality set) to
-       132.9 minutes on two cores, 67.9 of them the threshold gates' characterisation. Seeding the constraint, CLK
-       high, CLK low and joint searches was made in this change, and the two cuts left, fewer model loads and a
-       shorter CLK high in the truth-table trials, save 1.0 and 4.5 minutes, so no cut in our own run counts brings
-       it under 55. signoff/pending holds the projection, and the next review changes the plan with these figures.
+     - Open. ``make bench-ci`` at 58c39d4 took 21.6 minutes on two cores today, with the holding-cycle energy, the
+       CLK low rule of R44 and R45, every search seeded from the committed Liberty and the pin-access stage (0.5
+       minutes). doc/bench-ci.md projects the first release (sixteen cells, four corners, the block's 8-minute
+       budget, faults and the generality set) to 120.4 minutes on two cores, 52.1 of them the threshold gates'
+       characterisation (132.9 and 67.9 at 51556b5). The two cuts left, fewer model loads and a shorter CLK high in
+       the truth-table trials, save 1.5 and 5.8 minutes, so no cut in our own run counts brings it under 55.
+       signoff/pending holds the projection, and the next review changes the plan with these figures.
    * - R42
      - With an ideal clock the hold slack from TLSUM's Q to another TLSUM's K is 30.4 ps at typ_1p20V_25C, against
        246 to 291 ps on the kit's flip-flops, and no corner is faster than typ.

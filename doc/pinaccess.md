@@ -40,11 +40,12 @@ tracks, a pin without a net, an OpenROAD error, an unparsed or cut point dump).
 | `tclsh pinaccess/run.tcl -out DIR -db DESIGN.odb` | a placed design |
 
 `make test` runs both targets after the unit tests. They read the LEF that `make` and `make generality` built, and
-rebuild nothing, so a planted fault's build rebuilds only its cell.
+rebuild nothing, so a planted fault's build rebuilds only its cell. On two cores both took 0.5 minutes together, 0.9 core-minutes
+(`make bench-ci` at 58c39d4, doc/bench-ci.md).
 
 ## Results
 
-Library, `make pinaccess` in this checkout (the views of 586a616's synthesiser): 17 signal pins of 4 cells, none
+Library, `make pinaccess` on the cells built from this checkout: 17 signal pins of 4 cells, none
 under 2 points.
 
 | pin | points | Metal2 tracks |
