@@ -285,7 +285,7 @@ proc benchci::inverter_decks {repo} {
 }
 
 # TLMAJ3 decides 011 after 000 and after itself, one trial of the
-# truth-table bench at typ_1p20V_25C
+# truth-table bench at typ_1p20V_25C on its simulator settings
 proc benchci::gate_decks {repo} {
     if {[catch {exec -ignorestderr sh -c "cd '$repo' && signoff extract signoff/ubatl.toml TLMAJ3 2>&1"} message]} {
         fail "signoff extract failed on TLMAJ3: $message"
@@ -302,8 +302,9 @@ proc benchci::gate_decks {repo} {
         lappend inputs "V$input [truth::node $input] 0 [truth::level_pwl [list 0 [expr {$level ? "\{vdd\}" : 0}]] $change $stop]"
     }
     set circuit [list "* TLMAJ3, one three-cycle trial" [string trimright [ngspice::header typ_1p20V_25C] "\n"] \
-        ".include $netlist" [truth::circuit $gate TLMAJ3 [truth::connections $gate] $inputs] .control]
-    set with [join [concat $circuit [list "tran [truth::ps $truth::step_ps] [truth::ps $stop]" \
+        ".include $netlist" [truth::option_line] [truth::circuit $gate TLMAJ3 [truth::connections $gate] $inputs] \
+        .control]
+    set with [join [concat $circuit [list [truth::tran $stop] \
         "meas tran last find v(q) at=[truth::ps $stop]"] [finish_lines last]] "\n"]
     set without [join [concat $circuit [list op] [finish_lines v(q)]] "\n"]
     return [list $with $without]

@@ -24,6 +24,11 @@ namespace eval truth {
     variable step_ps 10
     variable load_fF 5
 
+    # simulator settings of the margin searches; on ngspice's defaults
+    # the margins moved by 5% with the step ceiling (design review R49)
+    variable options {method=gear trtol=0.05 reltol=1e-5}
+    variable max_step_ps 10
+
     # trials per search, counting the first ones
     variable schematic_steps 8
     variable extracted_steps 5
@@ -315,6 +320,20 @@ proc truth::title {gate what} {
     return "* truth table of [dict get $gate name], $what; written by benches/truthtable.tcl from [file tail [dict get $gate file]]"
 }
 
+proc truth::option_line {} {
+    variable options
+    if {[llength $options] == 0} {
+        return "* ngspice's own options"
+    }
+    return ".option [join $options { }]"
+}
+
+proc truth::tran {stop} {
+    variable step_ps
+    variable max_step_ps
+    return "tran [ps $step_ps] [ps $stop] 0 [ps $max_step_ps]"
+}
+
 # Every pattern of the sequence on successive cycles, at zero offset
 proc truth::table_deck {gate header netlist subcircuit connections timing} {
     variable first_edge_ps
@@ -358,13 +377,12 @@ proc truth::table_deck {gate header netlist subcircuit connections timing} {
 
 # One three-cycle trial at offset tb_x: its two figures, tb_f the lesser
 proc truth::trial_lines {pattern sign timing} {
-    variable step_ps
     lassign [trial_times $timing] - second third stop
     set sense [dict get $timing sense]
     return [list \
         "alterparam off = \$&tb_x" \
         reset \
-        "tran [ps $step_ps] [ps $stop]" \
+        [tran $stop] \
         "meas tran tb_sl2 find v(xdut.sl) at=[ps [expr {$second + $sense}]]" \
         "meas tran tb_sr2 find v(xdut.sr) at=[ps [expr {$second + $sense}]]" \
         "meas tran tb_sl3 find v(xdut.sl) at=[ps [expr {$third + $sense}]]" \
@@ -457,6 +475,22 @@ proc truth::extracted_ladder {vdd seed} {
     return [list [expr {0.5 * $margin}] $up 0]
 }
 
+# Control lines that set up a pattern and its history, and the lines of
+# one trial at offset tb_x
+proc truth::pattern_lines {gate pattern timing} {
+    set value [expected $gate $pattern]
+    set sign [expr {$value ? 1 : -1}]
+    set before [extreme $gate [expr {!$value}]]
+    set lines [list "* pattern $pattern after $before, then after itself" "let tb_n = 0"]
+    foreach input [dict get $gate inputs] bit [split $pattern ""] \
+            old [split $before ""] direction [directions $gate $pattern] {
+        set net [node $input]
+        lappend lines "alterparam ${net}_before = $old" \
+            "alterparam ${net}_bit = $bit" "alterparam ${net}_sign = $direction"
+    }
+    return [list $lines [trial_lines $pattern $sign $timing]]
+}
+
 # Margin search of patterns. seeds: empty for the schematic search, else a
 # dict of pattern to its schematic {margin note}
 proc truth::margin_deck {gate header netlist subcircuit connections timing vdd patterns {seeds {}}} {
@@ -479,7 +513,7 @@ proc truth::margin_deck {gate header netlist subcircuit connections timing vdd p
     } else {
         set what "margin search seeded by the schematic"
     }
-    set lines [list [title $gate $what] ".include $header" ".include $netlist"]
+    set lines [list [title $gate $what] ".include $header" ".include $netlist" [option_line]]
     lappend lines {*}$params [circuit $gate $subcircuit $connections $inputs]
     # vectors made before the first transient outlive its plot
     lappend lines .control "set num_threads=1"
@@ -488,17 +522,8 @@ proc truth::margin_deck {gate header netlist subcircuit connections timing vdd p
     }
 
     foreach pattern $patterns {
-        set value [expected $gate $pattern]
-        set sign [expr {$value ? 1 : -1}]
-        set before [extreme $gate [expr {!$value}]]
-        lappend lines "* pattern $pattern after $before, then after itself" "let tb_n = 0"
-        foreach input [dict get $gate inputs] bit [split $pattern ""] \
-                old [split $before ""] direction [directions $gate $pattern] {
-            set net [node $input]
-            lappend lines "alterparam ${net}_before = $old" \
-                "alterparam ${net}_bit = $bit" "alterparam ${net}_sign = $direction"
-        }
-        set trial [trial_lines $pattern $sign $timing]
+        lassign [pattern_lines $gate $pattern $timing] setup trial
+        lappend lines {*}$setup
         if {$seeds eq ""} {
             lassign [schematic_ladder $vdd] start up down
             set count $schematic_steps
@@ -605,17 +630,19 @@ proc truth::figure {trial} {
 # Margin from one pattern's trials: {margin note}, margin in V. note is
 # "" for a turn-over found, "wrong" for a wrong decision at zero offset and
 # "edge" where every trial was right (the margin is then at least that).
+# Each deciding cycle that is wrong at the least wrong trial turns over on
+# the line through its own figures there and at the closest right trial
+# below, and the lesser turn-over is the margin. The lesser figure of the
+# two would bend where the other cycle takes over.
 proc truth::margin {trials} {
     set right {}
     set wrong {}
     foreach trial $trials {
-        set offset [lindex $trial 0]
-        set f [figure $trial]
-        if {$f > 0} {
-            lappend right [list $offset $f]
+        if {[figure $trial] > 0} {
+            lappend right $trial
         } else {
-            lappend wrong [list $offset $f]
-            if {$offset == 0} {
+            lappend wrong $trial
+            if {[lindex $trial 0] == 0} {
                 return {0 wrong}
             }
         }
@@ -627,7 +654,8 @@ proc truth::margin {trials} {
         set best [lindex [lsort -real -index 0 $right] end]
         return [list [lindex $best 0] edge]
     }
-    lassign [lindex [lsort -real -index 0 $wrong] 0] xw fw
+    set least [lindex [lsort -real -index 0 $wrong] 0]
+    set xw [lindex $least 0]
     set below {}
     foreach trial $right {
         if {[lindex $trial 0] < $xw} {
@@ -637,8 +665,17 @@ proc truth::margin {trials} {
     if {[llength $below] == 0} {
         fail "no right trial below the wrong one at $xw V"
     }
-    lassign [lindex [lsort -real -index 0 $below] end] xr fr
-    return [list [expr {$xr + $fr * ($xw - $xr) / ($fr - $fw)}] ""]
+    set closest [lindex [lsort -real -index 0 $below] end]
+    set xr [lindex $closest 0]
+    set zeros {}
+    foreach cycle {1 2} {
+        set fr [lindex $closest $cycle]
+        set fw [lindex $least $cycle]
+        if {$fw <= 0} {
+            lappend zeros [expr {$xr + $fr * ($xw - $xr) / ($fr - $fw)}]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$zeros] ""]
 }
 
 # Least value of a dict of pattern -> value: {pattern value}

@@ -8,7 +8,9 @@ of the review of the change that answered it (R28 to R32), of what the generalit
 once they ran (R33, R34), of what the sequential characterisation found (R35), and of the review after the
 sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what specs that
 no project file names found in the truth-table bench and the fault list (R37, R38, R46), and of what the pin-access
-check met in OpenROAD (R48). Each has its failing case, the fix made to the plan, and
+check met in OpenROAD (R48), and of the review of main at 949ce42 that ran the bench's decks on other simulator
+settings and read the 'tool:' row of the pending list (R49, R50). Each has its failing case, the fix made to the
+plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
 shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
@@ -319,10 +321,11 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
      - medium
      - None was made for the case itself. Since each gate's trials run at its own stated CLK low (R30), 200 ps at
        typ, the healthy extracted margin at T is 152.2 mV against the schematic's 162.6 mV.
-     - signoff's fault run: with the half-width finger margin_ratio is 0.7714 at typ_1p20V_25C and 0.6353 at
-       slow_1p08V_125C at the CLK low of R44 and R45 (160 and 230 ps), so the fault is caught at both corners, at
-       typ with 0.03 to spare. At 160 ps the schematic reference (142.7 mV at T) again sits under the healthy
-       extracted margin (163.9 mV). At 200 ps the ratio had been 0.5430 and 0.4996.
+     - signoff's fault run on 2026-12-21, with the settled simulator options of R49: with the half-width finger
+       margin_ratio is 0.7355 at typ_1p20V_25C and 0.6156 at slow_1p08V_125C at the CLK low of R44 and R45 (160 and
+       230 ps), so the fault is caught at both corners, at typ with 0.06 to spare (0.03 on ngspice's own
+       tolerances). At 160 ps the schematic reference (146.2 mV at T) again sits under the healthy extracted margin
+       (168.2 mV). At 200 ps the ratio had been 0.5430 and 0.4996.
    * - R35
      - At the stated CLK low that the zero-offset table gave (200 ps at typ_1p20V_25C, 300 ps at slow_1p08V_125C,
        the table right from 150 and 250 ps on a 50 ps grid), the extracted TLSUM kept 0.6348 of its schematic
@@ -333,9 +336,9 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
      - The stated CLK low is the shortest 10 ps step at which every truth-table row holds, margin_ratio included
        (R44, R45). TLSUM's precharge was not resized; that is for the energy study (R40).
      - Covered. ``make lib`` states TLSUM's CLK low at 250 ps at typ_1p20V_25C and 370 ps at slow_1p08V_125C, where
-       ``signoff run signoff/ubatl.toml`` gives margin_ratio 0.852 and 0.8424, within the corners' clk_low_ps (300
-       and 450 ps). One step below, at 240 and 360 ps, the ratio is 0.7822 and 0.7726 (tests/gates.test, gates-9.1). The pending
-       row is gone.
+       ``signoff run signoff/ubatl.toml`` gives margin_ratio 0.8468 and 0.8274 with the settled options of R49,
+       within the corners' clk_low_ps (300 and 450 ps). One step below, at 240 and 360 ps, the ratio is 0.7757 and
+       0.7714 (tests/gates.test, gates-9.1). The pending row is gone.
    * - R36
      - TLMAJ3 at typ_1p20V_25C with 6 fF on Q and QN draws 42.1 fJ in a cycle in which Q holds, and the Liberty
        gave 0.003 fJ, because neither CLK nor QN had internal power. At an activity of 0.36 or less OpenSTA's power
@@ -422,7 +425,7 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
        undisturbed 30% short of it, a 'tool:' row gives both figures and our own test, a row failing one step
        below, stands in.
      - TLSUM at slow_1p08V_125C is stated at 370 ps against a zero-offset edge of 220 ps, and signoff finds it
-       working at 259 ps. signoff/pending holds that item with a 'tool:' reason, and tests/gates.test (gates-9.1)
+       working at 259 ps. signoff/pending holds that item as an open design item (R50), and tests/gates.test (gates-9.1)
        runs the truth-table bench one step below the stated value, where margin_ratio fails at both corners. The
        rule itself is tested with rows met two steps above the edge (gates-4.7), rows that fail at clk_low_ps
        (gates-4.8) and a seed from the committed Liberty file that still holds or has gone stale (gates-4.15).
@@ -461,3 +464,29 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
        MX together give 2 points (2.7.1), a flipped point lies in its own orientation (2.7.3), and a cell at two
        offsets to the tracks fails (2.7.2). A planar-only Metal1 point is not tested, because OpenROAD makes none
        for a core cell and no LEF case of ours can produce one.
+   * - R49
+     - On a margin-search deck of the extracted TLMAJ3 at typ_1p20V_25C the margin read 110.6 mV on the bench's
+       settings (ngspice's own tolerances, 10 ps ceiling), 106.6 mV with the characteriser's options and 104.8 mV
+       with those and a 2 ps ceiling. The schematic search moved from 158 to 148 and 131 mV at 20 and 50 ps.
+     - high
+     - Every margin search runs with gear, trtol 0.05, reltol 1e-5 and a 10 ps ceiling, the cheapest setting of
+       ``tclsh studies/settle.tcl`` within 1% of the reference run (gear, trtol 0.05, reltol 1e-5, 2 ps) at every
+       weight class of TLMAJ3 and TLSUM at both corners (0.25% at worst, against 2.78% before). Each deciding
+       cycle's turn-over is now read from its own figures, because the lesser figure of the two bends where the
+       other cycle takes over.
+     - Covered. truth-9.5 runs the bench's searches on its settings and on the reference's at the pattern with
+       most inputs at 1 at T and at T - 1 of every library gate, both corners and both netlists: within 0.25%
+       at all 16 points. truth-9.6 runs reference trials 1% either side of each margin the bench reports, and
+       misses at TLSUM's schematic 0111 at slow_1p08V_125C, where an 8-trial search leaves a 3 mV bracket across
+       a step (tests/misses). The stated CLK lows held (160, 230, 250 and 370 ps), and every truth-table row still
+       holds (doc/truthtable.md). The settled options cost about four times the bench's core-seconds
+       (doc/bench-ci.md).
+   * - R50
+     - signoff's message for the pulse-width item of TLSUM at slow_1p08V_125C names ``models.differs`` for a pulse
+       width of another definition, so the row that blamed the tool was a gap in the design.
+     - medium
+     - The pending row states both figures as an open design item. The clock-load and energy study reports for
+       each sizing whether TLSUM comes within signoff's 30% window with every row held. If none does, the
+       definition goes under ``[models] differs`` with our own test on every clocked gate and corner.
+     - Open. signoff/pending holds the item with the stated 370 ps and signoff's 259 ps, and gates-9.1 shows a row
+       failing one step below the stated value at both corners. No pending row starts with 'tool:'.

@@ -26,8 +26,8 @@ namespace eval study {
         {A 3 B 1 C -1 D -3}
     }
 
-    variable columns {gate inputs threshold fanin weight fingers decision corner errors margin_T_mV margin_Tm1_mV margin_ratio}
-    variable figures {errors margin_T_mV margin_Tm1_mV margin_ratio}
+    variable columns {gate inputs threshold fanin weight fingers decision corner errors margin_T_mV margin_T_sum margin_Tm1_mV margin_Tm1_sum margin_ratio}
+    variable figures {errors margin_T_mV margin_T_sum margin_Tm1_mV margin_Tm1_sum margin_ratio}
 }
 
 if {![namespace exists ::ngspice]} {
@@ -113,34 +113,15 @@ proc study::config_text {names} {
         {lef = ["lef/TAP.lef", "lef/ubatl_site.lef"]} ""] "\n"]
 }
 
-# Every weighted sum that some input pattern reaches
-proc study::reachable {inputs} {
-    set sums {0}
-    foreach {input weight} $inputs {
-        set next $sums
-        foreach sum $sums {
-            lappend next [expr {$sum + $weight}]
-        }
-        set sums [lsort -integer -unique $next]
-    }
-    return $sums
-}
-
-# Bench report to figures. A margin class that no pattern reaches is
-# "none"; any other missing or garbled figure fails.
-proc study::parse_report {text what {inputs {}} {threshold 0}} {
+# Bench report to figures, each margin with the sum the bench took it at;
+# a missing, repeated or garbled figure fails
+proc study::parse_report {text what} {
     variable figures
     set found [dict create]
-    set sums [reachable $inputs]
-    foreach {key sum} [list margin_T_mV $threshold margin_Tm1_mV [expr {$threshold - 1}]] {
-        if {$inputs ne {} && $sum ni $sums} {
-            dict set found $key none
-        }
-    }
     foreach line [split $text "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value] && $key in $figures} {
             if {[dict exists $found $key]} {
-                fail "$what: $key printed twice, or for a sum that no pattern reaches"
+                fail "$what: $key printed twice"
             }
             if {![string is double -strict $value]} {
                 fail "$what: $key is '$value', not a number"
@@ -261,7 +242,7 @@ proc study::collect {} {
             if {![file isfile $report]} {
                 fail "no report $report"
             }
-            set found [parse_report [ngspice::read_text $report] "$name at $corner" $inputs $threshold]
+            set found [parse_report [ngspice::read_text $report] "$name at $corner"]
             lassign [measures $inputs $threshold] fanin weight fingers decision
             lappend rows [dict merge [dict create gate $name inputs $inputs threshold $threshold \
                 fanin $fanin weight $weight fingers $fingers decision $decision corner $corner] $found]
@@ -315,7 +296,6 @@ proc study::read_csv {path} {
             dict set row $column $value
         }
         foreach column [concat threshold fanin weight fingers decision $figures] {
-            if {$column in {margin_T_mV margin_Tm1_mV} && [dict get $row $column] eq "none"} continue
             if {![string is double -strict [dict get $row $column]]} {
                 fail "$path:$number: $column is '[dict get $row $column]', not a number"
             }
@@ -354,7 +334,6 @@ proc study::rows_of_spec {} {
 proc study::passes {row limits} {
     foreach {figure column} {errors errors margin_T margin_T_mV margin_Tm1 margin_Tm1_mV margin_ratio margin_ratio} {
         set value [dict get $row $column]
-        if {$value eq "none"} continue
         set bar [dict get $limits $figure]
         if {[dict exists $bar min] && $value < [dict get $bar min]} { return 0 }
         if {[dict exists $bar max] && $value > [dict get $bar max]} { return 0 }
@@ -423,17 +402,23 @@ proc study::table_text {rows chosen limits} {
         "Written by studies/studygates.tcl (\`make study-gates\`) from doc/study-gates.csv. Every gate is built from its\
 spec, extracted with \`signoff extract\` and run through the truth-table bench at [join $corners { and }]. Fingers\
 are the larger bank's, and decision is the most fingers either bank conducts at a pattern whose sum is T or T - 1.\
-A margin class that no pattern reaches is none. A row is met when errors, both margins and margin_ratio meet the\
-specification's truth-table rows." "" \
+Where no pattern reaches T or T - 1, the bench takes that margin at the nearest reachable sum on the same side, given\
+in parentheses. A row is met when errors, both margins and margin_ratio meet the specification's truth-table rows." "" \
         [format "The limits chosen are fan-in %d, |weight| %d and decision %d fingers (synth/limits.tcl). %s" \
             [dict get $chosen max_fanin] [dict get $chosen max_weight] [dict get $chosen max_decision] \
             [expr {[llength $failed] ? "The gates that failed a row are [join $failed {, }]." : "Every gate met its rows."}]] "" \
         "| gate | inputs | T | fan-in | fingers | decision | corner | errors | margin at T, mV | at T - 1, mV | ratio | rows met |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
-        set margins [lmap key {margin_T_mV margin_Tm1_mV} {
-            expr {[dict get $row $key] eq "none" ? "none" : [format %.1f [dict get $row $key]]}
-        }]
+        set margins {}
+        foreach class {T Tm1} sum [list [dict get $row threshold] [expr {[dict get $row threshold] - 1}]] {
+            set margin [format %.1f [dict get $row margin_${class}_mV]]
+            set taken [dict get $row margin_${class}_sum]
+            if {$taken != $sum} {
+                append margin " ([format %g $taken])"
+            }
+            lappend margins $margin
+        }
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.3f | %s |" \
             [dict get $row gate] [dict get $row inputs] [dict get $row threshold] [dict get $row fanin] \
             [dict get $row fingers] [dict get $row decision] [dict get $row corner] [dict get $row errors] {*}$margins \

@@ -33,8 +33,8 @@ proc any_of {rows script} {
 # Study row with the given figures
 proc study_row {gate fanin weight {errors 0} {margin_T 50} {margin_Tm1 50} {ratio 1.0} {corner typ_1p20V_25C} {decision 4}} {
     return [dict create gate $gate inputs {A 1 B 1 C 1} threshold 2 fanin $fanin weight $weight fingers 6 \
-        decision $decision corner $corner errors $errors margin_T_mV $margin_T margin_Tm1_mV $margin_Tm1 \
-        margin_ratio $ratio]
+        decision $decision corner $corner errors $errors margin_T_mV $margin_T margin_T_sum 2 \
+        margin_Tm1_mV $margin_Tm1 margin_Tm1_sum 1 margin_ratio $ratio]
 }
 
 proc study_fails {script pattern} {
@@ -196,12 +196,13 @@ test generality-4.8 {when the least decision fails there is no limit} -body {
 } -result {1 1}
 
 test generality-4.9 {a bench report with a figure missing, repeated or garbled fails} -body {
-    set good "errors = 0\nmargin_T_mV = 50.1\nmargin_Tm1_mV = 60.2\nmargin_ratio = 0.9\n"
+    set good "errors = 0\nmargin_T_mV = 50.1\nmargin_T_sum = 2\nmargin_Tm1_mV = 60.2\nmargin_Tm1_sum = 0\nmargin_ratio = 0.9\n"
     list [study::parse_report $good G] \
         [study_fails {study::parse_report [string map {"margin_ratio = 0.9\n" ""} $good] G} {no margin_ratio}] \
+        [study_fails {study::parse_report [string map {"margin_Tm1_sum = 0\n" ""} $good] G} {no margin_Tm1_sum}] \
         [study_fails {study::parse_report "$good\nerrors = 0\n" G} {errors printed twice}] \
         [study_fails {study::parse_report [string map {50.1 fifty} $good] G} {margin_T_mV is 'fifty'}]
-} -result {{errors 0 margin_T_mV 50.1 margin_Tm1_mV 60.2 margin_ratio 0.9} {1 1} {1 1} {1 1}}
+} -result {{errors 0 margin_T_mV 50.1 margin_T_sum 2 margin_Tm1_mV 60.2 margin_Tm1_sum 0 margin_ratio 0.9} {1 1} {1 1} {1 1} {1 1}}
 
 test generality-4.10 {a CSV that is missing, has a short row or a garbled number fails} -body {
     set folder [scratch study_csv]
@@ -213,7 +214,7 @@ test generality-4.10 {a CSV that is missing, has a short row or a garbled number
     write_text [file join $folder empty.csv] [join [lrange $lines 0 1] "\n"]
     list [llength [study::read_csv [file join $folder good.csv]]] \
         [study_fails {study::read_csv [file join $folder absent.csv]} {no file}] \
-        [study_fails {study::read_csv [file join $folder short.csv]} {11 fields, not 12}] \
+        [study_fails {study::read_csv [file join $folder short.csv]} {13 fields, not 14}] \
         [study_fails {study::read_csv [file join $folder garbled.csv]} {margin_T_mV is 'fifty'}] \
         [study_fails {study::read_csv [file join $folder empty.csv]} {no rows}]
 } -result {2 {1 1} {1 1} {1 1} {1 1}}

@@ -155,6 +155,13 @@ test truth-2.6 {the lesser of the two histories decides, unequal in both orders}
         [truth::figure {0 0.3 0.1}] [truth::figure {0 0.1 0.3}]
 } -result {0.2667 0.2667 0.1 0.1}
 
+test truth-2.11 {each deciding cycle turns over on its own figures, the lesser decides, in either order} -body {
+    set first {{0 0.5 0.5} {0.2 0.3 0.05} {0.3 -0.1 0.02}}
+    set second [lmap trial $first {lassign $trial x f2 f3; list $x $f3 $f2}]
+    set both {{0 0.5 0.5} {0.2 0.3 0.05} {0.3 -0.1 -0.05}}
+    lmap trials [list $first $second $both] {format %.4f [lindex [truth::margin $trials] 0]}
+} -result {0.2750 0.2750 0.2500}
+
 proc truth_trials_at {margin} {
     return [list [list 0 1 1] [list $margin 0 0]]
 }
@@ -584,3 +591,91 @@ test truth-8.3 {wrong at the longest low, no results or a garbled count fail} -b
         [truth_fails {truthclock::shortest {}} {no CLK-low results}] \
         [truth_fails {truthclock::shortest {150 0 200 x}} {not a count}]
 } -result {{1 1} {1 1} {1 1}}
+
+# Simulator settings against the reference run (R49)
+
+source [file join $::tlsynth::root studies settle.tcl]
+
+proc truth_library_gates {} {
+    set names {}
+    foreach file [lsort [glob -directory [file join $::tlsynth::root specs] *.spec]] {
+        set spec [spec::read $file]
+        if {[dict get $spec kind] eq "threshold"} {
+            lappend names [dict get $spec name]
+        }
+    }
+    return $names
+}
+
+test truth-9.1 {the checked pattern has the most inputs at 1, in either order} -body {
+    lmap gate [list [truth::gate TLMAJ3] [truth::gate TLSUM] [truth_made {A 2 B 1 C 1} 2] \
+            [truth_made {A 1 B 1 C 2} 2]] {
+        settle::patterns $gate
+    }
+} -result {{T 011 Tm1 001} {T 1111 Tm1 0111} {T 011 Tm1 001} {T 110 Tm1 010}}
+
+test truth-9.2 {the reference must be right just below the margin and wrong just above} -body {
+    list [settle::holds {{0.099 0.01 0.02} {0.101 -0.01 0.02}} 0.1 0.01] \
+        [settle::holds {{0.099 -0.001 0.02} {0.101 -0.01 0.02}} 0.1 0.01] \
+        [settle::holds {{0.099 0.01 0.02} {0.101 0.01 0.002}} 0.1 0.01] \
+        [settle::holds {{0.099 0.01 -0.02} {0.101 0.01 0.02}} 0.1 0.01]
+} -result {{} {wrong at 99.00 mV} {right at 101.00 mV} {wrong at 99.00 mV, right at 101.00 mV}}
+
+test truth-9.3 {a missing, misplaced or garbled reference trial fails} -body {
+    list [truth_fails {settle::holds {{0.099 0.01 0.02}} 0.1 0.01} {1 reference trials}] \
+        [truth_fails {settle::holds {{0.098 0.01 0.02} {0.101 -0.01 0.02}} 0.1 0.01} {expected 0.099}] \
+        [truth_fails {settle::holds {{0.101 -0.01 0.02} {0.099 0.01 0.02}} 0.1 0.01} {reference trial at 0.101}] \
+        [truth_fails {settle::reference_deck [truth::gate TLMAJ3] h.spice {n.spice TLMAJ3} \
+            [truth::timing typ_1p20V_25C 300] 1.2 {011 0} 0.01} {no positive voltage}] \
+        [truth_fails {settle::reference_deck [truth::gate TLMAJ3] h.spice {n.spice TLMAJ3} \
+            [truth::timing typ_1p20V_25C 300] 1.2 {011 x} 0.01} {no positive voltage}]
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test truth-9.4 {reference trials run on the reference settings, the bench's own on the bench's} -body {
+    set gate [truth::gate TLMAJ3]
+    set timing [truth::timing typ_1p20V_25C 300]
+    set reference [settle::reference_deck $gate h.spice {n.spice TLMAJ3} $timing 1.2 {011 0.15} 0.01]
+    set bench [truth::margin_deck $gate h.spice n.spice TLMAJ3 [truth::connections $gate] $timing 1.2 {011}]
+    list [regexp {\.option method=gear trtol=0.05 reltol=1e-5\n} $reference] \
+        [regexp {tran 10p 1960p 0 2p\n} $reference] [regexp -all {let tb_x = 0\.1} $reference] \
+        [regexp {let tb_x = 0.1485\n} $reference] [regexp {let tb_x = 0.1515\n} $reference] \
+        [regexp "\\.option [join $truth::options { }]\n" $bench] \
+        [regexp "tran 10p 1960p 0 [truth::ps $truth::max_step_ps]\n" $bench]
+} -result {1 1 2 1 1 1 1}
+
+# Runs the bench's searches on the extracted gates of build/extracted at
+# their stated CLK low in build/lib, so `make lib` comes first. One run
+# serves both tests.
+proc truth_settled {} {
+    if {![info exists ::truth_settled]} {
+        set ::truth_settled [settle::check [truth_library_gates] [dict keys [ngspice::corners]] \
+            [file join $::tlsynth::root build lib] [scratch truth_settle]]
+        foreach row $::truth_settled {
+            puts [outputChannel] "settle: [settle::row_line $row]"
+        }
+    }
+    return $::truth_settled
+}
+
+test truth-9.5 {the bench's margins at T and T - 1 lie within 1% of a reference run, every library gate and corner (R49)} -body {
+    set off {}
+    foreach row [truth_settled] {
+        lassign $row corner name kind pattern bench reference
+        if {abs($bench - $reference) > 0.01 * $reference} {
+            lappend off [format "%s %s %s %s: %.2f against %.2f mV" $corner $name $kind $pattern \
+                [expr {1000 * $bench}] [expr {1000 * $reference}]]
+        }
+    }
+    list [llength [truth_settled]] $off
+} -result {16 {}}
+
+test truth-9.6 {the reference turns over within 1% of each margin the bench reports} -body {
+    set off {}
+    foreach row [truth_settled] {
+        lassign $row corner name kind pattern bench reference problem
+        if {$problem ne ""} {
+            lappend off "$corner $name $kind $pattern: $problem"
+        }
+    }
+    list [llength [truth_settled]] $off
+} -result {16 {}}

@@ -30,10 +30,10 @@ copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in le
 the gates' timing tables to doc/timing.md, and `make doc` rewrites doc/template.md. signoff compares the committed
 views with the rebuilt ones.
 
-The generality set is five gates that the library does not ship, with specs in tests/cases/gates/. `make test`
+The generality set is eight gates that the library does not ship, with specs in tests/cases/gates/. `make test`
 builds them into build/generality/cells/ and runs `signoff run signoff/generality.toml` on them with TAP, limited
 with `--only` to the checks that apply to a gate with no Liberty or block, so its verdict is SIGNOFF PARTIAL
-(doc/generality.md). `make study-gates` runs the offline sweep of 60 gates at both 1.2 V corners behind the
+(doc/generality.md). `make study-gates` runs the offline sweep of 63 gates at both 1.2 V corners behind the
 synthesiser's decision, fan-in and weight limits, and writes doc/study-gates.csv, doc/study-gates.md and synth/limits.tcl.
 
 `make pinaccess` runs OpenROAD's pin-access analysis on one R0 instance of every built library cell and prints
@@ -94,7 +94,9 @@ extracted gate at each corner for the specification's rows errors, margin_T_mV, 
 Each margin trial decides the pattern after both previous results, with CLK low at the gate's own stated minimum
 from its Liberty file, which the row NAME_clk_low holds at or below the corner's clk_low_ps, the library's
 shortest CLK low (300 ps at typ_1p20V_25C, 450 ps at slow_1p08V_125C). The document Truth-table bench in doc/
-describes it and its results. `tclsh studies/truthclock.tcl` runs the study behind its clock times.
+describes it and its results. `tclsh studies/truthclock.tcl` runs the study behind its clock times, and
+`tclsh studies/settle.tcl` the one behind its simulator settings, which holds each margin within 1% of a reference
+run (gear, trtol 0.05, reltol 1e-5, 2 ps ceiling).
 
 `tclsh benches/joint.tcl NAME` is the joint setup and hold bench, which signoff runs at each corner for the row
 NAME_joint_excess: two deciding inputs late together against the single-input values in the Liberty file

@@ -103,3 +103,30 @@ The release projects to 120.4 minutes on two cores, 65.4 over the 55 that CI may
 | both | 7.3 |
 
 With both the release still projects to 113.1 minutes, 58.1 over 55, so no cut in our own run counts brings it under.
+
+## Settled margin options
+
+This section is not written by .ci/benchci.tcl. It scales the run above by ratios measured on 2026-12-21, after every margin search moved to gear, trtol 0.05, reltol 1e-5 and a 10 ps ceiling (design review R49, doc/truthtable.md, Simulator settings), and the next `make bench-ci` measures the same items instead.
+
+| item | before | after | ratio |
+|---|---|---|---|
+| margin transient, core-s, one run of studies/settle.tcl | 0.483 | 1.775 | 3.7 |
+| truth-table bench, both gates at both corners, core-s in `signoff run` | 94.6 | 380.1 and 500.3 | 4.0 and 5.3 |
+| `make lib`, threshold gates and the other cells, core-s | 1137.9 | 1474.8 and 1760.0 | 1.30 and 1.55 |
+| unit tests truth-9.5 and truth-9.6, core-min | none | 8.7 | |
+
+The two signoff runs shared the machine with the unit tests and with the gate study, and `make lib` with other runs, so their CPU times read high. The 240 transients of the bench and the 1126 of `make lib` are the same as before.
+
+| item of the first release, two cores | projected before, min | with the settled options, min |
+|---|---|---|
+| signoff: spec, truth-table bench | 8.8 | 32.6 |
+| signoff: spec, supply check | 10.1 | 37.4 |
+| signoff: spec, joint bench | 4.0 | 4.0 |
+| characterisation, threshold gates | 52.1 | 67.7 to 80.8 |
+| signoff: faults | 2.6 | at most 9.6 |
+| generality signoff | 3.5 | at most 13.0 |
+| unit tests | 2.9 | 7.3 |
+| the rest | 36.4 | 36.4 |
+| total | 120.4 | about 208 to 221 |
+
+The benches were budgeted at 22 minutes on two cores (architecture, Budgets). With the settled options the truth-table bench, the supply check and the joint bench come to about 74 minutes, more than three times their share, and the release to about 208 to 221 minutes against the 100-minute ceiling. The bench and the supply check are scaled whole by 3.7, which overstates them a little, because their tables and model loads do not grow. The faults and the generality signoff are scaled whole by 3.7 too, which bounds them, because only their truth-table runs grow.

@@ -122,12 +122,13 @@ with every pattern. Where a row fails, only the pattern of least ratio in each f
 further, by halving on the 10 ps grid between the last failing step and the corner's clk_low_ps (or 800 ps, where
 they fail at clk_low_ps too). The step found is then tried again with every pattern, and the first step at which
 every row holds is stated. A partial step starts its schematic search from the margins of the step before, with 5
-trials in place of 8. Where the committed Liberty file states a CLK low, the search tries every pattern one step
-below it and then at it, and states it again where the first fails and the second holds. Otherwise it goes on from
-what those two trials showed. The rows of TLSUM hold only well above its zero-offset edge (design review R35),
-because the table at zero offset does not see the margin that an incomplete precharge costs. The spec row
-NAME_clk_low holds the stated value at or below the corner's clk_low_ps, and the truth-table bench runs that gate's
-margin trials at it.
+trials in place of 8. These searches are the bench's own, with its simulator settings (doc/truthtable.md), so that
+the rows read here are the rows the bench reads. Where the committed Liberty file states a CLK low, the search tries
+every pattern one step below it and then at it, and states it again where the first fails and the second holds.
+Otherwise it goes on from what those two trials showed. The rows of TLSUM hold only well above its zero-offset edge
+(design review R35), because the table at zero offset does not see the margin that an incomplete precharge costs.
+The spec row NAME_clk_low holds the stated value at or below the corner's clk_low_ps, and the truth-table bench runs
+that gate's margin trials at it.
 
 **Leakage** is stated for every state of CLK, the inputs and Q. Each state is its own instance in one operating
 point, held by nodesets on SL, SR, the latch and the outputs, and the run fails if Q did not hold. With CLK high
@@ -198,12 +199,15 @@ logic,liberty,arcs -v` then passed every item of INV_X1 and TIE at both corners.
 slew it chose within 0.8% of its own ngspice run (for example cell_fall at typ_1p20V_25C, 0.15 ns and 100 fF: 254.1
 ps in the table and 254.3 ps in ngspice), the pin capacitance within 0.1% and the energy within 0.3%.
 
-For the threshold gates, `make lib` on eight cores wrote 122 decks with 1126 transients in 1137.9 core-seconds
-for all four cells at both corners, 6 minutes of wall time, with every search seeded from the committed Liberty
-files. The first run of the CLK low rule, seeded with the earlier 200 and 300 ps, took 1733 transients and 1361.3
-core-seconds. In `bash .ci/run` on a clean clone of 3c5dd71, signoff's logic (30 items) and liberty (51) checks
-passed every item, and arcs passed 211 of 212, the one left being TLSUM's CLK low at slow_1p08V_125C (design review
-R45, signoff/pending). Some of TLSUM's items at typ_1p20V_25C, as signoff printed them:
+For the threshold gates, `make lib` on eight cores wrote 122 decks with 1126 transients in 1137.9 core-seconds for
+all four cells at both corners, 6 minutes of wall time, with every search seeded from the committed Liberty files.
+Since the CLK low rounds run the bench's settled margin options (design review R49), the same 122 decks and 1126
+transients took 1474.8 and 1760.0 core-seconds in two runs on 2026-12-21, each sharing the machine with other runs,
+and 8 to 9 minutes of wall time. They wrote the same Liberty files, and every stated CLK low held. The first run of
+the CLK low rule, seeded with the earlier 200 and 300 ps, took 1733 transients and 1361.3 core-seconds. In `bash
+.ci/run` on a clean clone of 3c5dd71, signoff's logic (30 items) and liberty (51) checks passed every item, and arcs
+passed 211 of 212, the one left being TLSUM's CLK low at slow_1p08V_125C (design review R45, signoff/pending). Some
+of TLSUM's items at typ_1p20V_25C, as signoff printed them:
 
 | item | Liberty | signoff's ngspice |
 |---|---|---|

@@ -36,21 +36,26 @@ The abutment run places the set and TAP together, which puts TAP above a TAP shi
 
 ## Results
 
-From `signoff run -j 4 signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec` on 2026-12-20, the
-command of `make signoff-generality` on four workers, with the new gates and the bench's sums and prefixed names, at
-slow_1p08V_125C. drc, lvs, lef, pex, original and abutment passed for every gate and TAP. The five earlier gates gave
-the same margins and ratios as before the change. Each margin's sum is in parentheses.
+From `signoff run -j 4 signoff/generality.toml --only drc,lvs,lef,pex,original,abutment,spec` on 2026-12-21, the
+command of `make signoff-generality` on four workers, with the bench's settled simulator options (design review
+R49, doc/truthtable.md), at slow_1p08V_125C. drc, lvs, lef, pex, original and abutment passed for every gate and
+TAP, and every spec row was met. Each margin's sum is in parentheses.
 
 | gate | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | transients | core_s |
 |---|---|---|---|---|---|---|
-| GEN_FANIN | 0 | 52.20 (5) | 48.41 (4) | 1.2666 | 58 | 59.3 |
-| GEN_FNX | 0 | 78.46 (2) | 84.42 (1) | 1.0337 | 89 | 65.2 |
-| GEN_GAP | 0 | 402.23 (2) | 62.38 (0) | 1.0019 | 40 | 23.8 |
-| GEN_NEG2 | 0 | 65.85 (1) | 37.73 (0) | 1.0067 | 92 | 64.2 |
-| GEN_SKEW | 0 | 219.87 (2) | 590.67 (0) | 1.0046 | 27 | 17.0 |
-| GEN_TNEG | 0 | 311.15 (-1) | 125.49 (-2) | 1.0163 | 47 | 29.9 |
-| GEN_W3 | 0 | 74.19 (4) | 76.55 (3) | 1.1378 | 40 | 32.6 |
-| GEN_WIDE | 0 | 68.86 (4) | 77.80 (3) | 1.1631 | 103 | 89.1 |
+| GEN_FANIN | 0 | 52.51 (5) | 48.06 (4) | 1.2731 | 58 | 182.4 |
+| GEN_FNX | 0 | 78.74 (2) | 84.38 (1) | 1.0321 | 89 | 216.6 |
+| GEN_GAP | 0 | 402.32 (2) | 62.39 (0) | 1.0012 | 40 | 73.0 |
+| GEN_NEG2 | 0 | 66.09 (1) | 37.67 (0) | 1.0063 | 92 | 187.1 |
+| GEN_SKEW | 0 | 220.12 (2) | 590.59 (0) | 1.0043 | 27 | 47.6 |
+| GEN_TNEG | 0 | 311.73 (-1) | 125.52 (-2) | 1.0150 | 47 | 80.3 |
+| GEN_W3 | 0 | 74.47 (4) | 76.31 (3) | 1.1318 | 40 | 100.2 |
+| GEN_WIDE | 0 | 69.13 (4) | 77.56 (3) | 1.1578 | 103 | 277.1 |
+
+Against the run on ngspice's own tolerances the margins moved by 0.7% at most (GEN_FANIN's 48.41 mV at T - 1 is
+now 48.06 mV) and the ratios by 0.6% at most. The set runs at clk_low_ps, 450 ps, where the settings moved its
+margins far less than TLMAJ3's at its stated 160 and 230 ps (up to 2.8%). The core-seconds rose 2.7 to 3.3 times,
+in a run that shared the machine with the gate study.
 
 GEN_GAP and GEN_SKEW reach no sum of 1, so their margin_T is taken at 2. GEN_GAP's least margin is at 11, where A
 and B cancel to a sum of 0 and both banks conduct four fingers. Before the change the bench read a margin of 0 for
@@ -64,22 +69,27 @@ does.
 
 ## Gate study
 
-`make study-gates` builds 60 gates, ten weight shapes with T over each shape's whole range (SG01 to SG55) and the
-five gates the set held when it last ran, extracts them with `signoff extract` and runs the truth-table bench on each at typ_1p20V_25C
+`make study-gates` builds 63 gates, ten weight shapes with T over each shape's whole range (SG01 to SG55) and the
+eight gates of the set, extracts them with `signoff extract` and runs the truth-table bench on each at typ_1p20V_25C
 and slow_1p08V_125C. The shapes cover weights 1 to 3 of both signs and fan-in up to 8. The study builds its gates
 with a limits file of its own (TLSYNTH_LIMITS), so that it reaches past the limits it measures.
 studies/studygates.tcl writes doc/study-gates.csv and doc/study-gates.md, and from them synth/limits.tcl, which the
-spec reader loads.
+spec reader loads. Where a gate reaches no sum of T or T - 1, the bench takes that margin at the nearest reachable
+sum on the same side (design review R37), and the CSV and the table give that sum.
 
-In the run of 2026-12-20 (13 minutes on seven workers, 69 core-minutes, with the sense PMOS of doc/gates.md), 53 of
-the 60 gates met every row at both corners, the set's five among them. The seven that did not are the gates whose
-banks must tell 12 or more conducting fingers from one fewer, such as A 3, B 2, C 1 with T = 6, where 111 leaves 12
-input fingers against 11 threshold fingers. The schematic of that gate decides 111 wrongly at typ_1p20V_25C. Bank
-currents do not add linearly, because the footer and latch stack limits them, so one finger in twelve is too small a
-difference for the sense amplifier. Every gate at 11 fingers or fewer met its rows. The least margin among them was
-23.3 mV, at T - 1 of SG52 (A 3, B 1, C -1, D -3 with T = 1) at slow_1p08V_125C, close to the 20 mV floor. The
-failures therefore follow the decision size, the most fingers either bank conducts at a pattern whose sum is T or T
-- 1, and not the fan-in.
+In the run of 2026-12-21 (`CHAR_WORKERS=4 make study-gates`, 57 minutes on four workers beside other runs, 215
+core-minutes, with the bench's settled simulator options), 56 of the 63 gates met every row at both corners, the
+set's eight among them. The run's own collect step stopped, because its report reader still expected no margin
+where no pattern reaches T or T - 1. The reader now takes the bench's figures with their sums, and `tclsh
+studies/studygates.tcl collect` and `publish` wrote the CSV, the table and the limits from that run's reports. The
+limits and the seven failing gates are those of the run of 2026-12-20 on ngspice's own tolerances. The seven are the
+gates whose banks must tell 12 or more conducting fingers from one fewer, such as A 3, B 2, C 1 with T = 6, where 111
+leaves 12 input fingers against 11 threshold fingers. The schematic of that gate decides 111 wrongly at
+typ_1p20V_25C. Bank currents do not add linearly, because the footer and latch stack limits them, so one finger in
+twelve is too small a difference for the sense amplifier. Every gate at 11 fingers or fewer met its rows. The least
+margin among them was 23.2 mV, at T - 1 of SG52 (A 3, B 1, C -1, D -3 with T = 1) at slow_1p08V_125C, close to the
+20 mV floor. The failures therefore follow the decision size, the most fingers either bank conducts at a pattern
+whose sum is T or T - 1, and not the fan-in.
 
 | limit | value | meaning |
 |---|---|---|
@@ -94,6 +104,6 @@ the sweep measured. A spec past a limit is refused with the spec file, the key, 
     tests/cases/spec/refused/over_decision.spec: threshold: T = 6 makes the banks compare 12 fingers with 11, past the decision limit of 11 (limits.tcl, max_decision)
     tests/cases/spec/refused/over_weight.spec: inputs: weight 4 of A is past the weight limit of 3 (limits.tcl, max_weight)
 
-The study takes about 70 core-minutes, so it is not part of CI. `tclsh studies/studygates.tcl collect` rebuilds the
-CSV from the reports of the last run, and `publish` rewrites the table and the limits from the committed CSV alone.
-A unit test checks that synth/limits.tcl is what the CSV gives.
+The study took 69 core-minutes on ngspice's own tolerances and 215 with the settled ones, so it is not part of CI.
+`tclsh studies/studygates.tcl collect` rebuilds the CSV from the reports of the last run, and `publish` rewrites the
+table and the limits from the committed CSV alone. A unit test checks that synth/limits.tcl is what the CSV gives.

@@ -67,7 +67,11 @@ when right, so it changes sign at the margin and the search needs no latch outpu
 | schematic | 0, VDD/2, VDD, going up while right | regula falsi (Illinois) on the bracket | 8 |
 | extracted | half the schematic margin, then 1.5 times it and VDD going up while right, or 0 if wrong | Illinois on the bracket | 5 |
 
-The margin is the zero of the line through the right trial closest below the least wrong one and that wrong trial.
+The margin comes from the least wrong trial and the right trial closest below it. Each deciding cycle that is wrong
+at the wrong trial turns over where the line through its own two figures crosses zero, and the lesser of those
+turn-overs is the margin. The lesser figure of the two cycles bends where the other cycle takes over, so a line
+through it read TLMAJ3's extracted 011 at typ_1p20V_25C as 165.85 mV from the same trials that now give 168.24 mV,
+against 168.96 mV in the reference run of the study below.
 A pattern wrong at zero offset has margin 0 and says "wrong". A pattern right at every offset up to VDD reports VDD
 and says "edge", so its margin is at least that. A schematic search that has not turned over by VDD/2 goes on to
 VDD, because some patterns turn over between the two (a NOR2's 00 near 0.6 V, design review R32).
@@ -80,9 +84,88 @@ margin_ratio is the extracted margin over its class's schematic margin. A schema
 not a margin, so that pattern's ratio is 0 and the report names it, unless the extracted search ended at the edge
 too (design review R25).
 
+## Simulator settings
+
+Every margin search runs with gear integration, `trtol=0.05` and `reltol=1e-5`, and at most 10 ps between time
+points. The table deck reads logic levels at zero offset and keeps ngspice's own tolerances at a 10 ps ceiling.
+
+On ngspice's own tolerances the margins moved with the step ceiling, so a reported margin depended on the
+simulator more than on the gate (design review R49). We settled the options against a reference run (gear,
+`trtol=0.05`, `reltol=1e-5`, 2 ps ceiling). `tclsh studies/settle.tcl SETTING ...` searches one pattern of each
+weight class of TLMAJ3 and TLSUM at both 1.2 V corners, on the schematic and on the extracted netlist, at each gate's
+stated CLK low of the committed Liberty files, under each setting and the reference. Its searches take 12 trials, so
+that the search itself settles. doc/study-settle.txt holds every margin of its four runs on 2026-12-20 and 21. The
+last run, with the margin read as the Margin section above describes, gives the first five rows below. The other
+rows come from the three earlier runs, which read the margin from the lesser figure of the two cycles.
+
+| setting | options | ceiling | worst deviation from the reference, 24 margins | core-s a transient |
+|---|---|---|---|---|
+| defaults_10, the bench before | ngspice's own | 10 ps | 2.78% | 0.48 |
+| gear15_2 | gear, trtol 0.15, reltol 1e-4 (the characteriser's) | 2 ps | 1.02% | 1.71 |
+| gear10_10 | gear, trtol 0.1, reltol 1e-5 | 10 ps | 1.02% | 1.52 |
+| **gear05_10, the bench now** | gear, trtol 0.05, reltol 1e-5 | 10 ps | 0.25% | 1.78 |
+| reference | the same | 2 ps | 0 | 2.19 |
+| gear15_10 | gear, trtol 0.15, reltol 1e-4 | 10 ps | 3.17% | 0.73 |
+| gear15_5 | the same | 5 ps | 2.29% | 0.86 |
+| gear15_3 | the same | 3 ps | 1.50% | 0.98 |
+| gear05_r4_10 | gear, trtol 0.05, reltol 1e-4 | 10 ps | 1.74% | 0.86 |
+| gear05_r4_2 | the same | 2 ps | 1.02% | 1.30 |
+| gear05_20 | gear, trtol 0.05, reltol 1e-5 | 20 ps | 0.90% | 1.42 |
+| gear05_5 | the same | 5 ps | 0.90% | 1.57 |
+| gear05_3 | the same | 3 ps | 0.14% | 1.63 |
+| gear15_r5_2 | gear, trtol 0.15, reltol 1e-5 | 2 ps | 0.17% | 1.54 |
+| fine | gear, trtol 0.05, reltol 1e-6 | 1 ps | 0.25% | 3.25 |
+
+Core-seconds are per transient over the run's decks, taken while other runs shared the machine, so they compare
+within a run and not closely between runs. In the last run the bench's settings cost 3.7 times as much per
+transient as ngspice's own. Once the tolerances are tight, the ceiling barely matters, which is why
+the bench keeps 10 ps. Its largest deviation is -0.25%, at TLMAJ3's schematic 011 at slow_1p08V_125C (106.03 against
+106.29 mV). Before, the bench read TLMAJ3's margins 1.5 to 2.8% high on the extracted netlist and 1.3 to 2.5% low
+on the schematic, so its margin_ratio read 3 to 5% high. The margins below are from the last run.
+
+| gate | corner | netlist | pattern | bench before, mV | bench now, mV | reference, mV |
+|---|---|---|---|---|---|---|
+| TLMAJ3 | typ_1p20V_25C | schematic | 011 | 142.69 | 146.18 | 146.26 |
+| TLMAJ3 | typ_1p20V_25C | extracted | 011 | 172.43 | 169.00 | 168.96 |
+| TLMAJ3 | typ_1p20V_25C | extracted | 001 | 408.80 | 402.18 | 402.08 |
+| TLMAJ3 | slow_1p08V_125C | extracted | 001 | 275.54 | 268.26 | 268.09 |
+| TLSUM | typ_1p20V_25C | extracted | 1111 | 85.75 | 86.16 | 86.16 |
+| TLSUM | slow_1p08V_125C | extracted | 0111 | 54.13 | 54.06 | 54.08 |
+
+One point needs care. Near its turn-over the third cycle of TLMAJ3's extracted 001 trial at slow_1p08V_125C is not
+monotonic in the offset, because the second decision there resolves slowly and leaves a residue. `tclsh
+studies/settle.tcl sweep slow_1p08V_125C TLMAJ3 extracted 001 "0.262 0.265 0.268 0.271 0.274" reference` gives
+these figures in volts:
+
+| offset | second cycle | third cycle |
+|---|---|---|
+| 262 mV | +0.0703 | +0.6431 |
+| 265 mV | +0.0450 | +0.5367 |
+| 268 mV | +0.0197 | +0.0456 |
+| 271 mV | -0.0058 | +0.5401 |
+| 274 mV | -0.0312 | -0.0509 |
+
+The second cycle turns over at about 270.3 mV, but the third dips towards zero just before it. A search whose trials
+land in the dip reads about 268 mV, one whose trials miss it about 270.5 mV, so this margin is only defined to about
+1%. Several settings in the table owe their worst deviation to this point alone (gear15_2, gear05_r4_2, gear05_5,
+gear05_20 and gear10_10 read 270.5 to 270.8 mV there against the reference's 268.1 mV).
+
+tests/truth.test holds the bench to this in CI. truth-9.5 runs the bench's own searches, with its own trial counts,
+once on its settings and once on the reference's, at one pattern at T and one at T - 1 of every library gate at
+every corner, on both netlists, and the two margins must agree within 1%. The pattern is the searched one with the
+most inputs at 1 (011 and 001 for TLMAJ3, 1111 and 0111 for TLSUM, which set TLSUM's rows). In `tclsh tests/all.tcl
+truth-9.*` on 2026-12-21 they agreed within 0.25% at all 16 points, in 81 s on eight cores and 8.7 core-minutes.
+truth-9.6 then runs one reference trial 1% below each of the bench's margins and one 1% above, which must be right
+and wrong, so that the search's own error counts too. It misses at TLSUM's schematic 0111 at slow_1p08V_125C and
+stays in as a listed miss (tests/misses). The bench reads 65.34 mV there and the reference run 65.21 mV, but a
+reference trial at 66.00 mV is still right. The third cycle's figure drops from +0.70 to -0.62 V between 66.0 and
+66.5 mV there (`tclsh studies/settle.tcl sweep slow_1p08V_125C TLSUM schematic 0111 "0.0630 0.0640 0.0650 0.0655
+0.0660 0.0665 0.0670 0.0680 0.0690" gear05_10 reference`), so a margin found between two trials 3 mV apart is known only to that
+bracket. Ten schematic trials in place of 8 gave 65.77 mV, still short.
+
 ## Clocks
 
-| corner | CLK high | CLK low, library gate | CLK low, gate given by its spec | sense sample after each deciding edge | ramp | step | load on Q and QN |
+| corner | CLK high | CLK low, library gate | CLK low, gate given by its spec | sense sample after each deciding edge | ramp | step and ceiling | load on Q and QN |
 |---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | 500 ps | its stated minimum, 200 ps for TLMAJ3 and TLSUM | 300 ps | 250 ps | 50 ps | 10 ps | 5 fF |
 | slow_1p08V_125C | 800 ps | its stated minimum, 300 ps for TLMAJ3 and TLSUM | 450 ps | 400 ps | 50 ps | 10 ps | 5 fF |
@@ -113,40 +196,44 @@ has settled.
 
 ## Results
 
-From `signoff run -j 6 signoff/ubatl.toml` on 2026-12-20, on the change that states each gate's CLK low where every
-truth-table row holds (160 and 230 ps for TLMAJ3, 250 and 370 ps for TLSUM, at typ_1p20V_25C and
-slow_1p08V_125C). Margins in mV, schematic then extracted.
+From `signoff run -j 4 signoff/ubatl.toml` on 2026-12-21, with the settled simulator options and each deciding
+cycle's turn-over read from its own figures. The stated CLK lows are unchanged (160 and 230 ps for TLMAJ3, 250 and
+370 ps for TLSUM, at typ_1p20V_25C and slow_1p08V_125C). Margins in mV, schematic then extracted.
 
 | gate | corner | patterns | class | schematic | extracted | ratio |
 |---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 344.0 | 405.6 | 1.179 |
-| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 142.7 | 163.9 | 1.148 |
-| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 226.4 | 275.5 | 1.217 |
-| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 104.8 | 120.2 | 1.147 |
-| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 630.8 | 629.8 | 0.998 |
-| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 310.4 | 306.0 | 0.986 |
-| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 85.0 | 72.4 | 0.852 |
-| TLSUM | typ_1p20V_25C | 1111 | T | 65.2 | 85.8 | 1.316 |
-| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 590.8 | 589.5 | 0.998 |
-| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 256.9 | 252.4 | 0.982 |
-| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 64.3 | 54.1 | 0.842 |
-| TLSUM | slow_1p08V_125C | 1111 | T | 51.7 | 58.4 | 1.129 |
+| TLMAJ3 | typ_1p20V_25C | 001, 010, 100 | T - 1 | 352.7 | 402.2 | 1.140 |
+| TLMAJ3 | typ_1p20V_25C | 011, 101, 110 | T | 146.2 | 168.2 | 1.151 |
+| TLMAJ3 | slow_1p08V_125C | 001, 010, 100 | T - 1 | 228.9 | 270.4 to 270.5 | 1.182 |
+| TLMAJ3 | slow_1p08V_125C | 011, 101, 110 | T | 106.0 | 117.7 | 1.110 |
+| TLSUM | typ_1p20V_25C | 0000 | T - 1 | 630.9 | 629.8 | 0.998 |
+| TLSUM | typ_1p20V_25C | 0010, 0100, 1000 | T | 310.7 | 306.2 | 0.985 |
+| TLSUM | typ_1p20V_25C | 0111, 1011, 1101 | T - 1 | 85.3 | 72.2 | 0.847 |
+| TLSUM | typ_1p20V_25C | 1111 | T | 65.9 | 86.2 | 1.307 |
+| TLSUM | slow_1p08V_125C | 0000 | T - 1 | 591.0 | 589.4 | 0.997 |
+| TLSUM | slow_1p08V_125C | 0010, 0100, 1000 | T | 257.2 | 252.4 | 0.981 |
+| TLSUM | slow_1p08V_125C | 0111, 1011, 1101 | T - 1 | 65.3 | 54.1 | 0.827 |
+| TLSUM | slow_1p08V_125C | 1111 | T | 52.2 | 58.6 | 1.123 |
 
 | gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | clk_low_ps | core_s |
 |---|---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 0 | 163.86 | 405.65 | 1.1484 | 160 | 16.3 |
-| TLMAJ3 | slow_1p08V_125C | 0 | 120.19 | 275.51 | 1.1467 | 230 | 20.9 |
-| TLSUM | typ_1p20V_25C | 0 | 85.75 | 72.38 | 0.8520 | 250 | 25.0 |
-| TLSUM | slow_1p08V_125C | 0 | 58.43 | 54.13 | 0.8424 | 370 | 32.4 |
+| TLMAJ3 | typ_1p20V_25C | 0 | 168.24 | 402.15 | 1.1401 | 160 | 93.2 |
+| TLMAJ3 | slow_1p08V_125C | 0 | 117.67 | 270.45 | 1.1098 | 230 | 92.5 |
+| TLSUM | typ_1p20V_25C | 0 | 86.16 | 72.24 | 0.8468 | 250 | 155.1 |
+| TLSUM | slow_1p08V_125C | 0 | 58.62 | 54.06 | 0.8274 | 370 | 159.5 |
 
-Every row is met at both corners. At TLMAJ3's stated CLK low the schematic margins sit below the extracted ones,
-which they did not at 200 and 300 ps (162.6 mV at T at typ, against 142.7 mV now), so its ratio is above 1. TLSUM's
-T - 1 patterns with K = 1, whose threshold bank holds K's four fingers, keep the least ratio, and one 10 ps step
-below the stated value it falls under 0.8 at both corners (0.7822 at 240 ps and 0.7726 at 360 ps, tests/gates.test
-gates-9.1). At the earlier stated values, 200 and 300 ps, it was 0.6348 and 0.6709 (design review R35).
+Every row is met at both corners. Against the run on ngspice's own tolerances (the previous results), TLMAJ3's
+schematic margins rose by 2.5% at typ_1p20V_25C and by 1.1% at slow_1p08V_125C, and its extracted margins at
+T - 1 fell by 0.9% and 1.8%, so its margin_ratio came down by about 1% and 3%. TLSUM's least ratio at slow_1p08V_125C fell from
+0.8424 to 0.8274, because its schematic 0111 now reads 65.3 mV against 64.3 mV. TLSUM's T - 1 patterns with K =
+1, whose threshold bank holds K's four fingers, keep the least ratio, and one 10 ps step below the stated value it
+falls under 0.8 at both corners (0.7757 at 240 ps and 0.7714 at 360 ps, tests/gates.test gates-9.1, in `tclsh
+tests/all.tcl gates-9.1` on 2026-12-21).
 
-The transients are 8 schematic trials per weight class, 5 extracted trials per pattern and one table, 2 x 8 + 6 x 5
-+ 1 = 47 for TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM, as before.
+The core-seconds rose about fourfold (16.3, 20.9, 25.0 and 32.4 before), because the settled options cost more
+per transient (Simulator settings above) and this run shared the machine with the gate study. The transients are
+8 schematic trials per weight class, 5 extracted trials per pattern and one table, 2 x 8 + 6 x 5 + 1 = 47 for
+TLMAJ3 and 4 x 8 + 8 x 5 + 1 = 73 for TLSUM, as before.
 
 ## Planted faults
 
@@ -156,20 +243,20 @@ by cutting the bank diffusion under it to half its height. Every library thresho
 
 | [[fault]] | must fail | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| half_width_finger_TLMAJ3_ratio | spec:TLMAJ3_margin_ratio | ratio 0.7714 (101, 110 at 110.1 mV) | ratio 0.6353 (101, 110 at 66.6 mV) |
+| half_width_finger_TLMAJ3_ratio | spec:TLMAJ3_margin_ratio | ratio 0.7355 (101, 110 at 107.5 mV) | ratio 0.6156 (101, 110 at 65.3 mV) |
 | half_width_finger_TLMAJ3_lvs | lvs:TLMAJ3 | caught | caught |
-| half_width_finger_TLSUM_ratio | spec:TLSUM_margin_ratio | ratio 0.7219 (1000 at 224.1 mV) | ratio 0.6604 (1111 at 34.2 mV) |
+| half_width_finger_TLSUM_ratio | spec:TLSUM_margin_ratio | ratio 0.7217 (1000 at 224.2 mV) | ratio 0.6581 (1111 at 34.4 mV) |
 | half_width_finger_TLSUM_lvs | lvs:TLSUM | caught | caught |
 
-From `signoff run -j 4 signoff/ubatl.toml --only faults` on 2026-12-20, which caught all six entries in 327 s. lvs
-names XMBL1 at W = 0.45 um in the layout against 0.6 um in the schematic in both gates. At TLMAJ3's stated CLK low
-the faulty 101 and 110 keep 110.1 mV at typ_1p20V_25C against 163.9 mV healthy and 142.7 mV in the schematic. The
-typical corner catches it with little to spare (0.7714 against the 0.8 row), because the schematic margin sits under
-the healthy extracted one at this CLK low, as it did at 300 ps, where the ratio had been 0.8533 and passed (design
-review R34). In TLSUM the fault shows at typ_1p20V_25C where A decides alone (1000, 224.1 mV against 305.4 mV at 0010
-and 0100) and at slow_1p08V_125C where A sits against K (1111, 34.2 mV against 58.4 mV healthy). Its T - 1 patterns
-with A at 1 gain margin (121.8 mV at 1011 and 1101 against 73.0 mV at 0111), because A is the input that argues
-against the decision there.
+From the faults check of `signoff run -j 4 signoff/ubatl.toml` on 2026-12-21, which caught all seven entries in 288 s.
+lvs names XMBL1 at W = 0.45 um in the layout against 0.6 um in the schematic in both gates. At TLMAJ3's stated CLK
+low the faulty 101 and 110 keep 107.5 mV at typ_1p20V_25C against 168.2 mV healthy and 146.2 mV in the schematic.
+On ngspice's own tolerances the typical corner caught it with little to spare (0.7714 against the 0.8 row),
+because the schematic margin read 2.5% low and the extracted one 2% high there. In TLSUM the fault shows at
+typ_1p20V_25C where A decides alone (1000, 224.2 mV against 305.5 mV at 0010 and 0100) and at slow_1p08V_125C where
+A sits against K (1111, 34.4 mV against 58.6 mV healthy). Its T - 1 patterns with A at 1 gain margin (121.8 mV at
+1011 and 1101 against 72.8 mV at 0111 at typ_1p20V_25C), because A is the input that argues against the decision
+there.
 
 tests/truth.test plants two gates whose decision depends on the previous one, each as a patch in tests/cases/truth
 to a copy of the TLMAJ3 schematic. In same_history.patch one unit of each bank is gated against the last decision,
@@ -187,14 +274,16 @@ shows the trial wrong in the second cycle. Both gates give errors in the table.
 | truth-5.1 to 5.4 | the search itself | a stand-in gate of behavioural sources, tanh of the input sum, with a known turn-over | found within 1 mV past VDD/2 and just inside VDD; 2 mV past VDD reports the edge; a turn-over below half the seed and above 1.5 times it is found |
 | truth-6.1 | margin at T - 1 | schematic TLMAJ3 with its threshold bank one finger short (R1) | under 10 mV |
 | truth-6.2 | errors | schematic TLSUM with K and A swapped at the instance | errors above 0, and 0 unswapped |
+| truth-9.5 | margins at T and T - 1 of every library gate, both corners and netlists | the bench's own searches on the reference settings | within 0.25% at all 16 points |
+| truth-9.6 | the same margins | one reference trial 1% below and one 1% above each | right below and wrong above at 15 of 16; a listed miss at TLSUM's schematic 0111 at slow_1p08V_125C (Simulator settings) |
 
 Vth 0.40 V is the maximum-transconductance extrapolation of a 0.3/0.26 um sg13_lv_nmos at 50 mV drain voltage, tt,
 25 C. With the first sizing the schematic margin was 167.5 mV, 1.57 times the square-law estimate, and truth-7.1
 was a listed miss. The stronger sense PMOS lowered it to 152.0 mV, inside the factor. During evaluation BL and BR
 sit at 0.2 to 0.4 V, so the bank fingers are in triode, and the triode estimate of truth-7.2 is the closer one.
 
-The other figures, worked out from the Results run: margin_ratio at typ for TLMAJ3 is 163.9 / 142.7 = 1.149 at T
-and 405.6 / 344.0 = 1.179 at T - 1, so 1.148 as reported, the least. The transient counts are worked out above. core_s is GNU
+The other figures, worked out from the Results run: margin_ratio at typ for TLMAJ3 is 168.2 / 146.2 = 1.150 at T
+and 402.2 / 352.7 = 1.140 at T - 1, so 1.140 as reported, the least. The transient counts are worked out above. core_s is GNU
 time's user and system time and is not compared with a second measurement.
 
 ## Not done
