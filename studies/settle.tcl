@@ -287,6 +287,16 @@ proc settle::reference_deck {gate header netlist timing vdd margins share} {
     return [with_setting reference {trials_deck $gate $header $netlist $timing $vdd $offsets}]
 }
 
+# 1 when a margin lies within share of the reference's
+proc settle::within {margin reference share} {
+    foreach value [list $margin $reference] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "margin '$value' is no positive voltage"
+        }
+    }
+    return [expr {abs($margin - $reference) <= $share * $reference}]
+}
+
 # "" when the reference is right just below margin and wrong just above,
 # else what it found. trials: {offset f2 f3} of one pattern, in that order.
 proc settle::holds {trials margin share} {

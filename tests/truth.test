@@ -614,6 +614,13 @@ test truth-9.1 {the checked pattern has the most inputs at 1, in either order} -
     }
 } -result {{T 011 Tm1 001} {T 1111 Tm1 0111} {T 011 Tm1 001} {T 110 Tm1 010}}
 
+test truth-9.7 {a margin just past 1% of the reference on either side is off, one just inside agrees} -body {
+    list [settle::within 0.10099 0.1 0.01] [settle::within 0.10101 0.1 0.01] \
+        [settle::within 0.09901 0.1 0.01] [settle::within 0.09899 0.1 0.01] \
+        [truth_fails {settle::within 0.1 0 0.01} {no positive voltage}] \
+        [truth_fails {settle::within x 0.1 0.01} {no positive voltage}]
+} -result {1 0 1 0 {1 1} {1 1}}
+
 test truth-9.2 {the reference must be right just below the margin and wrong just above} -body {
     list [settle::holds {{0.099 0.01 0.02} {0.101 -0.01 0.02}} 0.1 0.01] \
         [settle::holds {{0.099 -0.001 0.02} {0.101 -0.01 0.02}} 0.1 0.01] \
@@ -661,7 +668,7 @@ test truth-9.5 {the bench's margins at T and T - 1 lie within 1% of a reference 
     set off {}
     foreach row [truth_settled] {
         lassign $row corner name kind pattern bench reference
-        if {abs($bench - $reference) > 0.01 * $reference} {
+        if {![settle::within $bench $reference 0.01]} {
             lappend off [format "%s %s %s %s: %.2f against %.2f mV" $corner $name $kind $pattern \
                 [expr {1000 * $bench}] [expr {1000 * $reference}]]
         }
