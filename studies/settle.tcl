@@ -28,9 +28,6 @@ namespace eval settle {
         reference       {{method=gear trtol=0.05 reltol=1e-5} 2}
         fine            {{method=gear trtol=0.05 reltol=1e-6} 1}
     }
-    variable gates {TLMAJ3 TLSUM}
-    variable corners {typ_1p20V_25C slow_1p08V_125C}
-
     # more trials than the bench, so that the search itself settles
     variable steps 12
 }
@@ -39,6 +36,22 @@ source [file join $settle::root benches truthtable.tcl]
 
 proc settle::fail {message} {
     return -code error -errorcode {SETTLE} "settle: $message"
+}
+
+# Every threshold gate of specs/
+proc settle::library_gates {} {
+    variable root
+    if {![namespace exists ::spec]} {
+        namespace eval :: [list source [file join $root synth spec.tcl]]
+    }
+    set names {}
+    foreach file [lsort [glob -directory [file join $root specs] *.spec]] {
+        set spec [spec::read $file]
+        if {[dict get $spec kind] eq "threshold"} {
+            lappend names [dict get $spec name]
+        }
+    }
+    return $names
 }
 
 proc settle::header {folder corner} {
@@ -77,17 +90,15 @@ proc settle::with_setting {setting script} {
 # gate netlist setting patterns low}
 proc settle::decks {folder lib_folder names} {
     variable settings
-    variable gates
-    variable corners
     variable steps
     set jobs {}
     set plan [dict create]
     set saved $truth::schematic_steps
     set truth::schematic_steps $steps
-    foreach corner $corners {
+    foreach corner [dict keys [ngspice::corners]] {
         set header [header $folder $corner]
         set vdd [dict get [ngspice::corner $corner] vdd]
-        foreach name $gates {
+        foreach name [library_gates] {
             set gate [truth::gate $name]
             set low [truth::stated_low $name [file join $lib_folder ubatl_$corner.lib]]
             set timing [truth::timing $corner $low]
@@ -178,6 +189,17 @@ proc settle::report {rows} {
             $count $seconds $low]
     }
     lappend lines "# setting worst_deviation_pct core_s_per_transient"
+    dict for {setting figures} [summary $rows $deviations] {
+        lappend lines [format "%s %.2f %.3f" $setting {*}$figures]
+    }
+    return [join $lines "\n"]
+}
+
+# Each setting's largest deviation from the reference, %, in either sense,
+# and its core-seconds a transient over its decks: dict of setting to
+# {worst core}
+proc settle::summary {rows deviations} {
+    set result [dict create]
     foreach setting [lsort -unique [lmap row $rows {lindex $row 5}]] {
         set worst 0.0
         set core 0.0
@@ -193,9 +215,12 @@ proc settle::report {rows} {
                 incr count [lindex $row 8]
             }
         }
-        lappend lines [format "%s %.2f %.3f" $setting $worst [expr {$count ? $core / $count : 0}]]
+        if {$count == 0} {
+            fail "setting $setting ran no transient"
+        }
+        dict set result $setting [list $worst [expr {$core / $count}]]
     }
-    return [join $lines "\n"]
+    return $result
 }
 
 # Trials of one pattern at fixed offsets (V) under each named setting, at
@@ -443,7 +468,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts [format "%s %.4f %+.5f %+.5f" {*}$row]
             }
         } elseif {[lindex $argv 0] eq "check"} {
-            foreach row [settle::check {TLMAJ3 TLSUM} {typ_1p20V_25C slow_1p08V_125C} \
+            foreach row [settle::check [settle::library_gates] [dict keys [ngspice::corners]] \
                     [file join $settle::root build lib] [file join $settle::root build studies settle_check]] {
                 puts [settle::row_line $row]
             }

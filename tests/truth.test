@@ -596,16 +596,29 @@ test truth-8.3 {wrong at the longest low, no results or a garbled count fail} -b
 
 source [file join $::tlsynth::root studies settle.tcl]
 
-proc truth_library_gates {} {
-    set names {}
-    foreach file [lsort [glob -directory [file join $::tlsynth::root specs] *.spec]] {
-        set spec [spec::read $file]
-        if {[dict get $spec kind] eq "threshold"} {
-            lappend names [dict get $spec name]
+# A study row: corner gate netlist pattern class setting margin note
+# transients core_s clk_low_ps
+proc truth_study_row {corner setting margin {pattern 011} {seconds 10.0}} {
+    return [list $corner TLMAJ3 extracted $pattern T $setting $margin "" 10 $seconds 160]
+}
+
+test truth-9.8 {the study's worst deviation is the largest either side of the reference, in either order} -body {
+    set rows [list [truth_study_row typ reference 0.100] [truth_study_row slow reference 0.200] \
+        [truth_study_row typ fast 0.102] [truth_study_row slow fast 0.194]]
+    set other [list [truth_study_row typ reference 0.100] [truth_study_row slow reference 0.200] \
+        [truth_study_row typ fast 0.097] [truth_study_row slow fast 0.204 011 30.0]]
+    lmap case [list $rows [lreverse $rows] $other] {
+        dict map {setting figures} [settle::summary $case [settle::deviations $case]] {
+            lmap value $figures {format %.2f $value}
         }
     }
-    return $names
-}
+} -result {{fast {3.00 1.00} reference {0.00 1.00}} {fast {3.00 1.00} reference {0.00 1.00}} {fast {3.00 2.00} reference {0.00 1.00}}}
+
+test truth-9.9 {a study margin with no reference, or a reference of zero, fails} -body {
+    list [truth_fails {settle::deviations [list [truth_study_row typ fast 0.1]]} {no reference margin}] \
+        [truth_fails {settle::deviations [list [truth_study_row typ reference 0] [truth_study_row typ fast 0.1]]} \
+            {reference margin of typ TLMAJ3 extracted 011 is 0}]
+} -result {{1 1} {1 1}}
 
 test truth-9.1 {the checked pattern has the most inputs at 1, in either order} -body {
     lmap gate [list [truth::gate TLMAJ3] [truth::gate TLSUM] [truth_made {A 2 B 1 C 1} 2] \
@@ -655,7 +668,7 @@ test truth-9.4 {reference trials run on the reference settings, the bench's own 
 # serves both tests.
 proc truth_settled {} {
     if {![info exists ::truth_settled]} {
-        set ::truth_settled [settle::check [truth_library_gates] [dict keys [ngspice::corners]] \
+        set ::truth_settled [settle::check [settle::library_gates] [dict keys [ngspice::corners]] \
             [file join $::tlsynth::root build lib] [scratch truth_settle]]
         foreach row $::truth_settled {
             puts [outputChannel] "settle: [settle::row_line $row]"
