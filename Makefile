@@ -11,7 +11,7 @@ GATE_STAMPS := $(patsubst tests/cases/gates/%.spec,build/stamps/generality/%.bui
 SYNTH := bin/tlsynth $(wildcard synth/*.tcl)
 SITE := build/lef/ubatl_site.lef
 
-.PHONY: all lib views unit test generality signoff-generality pinaccess pinaccess-generality pinaccess-stock study-gates bench-ci doc clean
+.PHONY: all lib views unit test generality signoff-generality pinaccess pinaccess-generality pinaccess-stock row row-flow row-fill study-gates bench-ci doc clean
 
 all: $(STAMPS) $(SITE)
 	@mkdir -p build/lef build/spice
@@ -73,12 +73,27 @@ pinaccess-stock: $(SITE)
 	    -tracks $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl \
 	    $(SITE) $(wildcard build/cells/*/*.lef)
 
+# filler masters as the block's flow lists them (FILL_CELLS)
+FILL_CELLS := FILL_1 FILL_2 DECAP_4 DECAP_8
+
+# the row test: a row of our cells with gaps of 1 to 9 sites, filled by
+# filler_placement, through the kit's DRC; once with the flow's fillers
+# and once with FILL alone
+row: row-flow row-fill
+
+row-flow: $(SITE)
+	tclsh row/run.tcl -out build/row/flow -fillers "$(FILL_CELLS)" $(SITE) $(wildcard build/cells/*/*.lef)
+
+row-fill: $(SITE)
+	tclsh row/run.tcl -out build/row/fill -fillers "FILL_1 FILL_2 FILL_4 FILL_8" $(SITE) $(wildcard build/cells/*/*.lef)
+
 test:
 	$(MAKE) lib
 	$(MAKE) generality
 	$(MAKE) unit
 	$(MAKE) pinaccess
 	$(MAKE) pinaccess-generality
+	$(MAKE) row
 	signoff run -j $(CORES) signoff/ubatl.toml
 	$(MAKE) signoff-generality
 

@@ -1064,7 +1064,7 @@ proc benchci::release {measured} {
     lappend lines [list "characterisation, other cells" [expr {$cell_today * $char_rate / 60.0}] \
         [expr {$cell_release * $char_rate / 60.0}] "per cell of its kind, BUF_X2 priced as an inverter, and none for tap, fill and decap"]
 
-    foreach name {"generality set" "unit tests" "pin access"} {
+    foreach name {"generality set" "unit tests" "pin access" "row test"} {
         lassign [stage $measured $name] wall
         lappend lines [list $name [expr {$wall / 60.0}] [expr {$wall / 60.0}] "as measured, the same at the release"]
     }
@@ -1300,6 +1300,7 @@ proc benchci::run {report} {
             "generality set" "make CORES=$cores generality" \
             "unit tests" "make CORES=$cores unit" \
             "pin access" "make CORES=$cores pinaccess pinaccess-generality" \
+            "row test" "make CORES=$cores row" \
             signoff "signoff run -j $cores signoff/ubatl.toml" \
             "generality signoff" "make CORES=$cores signoff-generality"] {
         puts "benchci: $name"

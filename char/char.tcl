@@ -7,7 +7,7 @@ namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config signoff/ubatl.toml
     variable library ubatl
-    variable kinds {inverter tie threshold}
+    variable kinds {inverter tie threshold fill decap}
     variable limits_file signoff/ubatl.limits.toml
 
     # Searches start from the values of the Liberty files here, where they
@@ -98,6 +98,17 @@ proc char::tie_jobs {cell corner} {
     return [list [list $cell.$corner.leakage \
         [decks::leakage $cell [netlist $cell] $corner "hi lo vdd vss vnw" {} {{held {}}} \
             [list hi $vdd lo 0]] \
+        {{leakage held}}]]
+}
+
+# A fill cell has no device, so no deck
+proc char::fill_jobs {cell corner} {
+    return {}
+}
+
+proc char::decap_jobs {cell corner} {
+    return [list [list $cell.$corner.leakage \
+        [decks::leakage $cell [netlist $cell] $corner "vdd vss vnw" {} {{held {}}}] \
         {{leakage held}}]]
 }
 
@@ -208,6 +219,25 @@ proc char::tie_cell {cell corner results} {
             "function : \"$function\";" "related_power_pin : VDD;" "related_ground_pin : VSS;"]]
     }
     return [liberty::group 0 "cell ($cell)" $body]
+}
+
+# Physical cells, as the kit's fillers and decaps have them
+proc char::spacer_cell {cell leakage footprint flag} {
+    set body [list "area : [liberty::number [area $cell]];" \
+        "cell_footprint : \"$footprint\";" \
+        "cell_leakage_power : [liberty::number $leakage];" \
+        "dont_touch : true;" "dont_use : true;" "$flag : true;"]
+    lappend body {*}[liberty::pg_pins]
+    return [liberty::group 0 "cell ($cell)" $body]
+}
+
+proc char::fill_cell {cell corner results} {
+    return [spacer_cell $cell 0 fill is_filler_cell]
+}
+
+proc char::decap_cell {cell corner results} {
+    set leakage [expr {[dict get $results $cell.$corner.leakage {leakage held}] * 1e12}]
+    return [spacer_cell $cell $leakage decap is_decap_cell]
 }
 
 # Threshold gates. Jobs are {name deck records transients}.

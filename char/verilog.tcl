@@ -91,7 +91,7 @@ proc verilog::model {spec tree} {
             set ports [ports {"    output HI" "    output LO"}]
             lappend body "    assign HI = 1'b1;" "    assign LO = 1'b0;"
         }
-        tap {
+        tap - fill - decap {
             set ports [ports {}]
         }
         threshold {

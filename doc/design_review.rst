@@ -8,7 +8,7 @@ of the review of the change that answered it (R28 to R32), of what the generalit
 once they ran (R33, R34), of what the sequential characterisation found (R35), and of the review after the
 sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what specs that
 no project file names found in the truth-table bench and the fault list (R37, R38, R46), and of what the pin-access
-check met in OpenROAD (R48), and of the review of main at 949ce42 that ran the bench's decks on other simulator
+check met in OpenROAD (R48), of a trial placement of our cells with OpenROAD (R39), and of the review of main at 949ce42 that ran the bench's decks on other simulator
 settings and read the 'tool:' row of the pending list (R49, R50). Each has its failing case, the fix made to the
 plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
@@ -376,6 +376,20 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
        of 011 that A, B and C give, where the bench before the change read 0 there. truth-1.11 checks that no
        deck vector is named f, n, x or after an input node. ``make lib`` wrote the same Liberty files as before the
        renaming.
+   * - R39
+     - Seven of our cells placed with OpenROAD in four rows at 32% utilisation routed with no violations, but the
+       kit's DRC found NW.b1 3, NW.c 6 and NW.a 1, each at an empty site beside a cell. ``tapcell`` staggered the
+       taps, so the VNW stripes never joined, and ``filler_placement`` with TAP alone stopped on a 43-site gap.
+     - high
+     - FILL at 1, 2, 4 and 8 sites and DECAP at 4 and 8, from specs, built before the block, and our own TAP
+       columns (R4).
+     - Covered by the row test, and later by the block's routed check, which is open until the block is placed
+       and routed. ``make row`` places one row of every row cell with gaps of 1 to 9 sites, fills it with
+       ``filler_placement`` (once with FILL_1, FILL_2, DECAP_4 and DECAP_8, the block flow's list, and once with
+       the four FILL cells) and runs the kit's DRC on its GDS: every site filled and no marker in either run
+       (doc/fill.md). The same row without its fillers gives NW.b1, NW.c and LU.a markers, and row-5.1 fails the
+       test with a planted placement that leaves the gaps empty. signoff's drc, lvs, lef, abutment and decap rows
+       pass for all six cells.
    * - R41
      - ``make bench-ci`` at efecd1a used 26.2 core-minutes on one machine and 40.7 on another for two threshold
        gates at two corners, and signoff's logic and arcs checks grow with every gate and corner, so the whole

@@ -121,15 +121,19 @@ proc layout::check_single_finger {devices} {
     }
 }
 
-proc layout::inverter {devices ports} {
+# One NMOS and one PMOS of equal gate length: {mn mp rows cols}
+proc layout::pair {devices what} {
     check_single_finger $devices
     set mn [device_of $devices nmos]
     set mp [device_of $devices pmos]
     if {[sizing::length $mn] != [sizing::length $mp]} {
-        error "layout: inverter gates of unequal length"
+        error "layout: $what gates of unequal length"
     }
-    set rows [rows [sizing::width $mn] [sizing::width $mp]]
-    set cols [columns [sizing::length $mn]]
+    return [list $mn $mp [rows [sizing::width $mn] [sizing::width $mp]] [columns [sizing::length $mn]]]
+}
+
+proc layout::inverter {devices ports} {
+    lassign [pair $devices inverter] mn mp rows cols
     set height [frame::g row_height]
     set rail [half [frame::g rail_width]]
     set pad [via_pad_half]
@@ -177,11 +181,7 @@ proc layout::inverter {devices ports} {
 }
 
 proc layout::tie {devices ports} {
-    check_single_finger $devices
-    set mn [device_of $devices nmos]
-    set mp [device_of $devices pmos]
-    set rows [rows [sizing::width $mn] [sizing::width $mp]]
-    set cols [columns [sizing::length $mn]]
+    lassign [pair $devices tie] mn mp rows cols
     set height [frame::g row_height]
     set rail [half [frame::g rail_width]]
     set pad [via_pad_half]
@@ -299,11 +299,90 @@ proc layout::tap {devices ports} {
     return $width
 }
 
+# Rails, NWell and pSD strip across the sites, and nothing else
+proc layout::fill {spec ports} {
+    set width [expr {[dict get $spec sites] * [frame::g site_width]}]
+    frame::draw $width $ports 1
+    return $width
+}
+
+# Longest decap gate, in multiples of Gat.a, between the contact columns
+# of a cell this many sites wide
+proc layout::decap_length {sites} {
+    set width [expr {$sites * [frame::g site_width]}]
+    set overhead [dict get [columns 0] diff_right]
+    set room [expr {$width - $overhead - [frame::edge_diffusion]}]
+    return [expr {max(0, $room / [rules::g Gat_a])}]
+}
+
+proc layout::decap_least_sites {} {
+    set sites 1
+    while {[decap_length $sites] < 1} { incr sites }
+    return $sites
+}
+
+# The TIE's cross-coupled plan with both outputs on the rails: the NMOS
+# gate contact sits above the NMOS and reaches VDD through the right
+# column, the PMOS gate contact below the PMOS reaches VSS through the
+# left. Every Metal1 shape stays inside the contact columns, so nothing
+# but the rails comes near a neighbour.
+proc layout::decap {spec devices ports} {
+    lassign [pair $devices decap] mn mp rows cols
+    set width [expr {[dict get $spec sites] * [frame::g site_width]}]
+    if {[dict get $cols diff_right] + [frame::edge_diffusion] > $width} {
+        error "layout: decap gate of [rules::to_microns [sizing::length $mn]] um does not fit [dict get $spec sites] sites"
+    }
+    set height [frame::g row_height]
+    set rail [half [frame::g rail_width]]
+    set space [rules::g M1_b]
+    set c0 [dict get $cols c0]
+    set c0b [dict get $cols c0b]
+    set c1 [dict get $cols c1]
+    set c1b [dict get $cols c1b]
+    set g1 [dict get $cols g1]
+    set g2 [dict get $cols g2]
+    frame::draw $width $ports 1
+
+    # both columns of each device on its rail
+    lassign [transistor nmos $cols [dict get $rows n_bottom] [dict get $rows n_top]] n_m1_bottom n_m1_top
+    lassign [transistor pmos $cols [dict get $rows p_bottom] [dict get $rows p_top]] p_m1_bottom p_m1_top
+    foreach column {c0 c1} {
+        set x1 [dict get $cols $column]
+        set x2 [dict get $cols ${column}b]
+        draw::rect m1 $x1 [expr {-$rail}] $x2 $n_m1_top
+        draw::rect m1 $x1 $p_m1_bottom $x2 [expr {$height + $rail}]
+    }
+
+    # NMOS gate to VDD
+    set n_x [expr {$c0b + $space}]
+    set n_y [expr {max([dict get $rows n_top] + [rules::g Cnt_e], $n_m1_top + $space + [rules::g M1_c1])}]
+    lassign [poly_contact $n_x $n_y] nx1 ny1 nx2 ny2
+    draw::rect poly $g1 [expr {[dict get $rows n_bottom] - [rules::g Gat_c]}] $g2 [expr {$ny2 - [rules::g M1_c1] + [rules::g Cnt_d]}]
+    draw::rect m1 $nx1 $ny1 $c1b $ny2
+    draw::rect m1 $c1 $ny1 $c1b $p_m1_bottom
+
+    # PMOS gate to VSS
+    set p_x [expr {$c1 - $space - [rules::g Cnt_a]}]
+    set p_y [expr {min([dict get $rows p_bottom] - [rules::g Cnt_e], $p_m1_bottom - $space - [rules::g M1_c1]) - [rules::g Cnt_a]}]
+    lassign [poly_contact $p_x $p_y] px1 py1 px2 py2
+    draw::rect poly $g1 [expr {$py1 + [rules::g M1_c1] - [rules::g Cnt_d]}] $g2 [expr {[dict get $rows p_top] + [rules::g Gat_c]}]
+    draw::rect m1 $c0 $py1 $px2 $py2
+    draw::rect m1 $c0 $n_m1_bottom $c0b $py2
+
+    set poly_gap [expr {$py1 - $ny2 + 2 * ([rules::g M1_c1] - [rules::g Cnt_d])}]
+    if {$py1 - $ny2 < $space || $poly_gap < [rules::g Gat_b]} {
+        error "layout: decap gate contacts too close, the devices leave no room between them"
+    }
+    return $width
+}
+
 proc layout::draw {spec devices ports} {
     switch [dict get $spec kind] {
         inverter { return [inverter $devices $ports] }
         tie      { return [tie $devices $ports] }
         tap      { return [tap $devices $ports] }
+        fill     { return [fill $spec $ports] }
+        decap    { return [decap $spec $devices $ports] }
         threshold { return [gate::draw $spec $devices $ports] }
         default  { error "layout: kind [dict get $spec kind] is not built yet" }
     }

@@ -9,6 +9,12 @@ tie {
     n {w 2 l 1 nf 1}
     p {w 2 l 1 nf 1}
 }
+# MOS capacitors between the rails; the gate length is whatever the
+# cell's sites leave between the contact columns
+decap {
+    n {w 5 nf 1}
+    p {w 5 nf 1}
+}
 threshold {
     finger    {w 1 l 2 nf 1}
     bridge    {w 1 l 1 nf 1}

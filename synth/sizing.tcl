@@ -30,6 +30,8 @@ proc sizing::ports {spec} {
         inverter { return [dict merge {A input Y output} $supplies] }
         tie      { return [dict merge {HI output LO output} $supplies] }
         tap      { return $supplies }
+        fill     { return $supplies }
+        decap    { return $supplies }
         threshold {
             set ports {CLK input}
             foreach pair [spec::inputs $spec] {
@@ -55,8 +57,11 @@ proc sizing::devices {spec} {
                 [device MN nmos LO HI VSS VSS [size tie n]] \
                 [device MP pmos HI LO VDD VNW [size tie p]]]
         }
-        tap {
+        tap - fill {
             return {}
+        }
+        decap {
+            return [decap $spec]
         }
         threshold {
             return [threshold $spec]
@@ -65,6 +70,21 @@ proc sizing::devices {spec} {
             error "sizing: kind [dict get $spec kind] is not built yet"
         }
     }
+}
+
+# NMOS gated by VDD and PMOS gated by VSS, each with source and drain on
+# its own rail, at the longest gate the cell's width holds
+proc sizing::decap {spec} {
+    set length [layout::decap_length [dict get $spec sites]]
+    if {$length < 1} {
+        error "sizing: [dict get $spec file]: sites: a decap of [dict get $spec sites] sites holds no gate, the least is [layout::decap_least_sites]"
+    }
+    set list {}
+    foreach {name type rail gate body} {MN nmos VSS VDD VSS MP pmos VDD VSS VNW} {
+        set size [dict replace [size decap [string index $type 0]] l $length]
+        lappend list [device $name $type $rail $gate $rail $body $size]
+    }
+    return $list
 }
 
 # width of a device in grid units

@@ -14,8 +14,8 @@ namespace eval spec {
         buffer    {name kind drive}
         tap       {name kind}
         tie       {name kind}
-        fill      {name kind}
-        decap     {name kind}
+        fill      {name kind sites}
+        decap     {name kind sites}
     }
 }
 
@@ -136,6 +136,13 @@ proc spec::read {file} {
 
     if {[dict exists $spec drive]} {
         check_drive $file [dict get $spec drive]
+    }
+    if {[dict exists $spec sites]} {
+        set sites [dict get $spec sites]
+        if {![regexp {^[0-9]+$} $sites] || $sites < 1} {
+            refuse $file sites "'$sites' is not a whole number of sites from 1 up"
+        }
+        dict set spec sites [scan $sites %d]
     }
     if {$kind eq "threshold"} {
         check_threshold $file $spec

@@ -108,7 +108,11 @@ proc views::build {spec outdir} {
         draw::reset
         load $name -silent
         set width [layout::draw $spec $devices $ports]
-        property LEFclass CORE
+        if {[dict get $spec kind] in {fill decap}} {
+            property LEFclass "CORE SPACER"
+        } else {
+            property LEFclass CORE
+        }
         property LEFsite [frame::value site_name]
         property LEFsymmetry "X Y"
         select top cell

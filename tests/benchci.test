@@ -108,10 +108,10 @@ test benchci-5.1 {each line of the projection against the hand calculation} -bod
     lappend result [format "%.3f %.3f" [dict get $projection measured] [dict get $projection total]]
 } -result {{synthesis 0.5 1.000} {{characterisation, threshold gates} 6.5 44.333}\
 {{characterisation, other cells} 0.4 4.500} {{generality set} 1.0 1.000} {{unit tests} 2.0 2.000}\
-{{pin access} 0.5 0.500} {{signoff: drc} 1.0 2.000} {{signoff: logic} 4.0 33.400} {{signoff: arcs} 3.0 32.400}\
+{{pin access} 0.5 0.500} {{row test} 0.8 0.750} {{signoff: drc} 1.0 2.000} {{signoff: logic} 4.0 33.400} {{signoff: arcs} 3.0 32.400}\
 {{signoff: spec, truth-table bench} 2.8 28.160} {{signoff: spec, joint bench} 2.3 13.333}\
 {{signoff: spec, supply check} 0.0 34.133} {{signoff: faults} 1.3 9.818} {{signoff: liberty, lock} 0.3 0.667}\
-{{generality signoff} 4.0 4.000} {{block through OpenROAD} {} 8.000} {29.750 219.245}}
+{{generality signoff} 4.0 4.000} {{block through OpenROAD} {} 8.000} {30.500 219.995}}
 
 test benchci-5.2 {each cut's saving against the hand calculation} -body {
     benchci_small_release {
@@ -201,7 +201,7 @@ test benchci-5.12 {the whole release from today's five cells} -body {
         }
     }
     list [llength [dict get $projection lines]] $bases [expr {[dict get $projection total] > [dict get $projection measured]}]
-} -result {16 {{per cell, 16 against 5} {per cell, 16 against 5}} 1}
+} -result {17 {{per cell, 16 against 5} {per cell, 16 against 5}} 1}
 
 # The 55-minute mark
 

@@ -63,7 +63,7 @@ test build-1.1 {every cell builds from its spec} -body {
     set out [scratch build_all]
     lassign [tlsynth $out [glob [file join $::tlsynth::root specs *.spec]]] status output
     list $status [lsort [glob -tails -directory $out *]]
-} -result {0 {INV_X1 TAP TIE TLMAJ3 TLSUM}}
+} -result {0 {DECAP_4 DECAP_8 FILL_1 FILL_2 FILL_4 FILL_8 INV_X1 TAP TIE TLMAJ3 TLSUM}}
 
 test build-2.1 {a refused spec leaves the cell's views as they were} -body {
     set out [scratch kept_refused]
@@ -109,3 +109,25 @@ test build-3.2 {a widened Cnt.f in a copy of the rule file is drawn wider} -body
     lassign [tlsynth $out [list [file join $::tlsynth::root specs inv_x1.spec]] $rules] status output
     list $status [contact_to_gate [file join $out INV_X1 INV_X1.mag]]
 } -result {0 0.160}
+
+# fill and decap cells of other widths
+
+proc lef_size_class {path} {
+    set text [read_text $path]
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height
+    regexp {CLASS\s+([A-Z ]+?)\s*;} $text -> class
+    return [list $width $height $class]
+}
+
+test build-4.1 {FILL_16 and DECAP_3 build from specs outside specs/ as spacers of their sites} -body {
+    set out [scratch spacers]
+    lassign [tlsynth $out [list [file join $::cases synth fill_16.spec] [file join $::cases synth decap_3.spec]]] status output
+    list $status [lef_size_class [file join $out FILL_16 FILL_16.lef]] [lef_size_class [file join $out DECAP_3 DECAP_3.lef]]
+} -result {0 {7.680 5.040 {CORE SPACER}} {1.440 5.040 {CORE SPACER}}}
+
+test build-4.2 {a decap too narrow for a gate is refused with its file and key, and leaves nothing} -body {
+    set out [scratch decap_narrow]
+    lassign [tlsynth $out [list [file join $::cases synth decap_2.spec]]] status output
+    list $status [regexp {decap_2.spec: sites: a decap of 2 sites holds no gate, the least is 3} $output] \
+        [glob -nocomplain -tails -directory $out DECAP_2 .DECAP_2*]
+} -result {1 1 {}}

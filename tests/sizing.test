@@ -93,3 +93,40 @@ test sizing-3.3 {ports: CLK, the inputs in spec order, Q, QN, then the supplies}
 test sizing-3.4 {a width that does not split into whole fingers fails} -body {
     sizing::fingers MF nmos D G S VSS {w 5 l 1 nf 2} {footer L}
 } -returnCodes error -result "sizing: MF: width 5 does not split into 2 whole fingers"
+
+# decaps
+
+if {![namespace exists ::layout]} {
+    source [file join $::tlsynth::root synth layout.tcl]
+}
+
+proc decap_devices {sites} {
+    set file [file join [scratch decap_sizing] decap_$sites.spec]
+    write_text $file "name DECAP_$sites kind decap sites $sites\n"
+    return [sizing::devices [spec::read $file]]
+}
+
+test sizing-4.1 {DECAP_4: NMOS gated by VDD and PMOS gated by VSS, each on its own rail} -body {
+    lmap device [decap_devices 4] {
+        list [dict get $device type] [dict get $device d] [dict get $device g] [dict get $device s] \
+            [dict get $device b]
+    }
+} -result {{nmos VSS VDD VSS VSS} {pmos VDD VSS VDD VNW}}
+
+test sizing-4.2 {the decap gate is the longest the sites hold: 0.78 um in 4 sites, 2.73 um in 8} -body {
+    list [rules::to_microns [sizing::length [lindex [decap_devices 4] 0]]] \
+        [rules::to_microns [sizing::length [lindex [decap_devices 8] 1]]]
+} -result {0.780 2.730}
+
+test sizing-4.3 {three sites hold a decap gate and two do not} -body {
+    set short [catch {decap_devices 2} message]
+    list [rules::to_microns [sizing::length [lindex [decap_devices 3] 0]]] $short \
+        [regexp {decap_2.spec: sites: a decap of 2 sites holds no gate, the least is 3} $message]
+} -result {0.260 1 1}
+
+test sizing-4.4 {a fill cell has no device and only the supplies} -body {
+    set file [file join [scratch fill_sizing] fill.spec]
+    write_text $file "name FILL_3 kind fill sites 3\n"
+    set spec [spec::read $file]
+    list [sizing::devices $spec] [dict keys [sizing::ports $spec]]
+} -result {{} {VDD VSS VNW}}

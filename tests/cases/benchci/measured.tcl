@@ -4,6 +4,7 @@ stages {
     {generality set} {60 70}
     {unit tests} {120 130}
     {pin access} {30 40}
+    {row test} {45 60}
     signoff {890 1700}
     {generality signoff} {240 400}
 }

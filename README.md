@@ -12,7 +12,7 @@ spacing and enclosure from the kit's rule file when it runs.
 These two commands do all the set-up on a fresh machine:
 
     make          # rebuild every cell from specs/ into build/cells/
-    make test     # rebuild and characterise, unit tests, pin access, signoff on the library, then on the generality set
+    make test     # rebuild and characterise, unit tests, pin access, the row test, signoff on the library, then on the generality set
 
 `make test` prints two verdicts of `signoff`, the sign-off command installed on the machine: the library's, then the
 generality set's. Only SIGNOFF PASS of the library's run is signed off. SIGNOFF OPEN means that everything still
@@ -42,6 +42,11 @@ if there is one. `make pinaccess-generality` does the same for the generality se
 rebuilds a cell: run `make` and `make generality` first. `make pinaccess-stock` reports the library on the installed
 flow platform's tracks, as a figure (doc/pinaccess.md).
 
+`make row` is the row test: OpenROAD places one row of the built row cells with gaps of 1 to 9 sites, fills it with
+`filler_placement`, once with the block flow's fillers (FILL_CELLS in the Makefile: FILL_1, FILL_2, DECAP_4,
+DECAP_8) and once with the four FILL cells, and the kit's KLayout DRC runs on the filled row's GDS. It fails on an
+empty site or a DRC marker (doc/fill.md). `make test` runs it after the pin-access checks.
+
 `make bench-ci` runs every stage of `make test` on two cores, runs TLMAJ3 alone at two provisional reduced-supply
 corners (.ci/benchci-corners.toml), and writes the times and a projection of the whole first release on two
 cores to doc/bench-ci.md. It is a benchmark, not part of CI.
@@ -54,7 +59,8 @@ cores to doc/bench-ci.md. It is a benchmark, not part of CI.
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
 | netgen, ngspice, KLayout | called by signoff |
 | OpenSTA (`sta`), Yosys | the Liberty tests read our number format with both |
-| OpenROAD 26Q2 | the pin-access check (`pin_access`); `make pinaccess-stock` also reads the ihp-sg13g2 platform's make_tracks.tcl under $FLOW_HOME |
+| OpenROAD 26Q2 | the pin-access check (`pin_access`) and the row test (`filler_placement`); `make pinaccess-stock` also reads the ihp-sg13g2 platform's make_tracks.tcl under $FLOW_HOME |
+| $PYTHON_EXE, a Python with KLayout's `klayout` module | the row test's GDS writer and the kit's DRC script (run_drc.py) |
 | tclsh with tcllib | the rule reader (json package), unit tests (tcltest) |
 | Python 3.11 or later | tomllib reads the corner table of signoff/corners.toml for the characteriser and the benches |
 | GNU time | CPU time of the ngspice runs of the characteriser and the benches |
@@ -72,6 +78,8 @@ A cell is a spec in specs/ and one `bin/tlsynth` call. The cells built so far:
 | INV_X1 | inverter | A, Y, VDD, VSS, VNW | 1.44 x 5.04 um |
 | TIE | tie | HI, LO, VDD, VSS, VNW | 1.44 x 5.04 um |
 | TAP | tap | VDD, VSS, VNW | 0.96 x 5.04 um |
+| FILL_1, FILL_2, FILL_4, FILL_8 | fill, no devices | VDD, VSS, VNW | 0.48 to 3.84 x 5.04 um |
+| DECAP_4, DECAP_8 | decap, MOS capacitance between VDD and VSS | VDD, VSS, VNW | 1.92 and 3.84 x 5.04 um |
 
 A threshold gate captures its function at the rising edge of CLK and holds Q and QN until the next one, so it is
 used like a flip-flop. doc/gates.md describes its circuit, layout and pins.
@@ -81,6 +89,12 @@ a power pin with no shape. TAP ties the NWell to its full-height VNW stripe on M
 TAP has no logic, so its stated bench stands in for the models checks: `tclsh benches/taptie.tcl` extracts the row
 TAP, INV_X1, TAP flat and reports tied = 1 when every PMOS body is on VNW and every NMOS body on VSS
 (doc/taptie.md). signoff runs it as the bench tap_tie.
+
+Every site of a placed row must hold a cell, because a row cell's NWell and pSD stop at its side edges and the cell
+next door carries them on. FILL cells draw only the rails, the NWell and the pSD strip, and DECAP cells add an NMOS
+gated by VDD and a PMOS gated by VSS. Both are physical cells with no logic, so `tclsh benches/decap.tcl NAME`, the
+decap bench, stands in for the models checks of a DECAP: it gives the capacitance between VDD and VSS at each corner
+(29.0 fF for DECAP_4 and 102 fF for DECAP_8 at typ_1p20V_25C), against the limits of its datasheet in doc/fill.md.
 
 TIE is a cross-coupled pair, with the PMOS gate on LO and the NMOS gate on HI. Its only other state (HI low, LO high)
 has both devices off, and their leakage pulls HI up and LO down until the pair latches the right way.
@@ -121,8 +135,9 @@ A spec is a Tcl dict in a text file, read as data and never evaluated:
     threshold  1
     drive      1
 
-The kinds are threshold, inverter, buffer, tap, tie, fill and decap. Only threshold takes inputs and threshold, and
-threshold, inverter and buffer take a drive of 1, 2 or 4. Input names are single capital letters other than Q. The
+The kinds are threshold, inverter, buffer, tap, tie, fill and decap. Only threshold takes inputs and threshold,
+threshold, inverter and buffer take a drive of 1, 2 or 4, and fill and decap take their width in sites (`sites 4`).
+A decap needs at least three sites, the least width that holds a gate between its contact columns. Input names are single capital letters other than Q. The
 total of |weight| over the inputs may be at most 8 units, each |weight| at most 3, and at a pattern whose sum is T or
 T - 1 neither bank may conduct more than 11 fingers. These are the limits that the gate study measured
 (synth/limits.tcl, doc/generality.md). A spec with an unknown, missing or repeated key, a weight that is zero or not
@@ -142,6 +157,7 @@ log, whose path it prints.
 | benches/ | the SPICE benches signoff runs, and the energy bench |
 | studies/ | offline studies and the design review's cases |
 | pinaccess/ | the pin-access check, OpenROAD Tcl |
+| row/ | the row test: OpenROAD placement and filling, the GDS writer (KLayout Python) |
 | .ci/ | the CI script, and the two-core timer of `make bench-ci` with its scratch corners |
 | signoff/ | configuration, the specification's limits and the pending list |
 | lef/, lib/, verilog/, spice/ | committed views, rebuilt and compared by signoff |

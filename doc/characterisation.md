@@ -43,6 +43,10 @@ rise and fall is what signoff compares, and it is positive.
 TIE has no input. Its only figure is the leakage in its held state (HI high, LO low), which the deck reaches with a
 `.nodeset`. HI and LO are constant outputs with no arcs.
 
+FILL and DECAP are physical cells. FILL has no device and no deck, and its leakage is 0. DECAP's one deck is the
+leakage at its operating point with VDD and VNW on, most of it gate tunnelling (811.6 pW for DECAP_4 and 2617.9 pW
+for DECAP_8 at typ_1p20V_25C).
+
 Every deck prints its results as lines `measure NAME KEY VALUE`. The run fails, naming the deck, when ngspice
 exits with an error, prints an error line, a failed measure, "singular matrix" or "timestep too small", or when a
 record is missing, garbled, repeated or not a number. Nothing falls back to a default. char/ngspice.tcl holds this
@@ -65,7 +69,9 @@ kohm, pW for leakage and pJ for internal energy. Every cell has the pg_pins VDD 
 | internal energy on CLK | threshold gates | CLK slew 0.02, 0.05, 0.15, 0.4 ns | |
 | setup, hold | threshold gates | CLK slew 0.05 ns | data slew 0.05 ns |
 
-TAP has no signal pin and no Liberty cell, which signoff notes.
+TAP has no signal pin and no Liberty cell, which signoff notes. FILL and DECAP have Liberty cells as the kit's own
+fillers do: area, cell_footprint "fill" or "decap", cell_leakage_power, dont_touch, dont_use and is_filler_cell or
+is_decap_cell, with the three pg_pins and no signal pin (doc/fill.md).
 
 ## Threshold gates
 
