@@ -71,8 +71,10 @@ reactive current into VSS at 100 MHz over 2 pi f:
 
     C = Im(I(VSS)) / (2 pi f)
 
-A capacitance from VDD to VNW alone therefore counts for nothing (decap-1.3). 100 MHz is far below the gates'
-own RC corner (a few GHz for the 2.73 um gate), so the figure is the full capacitance.
+A capacitance from VDD to VNW alone therefore counts for nothing (decap-1.3). The device model is quasi-static, so
+the figure does not depend on the frequency: DECAP_8 at typ_1p20V_25C read 101.957 fF at 10 MHz, 100 MHz, 1 GHz and
+3 GHz alike (one run of decap::simulate with each frequency). The channel resistance that a real long gate puts in
+series is therefore not in the figure.
 
 The bench was checked once against a second simulation and a hand calculation (tests/decap.test):
 
@@ -108,8 +110,8 @@ cannot pass when OpenROAD, the GDS writer or the DRC fails or its report is miss
 
 The DRC runs the main and the extra rules with `--no_density`, so the density rules are left out. They judge the
 metal and poly cover of a finished layout with its fill, which a 76 um row of cells does not have. The same row with
-its fillers taken out of OpenROAD's placement gave 17 markers, NW.b1 5, NW.c 4 and LU.a 8, which is the failure of
-design review R39.
+its fillers taken out (build/row/flow/row.txt without its FILLER lines, through row/gds.py and the kit's DRC, one run
+on 2026-12-21) gave 17 markers, NW.b1 5, NW.c 4 and LU.a 8, which is the failure of design review R39.
 
 DECAP_3 and DECAP_5, built from specs outside specs/, filled the same row with FILL_1 and FILL_2 and gave no marker
 either (one run on 2026-12-21 of `tclsh row/run.tcl -cells DIR -fillers "DECAP_16 DECAP_5 DECAP_3 FILL_2 FILL_1"`
