@@ -454,11 +454,13 @@ proc benchci::truth_figures {text what} {
     return $figures
 }
 
-# CLK high and low from Liberty, ps
+# CLK high and low from Liberty at the truth-table bench's CLK slew, ps
 proc benchci::pulses {path gate} {
-    set cell [liberty::cell [liberty::read $path] $gate]
-    return [list [expr {1000.0 * [liberty::constraint $cell CLK min_pulse_width rise_constraint]}] \
-        [expr {1000.0 * [liberty::constraint $cell CLK min_pulse_width fall_constraint]}]]
+    set tree [liberty::read $path]
+    set widths [liberty::pulse_widths $tree [liberty::cell $tree $gate] CLK]
+    set slew [truth::clock_slew]
+    return [list [expr {1000.0 * [liberty::at [dict get $widths high] $slew]}] \
+        [expr {1000.0 * [liberty::at [dict get $widths low] $slew]}]]
 }
 
 # The runs write their Liberty over repo's build/lib.

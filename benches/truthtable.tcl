@@ -826,15 +826,26 @@ proc truth::run {name {connections ""} {file ""} {schematic_file ""}} {
                 clk_low_spare_ps [expr {$promised - [dict get $timing low]}]]]
 }
 
+# The bench's CLK slew, ns: its ramp from 20 to 80%
+proc truth::clock_slew {} {
+    variable root
+    variable ramp_ps
+    if {![namespace exists ::decks]} {
+        source [file join $root char decks.tcl]
+    }
+    return [expr {$ramp_ps / 1000.0 * ($decks::slew_high - $decks::slew_low)}]
+}
+
 # A library gate's stated CLK low, ps: its minimum pulse width low in the
-# corner's Liberty file
+# corner's Liberty file at the bench's CLK slew
 proc truth::stated_low {name path} {
+    variable root
     if {![namespace exists ::liberty]} {
-        variable root
         source [file join $root char liberty.tcl]
     }
-    set cell [liberty::cell [liberty::read $path] $name]
-    return [expr {round(1000.0 * [liberty::constraint $cell CLK min_pulse_width fall_constraint])}]
+    set tree [liberty::read $path]
+    set widths [liberty::pulse_widths $tree [liberty::cell $tree $name] CLK]
+    return [expr {round(1000.0 * [liberty::at [dict get $widths low] [clock_slew]])}]
 }
 
 proc truth::millivolts {value note} {

@@ -315,16 +315,107 @@ proc char::threshold_second {cell corner results} {
                 [gates::grid_records $plan] [llength $gates::loads]]
         }
     }
-    set full [list [gates::high_deck $gate $corner $netlist high $slow] [expr {2 + $gates::steps}]]
-    set seed [committed $cell $corner {CLK min_pulse_width rise_constraint}]
-    if {$seed eq ""} {
-        lappend jobs [list $prefix.high [lindex $full 0] [gates::search_records high] [lindex $full 1]]
-    } else {
-        set bracket [gates::seed_bracket high $seed]
-        lappend jobs [list $prefix.high [gates::high_deck $gate $corner $netlist high $slow $bracket] \
-            [gates::search_records high] [expr {3 + [lindex $bracket 2]}] [list high {*}$full]]
+    set base [committed_low $cell $corner]
+    foreach slew [gates::pulse_slews] index [lsearch -all [gates::pulse_slews] *] {
+        set seed [high_seed $cell $corner $slew $base]
+        foreach name [list high$index edge$index] ramp [list $slew [expr {$slew * $gates::edge_factor}]] {
+            set full [list [gates::high_deck $gate $corner $netlist high $slow {} $ramp] [expr {2 + $gates::steps}]]
+            if {$seed eq ""} {
+                lappend jobs [list $prefix.$name [lindex $full 0] [gates::search_records high] [lindex $full 1]]
+            } else {
+                set bracket [gates::seed_bracket high $seed]
+                lappend jobs [list $prefix.$name [gates::high_deck $gate $corner $netlist high $slow $bracket $ramp] \
+                    [gates::search_records high] [expr {3 + [lindex $bracket 2]}] [list high {*}$full]]
+            }
+        }
     }
     return $jobs
+}
+
+# The CLK high search's committed value at a slew, ps: the stated CLK high
+# less the walk's steps, which the CLK low shows over the margin search's
+# value base, or ""
+proc char::high_seed {cell corner slew base} {
+    set high [committed_pulse $cell $corner high $slew]
+    set low [committed_pulse $cell $corner low $slew]
+    if {$high eq "" || $low eq "" || $base eq ""} {
+        return ""
+    }
+    return [expr {$high - round(($low - $base) / double($gates::low_grid_ps)) * $gates::low_grid_ps}]
+}
+
+# Stated CLK high and low at each CLK slew: the walk of every pattern pair
+# on a ramp edge_factor times the slew, both phases the same number of
+# grid steps over the CLK high search's and the margin search's values. Sets
+# figures(CELL,CORNER,walk) to the walk and figures(CELL,CORNER,pulse) to
+# {slews highs lows} in ps. Returns {core_seconds transients}.
+proc char::walk_search {cells results} {
+    variable root
+    variable figures
+    set jobs {}
+    set expected [dict create]
+    set plan {}
+    foreach corner [decks::names] {
+        foreach cell $cells {
+            set gate [gates::gate $cell]
+            set prefix $cell.$corner
+            set walk [gates::pairs [truth::patterns $gate]]
+            set figures($cell,$corner,walk) $walk
+            set base [dict get $figures($cell,$corner,low) stated]
+            set fastest ""
+            dict for {pattern row} $figures($cell,$corner,sweep) {
+                foreach value [list [lindex $row 0] [lindex $row 2]] {
+                    if {$fastest eq "" || $value < $fastest} {
+                        set fastest $value
+                    }
+                }
+            }
+            set read [expr {0.5 * $fastest / 1000.0}]
+            foreach slew [gates::pulse_slews] index [lsearch -all [gates::pulse_slews] *] {
+                set high 0
+                foreach name [list high$index edge$index] {
+                    lassign [gates::search_result [dict get $results $prefix.$name] high \
+                        "$prefix CLK high at CLK slew $slew ns ($name)"] works
+                    set high [expr {max($high, $works)}]
+                }
+                set seed [committed_pulse $cell $corner low $slew]
+                if {$seed ne ""} {
+                    set seed [expr {int(round(($seed - $base) / double($gates::low_grid_ps)))}]
+                    if {$seed < 0 || $seed > $gates::walk_top} {
+                        set seed ""
+                    }
+                }
+                set name $prefix.walk$index
+                lappend jobs [list $name [gates::walk_deck $gate $corner [netlist $cell] walk $walk $high \
+                    [expr {$slew * $gates::edge_factor}] $read $base $seed]]
+                dict set expected $name [gates::walk_records walk]
+                lappend plan [list $cell $corner $index $slew $high $base $seed]
+            }
+        }
+    }
+    set runs [ngspice::pool $jobs [file join $root build char]]
+    set core_seconds 0.0
+    set transients 0
+    set pulse [dict create]
+    foreach entry $plan {
+        lassign $entry cell corner index slew high base seed
+        set name $cell.$corner.walk$index
+        lassign [dict get $runs $name] text seconds
+        set records [ngspice::records $text $name [dict get $expected $name]]
+        set step [gates::walk_result $records walk "$cell.$corner CLK high and low at CLK slew $slew ns"]
+        set high [expr {$high + $step * $gates::low_grid_ps}]
+        set low [expr {$base + $step * $gates::low_grid_ps}]
+        set core_seconds [expr {$core_seconds + $seconds}]
+        incr transients [gates::walk_transients $records walk $seed]
+        dict lappend pulse $cell,$corner $slew $high $low
+        puts [format "char: CLK high and low of %s at %s, CLK slew %g ns: %.1f and %d ps, %d steps over their searches" \
+            $cell $corner $slew $high $low $step]
+    }
+    dict for {key triples} $pulse {
+        set figures($key,pulse) [list [lmap {slew high low} $triples {set slew}] \
+            [lmap {slew high low} $triples {set high}] [lmap {slew high low} $triples {set low}]]
+    }
+    return [list $core_seconds $transients]
 }
 
 # Stated CLK low of every threshold gate and corner, by the rule of
@@ -448,16 +539,29 @@ proc char::low_search {cells results} {
     return [list $core_seconds $transients]
 }
 
-# The stated CLK low of the committed Liberty file, ps, or "" for a cell or
-# corner it does not hold
+# The margin search's CLK low in the committed Liberty file, ps: the least
+# CLK low it states at any slew, or "" for a cell or corner it does not hold
 proc char::committed_low {cell corner {folder ""}} {
-    set value [committed $cell $corner {CLK min_pulse_width fall_constraint} $folder]
-    return [expr {$value eq "" ? "" : round($value)}]
+    set tree [committed_tree $corner $folder]
+    if {$tree eq "" || [llength [liberty::children $tree "cell ($cell)"]] == 0} {
+        return ""
+    }
+    set widths [liberty::pulse_widths $tree [liberty::cell $tree $cell] CLK]
+    return [expr {round(1000.0 * [tcl::mathfunc::min {*}[lindex [dict get $widths low] 1]])}]
 }
 
-# A constraint of the committed Liberty file, {pin type kind}, in ps, or ""
-# for a cell or corner it does not hold
-proc char::committed {cell corner constraint {folder ""}} {
+# The committed CLK high or low at a CLK slew, ps, or ""
+proc char::committed_pulse {cell corner phase slew {folder ""}} {
+    set tree [committed_tree $corner $folder]
+    if {$tree eq "" || [llength [liberty::children $tree "cell ($cell)"]] == 0} {
+        return ""
+    }
+    set widths [liberty::pulse_widths $tree [liberty::cell $tree $cell] CLK]
+    return [expr {1000.0 * [liberty::at [dict get $widths $phase] $slew]}]
+}
+
+# The committed Liberty file of a corner, read once, or ""
+proc char::committed_tree {corner {folder ""}} {
     variable library
     variable committed_files
     variable seed_folder
@@ -474,7 +578,17 @@ proc char::committed {cell corner constraint {folder ""}} {
     if {![info exists committed_files($path)]} {
         set committed_files($path) [liberty::read $path]
     }
-    set cells [liberty::children $committed_files($path) "cell ($cell)"]
+    return $committed_files($path)
+}
+
+# A constraint of the committed Liberty file, {pin type kind}, in ps, or ""
+# for a cell or corner it does not hold
+proc char::committed {cell corner constraint {folder ""}} {
+    set tree [committed_tree $corner $folder]
+    if {$tree eq ""} {
+        return ""
+    }
+    set cells [liberty::children $tree "cell ($cell)"]
     if {[llength $cells] == 0} {
         return ""
     }
@@ -551,9 +665,7 @@ proc char::threshold_cell {cell corner results} {
         dict set constraints $input $entry
     }
     dict set values constraints $constraints
-    lassign [gates::search_result [dict get $results $prefix.high] high "$prefix CLK high"] high
-    set low [dict get $figures($cell,$corner,low) stated]
-    dict set values pulse [list $high $low]
+    dict set values pulse $figures($cell,$corner,pulse)
     set figures($cell,$corner,values) $values
     return [gates::liberty_cell $gate $values]
 }
@@ -628,17 +740,25 @@ proc char::report {cells specs} {
                     [expr {$when eq "" ? "none" : $when}] {*}[lmap value [list $setup_rise $setup_fall $hold_rise $hold_fall] {
                         expr {abs($value) < 0.05 ? 0.0 : $value}}]]
             }
-            lassign [dict get $values pulse] high low
             set leakage [lmap {key entry} [dict get $values leakage] {lindex $entry 1}]
-            lappend lines "" [format "Shortest CLK high %.1f ps, stated CLK low %.0f ps. Leakage %.0f to %.0f pW over %d states." \
-                $high $low [tcl::mathfunc::min {*}$leakage] [tcl::mathfunc::max {*}$leakage] [llength $leakage]] ""
+            lappend lines "" [format "Leakage %.0f to %.0f pW over %d states." \
+                [tcl::mathfunc::min {*}$leakage] [tcl::mathfunc::max {*}$leakage] [llength $leakage]] ""
             set search $figures($cell,$corner,low)
             set trials {}
             foreach {low failing} [dict get $search tried] {
                 lappend trials "$low ps [expr {[llength $failing] ? "fails at [join $failing {, }]" : "passes"}]"
             }
-            lappend lines "The zero-offset table is right from [dict get $search edge] ps (10 ps grid), and the truth-table\
-                rows were tried at [join $trials {; }]." ""
+            lappend lines "On the truth-table bench's clock the zero-offset table is right from [dict get $search edge] ps\
+                of CLK low (10 ps grid), and the truth-table rows were tried at [join $trials {; }]. The walk of\
+                all [llength $figures($cell,$corner,walk)] pattern pairs raises CLK high from its search and CLK\
+                low from [dict get $search stated] ps by the same steps:" "" \
+                "| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |" "|---|---|---|---|"
+            foreach slew {*}[lrange [dict get $values pulse] 0 0] high [lindex [dict get $values pulse] 1] \
+                    low [lindex [dict get $values pulse] 2] {
+                lappend lines [format "| %g | %.1f | %.0f | %d |" $slew $high $low \
+                    [expr {round(($low - [dict get $search stated]) / double($gates::low_grid_ps))}]]
+            }
+            lappend lines ""
             set toggle {}
             set hold {}
             dict for {pattern energy} $figures($cell,$corner,energies) {
@@ -783,6 +903,9 @@ proc char::run {names} {
     }
     if {[llength $gate_cells] > 0} {
         lassign [low_search $gate_cells $results] seconds count
+        set core_seconds [expr {$core_seconds + $seconds}]
+        incr transients $count
+        lassign [walk_search $gate_cells $results] seconds count
         set core_seconds [expr {$core_seconds + $seconds}]
         incr transients $count
     }

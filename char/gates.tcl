@@ -6,6 +6,10 @@ namespace eval gates {
     # the joint bench are taken.
     variable clk_slews {0.02 0.05 0.15 0.4}
     variable loads {0.002 0.006 0.02 0.06}
+
+    # CLK max_transition, ns, and the pulse widths at every CLK slew up to
+    # it. On a ramp 1.5 times 0.4 ns TLSUM decided 0111 wrong at any width.
+    variable clk_max_transition 0.15
     variable middle 1
     variable data_slew 0.05
 
@@ -17,6 +21,7 @@ namespace eval gates {
     variable first_ns 0.1
     variable step_ps 2
     variable max_step_ps 20
+    variable options {method=gear trtol=0.15 reltol=1e-4}
 
     # Constraint and CLK high searches: bisection steps after both ends,
     # and the push-out of CLK to Q that counts as disturbed
@@ -37,6 +42,18 @@ namespace eval gates {
     variable low_top 80
     variable low_steps 7
     variable low_rounds 24
+
+    # CLK high and low together, over the walk of every pattern pair: steps
+    # of low_grid_ps above their own searches' values, and the first rising
+    # CLK crossing, ns
+    variable walk_top 80
+    variable walk_first_ns 1.0
+
+    # A buffer's clock edge has longer tails than a straight ramp of the
+    # same 20 to 80% slew. Through sg13g2_buf_2, TLDFF at slow_1p08V_125C
+    # needed the CLK low of a straight ramp of 80 ps at a 58 ps edge, so
+    # each pulse-width entry is also searched on a ramp this much slower.
+    variable edge_factor 1.5
 }
 
 if {![namespace exists ::truth]} {
@@ -166,6 +183,149 @@ proc gates::clock_source {edges high slew} {
     return "VCLK clk 0 PWL([join $points { }])"
 }
 
+# Every ordered pair of patterns once, as one walk of n * n + 1 cycles
+# (an Euler circuit of the complete graph with loops)
+proc gates::pairs {patterns} {
+    set count [llength $patterns]
+    if {$count == 0} {
+        fail "no patterns"
+    }
+    for {set vertex 0} {$vertex < $count} {incr vertex} {
+        set next($vertex) 0
+    }
+    set stack {0}
+    set walk {}
+    while {[llength $stack] > 0} {
+        set vertex [lindex $stack end]
+        if {$next($vertex) < $count} {
+            lappend stack $next($vertex)
+            incr next($vertex)
+        } else {
+            lappend walk $vertex
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return [lmap vertex [lreverse $walk] {lindex $patterns $vertex}]
+}
+
+# PWL points of a clock train from its first rising 50% crossing (ns),
+# cycles a list of {high low} as ngspice expressions in seconds, and full
+# ramps of ramp ns. Cycles after the first that are all alike keep their
+# times short. Where a phase is shorter than a ramp the two edges
+# meet short of the rail, as two straight ramps would, so each phase stays
+# its width at 50%. Such a peak is 0.01 ps wide, because a PWL needs rising
+# times, and that moves a crossing by at most 0.005 ps. The train ends low
+# after the last cycle's high.
+proc gates::train_points {first cycles ramp} {
+    if {![string is double -strict $ramp] || $ramp <= 0} {
+        fail "ramp '$ramp' ns is not positive"
+    }
+    if {![string is double -strict $first] || $first - $ramp / 2.0 <= 0} {
+        fail "the first edge at '$first' ns starts before 0"
+    }
+    if {[llength $cycles] == 0} {
+        fail "a clock train of no cycles"
+    }
+    set uniform [expr {[llength [lsort -unique [lrange $cycles 1 end]]] <= 1}]
+    set ramp_s [format %.6ge-9 $ramp]
+    set points [list 0 0 [ns [expr {$first - $ramp / 2.0}]] 0]
+    set start [format %.6ge-9 $first]
+    lassign [lindex $cycles 0] lead_high lead_low
+    foreach cycle $cycles index [lsearch -all $cycles *] {
+        lassign $cycle high low
+        if {$index == 0} {
+            set edge $start
+        } elseif {$uniform} {
+            set edge "$start + ($lead_high) + ($lead_low) + [expr {$index - 1}] * (($high) + ($low))"
+        }
+        set part "min(($high), $ramp_s)"
+        set level "(0.5 + $part / (2 * $ramp_s))"
+        lappend points "{$edge + $part / 2}" "{$level * vdd}" \
+            "{$edge + max(($high) - $part / 2, $part / 2 + 1e-14)}" "{$level * vdd}"
+        if {$index == [llength $cycles] - 1} {
+            lappend points "{$edge + ($high) + $ramp_s / 2}" 0
+            break
+        }
+        set part "min(($low), $ramp_s)"
+        set level "(0.5 - $part / (2 * $ramp_s))"
+        lappend points "{$edge + ($high) + $part / 2}" "{$level * vdd}" \
+            "{$edge + ($high) + max(($low) - $part / 2, $part / 2 + 1e-14)}" "{$level * vdd}"
+        if {!$uniform || $index == 0} {
+            set edge "$edge + ($high) + ($low)"
+        }
+    }
+    return $points
+}
+
+# A walk of patterns on a clock train of equal cycles, high and low
+# expressions in seconds, after a lead cycle of the characterisation clock
+# that captures the walk's first pattern from the operating point, and
+# before one more edge that ends the last capture: CLK and the inputs,
+# which change at each CLK fall. With buffer, the train drives
+# the kit cell's input at a full ramp of ramp ns.
+proc gates::walk_sources {gate corner walk first high low ramp {buffer ""}} {
+    variable data_slew
+    lassign [lead $corner] lead_high lead_low
+    set cycles [concat [list [list $lead_high $lead_low]] [lrepeat [expr {[llength $walk] + 1}] [list $high $low]]]
+    set clock "PWL([join [train_points $first $cycles $ramp] { }])"
+    if {$buffer eq ""} {
+        set lines [list "VCLK clk 0 $clock"]
+    } else {
+        set lines [list "VCLKIN clkin 0 $clock" "XCLK clk clkin vdd vss $buffer"]
+    }
+    set data_ramp [format %.6ge-9 [decks::full_ramp $data_slew]]
+    set start "[format %.6ge-9 $first] + ($lead_high) + ($lead_low)"
+    foreach input [inputs $gate] position [lsearch -all [inputs $gate] *] {
+        set bits [lmap pattern $walk {string index $pattern $position}]
+        set points [list 0 "{[lindex $bits 0] * vdd}"]
+        for {set index 1} {$index < [llength $walk]} {incr index} {
+            set fall "$start + [expr {$index - 1}] * (($high) + ($low)) + ($high)"
+            lappend points "{$fall - $data_ramp / 2}" "{[lindex $bits $index-1] * vdd}" \
+                "{$fall + $data_ramp / 2}" "{[lindex $bits $index] * vdd}"
+        }
+        lappend lines "V$input [truth::node $input] 0 PWL([join $points { }])"
+    }
+    return $lines
+}
+
+# The lead cycle's CLK high and low, s
+proc gates::lead {corner} {
+    set timing [timing $corner]
+    return [list [format %.6ge-9 [dict get $timing high]] [format %.6ge-9 [dict get $timing low]]]
+}
+
+# Read time of each capture of a walk: the next rising crossing plus read
+# ns, as an expression in seconds
+proc gates::walk_reads {corner count first high low read} {
+    lassign [lead $corner] lead_high lead_low
+    set reads {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend reads "[format %.6ge-9 $first] + $lead_high + $lead_low + $index * (($high) + ($low)) + [format %.6ge-9 $read]"
+    }
+    return $reads
+}
+
+# Control lines that count wrong captures of a walk into errors, a capture
+# being wrong where Q or QN lies outside the truth table's share of its
+# rail at its read time
+proc gates::walk_checks {gate walk reads corner} {
+    set vdd [dict get [decks::corner $corner] vdd]
+    set low [expr {$truth::level_share * $vdd}]
+    set high [expr {(1 - $truth::level_share) * $vdd}]
+    set lines [list "let errors = 0"]
+    foreach pattern $walk read $reads index [lsearch -all $walk *] {
+        lappend lines "let at = $read" "meas tran wq find v(q) at=\$&at" "meas tran wqn find v(qn) at=\$&at" \
+            "let wrong = 0"
+        if {[expected $gate $pattern]} {
+            lappend lines "if wq lt $high" "let wrong = 1" end "if wqn gt $low" "let wrong = 1" end
+        } else {
+            lappend lines "if wq gt $low" "let wrong = 1" end "if wqn lt $high" "let wrong = 1" end
+        }
+        lappend lines "let errors = errors + wrong"
+    }
+    return $lines
+}
+
 # Inputs: the bit of NET in cycle k is the parameter NET_k, which takes
 # effect in the middle of the CLK low before edge k
 proc gates::input_sources {gate edges low slew} {
@@ -195,7 +355,7 @@ proc gates::head {gate corner title netlist load {header ""}} {
     return [list "* $name at $corner, $title; written by char/gates.tcl" \
         $models ".include $netlist" [decks::supplies] \
         ".param load=$load" "CQ q 0 {load}" "CQN qn 0 {load}" \
-        "XDUT $ports $name" ".option method=gear trtol=0.15 reltol=1e-4"]
+        "XDUT $ports $name" ".option $gates::options"]
 }
 
 proc gates::levels {corner} {
@@ -775,15 +935,17 @@ proc gates::constraint_value {kind works} {
     return [expr {$kind eq "setup" ? -$works : $works}]
 }
 
-# Shortest CLK high: the slowest pattern that sets the gate, then the
-# slowest that clears it, both with CLK high for x ps
-proc gates::high_deck {gate corner netlist key patterns {seed {}}} {
+# Shortest CLK high at a CLK slew: the slowest pattern that sets the
+# gate, then the slowest that clears it, both with CLK high for x ps at 50%
+proc gates::high_deck {gate corner netlist key patterns {seed {}} {slew ""}} {
     variable clk_slews
     variable loads
     variable middle
     variable data_slew
     variable high_bracket_ps
-    set slew [lindex $clk_slews $middle]
+    if {$slew eq ""} {
+        set slew [lindex $clk_slews $middle]
+    }
     set timing [timing $corner]
     set cycles [list [truth::extreme $gate 0] [lindex [dict get $patterns q_rise] 0] \
         [lindex [dict get $patterns q_fall] 0]]
@@ -791,14 +953,12 @@ proc gates::high_deck {gate corner netlist key patterns {seed {}}} {
     set stop [lindex $edges 3]
     set edges [lrange $edges 0 2]
     lassign [input_sources $gate $edges [dict get $timing low] $data_slew] params sources
-    set lines [head $gate $corner "shortest CLK high" $netlist [lindex $loads $middle]p]
+    set lines [head $gate $corner "shortest CLK high at CLK slew $slew ns" $netlist [lindex $loads $middle]p]
     set ramp [decks::full_ramp $slew]
-    set points [list 0 0]
-    foreach edge $edges index {0 1 2} {
-        set high [expr {$index == 0 ? "[dict get $timing high]n" : "th"}]
-        lappend points [ns $edge] 0 [ns [expr {$edge + $ramp}]] "{vdd}" \
-            "{${edge}n + $high}" "{vdd}" "{${edge}n + $high + ${ramp}n}" 0
-    }
+    set period [format %.6ge-9 [period $corner]]
+    set train [list [list [format %.6ge-9 [dict get $timing high]] [format %.6ge-9 [dict get $timing low]]] \
+        [list th "$period - th"] [list th "$period - th"]]
+    set points [train_points [expr {[lindex $edges 0] + $ramp / 2.0}] $train $ramp]
     lappend lines ".param $params th=1n" "VCLK clk 0 PWL([join $points { }])" {*}$sources
     set trial [list "let xs = x * 1e-12" "alterparam th = \$&xs" reset [tran $stop] "let ok = 1"]
     set check 0
@@ -882,6 +1042,88 @@ proc gates::low_deck {gate corner netlist key} {
         "if errors eq 0" "let hi = k" else "let lo = k" end "let n = n + 1" end \
         [echo top_errors $key top_errors] [echo lo $key lo] [echo hi $key hi] .endc .end ""
     return [join $lines "\n"]
+}
+
+# CLK high and low together: the walk of every ordered pair of patterns on
+# straight CLK ramps of slew ns, after a lead cycle, with CLK high high ps
+# and CLK low base ps, both k grid steps longer. Finds the least k in 0 ..
+# walk_top at which every capture is right: a seed k is tried with the step
+# below it, and where that does not settle it, k = walk_top must pass and
+# bisection follows. Records the walk's errors at the top (0 where the seed
+# settled it), lo and hi.
+proc gates::walk_deck {gate corner netlist key walk high slew read base {seed ""}} {
+    variable low_grid_ps
+    variable walk_top
+    variable walk_first_ns
+    variable loads
+    variable middle
+    variable step_ps
+    variable max_step_ps
+    set count [llength $walk]
+    set ramp [decks::full_ramp $slew]
+    set lines [head $gate $corner "CLK high and low of every pattern pair at CLK slew $slew ns" \
+        $netlist [lindex $loads $middle]p]
+    set top [expr {$walk_top * $low_grid_ps}]
+    lappend lines ".param th=[expr {$high + $top}]p tl=[expr {$base + $top}]p" \
+        {*}[walk_sources $gate $corner $walk $walk_first_ns th tl $ramp]
+    set timing [timing $corner]
+    set stop [expr {$walk_first_ns + [dict get $timing high] + [dict get $timing low] + $read + 0.05}]
+    set trial [list "let hv = ([format %g $high] + k * $low_grid_ps) * 1e-12" "alterparam th = \$&hv" \
+        "let lv = ([format %g $base] + k * $low_grid_ps) * 1e-12" "alterparam tl = \$&lv" reset \
+        "let stop = [format %.6ge-9 $stop] + $count * (hv + lv)" "tran ${step_ps}p \$&stop 0 ${max_step_ps}p" \
+        {*}[walk_checks $gate $walk [walk_reads $corner $count $walk_first_ns hv lv $read] $corner] "destroy all"]
+
+    lappend lines .control
+    foreach vector {k hv lv stop at wq wqn wrong errors top_errors lo hi n settled} {
+        lappend lines "let $vector = 0"
+    }
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 0 || $seed > $walk_top} {
+            fail "walk seed '$seed' is not a step from 0 to $walk_top"
+        }
+        lappend lines "let k = $seed" {*}$trial "if errors eq 0"
+        if {$seed == 0} {
+            lappend lines "let settled = 1" "let lo = -1" "let hi = 0"
+        } else {
+            lappend lines "let k = [expr {$seed - 1}]" {*}$trial "if errors gt 0" "let settled = 1" \
+                "let lo = [expr {$seed - 1}]" "let hi = $seed" end
+        }
+        lappend lines end
+    }
+    set steps [expr {int(ceil(log($walk_top + 1) / log(2)))}]
+    lappend lines "if settled eq 0" "let k = $walk_top" {*}$trial "let top_errors = errors" "let lo = -1" \
+        "let hi = $walk_top" "let n = 0" "while n lt $steps" "let k = floor((lo + hi) / 2)" {*}$trial \
+        "if errors eq 0" "let hi = k" else "let lo = k" end "let n = n + 1" end end \
+        [echo top_errors $key top_errors] [echo lo $key lo] [echo hi $key hi] [echo settled $key settled] .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::walk_records {key} {
+    return [list [list top_errors $key] [list lo $key] [list hi $key] [list settled $key]]
+}
+
+# The least passing step of a walk search
+proc gates::walk_result {records key what} {
+    variable low_grid_ps
+    if {[dict get $records [list settled $key]] == 0 && [dict get $records [list top_errors $key]] != 0} {
+        fail "$what: the walk still has [dict get $records [list top_errors $key]] wrong captures at the top of the search"
+    }
+    set lo [dict get $records [list lo $key]]
+    set hi [dict get $records [list hi $key]]
+    if {$hi - $lo != 1} {
+        fail "$what: the walk search ended undecided between $lo and $hi grid steps"
+    }
+    return [expr {int(round($hi))}]
+}
+
+# Transients of a walk search
+proc gates::walk_transients {records key seed} {
+    variable walk_top
+    set count [expr {$seed eq "" ? 0 : ($seed == 0 ? 1 : 2)}]
+    if {[dict get $records [list settled $key]] == 0} {
+        incr count [expr {1 + int(ceil(log($walk_top + 1) / log(2)))}]
+    }
+    return $count
 }
 
 proc gates::low_records {key} {
@@ -1156,14 +1398,28 @@ proc gates::templates {} {
             "index_1 ([liberty::quoted_list $clk_slews]);" "index_2 ([liberty::quoted_list $loads]);"]] \
         [liberty::group 0 "power_lut_template (gate_clock_energy)" [list \
             "variable_1 : input_transition_time;" "index_1 ([liberty::quoted_list $clk_slews]);"]] \
+        [liberty::group 0 "lu_table_template (gate_pulse)" [list \
+            "variable_1 : constrained_pin_transition;" "index_1 ([liberty::quoted_list [pulse_slews]]);"]] \
         [liberty::group 0 "lu_table_template (gate_constraint)" [list \
             "variable_1 : related_pin_transition;" "variable_2 : constrained_pin_transition;" \
             "index_1 (\"[liberty::number [lindex $clk_slews $middle]]\");" \
             "index_2 (\"[liberty::number $data_slew]\");"]]]
 }
 
-proc gates::scalar {kind value} {
-    return [liberty::group 0 "$kind (scalar)" [list "values (\"[liberty::number $value]\");"]]
+# The CLK slews of the pulse-width tables
+proc gates::pulse_slews {} {
+    variable clk_slews
+    variable clk_max_transition
+    return [lmap slew $clk_slews {expr {$slew <= $clk_max_transition ? $slew : [continue]}}]
+}
+
+# CLK pulse widths over CLK slew, ps in, ns out
+proc gates::pulse_table {kind slews widths} {
+    if {$slews ne [pulse_slews] || [llength $widths] != [llength $slews]} {
+        fail "$kind: pulse widths at slews {$slews}, expected one at each of {[pulse_slews]}"
+    }
+    return [liberty::group 0 "$kind (gate_pulse)" [list "index_1 ([liberty::quoted_list $slews]);" \
+        "values ([liberty::quoted_list [lmap width $widths {expr {$width / 1000.0}}]]);"]]
 }
 
 proc gates::constraint {kind value} {
@@ -1187,7 +1443,8 @@ proc gates::arc {when tables} {
 # fall}} pF, slow and fast {arc {delay slew}} with arcs q_rise ... and
 # tables in ns, fast_patterns {arc {pattern ps}}, energy {rise fall} pJ,
 # clock_energy {rise fall} rows over CLK slew in pJ, constraints {input
-# {side setup_rise setup_fall hold_rise hold_fall}} ps, pulse {high low} ps
+# {side setup_rise setup_fall hold_rise hold_fall}} ps, pulse {slews highs
+# lows}, slews ns and widths ps
 proc gates::liberty_cell {gate figures} {
     variable clk_slews
     variable loads
@@ -1203,15 +1460,15 @@ proc gates::liberty_cell {gate figures} {
     lappend body {*}[liberty::group 0 "ff (IQ, IQN)" [list "clocked_on : \"CLK\";" "next_state : \"[next_state $gate]\";"]]
 
     set capacitance [dict get $figures capacitance]
-    lassign [dict get $figures pulse] high low
+    lassign [dict get $figures pulse] slews high low
     lassign [dict get $capacitance CLK] rise fall
     lappend body {*}[liberty::group 0 "pin (CLK)" [concat [list "direction : input;" "clock : true;" \
         "related_power_pin : VDD;" "related_ground_pin : VSS;" \
         "capacitance : [liberty::number [liberty::greater $rise $fall]];" \
         "rise_capacitance : [liberty::number $rise];" "fall_capacitance : [liberty::number $fall];" \
-        "max_transition : [liberty::number [lindex $clk_slews end]];"] \
+        "max_transition : [liberty::number $gates::clk_max_transition];"] \
         [liberty::group 0 "timing ()" [concat [list "related_pin : \"CLK\";" "timing_type : min_pulse_width;"] \
-            [scalar rise_constraint [expr {$high / 1000.0}]] [scalar fall_constraint [expr {$low / 1000.0}]]]] \
+            [pulse_table rise_constraint $slews $high] [pulse_table fall_constraint $slews $low]]] \
         [clock_power $gate [dict get $figures clock_energy]]]]
 
     foreach input [inputs $gate] {

@@ -297,3 +297,143 @@ proc liberty::values {group} {
     }
     return $rows
 }
+
+# index_1 of a table group, or of its template in the library tree
+proc liberty::index {tree group} {
+    foreach pair [lindex $group 1] {
+        if {[lindex $pair 0] eq "index_1"} {
+            return [numbers [lindex $pair 1] "[lindex $group 0] index_1"]
+        }
+    }
+    set template [lindex [regexp -inline {\((.*)\)} [lindex $group 0]] 1]
+    set found [concat [children $tree "lu_table_template ($template)"] \
+        [children $tree "power_lut_template ($template)"]]
+    if {[llength $found] != 1} {
+        fail "table [lindex $group 0] has no index_1 and no template"
+    }
+    return [numbers [attribute [lindex $found 0] index_1] "template $template index_1"]
+}
+
+proc liberty::numbers {text what} {
+    set items [split [string trim $text {" }] ,]
+    set result {}
+    foreach item $items {
+        set item [string trim $item {" }]
+        if {![string is double -strict $item]} {
+            fail "$what: '$item' is not a number"
+        }
+        lappend result $item
+    }
+    if {[llength $result] == 0} {
+        fail "$what is empty"
+    }
+    return $result
+}
+
+# CLK pulse widths of a cell, ns: a dict of high and low to {slews widths},
+# slews {} for a single value
+proc liberty::pulse_widths {tree cell pin} {
+    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
+    set pins [children $cell "pin ($pin)"]
+    if {[llength $pins] != 1} {
+        fail "$name has [llength $pins] pins named $pin"
+    }
+    set result [dict create]
+    foreach phase {high low} kind {rise_constraint fall_constraint} {
+        set found {}
+        foreach timing [children [lindex $pins 0] "timing*"] {
+            if {![catch {attribute $timing timing_type} type] && $type eq "min_pulse_width"} {
+                lappend found {*}[children $timing "$kind *"]
+            }
+        }
+        if {[llength $found] != 1} {
+            fail "$name $pin has [llength $found] min_pulse_width $kind tables"
+        }
+        set values [values [lindex $found 0]]
+        if {[llength $values] != 1} {
+            fail "$name $pin min_pulse_width $kind has [llength $values] rows"
+        }
+        set values [lindex $values 0]
+        if {[llength $values] == 1} {
+            dict set result $phase [list {} $values]
+            continue
+        }
+        set slews [index $tree [lindex $found 0]]
+        if {[llength $slews] != [llength $values]} {
+            fail "$name $pin min_pulse_width $kind: [llength $values] values over [llength $slews] slews"
+        }
+        dict set result $phase [list $slews $values]
+    }
+    return $result
+}
+
+# A one-dimensional table {index values} at x, linear and extrapolated
+# past its ends as OpenSTA does; a table of no index is its one value
+proc liberty::at {table x} {
+    lassign $table index values
+    if {[llength $index] == 0} {
+        return [lindex $values 0]
+    }
+    if {[llength $index] == 1} {
+        return [lindex $values 0]
+    }
+    set last [expr {[llength $index] - 2}]
+    for {set segment 0} {$segment < $last} {incr segment} {
+        if {$x <= [lindex $index $segment+1]} break
+    }
+    lassign [lrange $index $segment $segment+1] x0 x1
+    lassign [lrange $values $segment $segment+1] y0 y1
+    if {$x1 == $x0} {
+        fail "table index repeats $x0"
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# Arcs of an output pin from a related pin: {when tables}, tables a dict
+# of cell_rise and cell_fall, where the arc has them, to {index rows}
+proc liberty::arcs {tree cell pin related} {
+    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
+    set pins [children $cell "pin ($pin)"]
+    if {[llength $pins] != 1} {
+        fail "$name has [llength $pins] pins named $pin"
+    }
+    set result {}
+    foreach timing [children [lindex $pins 0] "timing*"] {
+        if {[catch {attribute $timing related_pin} from] || $from ne $related} continue
+        if {![catch {attribute $timing timing_type} type] && $type ni {rising_edge falling_edge}} continue
+        set when ""
+        catch {set when [attribute $timing when]}
+        set tables [dict create]
+        foreach kind {cell_rise cell_fall} {
+            set groups [children $timing "$kind *"]
+            if {[llength $groups] > 1} {
+                fail "$name $pin from $related has [llength $groups] $kind tables"
+            }
+            if {[llength $groups] == 1} {
+                dict set tables $kind [list [index $tree [lindex $groups 0]] [values [lindex $groups 0]]]
+            }
+        }
+        if {[dict size $tables] == 0} {
+            fail "$name $pin from $related has an arc with no delay table"
+        }
+        lappend result [list $when $tables]
+    }
+    if {[llength $result] == 0} {
+        fail "$name $pin has no arc from $related"
+    }
+    return $result
+}
+
+# A pin attribute as a number
+proc liberty::pin_number {cell pin key} {
+    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
+    set pins [children $cell "pin ($pin)"]
+    if {[llength $pins] != 1} {
+        fail "$name has [llength $pins] pins named $pin"
+    }
+    set value [attribute [lindex $pins 0] $key]
+    if {![string is double -strict $value]} {
+        fail "$name $pin $key '$value' is not a number"
+    }
+    return $value
+}

@@ -68,6 +68,12 @@ proc verilog::delays {tree cell output input} {
     return $delays
 }
 
+# The greatest width of a CLK pulse-width table, which a simulation with
+# no slews must not go below
+proc verilog::greatest {table} {
+    return [tcl::mathfunc::max {*}[lindex $table 1]]
+}
+
 proc verilog::weighted_sum {spec} {
     set terms {}
     foreach {input weight} [dict get $spec inputs] {
@@ -117,8 +123,9 @@ proc verilog::model {spec tree} {
                         [liberty::constraint $group $input hold_rising $kind]);"
                 }
             }
-            lappend paths "        \$width (posedge CLK, [liberty::constraint $group CLK min_pulse_width rise_constraint]);" \
-                "        \$width (negedge CLK, [liberty::constraint $group CLK min_pulse_width fall_constraint]);"
+            set widths [liberty::pulse_widths $tree $group CLK]
+            lappend paths "        \$width (posedge CLK, [greatest [dict get $widths high]]);" \
+                "        \$width (negedge CLK, [greatest [dict get $widths low]]);"
             lappend body "" "    specify" {*}$paths "    endspecify"
         }
         default {

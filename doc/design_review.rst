@@ -9,7 +9,7 @@ once they ran (R33, R34), of what the sequential characterisation found (R35), a
 sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what specs that
 no project file names found in the truth-table bench and the fault list (R37, R38, R46), and of what the pin-access
 check met in OpenROAD (R48), of a trial placement of our cells with OpenROAD (R39), and of the review of main at 949ce42 that ran the bench's decks on other simulator
-settings and read the 'tool:' row of the pending list (R49, R50). Each has its failing case, the fix made to the
+settings and read the 'tool:' row of the pending list (R49, R50), and of the pulse-width bench's first run (R55). Each has its failing case, the fix made to the
 plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
@@ -499,7 +499,8 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
        most inputs at 1 at T and at T - 1 of every library gate, both corners and both netlists: within 0.25%
        at all 16 points. truth-9.6 runs reference trials 1% either side of each margin the bench reports, and
        misses at TLSUM's schematic 0111 at slow_1p08V_125C, where an 8-trial search leaves a 3 mV bracket across
-       a step (tests/misses). The stated CLK lows held (160, 230, 250 and 370 ps), and every truth-table row still
+       a step, and at four extracted points of TLDFF and TLMAJ3 at the pulse-width tables' CLK lows
+       (tests/misses). The stated CLK lows held (160, 230, 250 and 370 ps), and every truth-table row still
        holds (doc/truthtable.md). The settled options cost about four times the bench's core-seconds
        (doc/bench-ci.md).
    * - R50
@@ -511,3 +512,9 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
        definition goes under ``[models] differs`` with our own test on every clocked gate and corner.
      - Open. signoff/pending holds the item with the stated 370 ps and signoff's 259 ps, and gates-9.1 shows a row
        failing one step below the stated value at both corners. No pending row starts with 'tool:'.
+   * - R55
+     - Scalar CLK widths: TLMAJ3, slow_1p08V_125C, 0.15 ns CLK slew, both phases 1.05 times stated, read 32 of 65
+       walk captures wrong.
+     - high
+     - Width tables over CLK slew to 0.15 ns, high and low searched together on slower ramps.
+     - The pulse_NAME bench.

@@ -412,7 +412,7 @@ test gates-6.5 {a constraint of two values, or of a missing pin, fails} -body {
 
 test gates-6.4 {the stated CLK low of a Liberty cell, and a cell without one fails} -body {
     list [truth::stated_low TLMAJ3 [gates_case constraints.lib]] \
-        [gates_fails {truth::stated_low TLSUM [gates_case constraints.lib]} {TLSUM CLK has 0 min_pulse_width fall_constraint tables}]
+        [gates_fails {truth::stated_low TLSUM [gates_case constraints.lib]} {TLSUM CLK has 0 min_pulse_width * tables}]
 } -result {300 {1 1}}
 
 # Second simulation of the joint setup: B and C of the schematic TLMAJ3
@@ -525,7 +525,7 @@ test gates-5.6 {CLK's energy condition holds exactly when Q equals the next stat
 
 proc gates_figures {gate} {
     set table {{0.2 0.21 0.22 0.25} {0.21 0.22 0.23 0.26} {0.23 0.24 0.25 0.28} {0.3 0.31 0.32 0.35}}
-    set figures [dict create area 111.28 pulse {280.3 200} \
+    set figures [dict create area 111.28 pulse {{0.02 0.05 0.15} {280.3 280.3 290} {200 200 210}} \
         leakage {c0_000_q0 {!CLK&!A&!B&!C&!Q 800} c1_111_q1 {CLK&A&B&C&Q 1400}} \
         capacitance {CLK {0.0266 0.0265} A {0.0027 0.0026} B {0.0028 0.0027} C {0.0027 0.0026}} \
         fast_patterns {q_rise {111 250} q_fall {000 217} qn_rise {000 296} qn_fall {111 176}} \

@@ -182,10 +182,18 @@ proc timing_hold_from_liberty {} {
     return [expr {0.30 - 0.05 - $hold}]
 }
 
+# TLMAJ3's CLK high and low at the clock's 0.05 ns slew
+proc timing_widths {} {
+    if {![namespace exists ::liberty]} {
+        source [file join $::tlsynth::root char liberty.tcl]
+    }
+    set tree [liberty::read $::timing_lib]
+    set widths [liberty::pulse_widths $tree [liberty::cell $tree TLMAJ3] CLK]
+    return [list [liberty::at [dict get $widths high] 0.05] [liberty::at [dict get $widths low] 0.05]]
+}
+
 proc timing_pulse_from_liberty {period duty} {
-    set group [lindex [timing_groups [timing_cell TLMAJ3] CLK min_pulse_width] 0]
-    regexp {rise_constraint \(scalar\) \{\s*values \("([^"]*)"\)} $group -> high
-    regexp {fall_constraint \(scalar\) \{\s*values \("([^"]*)"\)} $group -> low
+    lassign [timing_widths] high low
     return [expr {min($period * $duty - $high, $period * (1 - $duty) - $low)}]
 }
 
@@ -214,8 +222,7 @@ test timing-4.2 {a period 2 ps short of the critical path fails, 2 ps over passe
 } -result {1 1}
 
 test timing-4.3 {CLK low one 10 ps step under the gate's minimum fails, one over passes} -body {
-    set group [lindex [timing_groups [timing_cell TLMAJ3] CLK min_pulse_width] 0]
-    regexp {fall_constraint \(scalar\) \{\s*values \("([^"]*)"\)} $group -> low
+    lassign [timing_widths] - low
     set under [expr {1 - ($low - 0.010) / 2.0}]
     set over [expr {1 - ($low + 0.010) / 2.0}]
     set failing [dict get [timing_gate under [timing_clock_file under 2.0 $under]] pulse]

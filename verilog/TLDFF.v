@@ -26,8 +26,8 @@ module TLDFF (
         (CLK => QN) = (0.464612, 0.241567);
         $setuphold (posedge CLK, posedge D, 0.03125, 0.046875);
         $setuphold (posedge CLK, negedge D, -0.046875, 0.196875);
-        $width (posedge CLK, 0.307109);
-        $width (negedge CLK, 0.14);
+        $width (posedge CLK, 0.473906);
+        $width (negedge CLK, 0.28);
     endspecify
 endmodule
 `endcelldefine

@@ -30,8 +30,8 @@ module TLMAJ3 (
         $setuphold (posedge CLK, negedge B, 0.021875, 0.140625);
         $setuphold (posedge CLK, posedge C, 0.034375, 0.053125);
         $setuphold (posedge CLK, negedge C, 0.021875, 0.140625);
-        $width (posedge CLK, 0.280312);
-        $width (negedge CLK, 0.16);
+        $width (posedge CLK, 0.366719);
+        $width (negedge CLK, 0.3);
     endspecify
 endmodule
 `endcelldefine

@@ -32,8 +32,8 @@ module TLSUM (
         $setuphold (posedge CLK, negedge C, 0.03125, 0.1);
         $setuphold (posedge CLK, posedge K, 0.053125, 0.021875);
         $setuphold (posedge CLK, negedge K, 0.003125, 0.146875);
-        $width (posedge CLK, 0.303281);
-        $width (negedge CLK, 0.25);
+        $width (posedge CLK, 0.401562);
+        $width (negedge CLK, 0.31);
     endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,9 @@ prints signoff/pending and calls `make test`.
 `make lib` characterises the cells on their extracted netlists and writes the Liberty files to build/lib/ and the
 Verilog models to build/verilog/ (doc/characterisation.md). The threshold gates are flip-flops in Liberty, with
 CLK to Q tables for the slowest and the fastest pattern, setup and hold under the side states in char/sides.txt,
-and their own minimum CLK high and low. `tclsh char/sides.tcl` finds those side states from the schematics, once,
+and their own minimum CLK high and low as tables over CLK slew, each CLK low found with CLK high at its minimum.
+signoff runs the pulse-width bench (benches/pulse.tcl) on each gate, with both phases 5% over the stated widths at
+every CLK slew and through a kit clock buffer. `tclsh char/sides.tcl` finds those side states from the schematics, once,
 and again when a threshold gate is added. After a change to the synthesiser or the characteriser, `make views`
 copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in lef/, spice/, lib/ and verilog/, and
 the gates' timing tables to doc/timing.md, and `make doc` rewrites doc/template.md. signoff compares the committed
@@ -65,6 +67,7 @@ cores to doc/bench-ci.md. It is a benchmark, not part of CI.
 |---|---|
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, abutment and the rest of its checks |
 | Magic 8.3 | the synthesiser runs inside it, with the kit's magicrc |
+| the kit's sg13g2_stdcell SPICE netlist | the pulse-width bench's clock buffer, sg13g2_buf_2 |
 | netgen, ngspice, KLayout | called by signoff |
 | OpenSTA (`sta`), Yosys | the Liberty tests read our number format with both; `sta` times the routed block |
 | OpenROAD 26Q2 | the pin-access check (`pin_access`), the row test (`filler_placement`) and the block |

@@ -135,8 +135,9 @@ downstream gate needs the outputs 0.20 ns before the next edge.
 | input delay | 0.30 ns (hold) to 0.45 ns (setup), 0.05 ns transition |
 | output delay | 0.20 ns, 5 fF load |
 
-The duty cycle is chosen for the slow corner, where TLDFF needs CLK high for 548 ps and TLSUM needs it low for
-370 ps. At 1.0 ns and 50 % the high phase was 48 ps short at slow_1p08V_125C.
+The gates state CLK high and low as tables over CLK slew up to a CLK max_transition of 0.15 ns
+(doc/characterisation.md, Pulse widths). Over that range TLDFF needs CLK high for 567 to 682 ps at the slow corner,
+and TLSUM needs it low for 370 to 390 ps, which a 50 % duty cycle at 1.5 ns covers.
 
 `tclsh block/timing.tcl -corner NAME` reads the routed netlist, its SPEF and the corner's Liberty into OpenSTA
 with a propagated clock, and prints the least setup, hold and minimum pulse width slack over every endpoint and
@@ -148,12 +149,17 @@ signoff/pending with a 'tool:' reason. `make block-timing` (`tclsh block/timing.
 the rows in its place at every corner of signoff/corners.toml. It fails on a miss unless signoff/pending holds the
 row with a reason of our own, and it also fails on such a row once the figure is met.
 
-Results of `make block-timing` on the working tree over 353483a:
+Results of `make block-timing` on the working tree over 7018660:
 
 | corner | setup slack | hold slack | pulse width slack |
 |---|---|---|---|
-| typ_1p20V_25C | 521.2 ps at S[1] | -129.8 ps at s0_d1/D | 442.3 ps at s0_d3/CLK (high) |
-| slow_1p08V_125C | 174.4 ps at S[1] | -129.1 ps at a1_d1/D | 201.7 ps at b3_d1/CLK (high) |
+| typ_1p20V_25C | 521.2 ps at S[1] | -129.8 ps at s0_d1/D | -53.3 ps at s0_d3/CLK (high) |
+| slow_1p08V_125C | 174.4 ps at S[1] | -129.1 ps at a1_d1/D | -175.6 ps at s0_d3/CLK (high) |
+
+CLK high is missed at both corners, and the row stands in signoff/pending. The CLK net has no tree, so its pins see
+slews from 0.085 to 0.39 ns (OpenSTA's `report_check_types -max_slew` on the routed block), over the gates' CLK
+max_transition of 0.15 ns, and OpenSTA extends the pulse-width tables to those slews. s0_d3 then needs 803 ps of CLK
+high at typ_1p20V_25C against the 750 ps that the clock gives. The clock tree of INV_X4 and BUF_X2 is the fix.
 
 Hold is missed at both corners, and the row stands in signoff/pending. Two causes add up. The CLK net is driven
 straight from its port into about 1 pF of CLK pins, so the clock reaches two registers of one path 117 ps apart
@@ -254,7 +260,7 @@ installed ihp-sg13g2 platform's tracks, Metal1 at 0.48 um and Metal2 at 0.42 um,
 |---|---|
 | tests/block.test | the netlist in Icarus; planted K and A swap, missing skew register and misspelt net; the verdict on clean, failing, cut and garbled logs |
 | tests/taps.test | the column rule at and one site past a whole pitch; the template's pitch, missing and garbled; a row missing a TAP, a TAP one site off, a row at another x, a stray TAP, a cut or garbled dump; taps::place in OpenROAD, and a planted stagger of the flipped rows' first TAP (tests/cases/taps/staggered.patch), which the check must catch |
-| tests/timing.test | the least slack of two unequal endpoints in both orders, for setup and pulse width; a report with no paths, empty, cut or garbled, a slack against its mark; OpenSTA on one TLMAJ3 against a hand calculation from its Liberty (setup, hold and pulse width within 2 ps: 1460.6, 109.4 and 719.7 ps); a period 2 ps short of the critical path fails and 2 ps over passes; CLK low 10 ps under TLMAJ3's minimum fails and 10 ps over passes; a cell with no Liberty and a missing SPEF fail; the rows at 0 and -0.1 ps at either corner, open, stale and 'tool:' rows of the pending list, a missing figure or row |
+| tests/timing.test | the least slack of two unequal endpoints in both orders, for setup and pulse width; a report with no paths, empty, cut or garbled, a slack against its mark; OpenSTA on one TLMAJ3 against a hand calculation from its Liberty (setup, hold and pulse width within 2 ps: 1460.6, 109.4 and 689.1 ps, the last at the 0.05 ns CLK slew of the width table); a period 2 ps short of the critical path fails and 2 ps over passes; CLK low 10 ps under TLMAJ3's minimum fails and 10 ps over passes; a cell with no Liberty and a missing SPEF fail; the rows at 0 and -0.1 ps at either corner, open, stale and 'tool:' rows of the pending list, a missing figure or row |
 
 The fault tlsum_k_a_block in signoff/ubatl.toml applies tests/faults/tlsum_k_a_block.patch, which swaps K and A of
 sum1, and runs `make block-sim`, which must fail and print its mismatch lines.

@@ -118,25 +118,72 @@ characteriser changed, the search runs again over the whole bracket, both ends a
 new cell has no committed value and runs the whole bracket at once. An end of the whole bracket that does not behave
 fails the run. The stated value is the last working point.
 
-**Pulse widths.** The shortest CLK high comes from the same kind of search, on the slowest pattern that sets the
-gate followed by the slowest that clears it, seeded in the same way. The stated CLK low is the shortest CLK low at
-which every truth-table row of the gate holds, found on the truth-table bench's clock in two steps. First the
-extracted table at zero offset, every pattern after both histories, is searched on a 10 ps grid: right at 800 ps, 0
-ps taken as wrong, and 7 bisection steps, which leave the edge to one grid step. Each cycle is read 10 ps before the
-next rising edge, where the bench reads its own table. A read at the end of CLK high stopped `make lib` on TLDFF,
-whose QN after D = 0 was still at 0.58 V there at typ_1p20V_25C, because at sum T - 1 no input finger conducts and
-SL discharges only through the bridge. Then the bench's margin rows (errors, margin_T, margin_Tm1 and margin_ratio,
-with the limits of signoff/ubatl.limits.toml) are tried at the edge with every pattern. Where a row fails, only the
-pattern of least ratio in each failing weight class is searched further, by halving on the 10 ps grid between the
-last failing step and the corner's clk_low_ps (or 800 ps, where they fail at clk_low_ps too). The step found is then
-tried again with every pattern, and the first step at which every row holds is stated. A partial step starts its
-schematic search from the margins of the step before, with 5 trials in place of 8. These searches are the bench's
-own, with its simulator settings (doc/truthtable.md), so that the rows read here are the rows the bench reads. Where
-the committed Liberty file states a CLK low, the search tries every pattern one step below it and then at it, and
-states it again where the first fails and the second holds. Otherwise it goes on from what those two trials showed.
-The rows of TLSUM hold only well above its zero-offset edge (design review R35), because the table at zero offset
-does not see the margin that an incomplete precharge costs. The spec row NAME_clk_low holds the stated value at or
-below the corner's clk_low_ps, and the truth-table bench runs that gate's margin trials at it.
+**Pulse widths.** CLK high and low are stated as tables over CLK slew, at the slews of the delay tables up to CLK's
+max_transition of 0.15 ns (0.02, 0.05 and 0.15 ns), as the kit's flip-flops state theirs. OpenSTA then accepts any clock whose
+high and low each reach the entry for its slew, so each entry must hold with both phases at their minimum together.
+A slower edge leaves less time with the precharge devices fully on, and a short CLK high leaves the sense nodes less
+settled for the precharge that follows. With widths found one phase at a time at one slew, TLMAJ3 repeated its last
+decision on 32 of 65 captures at 0.15 ns.
+
+Each slew is characterised in three steps.
+
+1. The shortest CLK high comes from the same kind of search as a constraint, on the slowest pattern that sets the
+   gate followed by the slowest that clears it, with a long CLK low, seeded in the same way. It runs on a straight
+   ramp of that slew and on one 1.5 times as slow, and the greater result is stated.
+2. The margin search finds one CLK low for every slew, on the truth-table bench's clock (its 50 ps ramp, 30 ps
+   of slew, and a long CLK high). It is the shortest CLK low at which every truth-table row of the gate holds.
+3. The walk search then states each slew's CLK high and low together. Both start from the values of steps 1 and 2
+   and grow by the same number of 10 ps steps, on straight CLK ramps 1.5 times as slow as the slew. A trial is one
+   transient of the walk, in which every ordered pair of input patterns follows once (65 cycles for TLMAJ3, 257
+   for TLSUM, 5 for TLDFF), after a lead cycle of the characterisation clock that captures the walk's first
+   pattern from the operating point. The inputs change at each CLK fall, and each capture is read after the next
+   rising edge, half the sweep's fastest CLK to Q after it, when it is still held. A trial passes when every
+   capture is right, and the least passing step is stated. Where the committed file holds the cell, its step is
+   tried with the step below it, and where that does not settle it the top (80 steps) must pass and 7 bisection
+   steps follow.
+
+No step goes below the values of steps 1 and 2, so every stated CLK low is at least the margin search's value, and
+the truth-table bench, which runs its margin trials at the table's CLK low for its own 30 ps slew, sees its rows
+hold. We assume that a longer phase never harms: the walk runs both phases at their stated values, and the searches
+of steps 1 and 2 each run with the other phase long.
+
+The slower ramp stands for a real clock edge, whose tails are longer than those of a straight ramp with the same 20
+to 80% slew. In scratch runs of the bench's deck on 2026-12-21, TLDFF at slow_1p08V_125C repeated a decision
+through the kit's sg13g2_buf_2 at a 58 ps edge and 221 ps of CLK low, where a straight ramp of 58 ps worked at 210
+ps and one of 80 ps failed at 221 ps. Where a phase is
+shorter than the ramp, the two edges meet short of the rail, as two straight ramps would, so each phase keeps its
+width at 50%.
+
+CLK's max_transition stops at 0.15 ns, although the delay tables reach 0.4 ns. On a straight ramp of 0.6 ns, 1.5
+times 0.4 ns, TLSUM at typ_1p20V_25C decided 0111, 1011 and 1101 wrong after some histories at any width (33 of 257
+walk captures, with CLK high 1.2 ns and low 1.05 ns, in scratch runs of the bench's deck), while on 0.4 ns it was
+right.
+
+The margin search works in two parts. First the extracted table at zero offset, every pattern after both
+histories, is searched on the 10 ps grid: right at 800 ps, 0 ps taken as wrong, and 7 bisection steps, which leave
+the edge to one grid step. Each cycle is read 10 ps before the next rising edge, where the bench reads its own
+table. A read at the end of CLK high stopped `make lib` on TLDFF, whose QN after D = 0 was still at 0.58 V there
+at typ_1p20V_25C, because at sum T - 1 no input finger conducts and SL discharges only through the bridge. Then the
+bench's margin rows (errors, margin_T, margin_Tm1 and margin_ratio, with the limits of signoff/ubatl.limits.toml)
+are tried at the edge with every pattern. Where a row fails, only the pattern of least ratio in each failing
+weight class is searched further, by halving on the 10 ps grid between the last failing step and the corner's
+clk_low_ps (or 800 ps, where they fail at clk_low_ps too). The step found is then tried again with every pattern,
+and the first step at which every row holds is taken. A partial step starts its schematic search from the margins
+of the step before, with 5 trials in place of 8. These searches are the bench's own, with its simulator settings
+(doc/truthtable.md), so that the rows read here are the rows the bench reads. Where the committed Liberty file
+holds the cell, the search tries every pattern one step below its least CLK low and then at it, and keeps it where
+the first fails and the second holds. Otherwise it goes on from what those two trials showed. The rows of TLSUM
+hold only well above its zero-offset edge (design review R35), because the table at zero offset does not see the
+margin that an incomplete precharge costs. The spec row NAME_clk_low holds the table's CLK low at the bench's slew
+at or below the corner's clk_low_ps.
+
+The pulse-width bench (`benches/pulse.tcl`, signoff's pulse_NAME) checks the tables from the other side. At each
+corner it runs the walk with CLK high and low both 5% over the stated widths, at each CLK slew of the tables up to
+max_transition on straight ramps with 6 fF on Q and QN, and once through the kit's sg13g2_buf_2, fed by a 50 ps ramp, with 2 fF. A
+short run first finds the buffered pin's slew and how the buffer moves each width, and the walk then runs at the
+widths stated for that slew. The pin's widths move by a few ps with the gate's state, and the bench fails if one
+falls under the stated width. Its one figure, errors, counts the wrong captures, and the row NAME_pulse_errors
+holds it at 0.
 
 **Leakage** is stated for every state of CLK, the inputs and Q. Each state is its own instance in one operating
 point, held by nodesets on SL, SR, the latch and the outputs, and the run fails if Q did not hold. With CLK high
@@ -185,7 +232,8 @@ the typical Liberty file that was just written, read back with our own reader, a
 cell_rise and cell_fall tables (0.15 ns input slew, 12 fF load). Power pins are ports only under
 `ifdef USE_POWER_PINS`. A threshold gate's model is a register that takes the weighted sum of its inputs against T at
 the rising CLK edge. Its specify block has CLK to Q and QN from the arc with no `when` at the middle grid point
-(0.05 ns, 6 fF), `$setuphold` for each input and data edge, and `$width` for CLK high and low.
+(0.05 ns, 6 fF), `$setuphold` for each input and data edge, and `$width` for CLK high and low. A simulation has no
+slews, so `$width` takes the greatest entry of each pulse-width table.
 
 ## Results
 
@@ -224,6 +272,16 @@ drc,lvs,lef,pex,original,abutment,logic,liberty,arcs,spec,rebuilt -j 6` then pas
 and 270 of 271 arcs items, every one of TLDFF's among them. Its CLK low works at 153.4 ps against the stated 140 ps
 and is disturbed at 95.4 ps at typ_1p20V_25C (222.8 and 124.0 ps against 200 ps at slow_1p08V_125C).
 
+With the pulse-width tables, `make lib` on 2026-12-21 wrote 190 decks with 1646 transients in 3496.1 core-seconds,
+20 minutes of wall time on eight cores shared with other runs, seeded from the committed files, and wrote them again
+byte for byte. The walk searches are 18 of those decks. `signoff run -j 8 signoff/ubatl.toml --only
+logic,liberty,arcs,spec,rebuilt` then passed logic (40 items), liberty (98) and 269 of 271 arcs items. signoff tries
+each pulse width at 20 ps of CLK slew, and every gate's CLK high and TLMAJ3's and TLDFF's CLK low worked 5% over the
+table and were disturbed 30% short of it (for example TLDFF's CLK high at typ_1p20V_25C: 319.6 ps in the table,
+works at 335.6 ps, disturbed at 223.7 ps). TLSUM's CLK low at both corners is the item left (signoff/pending): the
+margin search's 250 and 370 ps still work at 175 and 259 ps once CLK high is the table's. The pulse-width bench had
+no wrong capture at either corner (pulse_NAME_errors 0).
+
 Some of TLSUM's items at typ_1p20V_25C, as signoff printed them:
 
 | item | Liberty | signoff's ngspice |
@@ -232,9 +290,9 @@ Some of TLSUM's items at typ_1p20V_25C, as signoff printed them:
 | CLK to Q rise, `A&B&C&!K`, 50 ps, 2 fF | 230.6 ps | 231.7 ps |
 | CLK to QN fall, `A&B&C&!K`, 50 ps, 2 fF | 158 ps | 158.9 ps |
 | setup of K rising, `!A&B&C` | 53.13 ps | works at 66.87 ps, disturbed at 7.298 ps |
-| CLK low | 250 ps | works at 263.7 ps, disturbed at 175 ps |
+| CLK low, 20 ps slew | 250 ps | works at 175 ps |
 | CLK energy, holding cycle, 20 ps | 41.54 fJ | 40.28 fJ |
-| CLK high | 303.3 ps | works at 318.4 ps, disturbed at 212.3 ps |
+| CLK high, 20 ps slew | 318.9 ps | works at 334.8 ps, disturbed at 223.2 ps |
 
 The tables of every pattern, arc, constraint and pulse width are in doc/timing.md.
 

@@ -142,7 +142,8 @@ against six, so it is 4.8 um narrower, and it is 1.78 times the kit's register a
 
 Every gate is characterised as a flip-flop (doc/characterisation.md), and doc/timing.md has every pattern's CLK
 to Q, the arcs' patterns, the setup and hold of each input and the pulse widths at both corners, from `make lib`.
-At the middle grid point (0.05 ns CLK slew, 6 fF), typ being typ_1p20V_25C and slow slow_1p08V_125C:
+CLK's max_transition is 0.15 ns, and its pulse widths are tables over CLK slew up to it. At the middle grid point
+(0.05 ns CLK slew, 6 fF), typ being typ_1p20V_25C and slow slow_1p08V_125C:
 
 | figure | TLMAJ3 typ | TLMAJ3 slow | TLSUM typ | TLSUM slow | TLDFF typ | TLDFF slow |
 |---|---|---|---|---|---|---|
@@ -150,8 +151,8 @@ At the middle grid point (0.05 ns CLK slew, 6 fF), typ being typ_1p20V_25C and s
 | CLK to Q fall, fastest to slowest pattern | 217.1 to 223.6 ps | 358.8 to 366.7 ps | 177.3 to 392.4 ps | 285.0 to 670.2 ps | 383.9 ps | 651.5 ps |
 | setup, worst input and edge | 34.4 ps | 34.4 ps | 53.1 ps | 56.2 ps | 31.2 ps | 34.4 ps |
 | hold, worst input and edge | 140.6 ps | 225.0 ps | 146.9 ps | 234.4 ps | 196.9 ps | 315.6 ps |
-| shortest CLK high | 280.3 ps | 444.9 ps | 303.3 ps | 544.5 ps | 307.1 ps | 548.3 ps |
-| stated CLK low | 160 ps | 230 ps | 250 ps | 370 ps | 140 ps | 200 ps |
+| CLK high at 0.02, 0.05 and 0.15 ns of CLK slew | 264.7, 310.9, 366.7 ps | 432.4, 483.6, 491.6 ps | 318.9, 303.3, 401.6 ps | 566.4, 544.5, 564.5 ps | 319.6, 337.1, 473.9 ps | 567.0, 575.2, 682.0 ps |
+| CLK low at the same slews | 160, 180, 300 ps | 230, 250, 380 ps | 250, 250, 310 ps | 370, 370, 390 ps | 140, 170, 280 ps | 200, 230, 340 ps |
 | zero-offset table right from | 150 ps | 220 ps | 150 ps | 220 ps | 130 ps | 180 ps |
 | joint excess, worst edge | 18.8 ps | 25.0 ps | 28.1 ps | 40.6 ps | none, one input | none, one input |
 

@@ -24,9 +24,15 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 |---|---|---|---|---|---|
 | D | none | 31.2 | -46.9 | 46.9 | 196.9 |
 
-Shortest CLK high 307.1 ps, stated CLK low 140 ps. Leakage 688 to 1148 pW over 8 states.
+Leakage 688 to 1148 pW over 8 states.
 
-The zero-offset table is right from 130 ps (10 ps grid), and the truth-table rows were tried at 130 ps fails at 1; 300 ps passes; 210 ps passes; 170 ps passes; 150 ps passes; 140 ps passes.
+On the truth-table bench's clock the zero-offset table is right from 130 ps of CLK low (10 ps grid), and the truth-table rows were tried at 130 ps fails at 1; 140 ps passes. The walk of all 5 pattern pairs raises CLK high from its search and CLK low from 140 ps by the same steps:
+
+| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |
+|---|---|---|---|
+| 0.02 | 319.6 | 140 | 0 |
+| 0.05 | 337.1 | 170 | 3 |
+| 0.15 | 473.9 | 280 | 14 |
 
 | energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
 |---|---|---|---|
@@ -55,9 +61,15 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 |---|---|---|---|---|---|
 | D | none | 34.4 | -59.4 | 87.5 | 315.6 |
 
-Shortest CLK high 548.3 ps, stated CLK low 200 ps. Leakage 3323 to 3608 pW over 8 states.
+Leakage 3323 to 3608 pW over 8 states.
 
-The zero-offset table is right from 180 ps (10 ps grid), and the truth-table rows were tried at 180 ps fails at 1; 450 ps passes; 310 ps passes; 240 ps passes; 210 ps passes; 190 ps fails at 1; 200 ps passes.
+On the truth-table bench's clock the zero-offset table is right from 180 ps of CLK low (10 ps grid), and the truth-table rows were tried at 190 ps fails at 1; 200 ps passes. The walk of all 5 pattern pairs raises CLK high from its search and CLK low from 200 ps by the same steps:
+
+| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |
+|---|---|---|---|
+| 0.02 | 567.0 | 200 | 0 |
+| 0.05 | 575.2 | 230 | 3 |
+| 0.15 | 682.0 | 340 | 14 |
 
 | energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
 |---|---|---|---|
@@ -96,9 +108,15 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | B | !A&C | 34.4 | 21.9 | 53.1 | 140.6 |
 | C | !A&B | 34.4 | 21.9 | 53.1 | 140.6 |
 
-Shortest CLK high 280.3 ps, stated CLK low 160 ps. Leakage 779 to 1423 pW over 32 states.
+Leakage 779 to 1423 pW over 32 states.
 
-The zero-offset table is right from 150 ps (10 ps grid), and the truth-table rows were tried at 150 ps fails at 010, 011; 160 ps passes.
+On the truth-table bench's clock the zero-offset table is right from 150 ps of CLK low (10 ps grid), and the truth-table rows were tried at 150 ps fails at 010, 011; 160 ps passes. The walk of all 65 pattern pairs raises CLK high from its search and CLK low from 160 ps by the same steps:
+
+| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |
+|---|---|---|---|
+| 0.02 | 264.7 | 160 | 0 |
+| 0.05 | 310.9 | 180 | 2 |
+| 0.15 | 366.7 | 300 | 14 |
 
 | energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
 |---|---|---|---|
@@ -135,9 +153,15 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | B | !A&C | 34.4 | 18.8 | 81.2 | 225.0 |
 | C | !A&B | 34.4 | 18.8 | 81.2 | 225.0 |
 
-Shortest CLK high 444.9 ps, stated CLK low 230 ps. Leakage 3343 to 3668 pW over 32 states.
+Leakage 3343 to 3668 pW over 32 states.
 
-The zero-offset table is right from 220 ps (10 ps grid), and the truth-table rows were tried at 220 ps fails at 110; 230 ps passes.
+On the truth-table bench's clock the zero-offset table is right from 220 ps of CLK low (10 ps grid), and the truth-table rows were tried at 220 ps fails at 110; 230 ps passes. The walk of all 65 pattern pairs raises CLK high from its search and CLK low from 230 ps by the same steps:
+
+| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |
+|---|---|---|---|
+| 0.02 | 432.4 | 230 | 0 |
+| 0.05 | 483.6 | 250 | 2 |
+| 0.15 | 491.6 | 380 | 15 |
 
 | energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
 |---|---|---|---|
@@ -185,9 +209,15 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | C | A&B&K | 40.6 | 31.2 | 43.8 | 100.0 |
 | K | !A&B&C | 53.1 | 3.1 | 21.9 | 146.9 |
 
-Shortest CLK high 303.3 ps, stated CLK low 250 ps. Leakage 688 to 1515 pW over 64 states.
+Leakage 688 to 1515 pW over 64 states.
 
-The zero-offset table is right from 150 ps (10 ps grid), and the truth-table rows were tried at 240 ps fails at 1011; 250 ps passes.
+On the truth-table bench's clock the zero-offset table is right from 150 ps of CLK low (10 ps grid), and the truth-table rows were tried at 240 ps fails at 1011; 250 ps passes. The walk of all 257 pattern pairs raises CLK high from its search and CLK low from 250 ps by the same steps:
+
+| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |
+|---|---|---|---|
+| 0.02 | 318.9 | 250 | 0 |
+| 0.05 | 303.3 | 250 | 0 |
+| 0.15 | 401.6 | 310 | 6 |
 
 | energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
 |---|---|---|---|
@@ -233,9 +263,15 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | C | A&B&K | 37.5 | 31.2 | 65.6 | 162.5 |
 | K | !A&B&C | 56.2 | -3.1 | 31.2 | 234.4 |
 
-Shortest CLK high 544.5 ps, stated CLK low 370 ps. Leakage 3323 to 3688 pW over 64 states.
+Leakage 3323 to 3688 pW over 64 states.
 
-The zero-offset table is right from 220 ps (10 ps grid), and the truth-table rows were tried at 360 ps fails at 0111; 370 ps passes.
+On the truth-table bench's clock the zero-offset table is right from 220 ps of CLK low (10 ps grid), and the truth-table rows were tried at 360 ps fails at 0111; 370 ps passes. The walk of all 257 pattern pairs raises CLK high from its search and CLK low from 370 ps by the same steps:
+
+| CLK slew, ns | CLK high, ps | CLK low, ps | steps of 10 ps |
+|---|---|---|---|
+| 0.02 | 566.4 | 370 | 0 |
+| 0.05 | 544.5 | 370 | 0 |
+| 0.15 | 564.5 | 390 | 2 |
 
 | energy from VDD and VNW, 0.006 pF on Q and QN | mean, fJ | least, fJ | greatest, fJ |
 |---|---|---|---|

@@ -163,27 +163,25 @@ reference trial at 66.00 mV is still right. The third cycle's figure drops from 
 0.0660 0.0665 0.0670 0.0680 0.0690" gear05_10 reference`), so a margin found between two trials 3 mV apart is known only to that
 bracket. Ten schematic trials in place of 8 gave 65.77 mV, still short.
 
-With TLDFF the set has 24 points (1 and 0 for TLDFF). In `tclsh tests/all.tcl truth-9.*` on 2026-12-21, 135 s and
-11.6 core-minutes on eight cores, TLMAJ3 and TLSUM read as before and TLDFF agreed within 0.51% at seven of its
-eight points. Its schematic 1 at typ_1p20V_25C reads 308.80 mV on the bench's settings and 315.54 mV on the
-reference's (-2.14%), a listed miss of truth-9.5, and its schematic 0 at slow_1p08V_125C is still right 1% above the
-bench's 795.77 mV, a second miss of truth-9.6. Both are the same kind of point as TLSUM's. A sweep of each on both
-settings (`tclsh studies/settle.tcl sweep typ_1p20V_25C TLDFF schematic 1 "0.300 0.305 0.308 0.310 0.312 0.315
-0.318 0.320" gear05_10 reference`, and the same for slow_1p08V_125C and 0 from 790 to 820 mV) gives the same
-figures within 1.1 mV at nearly every offset, but the third cycle's figure crosses zero and turns back (negative at
-310 mV and positive at 318 mV at typ, negative at 800 mV and positive at 804 to 812 mV at slow), so searches with
-different trials end on different crossings. The extracted margins, which set margin_T and margin_Tm1, agreed
-within 0.01%, and the schematic one moves TLDFF's margin_ratio at typ_1p20V_25C from 0.910 to 0.890 at most.
+With TLDFF the set has 24 points (1 and 0 for TLDFF). In `tclsh tests/all.tcl` on 2026-12-21, at the CLK lows
+that the pulse-width tables give at the bench's slew (150 and 210 ps for TLDFF, 167 and 237 ps for TLMAJ3), truth-9.5
+agreed within 1% at all 24 points. truth-9.6 misses at five: TLSUM's schematic 0111 at slow_1p08V_125C as above,
+TLDFF's extracted 0 at typ_1p20V_25C and extracted 1 at slow_1p08V_125C, which are still right 1% past the bench's
+margins, and TLMAJ3's extracted 011 and 001 at slow_1p08V_125C, which are already wrong 1% under them (133.89 and
+298.00 mV against the bench's 135.24 and 301.01 mV). The extracted searches take 5 trials from a bracket of half to
+one and a half times the schematic margin, so at these CLK lows they land within about 2% and not 1%. The rows hold
+with room at every one of these points. More extracted trials would close it, and the cost is the bench's.
 
 ## Clocks
 
 | corner | CLK high | CLK low, library gate | CLK low, gate given by its spec | sense sample after each deciding edge | ramp | step and ceiling | load on Q and QN |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 500 ps | its stated minimum, 140, 160 and 250 ps for TLDFF, TLMAJ3 and TLSUM | 300 ps | 250 ps | 50 ps | 10 ps | 5 fF |
-| slow_1p08V_125C | 800 ps | its stated minimum, 200, 230 and 370 ps for TLDFF, TLMAJ3 and TLSUM | 450 ps | 400 ps | 50 ps | 10 ps | 5 fF |
+| typ_1p20V_25C | 500 ps | its stated minimum, 150, 167 and 250 ps for TLDFF, TLMAJ3 and TLSUM | 300 ps | 250 ps | 50 ps | 10 ps | 5 fF |
+| slow_1p08V_125C | 800 ps | its stated minimum, 210, 237 and 370 ps for TLDFF, TLMAJ3 and TLSUM | 450 ps | 400 ps | 50 ps | 10 ps | 5 fF |
 
-A library gate runs every trial and its table at its own stated minimum CLK low, the fall_constraint of the
-min_pulse_width arc on CLK in the corner's Liberty file in build/lib (doc/characterisation.md, Pulse widths). The
+A library gate runs every trial and its table at its own stated minimum CLK low, the fall_constraint table of the
+min_pulse_width arc on CLK in the corner's Liberty file in build/lib, read at the bench's 30 ps slew (its 50 ps
+ramp from 20 to 80%) as OpenSTA would read it (doc/characterisation.md, Pulse widths). The
 bench prints it as clk_low_ps and, as clk_low_spare_ps, what is left of the corner parameter clk_low_ps of
 signoff/corners.toml, which signoff hands to the bench as SIGNOFF_CLK_LOW_PS. That parameter is the library's
 promise that every threshold gate works with CLK low at least that long, and the row NAME_clk_low holds each gate's
@@ -233,15 +231,19 @@ cycle's turn-over read from its own figures. The stated CLK lows are unchanged (
 
 | gate | corner | errors | margin_T_mV | margin_Tm1_mV | margin_ratio | clk_low_ps | core_s |
 |---|---|---|---|---|---|---|---|
-| TLMAJ3 | typ_1p20V_25C | 0 | 168.24 | 402.15 | 1.1401 | 160 | 93.2 |
-| TLMAJ3 | slow_1p08V_125C | 0 | 117.67 | 270.45 | 1.1098 | 230 | 92.5 |
-| TLSUM | typ_1p20V_25C | 0 | 86.16 | 72.24 | 0.8468 | 250 | 155.1 |
-| TLSUM | slow_1p08V_125C | 0 | 58.62 | 54.06 | 0.8274 | 370 | 159.5 |
-| TLDFF | typ_1p20V_25C | 0 | 280.95 | 847.97 | 0.9098 | 140 | 36.0 |
-| TLDFF | slow_1p08V_125C | 0 | 230.37 | 780.74 | 0.8984 | 200 | 37.6 |
+| TLMAJ3 | typ_1p20V_25C | 0 | 168.92 | 393.95 | 1.1411 | 167 | 102.2 |
+| TLMAJ3 | slow_1p08V_125C | 0 | 135.24 | 301.01 | 1.3021 | 237 | 99.1 |
+| TLSUM | typ_1p20V_25C | 0 | 86.16 | 72.24 | 0.8468 | 250 | 154.6 |
+| TLSUM | slow_1p08V_125C | 0 | 58.62 | 54.06 | 0.8274 | 370 | 152.2 |
+| TLDFF | typ_1p20V_25C | 0 | 310.39 | 872.35 | 1.0067 | 150 | 36.0 |
+| TLDFF | slow_1p08V_125C | 0 | 246.14 | 805.25 | 0.9962 | 210 | 37.8 |
 
-The TLDFF rows are from `signoff run signoff/ubatl.toml --only drc,lvs,lef,pex,original,abutment,logic,liberty,arcs,spec,rebuilt
--j 6` on 2026-12-21, at its stated CLK lows of 140 and 200 ps, and the other gates' rows read the same in that run.
+These rows are from `signoff run -j 8 signoff/ubatl.toml --only logic,liberty,arcs,spec,rebuilt` on 2026-12-21, at
+the CLK lows that the pulse-width tables give at the bench's 30 ps slew. TLMAJ3's and TLDFF's are longer than the
+margin search's 160, 230, 140 and 200 ps, because their tables rise with slew, and their margins rose with them
+(TLMAJ3's margin_T at slow_1p08V_125C from 117.67 mV at 230 ps). The margins per pattern above are from the run
+at the earlier CLK lows.
+
 TLDFF has one weight class on each side of T, so it runs 2 x 8 + 2 x 5 + 1 = 27 transients.
 
 Every row is met at both corners. Against the run on ngspice's own tolerances (the previous results), TLMAJ3's
@@ -305,8 +307,8 @@ shows the trial wrong in the second cycle. Both gates give errors in the table.
 | truth-5.1 to 5.4 | the search itself | a stand-in gate of behavioural sources, tanh of the input sum, with a known turn-over | found within 1 mV past VDD/2 and just inside VDD; 2 mV past VDD reports the edge; a turn-over below half the seed and above 1.5 times it is found |
 | truth-6.1 | margin at T - 1 | schematic TLMAJ3 with its threshold bank one finger short (R1) | under 10 mV |
 | truth-6.2 | errors | schematic TLSUM with K and A swapped at the instance | errors above 0, and 0 unswapped |
-| truth-9.5 | margins at T and T - 1 of every library gate, both corners and netlists | the bench's own searches on the reference settings | within 0.51% at 23 of 24 points; a listed miss at TLDFF's schematic 1 at typ_1p20V_25C, -2.14% (Simulator settings) |
-| truth-9.6 | the same margins | one reference trial 1% below and one 1% above each | right below and wrong above at 22 of 24; listed misses at TLSUM's schematic 0111 and TLDFF's schematic 0 at slow_1p08V_125C (Simulator settings) |
+| truth-9.5 | margins at T and T - 1 of every library gate, both corners and netlists | the bench's own searches on the reference settings | within 1% at all 24 points (Simulator settings) |
+| truth-9.6 | the same margins | one reference trial 1% below and one 1% above each | right below and wrong above at 19 of 24; a listed miss at TLSUM's schematic 0111, TLDFF's extracted 0 and 1 and TLMAJ3's extracted 011 and 001 (Simulator settings) |
 
 Vth 0.40 V is the maximum-transconductance extrapolation of a 0.3/0.26 um sg13_lv_nmos at 50 mV drain voltage, tt,
 25 C. With the first sizing the schematic margin was 167.5 mV, 1.57 times the square-law estimate, and truth-7.1
