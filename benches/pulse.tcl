@@ -223,28 +223,37 @@ proc pulse::run {name} {
     set runs {}
     set core 0.0
     set transients 0
+
+    # the ramps side by side with the buffer's probe, a short run that finds
+    # the pin's slew and how the buffer moves the widths
+    set jobs {}
+    set plan {}
     foreach slew [dict get $stated slews] index [lsearch -all [dict get $stated slews] *] {
         lassign [targets $widths $slew] high low
-        set deck [deck $gate $corner $header $netlist $walk $high $low $slew $load $read]
-        lassign [ngspice::run $folder ramp$index $deck] text seconds
-        set core [expr {$core + $seconds}]
-        incr transients
-        set records [ngspice::records $text ramp$index [expected_records $count]]
-        lappend runs [list "ramp" $slew $load $high $low {*}[least_widths $records $count] \
-            [wrong $gate $walk $records $vdd]]
+        lappend jobs [list ramp$index [deck $gate $corner $header $netlist $walk $high $low $slew $load $read]]
+        lappend plan [list $index $slew $high $low]
     }
-
-    # through the buffer: a short run finds the pin's slew and how the
-    # buffer moves the widths, then the walk runs at the widths stated for
-    # that slew. The pin's widths move a few ps with the gate's state, so
-    # each must stay at or over the stated width.
     set probe {}
     for {set index 0} {$index < $probe_cycles} {incr index} {
         lappend probe [truth::extreme $gate [expr {$index % 2}]]
     }
     lassign [targets $widths [lindex [dict get $stated slews] 0]] high low
-    set deck [deck $gate $corner $header $netlist $probe $high $low "" $buffer_load $read $buffer]
-    lassign [ngspice::run $folder probe $deck] text seconds
+    lappend jobs [list probe [deck $gate $corner $header $netlist $probe $high $low "" $buffer_load $read $buffer]]
+    set results [ngspice::pool $jobs $folder [llength $jobs]]
+    foreach entry $plan {
+        lassign $entry index slew ramp_high ramp_low
+        lassign [dict get $results ramp$index] text seconds
+        set core [expr {$core + $seconds}]
+        incr transients
+        set records [ngspice::records $text ramp$index [expected_records $count]]
+        lappend runs [list "ramp" $slew $load $ramp_high $ramp_low {*}[least_widths $records $count] \
+            [wrong $gate $walk $records $vdd]]
+    }
+
+    # then the walk through the buffer at the widths stated for the pin's
+    # slew. The pin's widths move a few ps with the gate's state, so each
+    # must stay at or over the stated width.
+    lassign [dict get $results probe] text seconds
     set core [expr {$core + $seconds}]
     incr transients
     set records [ngspice::records $text probe [expected_records [llength $probe] $buffer]]
