@@ -45,10 +45,16 @@ proc joint::move {gate states} {
     return [list $inputs $side]
 }
 
-# A single-input constraint of the Liberty cell, ps: type setup_rising or
-# hold_rising, edge rise or fall
-proc joint::single {cell input type edge} {
-    return [expr {1000.0 * [liberty::constraint $cell $input $type ${edge}_constraint]}]
+# A single-input constraint of the Liberty cell under a side state such as
+# x111, ps: type setup_rising or hold_rising, edge rise or fall
+proc joint::single {gate cell input state type edge} {
+    set when [gates::side_when $gate $state]
+    foreach {condition value} [liberty::constraints $cell $input $type ${edge}_constraint] {
+        if {$condition eq $when} {
+            return [expr {1000.0 * $value}]
+        }
+    }
+    fail "no $type ${edge}_constraint of $input under '$when'"
 }
 
 # Excess of each joint search over the greatest single value of its
@@ -78,6 +84,7 @@ proc joint::run {name} {
     }
     set gate [gates::gate $name]
     lassign [move $gate [sides::read]] inputs side
+    lassign [dict get [sides::read] joint $name] - - second
     set cell [liberty::cell [liberty::read [file join $root build lib ubatl_$corner.lib]] $name]
 
     set joints [dict create]
@@ -87,8 +94,11 @@ proc joint::run {name} {
     foreach kind {setup hold} {
         foreach edge {rise fall} {
             set key ${kind}_$edge
+            # each input alone, with the other at its moved value
             foreach input $inputs {
-                dict lappend singles [list $kind $edge] [single $cell $input ${kind}_rising $edge]
+                set position [lsearch [gates::inputs $gate] $input]
+                set state [string replace $second $position $position x]
+                dict lappend singles [list $kind $edge] [single $gate $cell $input $state ${kind}_rising $edge]
             }
 
             # first within 50 ps past the greater single value, then over the whole bracket

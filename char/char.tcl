@@ -243,7 +243,6 @@ proc char::decap_cell {cell corner results} {
 # Threshold gates. Jobs are {name deck records transients}.
 
 proc char::threshold_first {cell corner} {
-    variable side_states
     set gate [gates::gate $cell]
     set netlist [netlist $cell]
     set prefix $cell.$corner
@@ -255,43 +254,30 @@ proc char::threshold_first {cell corner} {
             [gates::capacitance_records $gate] 1] \
         [list $prefix.low [gates::low_deck $gate $corner $netlist low] [gates::low_records low] \
             [expr {1 + $gates::low_steps}]]]
-    if {![dict exists $side_states $cell]} {
-        fail "no side states for $cell in char/sides.txt: run tclsh char/sides.tcl $cell"
-    }
     foreach input [gates::inputs $gate] {
-        if {![dict exists $side_states $cell $input]} {
-            fail "no side state for $cell $input in char/sides.txt"
-        }
-        set side [side_values $gate $input [dict get $side_states $cell $input]]
-        foreach kind {setup hold} {
-            foreach edge {rise fall} {
-                set key ${input}_${kind}_$edge
-                set full [list [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge] \
-                    [expr {2 + $gates::steps}]]
-                set seed [committed $cell $corner [list $input ${kind}_rising ${edge}_constraint]]
-                if {$seed eq ""} {
-                    lappend jobs [list $prefix.$key [lindex $full 0] [gates::search_records $key] [lindex $full 1]]
-                    continue
+        foreach entry [sides::deciding $gate $input] {
+            set state [lindex $entry 0]
+            set side [gates::side_values $gate $input $state]
+            set when [gates::side_when $gate $state]
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    set key ${input}_${state}_${kind}_$edge
+                    set full [list [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge] \
+                        [expr {2 + $gates::steps}]]
+                    set seed [committed $cell $corner [list $input ${kind}_rising ${edge}_constraint $when]]
+                    if {$seed eq ""} {
+                        lappend jobs [list $prefix.$key [lindex $full 0] [gates::search_records $key] [lindex $full 1]]
+                        continue
+                    }
+                    set bracket [gates::seed_bracket $kind $seed]
+                    lappend jobs [list $prefix.$key \
+                        [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge "" $bracket] \
+                        [gates::search_records $key] [expr {3 + [lindex $bracket 2]}] [list $key {*}$full]]
                 }
-                set bracket [gates::seed_bracket $kind $seed]
-                lappend jobs [list $prefix.$key \
-                    [gates::constraint_deck $gate $corner $netlist $key [list $input] $side $kind $edge "" $bracket] \
-                    [gates::search_records $key] [expr {3 + [lindex $bracket 2]}] [list $key {*}$full]]
             }
         }
     }
     return $jobs
-}
-
-# The other inputs' values of a side state such as x10
-proc char::side_values {gate input side} {
-    set values [dict create]
-    foreach other [gates::inputs $gate] bit [split $side ""] {
-        if {$other ne $input} {
-            dict set values $other $bit
-        }
-    }
-    return $values
 }
 
 proc char::threshold_second {cell corner results} {
@@ -301,19 +287,19 @@ proc char::threshold_second {cell corner results} {
     set prefix $cell.$corner
     set sweep [gates::sweep_results $gate [dict get $results $prefix.sweep]]
     set slow [gates::arc_patterns $gate $sweep slowest]
-    set fast [gates::arc_patterns $gate $sweep fastest]
     set figures($cell,$corner,sweep) $sweep
     set figures($cell,$corner,energies) [gates::sweep_energies $gate [dict get $results $prefix.sweep]]
     set figures($cell,$corner,slow_patterns) $slow
-    set figures($cell,$corner,fast_patterns) $fast
     set jobs {}
-    foreach which {slow fast} patterns [list $slow $fast] hold {1 0} {
-        set plan [gates::grid_plan $gate $patterns $hold]
-        set figures($cell,$corner,$which) $plan
-        foreach slew $gates::clk_slews index [lsearch -all $gates::clk_slews *] {
-            lappend jobs [list $prefix.$which$index [gates::grid_deck $gate $corner $netlist $slew $plan] \
-                [gates::grid_records $plan] [llength $gates::loads]]
-        }
+    set plan [gates::grid_plan $gate $slow 1]
+    set figures($cell,$corner,slow) $plan
+    set every [gates::every_plan $gate]
+    set figures($cell,$corner,every) $every
+    foreach slew $gates::clk_slews index [lsearch -all $gates::clk_slews *] {
+        lappend jobs [list $prefix.slow$index [gates::grid_deck $gate $corner $netlist $slew $plan] \
+            [gates::grid_records $plan] [llength $gates::loads]] \
+            [list $prefix.every$index [gates::every_deck $gate $corner $netlist $slew $every] \
+            [gates::every_records $every] [llength $gates::loads]]
     }
     set base [committed_low $cell $corner]
     foreach slew [gates::pulse_slews] index [lsearch -all [gates::pulse_slews] *] {
@@ -581,8 +567,8 @@ proc char::committed_tree {corner {folder ""}} {
     return $committed_files($path)
 }
 
-# A constraint of the committed Liberty file, {pin type kind}, in ps, or ""
-# for a cell or corner it does not hold
+# A constraint of the committed Liberty file, {pin type kind when}, in ps,
+# or "" for a cell, corner or when it does not hold
 proc char::committed {cell corner constraint {folder ""}} {
     set tree [committed_tree $corner $folder]
     if {$tree eq ""} {
@@ -592,17 +578,24 @@ proc char::committed {cell corner constraint {folder ""}} {
     if {[llength $cells] == 0} {
         return ""
     }
-    return [expr {1000.0 * [liberty::constraint [lindex $cells 0] {*}$constraint]}]
+    lassign $constraint pin type kind when
+    foreach {condition value} [liberty::constraints [lindex $cells 0] $pin $type $kind] {
+        if {$condition eq $when} {
+            return [expr {1000.0 * $value}]
+        }
+    }
+    return ""
 }
 
-# Table rows, one for each CLK slew, of a grid record, scaled
-proc char::gate_table {results prefix which name scale} {
+# Table rows, one for each CLK slew, of a grid record, scaled; a record's
+# key is the load's index after key
+proc char::gate_table {results prefix which name scale {key ""}} {
     set rows {}
     foreach index [lsearch -all $gates::clk_slews *] {
         set records [dict get $results $prefix.$which$index]
         set row {}
         foreach load [lsearch -all $gates::loads *] {
-            set value [dict get $records [list $name $load]]
+            set value [dict get $records [list $name $key$load]]
             if {$value <= 0} {
                 fail "$prefix.$which$index: $name is $value at load $load"
             }
@@ -621,16 +614,21 @@ proc char::threshold_cell {cell corner results} {
     set leakage [gates::leakage_results $gate $corner [dict get $results $prefix.leakage]]
     dict set values leakage $leakage
     dict set values capacitance [gates::capacitance_results $gate $corner [dict get $results $prefix.capacitance]]
-    foreach which {slow fast} {
-        set tables [dict create]
-        foreach measure [lindex $figures($cell,$corner,$which) 1] {
-            set name [lindex $measure 3]
-            dict set tables $name [list [gate_table $results $prefix $which ${name}_d 1e9] \
-                [gate_table $results $prefix $which ${name}_s 1e9]]
-        }
-        dict set values $which $tables
+    set tables [dict create]
+    foreach measure [lindex $figures($cell,$corner,slow) 1] {
+        set name [lindex $measure 3]
+        dict set tables $name [list [gate_table $results $prefix slow ${name}_d 1e9] \
+            [gate_table $results $prefix slow ${name}_s 1e9]]
     }
-    dict set values fast_patterns $figures($cell,$corner,fast_patterns)
+    dict set values slow $tables
+    set every [dict create]
+    foreach measure [lindex $figures($cell,$corner,every) 1] {
+        set pattern [lindex $measure 1]
+        foreach vector {q_d q_s qn_d qn_s} {
+            dict set every $pattern $vector [gate_table $results $prefix every $vector 1e9 ${pattern}_]
+        }
+    }
+    dict set values fast [gates::fast_arcs $gate $every]
 
     # internal energy of the cycles in which Q rises and falls, less the
     # load's C VDD^2 that each charges and the mean leakage
@@ -654,15 +652,19 @@ proc char::threshold_cell {cell corner results} {
 
     set constraints [dict create]
     foreach input [gates::inputs $gate] {
-        set entry [list [dict get $::char::side_states $cell $input]]
-        foreach kind {setup hold} {
-            foreach edge {rise fall} {
-                set key ${input}_${kind}_$edge
-                lassign [gates::search_result [dict get $results $prefix.$key] $key "$prefix $key"] works
-                lappend entry [gates::constraint_value $kind $works]
+        set entries {}
+        foreach state [lmap entry [sides::deciding $gate $input] {lindex $entry 0}] {
+            set entry [list $state]
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    set key ${input}_${state}_${kind}_$edge
+                    lassign [gates::search_result [dict get $results $prefix.$key] $key "$prefix $key"] works
+                    lappend entry [gates::constraint_value $kind $works]
+                }
             }
+            lappend entries $entry
         }
-        dict set constraints $input $entry
+        dict set constraints $input $entries
     }
     dict set values constraints $constraints
     dict set values pulse $figures($cell,$corner,pulse)
@@ -724,21 +726,24 @@ proc char::report {cells specs} {
                     [truth::sum $gate $pattern] [expr {[gates::expected $gate $pattern] ? "rise" : "fall"}] \
                     $q_d $q_s $qn_d $qn_s]
             }
-            lappend lines "" "| arc | slowest pattern | ps | fastest pattern | ps |" "|---|---|---|---|---|"
+            set points [expr {[llength $gates::clk_slews] * [llength $gates::loads]}]
+            lappend lines "" "| arc | slowest pattern | ps | fastest patterns, grid points of $points |" "|---|---|---|---|"
             foreach arc {q_rise q_fall qn_rise qn_fall} {
                 lassign [dict get $figures($cell,$corner,slow_patterns) $arc] slow_pattern slow_delay
-                lassign [dict get $figures($cell,$corner,fast_patterns) $arc] fast_pattern fast_delay
-                lappend lines [format "| %s | %s | %.1f | %s | %.1f |" [string map {_ " "} [string toupper $arc 0 1]] \
-                    $slow_pattern $slow_delay $fast_pattern $fast_delay]
+                set fastest [lmap entry [dict get $values fast $arc] {format "%s (%d)" {*}[lrange $entry 0 1]}]
+                lappend lines [format "| %s | %s | %.1f | %s |" [string map {_ " "} [string toupper $arc 0 1]] \
+                    $slow_pattern $slow_delay [join $fastest ", "]]
             }
             lappend lines "" "| input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |" \
                 "|---|---|---|---|---|---|"
-            dict for {input entry} [dict get $values constraints] {
-                lassign $entry side setup_rise setup_fall hold_rise hold_fall
-                set when [gates::side_when $gate $side]
-                lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f |" $input \
-                    [expr {$when eq "" ? "none" : $when}] {*}[lmap value [list $setup_rise $setup_fall $hold_rise $hold_fall] {
-                        expr {abs($value) < 0.05 ? 0.0 : $value}}]]
+            dict for {input entries} [dict get $values constraints] {
+                foreach entry $entries {
+                    lassign $entry side setup_rise setup_fall hold_rise hold_fall
+                    set when [gates::side_when $gate $side]
+                    lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f |" $input \
+                        [expr {$when eq "" ? "none" : $when}] {*}[lmap value [list $setup_rise $setup_fall $hold_rise $hold_fall] {
+                            expr {abs($value) < 0.05 ? 0.0 : $value}}]]
+                }
             }
             set leakage [lmap {key entry} [dict get $values leakage] {lindex $entry 1}]
             lappend lines "" [format "Leakage %.0f to %.0f pW over %d states." \
@@ -823,7 +828,6 @@ proc char::run {names} {
     variable root
     variable library
     variable kinds
-    variable side_states
     set specs [specs]
     if {[llength $names] == 0} {
         set names [dict keys $specs]
@@ -848,7 +852,6 @@ proc char::run {names} {
         fail "no cell to characterise"
     }
     extract $cells
-    set side_states [sides::read]
 
     # first the decks that need nothing measured, then the grids and the
     # CLK high search, which follow the pattern sweep

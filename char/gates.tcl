@@ -600,6 +600,140 @@ proc gates::grid_records {plan} {
     return $expected
 }
 
+# Every pattern in one train, Q toggling each cycle: {cycles measures},
+# measures {cycle pattern}. After a first cycle that clears the gate,
+# patterns that set it take turns with patterns that clear it; the
+# shorter list goes on with its strongest pattern, not measured.
+proc gates::every_plan {gate} {
+    set sets {}
+    set clears {}
+    foreach pattern [truth::patterns $gate] {
+        if {[expected $gate $pattern]} {
+            lappend sets $pattern
+        } else {
+            lappend clears $pattern
+        }
+    }
+    if {[llength $sets] == 0 || [llength $clears] == 0} {
+        fail "[dict get $gate name]: no pattern sets it or none clears it"
+    }
+    set cycles [list [truth::extreme $gate 0]]
+    set measures {}
+    for {set index 0} {$index < max([llength $sets], [llength $clears])} {incr index} {
+        foreach list [list $sets $clears] value {1 0} {
+            if {$index < [llength $list]} {
+                lappend measures [list [llength $cycles] [lindex $list $index]]
+                lappend cycles [lindex $list $index]
+            } else {
+                lappend cycles [truth::extreme $gate $value]
+            }
+        }
+    }
+    return [list $cycles $measures]
+}
+
+# One CLK slew of the train of every pattern, every load: each pattern's
+# Q and QN delay and slew, as q_d, q_s, qn_d and qn_s of PATTERN_LOAD
+proc gates::every_deck {gate corner netlist slew plan} {
+    variable loads
+    variable data_slew
+    lassign $plan cycles measures
+    set timing [timing $corner]
+    set edges [edges $corner [expr {[llength $cycles] + 1}]]
+    set stop [lindex $edges end]
+    set edges [lrange $edges 0 end-1]
+    lassign [input_sources $gate $edges [dict get $timing low] $data_slew] params sources
+    set lines [head $gate $corner "every pattern, CLK slew $slew ns" $netlist [lindex $loads 0]p]
+    lappend lines ".param $params" [clock_source $edges [dict get $timing high] $slew] {*}$sources .control
+    foreach pattern $cycles cycle [lsearch -all $cycles *] {
+        lappend lines {*}[bits $gate $pattern $cycle]
+    }
+    foreach load $loads index [lsearch -all $loads *] {
+        lappend lines "alterparam load = ${load}p" reset [tran $stop]
+        foreach measure $measures {
+            lassign $measure cycle pattern
+            lassign [expr {[expected $gate $pattern] ? {rise fall} : {fall rise}}] q qn
+            lappend lines {*}[edge_lines q q $q [lindex $edges $cycle] $slew $corner] \
+                {*}[edge_lines qn qn $qn [lindex $edges $cycle] $slew $corner]
+            foreach vector {q_d q_s qn_d qn_s} {
+                lappend lines [echo $vector ${pattern}_$index $vector]
+            }
+        }
+        lappend lines "destroy all"
+    }
+    lappend lines .endc .end ""
+    return [join $lines "\n"]
+}
+
+proc gates::every_records {plan} {
+    variable loads
+    set expected {}
+    foreach index [lsearch -all $loads *] {
+        foreach measure [lindex $plan 1] {
+            foreach vector {q_d q_s qn_d qn_s} {
+                lappend expected [list $vector [lindex $measure 1]_$index]
+            }
+        }
+    }
+    return $expected
+}
+
+# The fastest arcs: for each output edge, every pattern that is the
+# fastest at some point of the grid, with its tables. every: dict of
+# pattern to dict of q_d q_s qn_d qn_s to rows over CLK slew by load.
+# Ties go to the first pattern. Returns dict of q_rise q_fall qn_rise
+# qn_fall to a list of {pattern points delays slews}.
+proc gates::fast_arcs {gate every} {
+    set result [dict create]
+    foreach output {q qn} {
+        foreach edge {rise fall} {
+            set sets [expr {($output eq "q") == ($edge eq "rise")}]
+            set candidates {}
+            foreach pattern [truth::patterns $gate] {
+                if {[expected $gate $pattern] == $sets} {
+                    if {![dict exists $every $pattern]} {
+                        fail "[dict get $gate name]: no tables of pattern $pattern"
+                    }
+                    lappend candidates $pattern
+                }
+            }
+            set points [dict create]
+            set shape [lmap row [dict get $every [lindex $candidates 0] ${output}_d] {llength $row}]
+            foreach pattern $candidates {
+                if {[lmap row [dict get $every $pattern ${output}_d] {llength $row}] ne $shape
+                        || [llength [lsort -unique $shape]] != 1} {
+                    fail "[dict get $gate name]: pattern $pattern's $output delays are not a full grid"
+                }
+            }
+            for {set row 0} {$row < [llength $shape]} {incr row} {
+                for {set column 0} {$column < [lindex $shape $row]} {incr column} {
+                    set best ""
+                    foreach pattern $candidates {
+                        set delay [lindex [dict get $every $pattern ${output}_d] $row $column]
+                        if {![string is double -strict $delay]} {
+                            fail "[dict get $gate name]: pattern $pattern's $output delay at grid point $row $column is '$delay'"
+                        }
+                        if {$best eq "" || $delay < $best_delay} {
+                            set best $pattern
+                            set best_delay $delay
+                        }
+                    }
+                    dict incr points $best
+                }
+            }
+            set arcs {}
+            foreach pattern $candidates {
+                if {[dict exists $points $pattern]} {
+                    lappend arcs [list $pattern [dict get $points $pattern] \
+                        [dict get $every $pattern ${output}_d] [dict get $every $pattern ${output}_s]]
+                }
+            }
+            dict set result ${output}_$edge $arcs
+        }
+    }
+    return $result
+}
+
 # Leakage: every state of CLK, the inputs and Q, each its own instance in
 # one operating point, held by nodesets. Q differs from the inputs' value
 # where they changed after the capture.
@@ -868,10 +1002,17 @@ proc gates::pattern_of {gate values} {
     return $pattern
 }
 
-# Setup or hold of inputs that move together on one data edge, side the
-# values of the others. x is the data's 50% time less CLK's, ps. Returns
-# {deck safe unsafe}.
+# Setup or hold search of inputs that move together on one data edge,
+# side the values of the others. x is the data's 50% time less CLK's, ps.
 proc gates::constraint_deck {gate corner netlist key moving side kind edge {header ""} {seed {}}} {
+    lassign [constraint_parts $gate $corner $netlist $moving $side $kind $edge $header] lines trial safe unsafe
+    lappend lines .control {*}[search_lines $key $trial 2 $safe $unsafe $seed] .endc .end ""
+    return [join $lines "\n"]
+}
+
+# A constraint deck's parts: {lines trial safe unsafe}, the deck up to its
+# control, one trial at x, and the whole bracket's ends
+proc gates::constraint_parts {gate corner netlist moving side kind edge {header ""}} {
     variable clk_slews
     variable loads
     variable middle
@@ -926,8 +1067,7 @@ proc gates::constraint_deck {gate corner netlist key moving side kind edge {head
     set trial [list "let xs = x * 1e-12" "alterparam tx = \$&xs" reset [tran [expr {$end + 0.05}]] "let ok = 1"]
     lappend trial {*}[check_lines 1 q $q $edge_time $clock $end $corner] \
         {*}[check_lines 2 qn $qn $edge_time $clock $end $corner] "destroy all"
-    lappend lines .control {*}[search_lines $key $trial 2 $safe $unsafe $seed] .endc .end ""
-    return [join $lines "\n"]
+    return [list $lines $trial $safe $unsafe]
 }
 
 # The constraint in ps from a search's working x
@@ -1440,11 +1580,12 @@ proc gates::arc {when tables} {
 }
 
 # The cell. figures: area, leakage {key {when pW}}, capacitance {pin {rise
-# fall}} pF, slow and fast {arc {delay slew}} with arcs q_rise ... and
-# tables in ns, fast_patterns {arc {pattern ps}}, energy {rise fall} pJ,
-# clock_energy {rise fall} rows over CLK slew in pJ, constraints {input
-# {side setup_rise setup_fall hold_rise hold_fall}} ps, pulse {slews highs
-# lows}, slews ns and widths ps
+# fall}} pF, slow {arc {delay slew}} with arcs q_rise ... and tables in ns,
+# fast {arc {{pattern points delay slew} ...}} from gates::fast_arcs,
+# energy {rise fall} pJ, clock_energy {rise fall} rows over CLK slew in
+# pJ, constraints {input {{side setup_rise setup_fall hold_rise
+# hold_fall} ...}} ps, one entry for each side state in which the input
+# decides, pulse {slews highs lows}, slews ns and widths ps
 proc gates::liberty_cell {gate figures} {
     variable clk_slews
     variable loads
@@ -1473,19 +1614,21 @@ proc gates::liberty_cell {gate figures} {
 
     foreach input [inputs $gate] {
         lassign [dict get $capacitance $input] rise fall
-        lassign [dict get $figures constraints $input] side setup_rise setup_fall hold_rise hold_fall
-        # a one-input gate has no other input, so no condition
-        set when [side_when $gate $side]
-        set condition {}
-        if {$when ne ""} {
-            set condition [list "when : \"$when\";" "sdf_cond : \"$when\";"]
-        }
         set groups {}
-        foreach type {setup_rising hold_rising} values [list [list $setup_rise $setup_fall] [list $hold_rise $hold_fall]] {
-            lappend groups {*}[liberty::group 0 "timing ()" [concat [list "related_pin : \"CLK\";" \
-                "timing_type : $type;"] $condition \
-                [constraint rise_constraint [expr {[lindex $values 0] / 1000.0}]] \
-                [constraint fall_constraint [expr {[lindex $values 1] / 1000.0}]]]]
+        foreach entry [dict get $figures constraints $input] {
+            lassign $entry side setup_rise setup_fall hold_rise hold_fall
+            # a one-input gate has no other input, so no condition
+            set when [side_when $gate $side]
+            set condition {}
+            if {$when ne ""} {
+                set condition [list "when : \"$when\";" "sdf_cond : \"$when\";"]
+            }
+            foreach type {setup_rising hold_rising} values [list [list $setup_rise $setup_fall] [list $hold_rise $hold_fall]] {
+                lappend groups {*}[liberty::group 0 "timing ()" [concat [list "related_pin : \"CLK\";" \
+                    "timing_type : $type;"] $condition \
+                    [constraint rise_constraint [expr {[lindex $values 0] / 1000.0}]] \
+                    [constraint fall_constraint [expr {[lindex $values 1] / 1000.0}]]]]
+            }
         }
         lappend body {*}[liberty::group 0 "pin ($input)" [concat [list "direction : input;" \
             "related_power_pin : VDD;" "related_ground_pin : VSS;" \
@@ -1493,7 +1636,6 @@ proc gates::liberty_cell {gate figures} {
             "rise_capacitance : [liberty::number $rise];" "fall_capacitance : [liberty::number $fall];"] $groups]]
     }
 
-    set fast [dict get $figures fast_patterns]
     foreach output {Q QN} function {IQ IQN} {
         set key [string tolower $output]
         set slow [dict get $figures slow]
@@ -1503,9 +1645,11 @@ proc gates::liberty_cell {gate figures} {
             [list cell_fall [lindex [dict get $slow ${key}_fall] 0]] \
             [list fall_transition [lindex [dict get $slow ${key}_fall] 1]]]]
         foreach edge {rise fall} {
-            set tables [dict get $figures fast ${key}_$edge]
-            lappend groups {*}[arc [minterm $gate [lindex [dict get $fast ${key}_$edge] 0]] [list \
-                [list cell_$edge [lindex $tables 0]] [list ${edge}_transition [lindex $tables 1]]]]
+            foreach entry [dict get $figures fast ${key}_$edge] {
+                lassign $entry pattern points delays slews
+                lappend groups {*}[arc [minterm $gate $pattern] [list \
+                    [list cell_$edge $delays] [list ${edge}_transition $slews]]]
+            }
         }
         if {$output eq "Q"} {
             lassign [dict get $figures energy] rise fall
@@ -1534,6 +1678,17 @@ proc gates::clock_power {gate energy} {
 proc gates::hold_when {gate} {
     set next [next_state $gate]
     return "(Q&($next))|(!Q&!($next))"
+}
+
+# The other inputs' values of a side state such as x10
+proc gates::side_values {gate input side} {
+    set values [dict create]
+    foreach other [inputs $gate] bit [split $side ""] {
+        if {$other ne $input} {
+            dict set values $other $bit
+        }
+    }
+    return $values
 }
 
 # Liberty condition of a side state: the other inputs' values

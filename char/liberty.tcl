@@ -253,28 +253,44 @@ proc liberty::cell {tree name} {
     return [lindex $found 0]
 }
 
-# The one value of a constraint of a pin, as written: type setup_rising,
-# hold_rising or min_pulse_width, kind rise_constraint or fall_constraint
-proc liberty::constraint {cell pin type kind} {
-    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
+# A cell group's name
+proc liberty::cell_name {cell} {
+    return [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
+}
+
+# The one pin group of a cell named pin
+proc liberty::pin {cell pin} {
     set pins [children $cell "pin ($pin)"]
     if {[llength $pins] != 1} {
-        fail "$name has [llength $pins] pins named $pin"
+        fail "[cell_name $cell] has [llength $pins] pins named $pin"
     }
-    set found {}
-    foreach timing [children [lindex $pins 0] "timing*"] {
-        if {![catch {attribute $timing timing_type} found_type] && $found_type eq $type} {
-            lappend found {*}[children $timing "$kind *"]
+    return [lindex $pins 0]
+}
+
+# Every constraint of a pin, type and kind: {when value} pairs in the
+# file's order, when "" for an unconditional one, ns
+proc liberty::constraints {cell pin type kind} {
+    set name [cell_name $cell]
+    set pin_group [pin $cell $pin]
+    set result {}
+    foreach timing [children $pin_group "timing*"] {
+        if {[catch {attribute $timing timing_type} found_type] || $found_type ne $type} continue
+        set found [children $timing "$kind *"]
+        if {[llength $found] != 1} {
+            fail "$name $pin has a $type group with [llength $found] $kind tables"
         }
+        set values [values [lindex $found 0]]
+        if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+            fail "$name $pin $type $kind is not one value"
+        }
+        set when ""
+        catch {set when [attribute $timing when]}
+        lappend result $when [lindex $values 0 0]
     }
-    if {[llength $found] != 1} {
-        fail "$name $pin has [llength $found] $type $kind tables"
+    if {[llength $result] == 0} {
+        fail "$name $pin has no $type $kind"
     }
-    set values [values [lindex $found 0]]
-    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
-        fail "$name $pin $type $kind is not one value"
-    }
-    return [lindex $values 0 0]
+    return $result
 }
 
 # values of a table group as a list of rows of numbers
@@ -299,19 +315,19 @@ proc liberty::values {group} {
 }
 
 # index_1 of a table group, or of its template in the library tree
-proc liberty::index {tree group} {
+proc liberty::index {tree group {key index_1}} {
     foreach pair [lindex $group 1] {
-        if {[lindex $pair 0] eq "index_1"} {
-            return [numbers [lindex $pair 1] "[lindex $group 0] index_1"]
+        if {[lindex $pair 0] eq $key} {
+            return [numbers [lindex $pair 1] "[lindex $group 0] $key"]
         }
     }
     set template [lindex [regexp -inline {\((.*)\)} [lindex $group 0]] 1]
     set found [concat [children $tree "lu_table_template ($template)"] \
         [children $tree "power_lut_template ($template)"]]
     if {[llength $found] != 1} {
-        fail "table [lindex $group 0] has no index_1 and no template"
+        fail "table [lindex $group 0] has no $key and no template"
     }
-    return [numbers [attribute [lindex $found 0] index_1] "template $template index_1"]
+    return [numbers [attribute [lindex $found 0] $key] "template $template $key"]
 }
 
 proc liberty::numbers {text what} {
@@ -333,15 +349,12 @@ proc liberty::numbers {text what} {
 # CLK pulse widths of a cell, ns: a dict of high and low to {slews widths},
 # slews {} for a single value
 proc liberty::pulse_widths {tree cell pin} {
-    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
-    set pins [children $cell "pin ($pin)"]
-    if {[llength $pins] != 1} {
-        fail "$name has [llength $pins] pins named $pin"
-    }
+    set name [cell_name $cell]
+    set pin_group [pin $cell $pin]
     set result [dict create]
     foreach phase {high low} kind {rise_constraint fall_constraint} {
         set found {}
-        foreach timing [children [lindex $pins 0] "timing*"] {
+        foreach timing [children $pin_group "timing*"] {
             if {![catch {attribute $timing timing_type} type] && $type eq "min_pulse_width"} {
                 lappend found {*}[children $timing "$kind *"]
             }
@@ -390,15 +403,13 @@ proc liberty::at {table x} {
 }
 
 # Arcs of an output pin from a related pin: {when tables}, tables a dict
-# of cell_rise and cell_fall, where the arc has them, to {index rows}
+# of cell_rise and cell_fall, where the arc has them, to {index rows
+# columns}, columns the index_2 or ""
 proc liberty::arcs {tree cell pin related} {
-    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
-    set pins [children $cell "pin ($pin)"]
-    if {[llength $pins] != 1} {
-        fail "$name has [llength $pins] pins named $pin"
-    }
+    set name [cell_name $cell]
+    set pin_group [pin $cell $pin]
     set result {}
-    foreach timing [children [lindex $pins 0] "timing*"] {
+    foreach timing [children $pin_group "timing*"] {
         if {[catch {attribute $timing related_pin} from] || $from ne $related} continue
         if {![catch {attribute $timing timing_type} type] && $type ni {rising_edge falling_edge}} continue
         set when ""
@@ -410,7 +421,10 @@ proc liberty::arcs {tree cell pin related} {
                 fail "$name $pin from $related has [llength $groups] $kind tables"
             }
             if {[llength $groups] == 1} {
-                dict set tables $kind [list [index $tree [lindex $groups 0]] [values [lindex $groups 0]]]
+                set group [lindex $groups 0]
+                set columns {}
+                catch {set columns [index $tree $group index_2]}
+                dict set tables $kind [list [index $tree $group] [values $group] $columns]
             }
         }
         if {[dict size $tables] == 0} {
@@ -426,12 +440,9 @@ proc liberty::arcs {tree cell pin related} {
 
 # A pin attribute as a number
 proc liberty::pin_number {cell pin key} {
-    set name [lindex [regexp -inline {\((.*)\)} [lindex $cell 0]] 1]
-    set pins [children $cell "pin ($pin)"]
-    if {[llength $pins] != 1} {
-        fail "$name has [llength $pins] pins named $pin"
-    }
-    set value [attribute [lindex $pins 0] $key]
+    set name [cell_name $cell]
+    set pin_group [pin $cell $pin]
+    set value [attribute $pin_group $key]
     if {![string is double -strict $value]} {
         fail "$name $pin $key '$value' is not a number"
     }

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
-# Side states of the constraints: tclsh char/sides.tcl [GATE ...]
+# Side states and joint moves: tclsh char/sides.tcl [GATE ...]
 #
-# Run once, on the schematic at typ_1p20V_25C, and again when a gate is
-# added. Writes char/sides.txt.
+# Each input's setup and hold is taken in every side state in which it
+# decides Q. The joint bench's moves come from schematic margins at
+# typ_1p20V_25C: run once, and again when a gate is added. Writes
+# char/sides.txt.
 
 package require Tcl 8.6
 
@@ -36,25 +38,6 @@ proc sides::deciding {gate input} {
         fail "[dict get $gate name]: $input never decides Q"
     }
     return $result
-}
-
-# The side state of least margin: {side margin}, margin the lesser of its
-# two patterns'. margins: dict of pattern to V. Ties go to the first side.
-proc sides::least {gate input margins} {
-    set best ""
-    foreach entry [deciding $gate $input] {
-        lassign $entry side first second
-        foreach pattern [list $first $second] {
-            if {![dict exists $margins $pattern]} {
-                fail "[dict get $gate name]: no margin for pattern $pattern"
-            }
-        }
-        set margin [expr {min([dict get $margins $first], [dict get $margins $second])}]
-        if {$best eq "" || $margin < [lindex $best 1]} {
-            set best [list $side $margin]
-        }
-    }
-    return $best
 }
 
 # Joint moves: two inputs that rise together from first to second, where
@@ -126,18 +109,11 @@ proc sides::run {names} {
         }
     }
     set joints {}
-    set lines [list "# Side state of each input's setup and hold: the state of the other inputs" \
-        "# (x at the input) in which it decides Q with the least schematic margin at" \
-        "# $corner. Written by char/sides.tcl." "# gate input side margin_mV"]
     foreach name $names {
         set gate [truth::gate $name]
         set folder [file join $root build char sides $name]
         file mkdir $folder
         set margins [margins $gate $folder]
-        foreach input [dict get $gate inputs] {
-            lassign [least $gate $input $margins] side margin
-            lappend lines [format "%s %s %s %.1f" $name $input $side [expr {1000 * $margin}]]
-        }
         set pair [joint $gate $margins]
         if {$pair ne ""} {
             lassign $pair inputs first second margin
@@ -145,22 +121,22 @@ proc sides::run {names} {
         }
         puts "sides: $name done"
     }
-    lappend lines "# Joint moves for the joint setup and hold bench: two inputs that must both" \
-        "# rise to change Q, of least schematic margin over both patterns." \
-        "# joint gate inputs from to margin_mV" {*}$joints
+    set lines [list "# Joint moves for the joint setup and hold bench: two inputs that must both" \
+        "# rise to change Q, of least schematic margin over both patterns at" \
+        "# $corner. Written by char/sides.tcl." "# joint gate inputs from to margin_mV" {*}$joints]
     truth::write_text $path "[join $lines \n]\n"
     puts "sides: wrote char/sides.txt"
 }
 
-# The side states of a file: dict of gate to dict of input to side, and
-# under joint, dict of gate to {inputs first second}
+# The joint moves of a file: dict with joint, dict of gate to {inputs
+# first second}
 proc sides::read {{file ""}} {
     variable path
     if {$file eq ""} {
         set file $path
     }
     if {![file isfile $file]} {
-        fail "no side states $file: run tclsh char/sides.tcl"
+        fail "no joint moves $file: run tclsh char/sides.tcl"
     }
     set result [dict create]
     foreach line [split [truth::read_text $file] "\n"] {
@@ -175,12 +151,7 @@ proc sides::read {{file ""}} {
             dict set result joint $gate [list [split $inputs ,] $first $second]
             continue
         }
-        if {[llength $line] != 4 || ![regexp {^[01x]+$} [lindex $line 2]]
-                || [regexp -all x [lindex $line 2]] != 1 || ![string is double -strict [lindex $line 3]]} {
-            fail "$file: garbled line '$line'"
-        }
-        lassign $line gate input side
-        dict set result $gate $input $side
+        fail "$file: garbled line '$line'"
     }
     return $result
 }

@@ -74,6 +74,47 @@ proc verilog::greatest {table} {
     return [tcl::mathfunc::max {*}[lindex $table 1]]
 }
 
+# A Liberty side state such as !B&C&K as a Verilog condition: {name
+# expression}, the name after the inputs' values (when_B0C1K1)
+proc verilog::condition {when inputs} {
+    set name when_
+    set terms {}
+    foreach term [split $when &] {
+        if {![regexp {^(!?)([A-Za-z][A-Za-z0-9_]*)$} $term -> negated input] || $input ni $inputs} {
+            fail "condition '$when' is not a product of the inputs"
+        }
+        append name $input [expr {$negated eq "" ? 1 : 0}]
+        lappend terms "$negated$input"
+    }
+    return [list $name [join $terms " && "]]
+}
+
+# Timing checks of an input from its Liberty constraints: {wires checks},
+# a conditional check for each side state that the constraints name
+proc verilog::checks {group input inputs} {
+    set wires {}
+    set checks {}
+    foreach edge {posedge negedge} kind {rise_constraint fall_constraint} {
+        set setups [liberty::constraints $group $input setup_rising $kind]
+        set holds [liberty::constraints $group $input hold_rising $kind]
+        set whens [dict keys $setups]
+        if {[llength $whens] * 2 != [llength $setups] || $whens ne [dict keys $holds]
+                || [llength $holds] != [llength $setups]} {
+            fail "$input $kind: setup and hold name different or repeated side states"
+        }
+        foreach when $whens {
+            set reference "posedge CLK"
+            if {$when ne ""} {
+                lassign [condition $when $inputs] name expression
+                dict set wires $name $expression
+                append reference " &&& $name"
+            }
+            lappend checks "        \$setuphold ($reference, $edge $input, [dict get $setups $when], [dict get $holds $when]);"
+        }
+    }
+    return [list $wires $checks]
+}
+
 proc verilog::weighted_sum {spec} {
     set terms {}
     foreach {input weight} [dict get $spec inputs] {
@@ -116,11 +157,16 @@ proc verilog::model {spec tree} {
                 lassign [delays $tree $cell $output CLK] rise fall
                 lappend paths "        (CLK => $output) = ($rise, $fall);"
             }
+            set wires [dict create]
             foreach input $inputs {
-                foreach edge {posedge negedge} kind {rise_constraint fall_constraint} {
-                    lappend paths "        \$setuphold (posedge CLK, $edge $input,\
-                        [liberty::constraint $group $input setup_rising $kind],\
-                        [liberty::constraint $group $input hold_rising $kind]);"
+                lassign [checks $group $input $inputs] found checks
+                set wires [dict merge $wires $found]
+                lappend paths {*}$checks
+            }
+            if {[dict size $wires] > 0} {
+                lappend body "" "    // side states of the timing checks"
+                dict for {name expression} $wires {
+                    lappend body "    wire $name = $expression;"
                 }
             }
             set widths [liberty::pulse_widths $tree $group CLK]

@@ -9,7 +9,7 @@ once they ran (R33, R34), of what the sequential characterisation found (R35), a
 sequential Liberty and the generality set landed and of its fix (R36, R41 to R45, R47), and of what specs that
 no project file names found in the truth-table bench and the fault list (R37, R38, R46), and of what the pin-access
 check met in OpenROAD (R48), of a trial placement of our cells with OpenROAD (R39), and of the review of main at 949ce42 that ran the bench's decks on other simulator
-settings and read the 'tool:' row of the pending list (R49, R50), and of the pulse-width bench's first run (R55). Each has its failing case, the fix made to the
+settings and read the 'tool:' row of the pending list (R49, R50), and of the pulse-width bench's first run (R55) and of the side-state bench's (R56). Each has its failing case, the fix made to the
 plan, and
 the test or run that covers it. Where that test does not exist yet the row says open and names the part that will
 cover it. The second review worked by reading only, so for R14 to R16 we ran the shortest schematic simulation that
@@ -518,3 +518,9 @@ shows each case, with ``tclsh studies/review.tcl`` at typ_1p20V_25C.
      - high
      - Width tables over CLK slew to 0.15 ns, high and low searched together on slower ramps.
      - The pulse_NAME bench.
+   * - R56
+     - TLSUM's constraints, stated under one side state, failed in others: 9 of 48 (typ), 12 (slow); A falling
+       needs 203.1 ps held, 100.0 stated.
+     - high
+     - Every deciding side state; fastest arcs over the whole grid.
+     - The states_NAME bench.

@@ -81,14 +81,6 @@ proc gates_margins {gate values} {
     return $margins
 }
 
-test gates-3.1 {the side state of least margin, unequal margins in both orders} -body {
-    set gate [gates::gate TLMAJ3]
-    # 001 and 101 join at side x01; 010 and 110 at x10
-    set first [gates_margins $gate {0.6 0.15 0.14 0.3 0.6 0.16 0.15 0.6}]
-    set second [gates_margins $gate {0.6 0.14 0.15 0.3 0.6 0.15 0.16 0.6}]
-    list [sides::least $gate A $first] [sides::least $gate A $second]
-} -result {{x10 0.14} {x01 0.14}}
-
 test gates-3.2 {a weight -2 input decides in every side state that crosses T} -body {
     lmap entry [sides::deciding [gates::gate TLSUM] K] {lindex $entry 0}
 } -result {001x 010x 011x 100x 101x 110x}
@@ -101,12 +93,13 @@ test gates-3.3 {the joint move needs both inputs, least margin first} -body {
         [lrange [sides::joint [gates::gate TLSUM] [gates_margins [gates::gate TLSUM] [lrepeat 16 0.1]]] 0 2]
 } -result {{{B C} 000 011 0.15} {{A B} 000 110 0.12} {{A B} 0011 1111}}
 
-test gates-3.4 {side states are read back, and a garbled line fails} -body {
+test gates-3.4 {joint moves are read back; a garbled line, a single input's row or a missing file fails} -body {
     set states [sides::read [gates_case sides_good.txt]]
-    list [dict get $states TLMAJ3 A] [dict get $states joint TLMAJ3] \
+    list [dict get $states joint TLMAJ3] \
         [gates_fails {sides::read [gates_case sides_garbled.txt]} {*garbled line*}] \
-        [gates_fails {sides::read [gates_case nokit.txt]} {*no side states*}]
-} -result {x01 {{B C} 000 011} {1 1} {1 1}}
+        [gates_fails {sides::read [gates_case sides_single.txt]} {*garbled line*}] \
+        [gates_fails {sides::read [gates_case nokit.txt]} {*no joint moves*}]
+} -result {{{B C} 000 011} {1 1} {1 1} {1 1}}
 
 # Searches
 
@@ -285,13 +278,14 @@ test gates-4.20 {a bracket holds only where the safe end works and the unsafe en
     }
 } -result {1 0 0 0}
 
-test gates-4.21 {a committed constraint in ps, or none for a missing file or cell} -body {
+test gates-4.21 {a committed constraint in ps, or none for a missing file, cell or side state} -body {
     set folder [gates_case committed]
-    list [char::committed TLMAJ3 typ_1p20V_25C {B setup_rising rise_constraint} $folder] \
-        [char::committed TLMAJ3 slow_1p08V_125C {B setup_rising rise_constraint} $folder] \
-        [char::committed NOKIT typ_1p20V_25C {B setup_rising rise_constraint} $folder] \
-        [gates_fails {char::committed TLMAJ3 typ_1p20V_25C {Z setup_rising rise_constraint} $folder} {*0 pins named Z}]
-} -result {53.1 {} {} {1 1}}
+    list [char::committed TLMAJ3 typ_1p20V_25C {B setup_rising rise_constraint !A&C} $folder] \
+        [char::committed TLMAJ3 typ_1p20V_25C {B setup_rising rise_constraint A&!C} $folder] \
+        [char::committed TLMAJ3 slow_1p08V_125C {B setup_rising rise_constraint !A&C} $folder] \
+        [char::committed NOKIT typ_1p20V_25C {B setup_rising rise_constraint !A&C} $folder] \
+        [gates_fails {char::committed TLMAJ3 typ_1p20V_25C {Z setup_rising rise_constraint !A&C} $folder} {*0 pins named Z}]
+} -result {53.1 {} {} {} {1 1}}
 
 # Stand-in decks that print a search's records
 proc gates_search_deck {key safe unsafe} {
@@ -308,12 +302,11 @@ test gates-4.22 {a seeded search whose bracket misses is run again over the whol
 } -result {1.0 1.0 24}
 
 test gates-4.23 {constraint and CLK high searches run the whole bracket without a seed, and the seed's with one} -body {
-    set ::char::side_states [sides::read]
     set saved $::char::seed_folder
     set result {}
     foreach folder [list "" [file join $::tlsynth::root lib]] {
         set ::char::seed_folder $folder
-        set job [lsearch -inline -index 0 [char::threshold_first TLMAJ3 typ_1p20V_25C] TLMAJ3.typ_1p20V_25C.B_setup_rise]
+        set job [lsearch -inline -index 0 [char::threshold_first TLMAJ3 typ_1p20V_25C] TLMAJ3.typ_1p20V_25C.B_0x1_setup_rise]
         set lines [split [lindex $job 1] "\n"]
         lappend result [llength $job] [lindex $job 3] [lsearch -inline $lines "while k lt *"]
     }
@@ -398,16 +391,18 @@ test gates-6.2 {a joint bench without signoff's settings fails} -body {
     set result
 } -result {1 1}
 
-test gates-6.3 {the single values of a Liberty cell, and a missing table fails} -body {
+test gates-6.3 {the single values of a Liberty cell under a side state; another state or a missing table fails} -body {
+    set gate [gates::gate TLMAJ3]
     set cell [liberty::cell [liberty::read [gates_case constraints.lib]] TLMAJ3]
-    list [joint::single $cell B setup_rising rise] [joint::single $cell B hold_rising fall] \
-        [gates_fails {joint::single $cell C setup_rising rise} {*C has 0 setup_rising*}]
-} -result {53.1 140.6 {1 1}}
+    list [joint::single $gate $cell B 0x1 setup_rising rise] [joint::single $gate $cell B 0x1 hold_rising fall] \
+        [gates_fails {joint::single $gate $cell B 1x0 setup_rising rise} {*no setup_rising rise_constraint of B under 'A&!C'}] \
+        [gates_fails {joint::single $gate $cell C 01x setup_rising rise} {*C has no setup_rising*}]
+} -result {53.1 140.6 {1 1} {1 1}}
 
 test gates-6.5 {a constraint of two values, or of a missing pin, fails} -body {
     set cell [liberty::cell [liberty::read [gates_case constraints.lib]] TLMAJ3]
-    list [gates_fails {liberty::constraint $cell D setup_rising rise_constraint} {TLMAJ3 D setup_rising rise_constraint is not one value}] \
-        [gates_fails {liberty::constraint $cell E setup_rising rise_constraint} {TLMAJ3 has 0 pins named E}]
+    list [gates_fails {liberty::constraints $cell D setup_rising rise_constraint} {TLMAJ3 D setup_rising rise_constraint is not one value}] \
+        [gates_fails {liberty::constraints $cell E setup_rising rise_constraint} {TLMAJ3 has 0 pins named E}]
 } -result {{1 1} {1 1}}
 
 test gates-6.4 {the stated CLK low of a Liberty cell, and a cell without one fails} -body {
@@ -528,15 +523,13 @@ proc gates_figures {gate} {
     set figures [dict create area 111.28 pulse {{0.02 0.05 0.15} {280.3 280.3 290} {200 200 210}} \
         leakage {c0_000_q0 {!CLK&!A&!B&!C&!Q 800} c1_111_q1 {CLK&A&B&C&Q 1400}} \
         capacitance {CLK {0.0266 0.0265} A {0.0027 0.0026} B {0.0028 0.0027} C {0.0027 0.0026}} \
-        fast_patterns {q_rise {111 250} q_fall {000 217} qn_rise {000 296} qn_fall {111 176}} \
         energy [list $table $table] clock_energy {{0.0096 0.0093 0.0096 0.0115} {0.0336 0.0322 0.0308 0.0309}}]
-    foreach which {slow fast} {
-        foreach arc {q_rise q_fall qn_rise qn_fall} {
-            dict set figures $which $arc [list $table $table]
-        }
+    foreach arc {q_rise q_fall qn_rise qn_fall} pattern {111 000 000 111} {
+        dict set figures slow $arc [list $table $table]
+        dict set figures fast $arc [list [list $pattern 16 $table $table]]
     }
     foreach input {A B C} side {x01 0x1 01x} {
-        dict set figures constraints $input [list $side 34.4 18.8 53.1 140.6]
+        dict set figures constraints $input [list [list $side 34.4 18.8 53.1 140.6]]
     }
     return $figures
 }
@@ -567,8 +560,10 @@ test gates-8.2 {a one-input gate's side state, and its constraints with no when}
     set figures [gates_figures $gate]
     dict set figures leakage {c0_0_q0 {!CLK&!D&!Q 800} c1_1_q1 {CLK&D&Q 1400}}
     dict set figures capacitance {CLK {0.0266 0.0265} D {0.0027 0.0026}}
-    dict set figures fast_patterns {q_rise {1 250} q_fall {0 217} qn_rise {0 296} qn_fall {1 176}}
-    dict set figures constraints [dict create D [list x 34.4 18.8 53.1 140.6]]
+    foreach arc {q_rise q_fall qn_rise qn_fall} pattern {1 0 0 1} {
+        dict set figures fast $arc [list [list $pattern 16 {*}[lrange [lindex [dict get $figures fast $arc] 0] 2 3]]]
+    }
+    dict set figures constraints [dict create D [list [list x 34.4 18.8 53.1 140.6]]]
     set folder [scratch gates_one_input]
     set path [file join $folder case.lib]
     set corner typ_1p20V_25C

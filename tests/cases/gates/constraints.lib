@@ -36,6 +36,7 @@ library (case) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
+        when : "!A&C";
         rise_constraint (gate_constraint) {
           values ("0.1");
         }

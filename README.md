@@ -23,11 +23,12 @@ prints signoff/pending and calls `make test`.
 
 `make lib` characterises the cells on their extracted netlists and writes the Liberty files to build/lib/ and the
 Verilog models to build/verilog/ (doc/characterisation.md). The threshold gates are flip-flops in Liberty, with
-CLK to Q tables for the slowest and the fastest pattern, setup and hold under the side states in char/sides.txt,
-and their own minimum CLK high and low as tables over CLK slew, each CLK low found with CLK high at its minimum.
-signoff runs the pulse-width bench (benches/pulse.tcl) on each gate, with both phases 5% over the stated widths at
-every CLK slew and through a kit clock buffer. `tclsh char/sides.tcl` finds those side states from the schematics, once,
-and again when a threshold gate is added. After a change to the synthesiser or the characteriser, `make views`
+CLK to Q tables for the slowest pattern and for each pattern that is the fastest somewhere on the grid, setup and
+hold in every side state in which an input decides, and their own minimum CLK high and low as tables over CLK
+slew, each CLK low found with CLK high at its minimum. signoff runs the pulse-width bench (benches/pulse.tcl) on
+each gate, with both phases 5% over the stated widths at every CLK slew and through a kit clock buffer, and the
+side-state bench (benches/states.tcl). `tclsh char/sides.tcl` finds the joint bench's input pairs from the
+schematics, once, and again when a threshold gate is added. After a change to the synthesiser or the characteriser, `make views`
 copies the rebuilt LEF, SPICE, Liberty and Verilog over the committed ones in lef/, spice/, lib/ and verilog/, and
 the gates' timing tables to doc/timing.md, and `make doc` rewrites doc/template.md. signoff compares the committed
 views with the rebuilt ones.

@@ -78,20 +78,21 @@ simulation log that lacks its summary line, holds a line the testbench never pri
 Icarus 13 does not run the models' timing checks (`$setuphold`, `$width`). It warns once per check and skips it, and
 the script counts these warnings. The path delays do apply, and the half period between operand changes and the
 edges keeps every block input clear of its setup and hold window. In the models CLK to Q and QN lie between 0.21
-and 0.47 ns, the inverter adds 0.10 ns, and the longest hold is TLDFF's 0.197 ns for a falling D. Note that this
-leaves the carry registers (c1_d1 to c4_d1) only 27 ps of hold margin, because a falling carry reaches them
-0.224 ns after the edge, and the testbench has no clock skew. That margin is judged by the block's timing run.
+and 0.47 ns, the inverter adds 0.10 ns, and the longest holds are TLSUM's 0.203 ns for a falling A, B or C with
+the other three low and TLDFF's 0.197 ns for a falling D. Note that this leaves the carry registers (c1_d1 to
+c4_d1) only 27 ps of hold margin, because a falling carry reaches them 0.224 ns after the edge, and the testbench
+has no clock skew. That margin is judged by the block's timing run.
 
 tests/block.test runs the netlist, and copies of it with planted bugs from tests/cases/block/: K and A of sum2
 swapped, the third skew register of S0 left out, and a misspelt net, which `default_nettype none` makes a compile
 error. tests/faults/tlsum_k_a_block.patch swaps K and A of sum1 for signoff's fault check.
 
-Our run on the uncommitted working tree over 353483a, with the models that char/verilog.tcl wrote to
-build/verilog, gave:
+Our run on the working tree over 9e81e04, with the models that char/verilog.tcl wrote to build/verilog (one
+`$setuphold` for each input, data edge and side state), gave:
 
-    $ tclsh block/sim.tcl -out build/block_sim
+    $ make block-sim
     block: models INV_X1, TLDFF, TLMAJ3, TLSUM from /work/main/build/verilog
-    block: Icarus skips the models' 22 timing checks
+    block: Icarus skips the models' 44 timing checks
     block: 2512 cycles compared, 0 mismatches
 
 ## Flow
@@ -149,12 +150,13 @@ signoff/pending with a 'tool:' reason. `make block-timing` (`tclsh block/timing.
 the rows in its place at every corner of signoff/corners.toml. It fails on a miss unless signoff/pending holds the
 row with a reason of our own, and it also fails on such a row once the figure is met.
 
-Results of `make block-timing` on the working tree over 7018660:
+Results of `make block-timing` on the working tree over 9e81e04, with the Liberty files of every side state and
+every fastest pattern:
 
 | corner | setup slack | hold slack | pulse width slack |
 |---|---|---|---|
-| typ_1p20V_25C | 521.2 ps at S[1] | -129.8 ps at s0_d1/D | -53.3 ps at s0_d3/CLK (high) |
-| slow_1p08V_125C | 174.4 ps at S[1] | -129.1 ps at a1_d1/D | -175.6 ps at s0_d3/CLK (high) |
+| typ_1p20V_25C | 521.2 ps at S[1] | -135.8 ps at s0_d1/D | -53.3 ps at s0_d3/CLK (high) |
+| slow_1p08V_125C | 174.4 ps at S[1] | -132.1 ps at s0_d1/D | -175.6 ps at s0_d3/CLK (high) |
 
 CLK high is missed at both corners, and the row stands in signoff/pending. The CLK net has no tree, so its pins see
 slews from 0.085 to 0.39 ns (OpenSTA's `report_check_types -max_slew` on the routed block), over the gates' CLK
@@ -165,9 +167,8 @@ Hold is missed at both corners, and the row stands in signoff/pending. Two cause
 straight from its port into about 1 pF of CLK pins, so the clock reaches two registers of one path 117 ps apart
 (25 ps at b3_d3 and 142 ps at b3_d4 after the edge at typ_1p20V_25C, report_clock_skew). With an ideal clock
 (`tclsh block/timing.tcl -corner NAME -ideal`) the hold of the sum registers is still short by 97.9 ps at
-typ_1p20V_25C and 115.6 ps at slow_1p08V_125C. TLDFF needs a
-falling D held for 197 ps (316 ps at slow), and a falling Q of TLSUM reaches s1_d1/D 149 ps after an ideal edge at
-typ_1p20V_25C. The clock tree waits for INV_X4 and BUF_X2, and the paths from TLSUM and TLMAJ3 into TLDFF need a
+typ_1p20V_25C and 115.7 ps at slow_1p08V_125C. TLDFF needs a falling D held for 197 ps (316 ps at slow), and a
+falling Q of TLSUM reaches s1_d1/D 149 ps after an ideal edge at typ_1p20V_25C. The clock tree waits for INV_X4 and BUF_X2, and the paths from TLSUM and TLMAJ3 into TLDFF need a
 delay that a buffer can give.
 
 ## Results

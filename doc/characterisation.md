@@ -91,21 +91,31 @@ runs, and TLMAJ3's QN slew at slow_1p08V_125C, 0.15 ns and 2 fF was still 2.2 ps
 **Pattern sweep.** CLK to Q depends strongly on the pattern, because the sense amplifier resolves slowly when the
 sum is near T. One transient for each pattern, after the strongest opposite pattern, measures both edges of Q and
 QN at the middle grid point (0.05 ns CLK slew, 6 fF on each output), and the pattern then runs once more, a cycle
-in which Q holds, for the energy below. The sweep picks, for each output edge, the slowest and the fastest pattern
-that makes that edge. Equal delays go to the first pattern in binary order.
+in which Q holds, for the energy below. The sweep picks, for each output edge, the slowest pattern that makes that
+edge. Equal delays go to the first pattern in binary order.
 
-**CLK to Q tables.** Each output edge has two arcs with full 4 by 4 delay and slew tables. The arc with no `when`
-holds the slowest pattern, because signoff compares a table with the slowest side state that its condition
-allows, and OpenSTA uses it for setup. The arc whose `when` is the full minterm of the fastest pattern holds that
-pattern alone, and OpenSTA's min analysis takes it for hold. One transient for each grid point runs the patterns
-of an arc set one after another (strongest 0, slowest Q rise, slowest Q fall, and QN's own patterns where they
-differ), so it gives both edges of both outputs.
+**CLK to Q tables.** Each output edge has an arc with no `when` and full 4 by 4 delay and slew tables, which holds
+the sweep's slowest pattern, because signoff compares a table with the slowest side state that its condition allows,
+and OpenSTA uses it for setup. One transient for each grid point runs its patterns one after another (strongest 0,
+slowest Q rise, slowest Q fall, and QN's own patterns where they differ), so it gives both edges of both outputs.
 
-**Setup and hold.** Each input has scalar setup and hold for each data edge, taken at 0.05 ns CLK and data slew.
-They are measured under one side state, the values of the other inputs in which that input decides Q with the least
-margin. `tclsh char/sides.tcl` finds it once from the schematic margins at typ_1p20V_25C of every pattern, and
-writes char/sides.txt. The Liberty file states it as the constraint's `when`. TLDFF's D is its only input and
-decides alone, so its constraints carry no `when`. Each search starts from the state in which Q switches: for setup
+The fastest arcs cover the whole grid, because the fastest pattern moves with CLK slew: at slow_1p08V_125C TLSUM's
+Q falls fastest with 0011 at 0.05 ns and with 0001 at 0.4 ns. A train of every pattern runs at each grid point:
+after a cycle that clears the gate, patterns that set it take turns with patterns that clear it, so Q toggles on
+every cycle (17 cycles for TLSUM, 9 for TLMAJ3, 3 for TLDFF; where one kind runs out, its strongest pattern fills
+in, unmeasured). Each output edge then has an arc for every pattern that is the fastest at one grid point or more,
+whose `when` is the pattern's full minterm and whose tables hold that pattern alone. OpenSTA's min analysis takes
+the least of them for hold.
+
+**Setup and hold.** Each input has scalar setup and hold for each data edge, taken at 0.05 ns CLK and data slew,
+in every side state in which it decides Q: the values of the other inputs for which that input alone turns Q
+(TLSUM: 2 each for A, B and C, 6 for K; TLMAJ3: 2 each; TLDFF: 1). Each state has its own setup_rising and
+hold_rising groups under that state's `when`, and the Verilog model a `$setuphold` for each, conditioned on a wire
+of that state. OpenSTA does not evaluate the `when` of a timing check without case analysis, so it applies the
+greatest in every state. Hold depends on how slowly the amplifier resolves, not on the schematic margin: TLSUM's A
+falling needs about twice as long with B = C = K = 0, where 1000 is the slowest pattern that sets the gate, as with
+B = C = K = 1 (Results). TLDFF's D is its only input and decides alone, so its constraints carry no `when`. Each
+search starts from the state in which Q switches: for setup
 the old data is captured in the first cycle and the new data arrives late, and for hold the new data is captured
 first, the old data is held at the edge and the new data returns after it. A trial works when Q and QN reach their
 new rails, stay past the crossing, and CLK to Q is pushed out by at most 1% against the trial at the safe end of the
@@ -115,8 +125,16 @@ the run takes its reference delays at the safe end of the whole bracket (-400 or
 then tries both ends of a bracket 25 ps either side of the committed value and halves it 4 times, to 3.1 ps, 7
 transients in all. Where an end of that bracket does not behave as that end must, because the cell or the
 characteriser changed, the search runs again over the whole bracket, both ends and 8 halvings, to the same 3.1 ps. A
-new cell has no committed value and runs the whole bracket at once. An end of the whole bracket that does not behave
-fails the run. The stated value is the last working point.
+new cell or side state has no committed value and runs the whole bracket at once. An end of the whole bracket that
+does not behave fails the run. The stated value is the last working point.
+
+The side-state bench (`benches/states.tcl`, signoff's states_NAME) checks both from the other side at each corner.
+It runs each constraint in each deciding side state at the stated value plus 5% or 2 ps, by the search's
+definition, against a trial with the data 400 ps from the edge, and every pattern's CLK to Q at the four corners
+of the CLK-slew and load grid, each after the strongest opposite pattern, against the least delay of any arc of
+that output edge there. A state that no group names is taken under the greatest group, as OpenSTA and an
+unconditional Verilog check apply it. The rows NAME_constraint_misses and NAME_fast_arc_misses hold both counts at
+0; a pattern counts where it is faster by more than 5% or 2 ps.
 
 **Pulse widths.** CLK high and low are stated as tables over CLK slew, at the slews of the delay tables up to CLK's
 max_transition of 0.15 ns (0.02, 0.05 and 0.15 ns), as the kit's flip-flops state theirs. OpenSTA then accepts any clock whose
@@ -232,8 +250,9 @@ the typical Liberty file that was just written, read back with our own reader, a
 cell_rise and cell_fall tables (0.15 ns input slew, 12 fF load). Power pins are ports only under
 `ifdef USE_POWER_PINS`. A threshold gate's model is a register that takes the weighted sum of its inputs against T at
 the rising CLK edge. Its specify block has CLK to Q and QN from the arc with no `when` at the middle grid point
-(0.05 ns, 6 fF), `$setuphold` for each input and data edge, and `$width` for CLK high and low. A simulation has no
-slews, so `$width` takes the greatest entry of each pulse-width table.
+(0.05 ns, 6 fF), `$setuphold` for each input, data edge and side state, conditioned (`&&&`) on a wire such as
+`when_B0C0K0 = !B && !C && !K`, and `$width` for CLK high and low. A simulation has no slews, so `$width` takes the
+greatest entry of each pulse-width table.
 
 ## Results
 
@@ -282,6 +301,14 @@ works at 335.6 ps, disturbed at 223.7 ps). TLSUM's CLK low at both corners is th
 margin search's 250 and 370 ps still work at 175 and 259 ps once CLK high is the table's. The pulse-width bench had
 no wrong capture at either corner (pulse_NAME_errors 0).
 
+With every deciding side state and the train of every pattern, `make lib` on 2026-12-21 wrote 278 decks with 2526
+transients in 4436.4 core-seconds, 21 minutes of wall time on eight cores shared with other runs. The new side
+states had no committed value and ran the whole bracket; the states that the Liberty files named before gave the
+same values. `signoff run -j 8 signoff/ubatl.toml --only logic,liberty,arcs,spec,rebuilt` then passed logic (40
+items), liberty (98) and 383 of 385 arcs items, every new setup, hold and fastest arc among them, and the two left
+are TLSUM's CLK low above. The side-state bench counted no miss at either corner, and its own transients of every
+pattern at the grid's corners came within 0.03% of the fastest arcs (fast_arc_under_pct at most 0.03).
+
 Some of TLSUM's items at typ_1p20V_25C, as signoff printed them:
 
 | item | Liberty | signoff's ngspice |
@@ -290,6 +317,9 @@ Some of TLSUM's items at typ_1p20V_25C, as signoff printed them:
 | CLK to Q rise, `A&B&C&!K`, 50 ps, 2 fF | 230.6 ps | 231.7 ps |
 | CLK to QN fall, `A&B&C&!K`, 50 ps, 2 fF | 158 ps | 158.9 ps |
 | setup of K rising, `!A&B&C` | 53.13 ps | works at 66.87 ps, disturbed at 7.298 ps |
+| hold of A falling, `!B&!C&!K` | 203.1 ps | works at 216.9 ps, disturbed at 142.2 ps |
+| hold of A falling, `B&C&K` | 100 ps | works at 113.7 ps, disturbed at 54.17 ps |
+| CLK to QN rise, `!A&!B&!C&K`, 20 ps, 6 fF | 248.3 ps | 249.9 ps |
 | CLK low, 20 ps slew | 250 ps | works at 175 ps |
 | CLK energy, holding cycle, 20 ps | 41.54 fJ | 40.28 fJ |
 | CLK high, 20 ps slew | 318.9 ps | works at 334.8 ps, disturbed at 223.2 ps |

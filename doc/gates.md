@@ -149,24 +149,25 @@ CLK's max_transition is 0.15 ns, and its pulse widths are tables over CLK slew u
 |---|---|---|---|---|---|---|
 | CLK to Q rise, fastest to slowest pattern | 250.8 to 289.4 ps | 402.8 to 471.3 ps | 243.1 to 325.7 ps | 392.4 to 540.9 ps | 316.3 ps | 523.5 ps |
 | CLK to Q fall, fastest to slowest pattern | 217.1 to 223.6 ps | 358.8 to 366.7 ps | 177.3 to 392.4 ps | 285.0 to 670.2 ps | 383.9 ps | 651.5 ps |
-| setup, worst input and edge | 34.4 ps | 34.4 ps | 53.1 ps | 56.2 ps | 31.2 ps | 34.4 ps |
-| hold, worst input and edge | 140.6 ps | 225.0 ps | 146.9 ps | 234.4 ps | 196.9 ps | 315.6 ps |
+| setup, worst input, edge and side state | 34.4 ps | 34.4 ps | 53.1 ps | 56.2 ps | 31.2 ps | 34.4 ps |
+| hold, worst input, edge and side state | 140.6 ps | 225.0 ps | 203.1 ps | 331.2 ps | 196.9 ps | 315.6 ps |
 | CLK high at 0.02, 0.05 and 0.15 ns of CLK slew | 264.7, 310.9, 366.7 ps | 432.4, 483.6, 491.6 ps | 318.9, 303.3, 401.6 ps | 566.4, 544.5, 564.5 ps | 319.6, 337.1, 473.9 ps | 567.0, 575.2, 682.0 ps |
 | CLK low at the same slews | 160, 180, 300 ps | 230, 250, 380 ps | 250, 250, 310 ps | 370, 370, 390 ps | 140, 170, 280 ps | 200, 230, 340 ps |
 | zero-offset table right from | 150 ps | 220 ps | 150 ps | 220 ps | 130 ps | 180 ps |
 | joint excess, worst edge | 18.8 ps | 25.0 ps | 28.1 ps | 40.6 ps | none, one input | none, one input |
 
-TLDFF's figures are from `make lib` on 2026-12-21. Its D decides alone, so its setup and hold have no side state,
+The figures are from `make lib` on 2026-12-21. TLDFF's D decides alone, so its setup and hold have no side state,
 and each of its output edges has one pattern. Its clearing edge is slow (QN rises 464.6 ps after CLK at typ and
 784.0 ps at slow), because at D = 0 no input finger conducts and SL discharges only through the bridge, so the
 amplifier resolves on a small difference. TLSUM's 0000 is the same case and just as slow.
 
 The hold times are long because the disturbance that counts is 1% of CLK to Q, and a data edge while the amplifier
-is still resolving a sum near T slows it that much. The longest is TLDFF's hold on a falling D (196.9 ps at typ and
-315.6 ps at slow), which is longer than the fastest output edge of TLSUM (QN falling, 169.5 and 272.6 ps), so a
-TLSUM output into the D of a TLDFF needs added delay to meet hold. The other gates' holds (146.9 and 234.4 ps at
-worst) stay under that edge. Whether a block meets hold with the 50 ps of clock uncertainty is for the block's
-timing run.
+is still resolving a sum near T slows it that much. They follow the pattern's delay, not its schematic margin. The
+longest is TLSUM's hold on a falling A, B or C with the other three low (203.1 ps at typ and 331.2 ps at slow),
+where 1000 and its like are the slowest patterns that set the gate, twice the 100.0 and 165.6 ps with the other
+three high. TLDFF's hold on a falling D (196.9 and 315.6 ps) is also longer than the fastest output edge of TLSUM
+(QN falling, 169.5 and 272.6 ps), so a TLSUM output into the D of a TLDFF needs added delay to meet hold.
+Whether a block meets hold with the 50 ps of clock uncertainty is for the block's timing run.
 
 ## Energy
 

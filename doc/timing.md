@@ -13,12 +13,12 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | 0 | 0 | fall | 383.9 | 41.1 | 464.6 | 41.0 |
 | 1 | 1 | rise | 316.3 | 39.8 | 241.6 | 33.5 |
 
-| arc | slowest pattern | ps | fastest pattern | ps |
-|---|---|---|---|---|
-| Q rise | 1 | 316.3 | 1 | 316.3 |
-| Q fall | 0 | 383.9 | 0 | 383.9 |
-| QN rise | 0 | 464.6 | 0 | 464.6 |
-| QN fall | 1 | 241.6 | 1 | 241.6 |
+| arc | slowest pattern | ps | fastest patterns, grid points of 16 |
+|---|---|---|---|
+| Q rise | 1 | 316.3 | 1 (16) |
+| Q fall | 0 | 383.9 | 0 (16) |
+| QN rise | 0 | 464.6 | 0 (16) |
+| QN fall | 1 | 241.6 | 1 (16) |
 
 | input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
 |---|---|---|---|---|---|
@@ -50,12 +50,12 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | 0 | 0 | fall | 651.5 | 68.4 | 784.0 | 64.4 |
 | 1 | 1 | rise | 523.5 | 62.4 | 401.9 | 54.6 |
 
-| arc | slowest pattern | ps | fastest pattern | ps |
-|---|---|---|---|---|
-| Q rise | 1 | 523.5 | 1 | 523.5 |
-| Q fall | 0 | 651.5 | 0 | 651.5 |
-| QN rise | 0 | 784.0 | 0 | 784.0 |
-| QN fall | 1 | 401.9 | 1 | 401.9 |
+| arc | slowest pattern | ps | fastest patterns, grid points of 16 |
+|---|---|---|---|
+| Q rise | 1 | 523.5 | 1 (16) |
+| Q fall | 0 | 651.5 | 0 (16) |
+| QN rise | 0 | 784.0 | 0 (16) |
+| QN fall | 1 | 401.9 | 1 (16) |
 
 | input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
 |---|---|---|---|---|---|
@@ -95,18 +95,21 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | 110 | 2 | rise | 289.3 | 39.7 | 212.7 | 32.3 |
 | 111 | 3 | rise | 250.8 | 39.6 | 176.0 | 31.5 |
 
-| arc | slowest pattern | ps | fastest pattern | ps |
-|---|---|---|---|---|
-| Q rise | 011 | 289.4 | 111 | 250.8 |
-| Q fall | 100 | 223.6 | 000 | 217.1 |
-| QN rise | 100 | 306.3 | 000 | 296.7 |
-| QN fall | 011 | 212.8 | 111 | 176.0 |
+| arc | slowest pattern | ps | fastest patterns, grid points of 16 |
+|---|---|---|---|
+| Q rise | 011 | 289.4 | 111 (16) |
+| Q fall | 100 | 223.6 | 000 (16) |
+| QN rise | 100 | 306.3 | 000 (16) |
+| QN fall | 011 | 212.8 | 111 (16) |
 
 | input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
 |---|---|---|---|---|---|
 | A | !B&C | 34.4 | 18.8 | 53.1 | 140.6 |
+| A | B&!C | 34.4 | 18.8 | 53.1 | 140.6 |
 | B | !A&C | 34.4 | 21.9 | 53.1 | 140.6 |
+| B | A&!C | 34.4 | 21.9 | 53.1 | 140.6 |
 | C | !A&B | 34.4 | 21.9 | 53.1 | 140.6 |
+| C | A&!B | 34.4 | 21.9 | 53.1 | 140.6 |
 
 Leakage 779 to 1423 pW over 32 states.
 
@@ -140,18 +143,21 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | 110 | 2 | rise | 471.1 | 62.3 | 347.1 | 52.4 |
 | 111 | 3 | rise | 402.8 | 62.1 | 281.4 | 51.0 |
 
-| arc | slowest pattern | ps | fastest pattern | ps |
-|---|---|---|---|---|
-| Q rise | 011 | 471.3 | 111 | 402.8 |
-| Q fall | 100 | 366.7 | 000 | 358.8 |
-| QN rise | 100 | 500.1 | 000 | 488.5 |
-| QN fall | 011 | 347.2 | 111 | 281.4 |
+| arc | slowest pattern | ps | fastest patterns, grid points of 16 |
+|---|---|---|---|
+| Q rise | 011 | 471.3 | 111 (16) |
+| Q fall | 100 | 366.7 | 000 (14), 001 (1), 010 (1) |
+| QN rise | 100 | 500.1 | 000 (16) |
+| QN fall | 011 | 347.2 | 111 (16) |
 
 | input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
 |---|---|---|---|---|---|
 | A | !B&C | 34.4 | 18.8 | 81.2 | 225.0 |
+| A | B&!C | 34.4 | 18.8 | 81.2 | 225.0 |
 | B | !A&C | 34.4 | 18.8 | 81.2 | 225.0 |
+| B | A&!C | 34.4 | 18.8 | 81.2 | 225.0 |
 | C | !A&B | 34.4 | 18.8 | 81.2 | 225.0 |
+| C | A&!B | 34.4 | 18.8 | 81.2 | 225.0 |
 
 Leakage 3343 to 3668 pW over 32 states.
 
@@ -195,19 +201,27 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | 1110 | 3 | rise | 243.1 | 39.6 | 169.5 | 31.5 |
 | 1111 | 1 | rise | 287.2 | 39.7 | 209.2 | 32.0 |
 
-| arc | slowest pattern | ps | fastest pattern | ps |
-|---|---|---|---|---|
-| Q rise | 0010 | 325.7 | 1110 | 243.1 |
-| Q fall | 0000 | 392.4 | 0011 | 177.3 |
-| QN rise | 0000 | 473.0 | 0011 | 257.9 |
-| QN fall | 0010 | 251.2 | 1110 | 169.5 |
+| arc | slowest pattern | ps | fastest patterns, grid points of 16 |
+|---|---|---|---|
+| Q rise | 0010 | 325.7 | 1110 (16) |
+| Q fall | 0000 | 392.4 | 0001 (8), 0011 (4), 0101 (2), 1001 (2) |
+| QN rise | 0000 | 473.0 | 0001 (8), 0011 (2), 0101 (4), 1001 (2) |
+| QN fall | 0010 | 251.2 | 1110 (16) |
 
 | input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
 |---|---|---|---|---|---|
+| A | !B&!C&!K | 31.2 | -40.6 | 46.9 | 203.1 |
 | A | B&C&K | 37.5 | 31.2 | 43.8 | 100.0 |
+| B | !A&!C&!K | 31.2 | -40.6 | 46.9 | 203.1 |
 | B | A&C&K | 37.5 | 31.2 | 43.8 | 100.0 |
+| C | !A&!B&!K | 31.2 | -40.6 | 46.9 | 203.1 |
 | C | A&B&K | 40.6 | 31.2 | 43.8 | 100.0 |
+| K | !A&!B&C | 31.2 | 18.8 | 53.1 | 125.0 |
+| K | !A&B&!C | 31.2 | 18.8 | 53.1 | 125.0 |
 | K | !A&B&C | 53.1 | 3.1 | 21.9 | 146.9 |
+| K | A&!B&!C | 31.2 | 18.8 | 53.1 | 125.0 |
+| K | A&!B&C | 53.1 | 3.1 | 21.9 | 146.9 |
+| K | A&B&!C | 53.1 | 3.1 | 21.9 | 146.9 |
 
 Leakage 688 to 1515 pW over 64 states.
 
@@ -249,19 +263,27 @@ CLK to Q at CLK slew 0.05 ns and 0.006 pF on Q and QN, each pattern after the st
 | 1110 | 3 | rise | 392.4 | 62.2 | 272.6 | 51.2 |
 | 1111 | 1 | rise | 465.7 | 62.2 | 339.8 | 51.8 |
 
-| arc | slowest pattern | ps | fastest pattern | ps |
-|---|---|---|---|---|
-| Q rise | 0010 | 540.9 | 1110 | 392.4 |
-| Q fall | 0000 | 670.2 | 0011 | 285.0 |
-| QN rise | 0000 | 802.7 | 0011 | 415.4 |
-| QN fall | 0010 | 419.7 | 1110 | 272.6 |
+| arc | slowest pattern | ps | fastest patterns, grid points of 16 |
+|---|---|---|---|
+| Q rise | 0010 | 540.9 | 1110 (16) |
+| Q fall | 0000 | 670.2 | 0001 (8), 0011 (2), 0101 (5), 1001 (1) |
+| QN rise | 0000 | 802.7 | 0001 (8), 0011 (3), 0101 (5) |
+| QN fall | 0010 | 419.7 | 1110 (16) |
 
 | input | side state | setup rise, ps | setup fall, ps | hold rise, ps | hold fall, ps |
 |---|---|---|---|---|---|
+| A | !B&!C&!K | 34.4 | -53.1 | 90.6 | 331.2 |
 | A | B&C&K | 37.5 | 31.2 | 65.6 | 165.6 |
+| B | !A&!C&!K | 34.4 | -53.1 | 90.6 | 331.2 |
 | B | A&C&K | 37.5 | 31.2 | 65.6 | 162.5 |
+| C | !A&!B&!K | 34.4 | -53.1 | 90.6 | 331.2 |
 | C | A&B&K | 37.5 | 31.2 | 65.6 | 162.5 |
+| K | !A&!B&C | 31.2 | 18.8 | 87.5 | 190.6 |
+| K | !A&B&!C | 31.2 | 18.8 | 87.5 | 190.6 |
 | K | !A&B&C | 56.2 | -3.1 | 31.2 | 234.4 |
+| K | A&!B&!C | 31.2 | 18.8 | 87.5 | 190.6 |
+| K | A&!B&C | 56.2 | -3.1 | 31.2 | 234.4 |
+| K | A&B&!C | 56.2 | -3.1 | 31.2 | 234.4 |
 
 Leakage 3323 to 3688 pW over 64 states.
 
