@@ -527,7 +527,7 @@ proc benchci::clock_to_q {repo} {
     set result [dict create]
     foreach corner [decks::names] {
         set records [ngspice::records [lindex [dict get $runs sweep.$corner] 0] $corner [gates::sweep_records $gate]]
-        dict set result $corner [slowest [gates::arc_patterns $gate [gates::sweep_results $gate $records] slowest]]
+        dict set result $corner [slowest [gates::arc_patterns $gate [gates::sweep_results $gate $records]]]
     }
     return $result
 }

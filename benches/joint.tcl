@@ -29,7 +29,8 @@ proc joint::environment {name} {
     return $::env($name)
 }
 
-# The joint move of a gate: {inputs side}, side the other inputs' values
+# The joint move of a gate: {inputs side second}, side the other inputs'
+# values, second the pattern with both moved
 proc joint::move {gate states} {
     set name [dict get $gate name]
     if {![dict exists $states joint $name]} {
@@ -42,7 +43,7 @@ proc joint::move {gate states} {
             dict set side $input $bit
         }
     }
-    return [list $inputs $side]
+    return [list $inputs $side $second]
 }
 
 # A single-input constraint of the Liberty cell under a side state such as
@@ -83,8 +84,7 @@ proc joint::run {name} {
         }
     }
     set gate [gates::gate $name]
-    lassign [move $gate [sides::read]] inputs side
-    lassign [dict get [sides::read] joint $name] - - second
+    lassign [move $gate [sides::read]] inputs side second
     set cell [liberty::cell [liberty::read [file join $root build lib ubatl_$corner.lib]] $name]
 
     set joints [dict create]

@@ -286,7 +286,7 @@ proc char::threshold_second {cell corner results} {
     set netlist [netlist $cell]
     set prefix $cell.$corner
     set sweep [gates::sweep_results $gate [dict get $results $prefix.sweep]]
-    set slow [gates::arc_patterns $gate $sweep slowest]
+    set slow [gates::arc_patterns $gate $sweep]
     set figures($cell,$corner,sweep) $sweep
     set figures($cell,$corner,energies) [gates::sweep_energies $gate [dict get $results $prefix.sweep]]
     set figures($cell,$corner,slow_patterns) $slow

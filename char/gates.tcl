@@ -491,17 +491,16 @@ proc gates::sweep_results {gate records} {
     return [sweep_values $gate $records {q_d q_s qn_d qn_s} 1e12 s]
 }
 
-# Slowest or fastest pattern of an output edge: {pattern delay_ps}. Q
-# rises and QN falls on a pattern that sets the gate. Ties go to the
-# first pattern.
-proc gates::pick {gate sweep output edge which} {
+# Slowest pattern of an output edge: {pattern delay_ps}. Q rises and QN
+# falls on a pattern that sets the gate. Ties go to the first pattern.
+proc gates::pick {gate sweep output edge} {
     set sets [expr {($output eq "q") == ($edge eq "rise")}]
     set column [expr {$output eq "q" ? 0 : 2}]
     set best ""
     dict for {pattern values} $sweep {
         if {[expected $gate $pattern] != $sets} continue
         set delay [lindex $values $column]
-        if {$best eq "" || ($which eq "slowest" ? $delay > [lindex $best 1] : $delay < [lindex $best 1])} {
+        if {$best eq "" || $delay > [lindex $best 1]} {
             set best [list $pattern $delay]
         }
     }
@@ -511,13 +510,13 @@ proc gates::pick {gate sweep output edge which} {
     return $best
 }
 
-# The arc patterns of a sweep: dict of q_rise q_fall qn_rise qn_fall to
-# {pattern delay_ps}
-proc gates::arc_patterns {gate sweep which} {
+# The slowest patterns of a sweep: dict of q_rise q_fall qn_rise qn_fall
+# to {pattern delay_ps}
+proc gates::arc_patterns {gate sweep} {
     set result [dict create]
     foreach output {q qn} {
         foreach edge {rise fall} {
-            dict set result ${output}_$edge [pick $gate $sweep $output $edge $which]
+            dict set result ${output}_$edge [pick $gate $sweep $output $edge]
         }
     }
     return $result

@@ -42,26 +42,24 @@ test gates-1.3 {a side state that does not fit the gate fails} -body {
         [gates_fails {gates::side_when $gate 011} {*does not fit*}]
 } -result {{1 1} {1 1}}
 
-# Slowest and fastest patterns
+# Slowest patterns
 
-test gates-2.1 {slowest and fastest Q rise, unequal delays in both orders} -body {
+test gates-2.1 {slowest Q rise, unequal delays in both orders} -body {
     set gate [gates::gate TLMAJ3]
     set first [gates_sweep $gate {200 210 212 300 211 290 280 250}]
     set second [gates_sweep $gate {200 210 212 280 211 290 300 250}]
-    list [gates::pick $gate $first q rise slowest] [gates::pick $gate $first q rise fastest] \
-        [gates::pick $gate $second q rise slowest] [gates::pick $gate $second q rise fastest]
-} -result {{011 300} {111 250} {110 300} {111 250}}
+    list [gates::pick $gate $first q rise] [gates::pick $gate $second q rise]
+} -result {{011 300} {110 300}}
 
 test gates-2.2 {Q fall picks only patterns that clear the gate, QN its own column} -body {
     set gate [gates::gate TLMAJ3]
     set sweep [gates_sweep $gate {200 215 212 300 211 290 280 250}]
-    list [gates::pick $gate $sweep q fall slowest] [gates::pick $gate $sweep q fall fastest] \
-        [gates::pick $gate $sweep qn rise slowest] [gates::pick $gate $sweep qn fall fastest]
-} -result {{001 215} {000 200} {001 265} {111 300}}
+    list [gates::pick $gate $sweep q fall] [gates::pick $gate $sweep qn rise] [gates::pick $gate $sweep qn fall]
+} -result {{001 215} {001 265} {011 350}}
 
 test gates-2.3 {equal delays go to the first pattern} -body {
     set gate [gates::gate TLMAJ3]
-    gates::pick $gate [gates_sweep $gate {200 210 210 290 210 290 290 250}] q rise slowest
+    gates::pick $gate [gates_sweep $gate {200 210 210 290 210 290 290 250}] q rise
 } -result {011 290}
 
 test gates-2.4 {QN's patterns get cycles of their own only where they differ} -body {
